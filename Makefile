@@ -1,0 +1,65 @@
+# agstix: build, views, tests and sign-off
+SHELL := /bin/bash
+.SHELLFLAGS := -eu -o pipefail -c
+.DELETE_ON_ERROR:
+
+PDK_ROOT ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
+KIT := $(PDK_ROOT)/ihp-sg13g2
+PLATFORM := $(FLOW_HOME)/platforms/ihp-sg13g2
+PYTHON311 ?= /usr/bin/python3.11
+VENV := .venv
+# the checkout's own package comes first, so a planted fault in a copy of the project runs as patched
+AGSTIX := PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m agstix.cli
+CELLS := $(shell sed -n 's/^  \(agstix_[a-z0-9_]*\):.*/\1/p' cells/library.yaml)
+
+export PDK_ROOT FLOW_HOME
+
+.PHONY: all setup build rules cells extract views test unit signoff budget clean
+
+all: build views
+
+# environments
+setup: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt pyproject.toml
+	@test -x $(PYTHON311) || { echo "setup: $(PYTHON311) is missing; install Debian's python3.11 and python3.11-venv" >&2; exit 1; }
+	rm -rf $(VENV)
+	$(PYTHON311) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --no-cache-dir -r requirements.txt
+	$(VENV)/bin/pip install --quiet --no-cache-dir --no-deps --config-settings editable_mode=compat -e .
+	touch $@
+
+# the library, from the committed cell table and rule table
+build: rules cells extract
+
+rules: setup
+	$(AGSTIX) rules --kit $(KIT) --platform $(PLATFORM) -o build/rules/sg13g2.yaml
+
+cells: setup
+	$(AGSTIX) build $(CELLS)
+
+extract: cells
+	signoff extract signoff/agstix.toml $(CELLS)
+
+# committed copies of the built views; run by hand before a commit, never by build or test
+views:
+	@test -n "$$(ls build/views/cdl/*.cdl 2>/dev/null)" || { echo "views: nothing built; run make build first" >&2; exit 1; }
+	mkdir -p views/cdl views/lef
+	cp build/views/cdl/*.cdl views/cdl/
+	cp build/views/lef/*.lef views/lef/
+
+# tests and sign-off
+test: build unit signoff
+
+unit: setup
+	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m pytest tests
+
+signoff:
+	signoff run signoff/agstix.toml
+
+budget: setup
+	$(VENV)/bin/python -m agstix.budget --cells "$(CELLS)" -o reports/budget.md
+
+clean:
+	rm -rf build

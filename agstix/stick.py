@@ -1,0 +1,476 @@
+"""The stick step: devices folded into fingers and gate columns ordered so that neighbours share diffusion.
+
+The gap check below finds the least number of diffusion breaks with its own exhaustive search.
+It shares no code with the ordering, so that one fault cannot pass a bad order.
+"""
+
+import tempfile
+from collections import Counter, defaultdict
+from dataclasses import replace
+from functools import cache
+from pathlib import Path
+
+from .circuit import MODELS, Circuit, Finger, Stick
+from .errors import AgstixError
+
+ROWS = ("p", "n")
+
+# states the least-break search may visit before it gives up
+SEARCH_LIMIT = 500_000
+
+
+class StickError(AgstixError):
+    pass
+
+
+# folding
+
+def fold(circuit: Circuit, template) -> dict:
+    if not circuit.devices:
+        raise StickError(f"{circuit.name} has no devices to fold")
+    grid = template.grid
+    folding = {}
+    for device in circuit.devices:
+        if device.name in folding:
+            raise StickError(f"{circuit.name}: device {device.name} appears twice")
+        if device.model not in MODELS:
+            raise StickError(f"{device.name}: model {device.model} is neither {' nor '.join(MODELS)}")
+        if not isinstance(device.fingers, int) or device.fingers < 1:
+            raise StickError(f"{device.name}: finger count {device.fingers!r} is not a whole number of at least 1")
+        if not isinstance(device.w, int) or device.w <= 0:
+            raise StickError(f"{device.name}: width {device.w!r} is not a positive whole number of nanometres")
+
+        width, rest = divmod(device.w, device.fingers)
+        if rest or width % grid:
+            raise StickError(f"{device.name}: {device.w} nm does not split into {device.fingers} equal fingers on the {grid} nm grid")
+        low, high = template.min_finger(), template.max_finger(device.row)
+        if not low <= width <= high:
+            raise StickError(f"{device.name}: a finger of {width} nm is outside the {device.row.upper()} row's {low} to {high} nm")
+        folding[device.name] = [width] * device.fingers
+    return folding
+
+
+# ordering
+
+def _unoriented(circuit, folding, row):
+    fingers = []
+    for device in circuit.devices:
+        if device.row != row:
+            continue
+        if device.name not in folding:
+            raise StickError(f"the folding has no fingers for {device.name}")
+        for width in folding[device.name]:
+            fingers.append(Finger(device.name, device.gate, device.drain, device.source, width, device.l))
+    return fingers
+
+
+def _supplies(circuit, row):
+    return {device.bulk for device in circuit.devices if device.row == row}
+
+
+def _components(fingers):
+    links = defaultdict(set)
+    for finger in fingers:
+        links[finger.left].add(finger.right)
+        links[finger.right].add(finger.left)
+    seen, components = set(), []
+    for net in sorted(links):
+        if net in seen:
+            continue
+        members, pending = set(), [net]
+        while pending:
+            node = pending.pop()
+            if node not in members:
+                members.add(node)
+                pending.extend(links[node] - members)
+        seen |= members
+        components.append(members)
+    return components
+
+
+def _euler_circuit(ends, adjacency, start):
+    """Hierholzer's walk over a graph whose nets all have even degree; returns (edge, from, to) steps."""
+    used, pointer = set(), defaultdict(int)
+    stack, steps = [(start, None, None)], []
+    while stack:
+        node, edge, came_from = stack[-1]
+        edges = adjacency[node]
+        while pointer[node] < len(edges) and edges[pointer[node]] in used:
+            pointer[node] += 1
+        if pointer[node] == len(edges):
+            stack.pop()
+            if edge is not None:
+                steps.append((edge, came_from, node))
+        else:
+            taken = edges[pointer[node]]
+            used.add(taken)
+            a, b = ends[taken]
+            stack.append((b if a == node else a, taken, node))
+    steps.reverse()
+    return steps
+
+
+def _trail_cover(fingers, start, reverse):
+    """Orient a row along as few trails as its odd-degree nets allow, the first trail from `start` where possible."""
+    ends = [(finger.left, finger.right) for finger in fingers]
+    sequence = []
+    components = sorted(_components(fingers), key=lambda members: (start not in members, sorted(members)))
+    for members in components:
+        edges = [index for index, (a, b) in enumerate(ends) if a in members]
+        degree = Counter()
+        for index in edges:
+            degree[ends[index][0]] += 1
+            degree[ends[index][1]] += 1
+        odd = sorted(net for net in members if degree[net] % 2)
+        if start in odd:
+            odd.remove(start)
+            odd.insert(0, start)
+
+        # pair odd nets with virtual edges, walk one circuit, cut it at the virtual edges
+        component_ends = {index: ends[index] for index in edges}
+        virtual = set()
+        for pair in range(0, len(odd), 2):
+            index = len(ends) + pair
+            component_ends[index] = (odd[pair], odd[pair + 1])
+            virtual.add(index)
+        adjacency = defaultdict(list)
+        for index, (a, b) in component_ends.items():
+            adjacency[a].append(index)
+            if b != a:
+                adjacency[b].append(index)
+        for net in adjacency:
+            adjacency[net].sort(reverse=reverse)
+        first = start if start in members else (odd[0] if odd else min(members))
+        steps = _euler_circuit(component_ends, adjacency, first)
+
+        cut = next((position for position, step in enumerate(steps) if step[0] in virtual), None)
+        if cut is not None:
+            steps = steps[cut + 1:] + steps[:cut + 1]
+        trails, current = [], []
+        for step in steps:
+            if step[0] in virtual:
+                trails.append(current)
+                current = []
+            else:
+                current.append(step)
+        if current:
+            trails.append(current)
+        trails = [trail for trail in trails if trail]
+
+        # the trail that touches `start` goes first
+        for position, trail in enumerate(trails):
+            if trail[0][1] == start:
+                trails.insert(0, trails.pop(position))
+                break
+            if trail[-1][2] == start:
+                trails.pop(position)
+                trails.insert(0, [(edge, b, a) for edge, a, b in reversed(trail)])
+                break
+        for trail in trails:
+            sequence.extend(replace(fingers[edge], left=a, right=b) for edge, a, b in trail)
+    return sequence
+
+
+def _follow(gates, fingers, supplies):
+    """The follower row's fingers under a fixed gate sequence, with fewest breaks and then supplies at the ends."""
+    kinds = list(dict.fromkeys(fingers))
+    by_gate = defaultdict(list)
+    for index, kind in enumerate(kinds):
+        by_gate[kind.gate].append(index)
+    counts = Counter(fingers)
+
+    @cache
+    def best(position, remaining, end):
+        if position == len(gates):
+            return (0, int(end not in supplies)), ()
+        options = []
+        for index in by_gate[gates[position]]:
+            if not remaining[index]:
+                continue
+            rest = remaining[:index] + (remaining[index] - 1,) + remaining[index + 1:]
+            kind = kinds[index]
+            turns = [(kind.left, kind.right)] + ([(kind.right, kind.left)] if kind.left != kind.right else [])
+            for left, right in turns:
+                step = (0, int(left not in supplies)) if end is None else (int(left != end), 0)
+                cost, tail = best(position + 1, rest, right)
+                options.append(((step[0] + cost[0], step[1] + cost[1]), ((index, left, right),) + tail))
+        if not options:
+            raise StickError(f"no finger is left for gate {gates[position]} in column {position}")
+        return min(options)
+
+    _, chosen = best(0, tuple(counts[kind] for kind in kinds), None)
+    best.cache_clear()
+    return [replace(kinds[index], left=left, right=right) for index, left, right in chosen]
+
+
+def _row_score(row, supplies):
+    breaks = sum(1 for a, b in zip(row, row[1:]) if a.right != b.left)
+    loose_ends = int(row[0].left not in supplies) + int(row[-1].right not in supplies)
+    return breaks, loose_ends
+
+
+def order(circuit: Circuit, folding: dict) -> Stick:
+    rows = {row: _unoriented(circuit, folding, row) for row in ROWS}
+    supplies = {row: _supplies(circuit, row) for row in ROWS}
+
+    # one P and one N finger per column
+    counts = {row: Counter(finger.gate for finger in rows[row]) for row in ROWS}
+    for gate in sorted(set(counts["p"]) | set(counts["n"])):
+        if counts["p"][gate] != counts["n"][gate]:
+            raise StickError(f"{circuit.name}: gate net {gate} has {counts['p'][gate]} P fingers and {counts['n'][gate]} N fingers; "
+                             "every gate column needs one of each")
+    if not rows["p"]:
+        raise StickError(f"{circuit.name} has no fingers to order")
+
+    # lead with either row from each of its nets, the other row follows the lead's gates
+    best = None
+    for lead, follower in (("p", "n"), ("n", "p")):
+        nets = sorted({net for finger in rows[lead] for net in (finger.left, finger.right)},
+                      key=lambda net: (net not in supplies[lead], net))
+        for start in nets:
+            for reverse in (False, True):
+                led = _trail_cover(rows[lead], start, reverse)
+                followed = _follow(tuple(finger.gate for finger in led), rows[follower], frozenset(supplies[follower]))
+                scores = (_row_score(led, supplies[lead]), _row_score(followed, supplies[follower]))
+                score = (scores[0][0] + scores[1][0], scores[0][1] + scores[1][1])
+                if best is None or score < best[0]:
+                    best = (score, {lead: led, follower: followed})
+    placed = best[1]
+    return Stick(circuit.name, p=placed["p"], n=placed["n"])
+
+
+# gap check, kept apart from the ordering above
+
+def _checked_folding(circuit, folding):
+    if not isinstance(folding, dict):
+        raise StickError(f"{circuit.name}: the folding is missing")
+    names = [device.name for device in circuit.devices]
+    if not names:
+        raise StickError(f"{circuit.name} has no devices")
+    if len(set(names)) != len(names):
+        raise StickError(f"{circuit.name}: a device name appears twice")
+    extra = sorted(set(folding) - set(names))
+    if extra:
+        raise StickError(f"{circuit.name}: the folding names devices the circuit lacks: {', '.join(map(str, extra))}")
+    for device in circuit.devices:
+        widths = folding.get(device.name)
+        if not isinstance(widths, list) or not widths:
+            raise StickError(f"{circuit.name}: the folding has no fingers for {device.name}")
+        if not all(isinstance(width, int) and width > 0 for width in widths):
+            raise StickError(f"{device.name}: folded widths {widths} are not positive whole nanometres")
+        if len(widths) != device.fingers or sum(widths) != device.w:
+            raise StickError(f"{device.name}: the folding gives {len(widths)} fingers of {sum(widths)} nm in all, "
+                             f"the device has {device.fingers} of {device.w} nm")
+    return folding
+
+
+def odd_degree_bound(circuit: Circuit, folding: dict) -> int:
+    folding = _checked_folding(circuit, folding)
+    total = 0
+    for row in ROWS:
+        degree, parent = Counter(), {}
+
+        def root(net):
+            while parent.setdefault(net, net) != net:
+                net = parent[net]
+            return net
+
+        for device in circuit.devices:
+            if device.row != row:
+                continue
+            count = len(folding[device.name])
+            degree[device.drain] += count
+            degree[device.source] += count
+            parent[root(device.drain)] = root(device.source)
+
+        nets = list(parent)
+        groups = {root(net) for net in nets}
+        odd = Counter(root(net) for net in nets if degree[net] % 2)
+        trails = sum(max(1, odd[group] // 2) for group in groups)
+        total += max(0, trails - 1)
+    return total
+
+
+def least_breaks(circuit: Circuit, folding: dict) -> int:
+    """The least diffusion breaks over every column order that both rows share, by an exhaustive memoised search.
+
+    A state is the fingers still unplaced, counted per gate net and diffusion pair, and the net at the right
+    end of each row. Fingers of one gate net with the same two diffusion nets are interchangeable. The search
+    asks whether the cell fits within 0 breaks, then 1, and so on, and answers with the first budget that fits.
+    """
+    folding = _checked_folding(circuit, folding)
+    pools = {row: Counter() for row in ROWS}
+    for device in circuit.devices:
+        pools[device.row][(device.gate,) + tuple(sorted((device.drain, device.source)))] += len(folding[device.name])
+
+    per_gate = {row: Counter() for row in ROWS}
+    for row in ROWS:
+        for (gate, _, _), count in pools[row].items():
+            per_gate[row][gate] += count
+    for gate in sorted(set(per_gate["p"]) | set(per_gate["n"])):
+        if per_gate["p"][gate] != per_gate["n"][gate]:
+            raise StickError(f"{circuit.name}: gate net {gate} has {per_gate['p'][gate]} P fingers and "
+                             f"{per_gate['n'][gate]} N fingers, so no column order exists")
+
+    kinds = {row: sorted(pools[row]) for row in ROWS}
+    gates = sorted(per_gate["p"])
+    choices = {row: {gate: [index for index, kind in enumerate(kinds[row]) if kind[0] == gate] for gate in gates} for row in ROWS}
+    memo = {}
+
+    def taken(left, index):
+        return left[:index] + (left[index] - 1,) + left[index + 1:]
+
+    def ways(kind):
+        _, a, b = kind
+        return ((a, b),) if a == b else ((a, b), (b, a))
+
+    def moves(p_left, n_left, p_end, n_end):
+        for gate in gates:
+            for p_kind in choices["p"][gate]:
+                if not p_left[p_kind]:
+                    continue
+                for n_kind in choices["n"][gate]:
+                    if not n_left[n_kind]:
+                        continue
+                    for p_in, p_out in ways(kinds["p"][p_kind]):
+                        for n_in, n_out in ways(kinds["n"][n_kind]):
+                            cost = (p_end is not None and p_in != p_end) + (n_end is not None and n_in != n_end)
+                            yield cost, (taken(p_left, p_kind), taken(n_left, n_kind), p_out, n_out)
+
+    def fits(state, budget):
+        key = (state, budget)
+        if key not in memo:
+            if len(memo) >= SEARCH_LIMIT:
+                raise StickError(f"{circuit.name}: the least-break search passed {SEARCH_LIMIT} states without an answer")
+            memo[key] = not any(state[0]) or any(cost <= budget and fits(after, budget - cost) for cost, after in moves(*state))
+        return memo[key]
+
+    # raise the budget one break at a time, so that most branches end at their first break
+    start = (tuple(pools["p"][kind] for kind in kinds["p"]), tuple(pools["n"][kind] for kind in kinds["n"]), None, None)
+    least = 0
+    while not fits(start, least):
+        least += 1
+    bound = odd_degree_bound(circuit, folding)
+    if least < bound:
+        raise StickError(f"{circuit.name}: the search found {least} breaks, below the odd-degree bound of {bound}; the search is at fault")
+    return least
+
+
+def check(stick: Stick, circuit: Circuit, folding: dict) -> int:
+    if not isinstance(stick, Stick):
+        raise StickError(f"{circuit.name}: there is no stick diagram to check")
+    folding = _checked_folding(circuit, folding)
+    if stick.cell != circuit.name:
+        raise StickError(f"the stick diagram is of {stick.cell}, not of {circuit.name}")
+    if not stick.p or not stick.n:
+        raise StickError(f"{circuit.name}: the stick diagram has an empty row")
+    if len(stick.p) != len(stick.n):
+        raise StickError(f"{circuit.name}: the P row has {len(stick.p)} columns and the N row {len(stick.n)}")
+
+    # one gate net per column
+    for column, (top, bottom) in enumerate(zip(stick.p, stick.n)):
+        if not isinstance(top, Finger) or not isinstance(bottom, Finger):
+            raise StickError(f"{circuit.name}: column {column} holds something other than two fingers")
+        if top.gate != bottom.gate:
+            raise StickError(f"{circuit.name}: column {column} has P gate {top.gate} over N gate {bottom.gate}")
+
+    # exactly the folded fingers
+    devices = {device.name: device for device in circuit.devices}
+    found = defaultdict(list)
+    for row in ROWS:
+        for column, finger in enumerate(stick.row(row)):
+            where = f"{circuit.name}: {row.upper()} finger in column {column}"
+            device = devices.get(finger.device)
+            if device is None:
+                raise StickError(f"{where} belongs to {finger.device}, which is not a device of the circuit")
+            if device.row != row:
+                raise StickError(f"{where} belongs to {device.name}, a device of the {device.row.upper()} row")
+            if finger.gate != device.gate:
+                raise StickError(f"{where} has gate {finger.gate}, but {device.name} has gate {device.gate}")
+            if sorted((finger.left, finger.right)) != sorted((device.drain, device.source)):
+                raise StickError(f"{where} joins {finger.left} and {finger.right}, "
+                                 f"but {device.name} joins {device.drain} and {device.source}")
+            if finger.l != device.l:
+                raise StickError(f"{where} has length {finger.l} nm, but {device.name} has {device.l} nm")
+            found[device.name].append(finger.w)
+    for name in devices:
+        if sorted(found[name]) != sorted(folding[name]):
+            raise StickError(f"{circuit.name}: the diagram holds fingers {sorted(found[name])} nm of {name}, "
+                             f"the folding gives {sorted(folding[name])} nm")
+
+    # breaks against the least the columns allow
+    breaks = 0
+    for row in ROWS:
+        fingers = stick.row(row)
+        for column in range(len(fingers) - 1):
+            if fingers[column].right != fingers[column + 1].left:
+                breaks += 1
+    least = least_breaks(circuit, folding)
+    if breaks > least:
+        raise StickError(f"{circuit.name}: the stick diagram has {breaks} diffusion breaks, "
+                         f"but its columns allow as few as {least}")
+    if breaks < least:
+        raise StickError(f"{circuit.name}: the stick diagram has {breaks} diffusion breaks, fewer than the "
+                         f"{least} the search allows; the search is at fault")
+    return breaks
+
+
+# the whole step
+
+def build_stick(circuit: Circuit, template) -> Stick:
+    folding = fold(circuit, template)
+    stick = order(circuit, folding)
+    check(stick, circuit, folding)
+    return stick
+
+
+def _micrometres(nanometres):
+    return f"{nanometres / 1000:.3f}"
+
+
+def show(stick: Stick) -> str:
+    if not stick.p or len(stick.p) != len(stick.n):
+        raise StickError(f"{stick.cell}: the stick diagram has rows of {len(stick.p)} and {len(stick.n)} columns")
+
+    # slots alternate diffusion and gate, from the left edge to the right edge
+    lines = {"gate": [""], "p": [], "n": []}
+    breaks = 0
+    for row in ROWS:
+        fingers = stick.row(row)
+        slots = lines[row]
+        slots.append(fingers[0].left)
+        for column, finger in enumerate(fingers):
+            slots.append(f"[{_micrometres(finger.w)}]")
+            if column + 1 < len(fingers):
+                following = fingers[column + 1].left
+                if finger.right == following:
+                    slots.append(finger.right)
+                else:
+                    slots.append(f"{finger.right} | {following}")
+                    breaks += 1
+            else:
+                slots.append(finger.right)
+    for finger in stick.p:
+        lines["gate"] += [finger.gate, ""]
+
+    widths = [max(len(lines[name][slot]) for name in lines) for slot in range(len(lines["p"]))]
+    header = (f"{stick.cell}: {stick.columns} column{'' if stick.columns == 1 else 's'}, "
+              f"{breaks} diffusion break{'' if breaks == 1 else 's'}, finger widths in um")
+    drawn = [header]
+    for name, label in (("gate", " "), ("p", "P"), ("n", "N")):
+        cells = "  ".join(text.center(width) for text, width in zip(lines[name], widths))
+        drawn.append(f"{label}  {cells}".rstrip())
+    return "\n".join(drawn) + "\n"
+
+
+def command(function, drive, library_path, rules_path) -> str:
+    from . import netlist, rules
+    from .template import Template
+
+    template = Template(rules.load(rules_path))
+    cell = f"agstix_{function}_{drive}"
+    with tempfile.TemporaryDirectory(prefix="agstix-stick-") as folder:
+        path = Path(folder) / f"{cell}.cdl"
+        netlist.write_cdl(cell, path, library_path, rules_path)
+        circuit = netlist.read_cdl(path, cell, template)
+    return show(build_stick(circuit, template))

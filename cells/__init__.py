@@ -1,0 +1,1 @@
+"""Hdl21 generators for the agstix cells."""

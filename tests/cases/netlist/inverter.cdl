@@ -1,0 +1,8 @@
+* Inverter in the kit's CDL style, one finger each, sizes in plain metres and unquoted
+
+.SUBCKT case_inv Y A VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MN0 Y A VSS VSS sg13_lv_nmos m=1 w=7.4e-07 l=1.3e-07 ng=1
+MP0 Y A VDD VDD sg13_lv_pmos m=1
++ w = '1.12u' l = 130.00n ng = 1
+.ENDS

@@ -1,0 +1,7 @@
+* An NMOS given as two devices in parallel through m rather than as fingers
+
+.SUBCKT case_inv Y A VDD VSS
+*.PININFO Y:O A:I VDD:B VSS:B
+xp Y A VDD VDD sg13_lv_pmos w='1120n' l='130n' ng='1' m='1'
+xn Y A VSS VSS sg13_lv_nmos w='740n' l='130n' ng='1' m='2'
+.ENDS

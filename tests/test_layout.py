@@ -1,0 +1,226 @@
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from agstix import compact, draw, rules, views
+from agstix.build import build
+from agstix.circuit import NMOS, PMOS, Circuit, Device, Finger, Stick
+from agstix.errors import AgstixError
+from agstix.template import INPUT_TRACK, OUTPUT_LOW_TRACK, Template
+
+ROOT = Path(__file__).resolve().parent.parent
+TABLE = rules.load(ROOT / "rules" / "sg13g2.yaml")
+TEMPLATE = Template(TABLE)
+LIBRARY = ROOT / "cells" / "library.yaml"
+
+
+def inverter(fingers, wp=1120, wn=740, name="probe_inv"):
+    circuit = Circuit(name, ("Y", "A", "VDD", "VSS"), {"Y": "O", "A": "I", "VDD": "B", "VSS": "B"},
+                      (Device("xp", PMOS, "Y", "A", "VDD", "VDD", wp * fingers, 130, fingers),
+                       Device("xn", NMOS, "Y", "A", "VSS", "VSS", wn * fingers, 130, fingers)))
+    diagram = Stick(name)
+    for index in range(fingers):
+        outer_first = index % 2 == 0
+        diagram.p.append(Finger("xp", "A", *(("VDD", "Y") if outer_first else ("Y", "VDD")), wp, 130))
+        diagram.n.append(Finger("xn", "A", *(("VSS", "Y") if outer_first else ("Y", "VSS")), wn, 130))
+    return circuit, diagram
+
+
+def shapes_by_layer(path, cell_name):
+    layout = db.Layout()
+    layout.read(str(path))
+    cell = layout.cell(cell_name)
+    result = {}
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        region = db.Region(cell.shapes(index)).merged()
+        texts = sorted((s.text.string, s.text.trans.disp.x, s.text.trans.disp.y) for s in cell.shapes(index).each() if s.is_text())
+        if not region.is_empty() or texts:
+            result[(info.layer, info.datatype)] = (sorted(str(p) for p in region.each()), texts)
+    return result
+
+
+# compaction graph
+
+def test_longest_path_takes_the_larger_constraint_in_either_order():
+    for first, second in ((100, 250), (250, 100)):
+        graph = compact.Graph()
+        graph.at_least("b", "a", first)
+        graph.at_least("b", "a", second)
+        graph.at_least("c", "b", 5)
+        assert graph.solve("a") == {"a": 0, "b": 250, "c": 255}
+
+
+def test_longest_path_refuses_a_loop_that_grows():
+    graph = compact.Graph()
+    graph.at_least("b", "a", 10)
+    graph.at_least("a", "b", -5)
+    with pytest.raises(AgstixError, match="loop"):
+        graph.solve("a")
+
+
+def test_longest_path_refuses_an_unreached_node():
+    graph = compact.Graph()
+    graph.at_least("b", "a", 10)
+    graph.at_least("d", "c", 10)
+    with pytest.raises(AgstixError, match="nothing places"):
+        graph.solve("a")
+
+
+# placed cells
+
+@pytest.mark.parametrize("fingers", [1, 2, 6])
+def test_placement_is_on_the_grid_in_whole_sites_and_clear_of_the_sides(fingers):
+    circuit, diagram = inverter(fingers)
+    placement = compact.place(diagram, circuit, TEMPLATE)
+    drawing = draw.draw(placement, circuit, TEMPLATE)
+    assert placement.width % TEMPLATE.site == 0
+    for box in drawing.boxes:
+        for value in (box.x0, box.y0, box.x1, box.y1):
+            assert value % TEMPLATE.grid == 0, box
+        if box.layer == "Metal1" and box.net not in ("VDD", "VSS"):
+            assert box.x0 >= TEMPLATE.metal_margin and box.x1 <= placement.width - TEMPLATE.metal_margin, box
+        if box.layer == "Activ" and box.net is None:
+            assert box.x0 >= TEMPLATE.activ_margin("n") and box.x1 <= placement.width - TEMPLATE.activ_margin("n"), box
+
+
+@pytest.mark.parametrize("fingers", [1, 6])
+def test_signal_bars_sit_on_tracks_and_hold_an_access_point_anywhere(fingers):
+    circuit, diagram = inverter(fingers)
+    placement = compact.place(diagram, circuit, TEMPLATE)
+    drawing = draw.draw(placement, circuit, TEMPLATE)
+    for net, track in (("A", INPUT_TRACK), ("Y", OUTPUT_LOW_TRACK)):
+        bars = [box for box in drawing.boxes if box.layer == "Metal1" and box.net == net
+                and (box.y0 + box.y1) // 2 == TEMPLATE.track(track) and box.y1 - box.y0 == TEMPLATE.bar_height]
+        assert bars, net
+        longest = max(box.x1 - box.x0 for box in bars)
+        assert longest >= TEMPLATE.access_length
+        # every placement offset along the router's Metal2 grid leaves one track with a whole Via1 on the bar
+        pitch = TABLE.kit("router_metal2_pitch")
+        via, side = TABLE.nm("V1.a"), TABLE.nm("V1.c1")
+        bar = max(bars, key=lambda box: box.x1 - box.x0)
+        for offset in range(0, pitch, TEMPLATE.grid):
+            tracks = range(offset, placement.width, pitch)
+            assert any(bar.x0 + side <= track - via // 2 and track + via - via // 2 + side <= bar.x1 for track in tracks), offset
+
+
+def test_first_gate_carries_a_contact_under_the_input_bar():
+    circuit, diagram = inverter(1)
+    stage = compact.place(diagram, circuit, TEMPLATE).stages[0]
+    assert stage.gate_contacts
+    contact, endcap = TABLE.nm("Cnt.a"), TABLE.nm("M1.c1")
+    for x in stage.gate_contacts:
+        assert stage.input_bar[0] <= x - endcap and x + contact + endcap <= stage.input_bar[1]
+
+
+def test_a_finger_wider_than_its_row_is_refused():
+    circuit, diagram = inverter(1, wp=TEMPLATE.max_finger("p") + TEMPLATE.grid)
+    placement = compact.place(diagram, circuit, TEMPLATE)
+    with pytest.raises(AgstixError, match="does not fit"):
+        draw.draw(placement, circuit, TEMPLATE)
+
+
+def test_the_widest_finger_a_row_holds_is_drawn():
+    circuit, diagram = inverter(1, wp=TEMPLATE.max_finger("p"), wn=TEMPLATE.max_finger("n"))
+    draw.draw(compact.place(diagram, circuit, TEMPLATE), circuit, TEMPLATE)
+
+
+def test_unequal_rows_are_refused():
+    circuit, diagram = inverter(2)
+    diagram.n.pop()
+    with pytest.raises(AgstixError, match="unequal"):
+        compact.place(diagram, circuit, TEMPLATE)
+
+
+def test_a_gate_net_that_is_no_port_cannot_start_the_chain():
+    circuit, diagram = inverter(1)
+    renamed = Circuit(circuit.name, ("Y", "B", "VDD", "VSS"), {"Y": "O", "B": "I", "VDD": "B", "VSS": "B"}, circuit.devices)
+    with pytest.raises(AgstixError, match="not a port"):
+        compact.place(diagram, renamed, TEMPLATE)
+
+
+# writers and LEF
+
+def test_both_writers_draw_the_same_polygons(tmp_path):
+    circuit, diagram = inverter(6)
+    drawing = draw.draw(compact.place(diagram, circuit, TEMPLATE), circuit, TEMPLATE)
+    draw.write_gds(drawing, tmp_path / "klayout.gds", TABLE, "klayout")
+    draw.write_gds(drawing, tmp_path / "gdstk.gds", TABLE, "gdstk")
+    first = shapes_by_layer(tmp_path / "klayout.gds", circuit.name)
+    second = shapes_by_layer(tmp_path / "gdstk.gds", circuit.name)
+    assert first == second
+    assert len(first) >= 8
+
+
+def test_an_unknown_writer_is_refused_and_leaves_nothing(tmp_path):
+    circuit, diagram = inverter(1)
+    drawing = draw.draw(compact.place(diagram, circuit, TEMPLATE), circuit, TEMPLATE)
+    with pytest.raises(AgstixError, match="unknown GDS writer"):
+        draw.write_gds(drawing, tmp_path / "cell.gds", TABLE, "nowriter")
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_lef_lists_pins_in_port_order_and_covers_all_metal(tmp_path):
+    built = build("inv_6", LIBRARY, ROOT / "rules" / "sg13g2.yaml", out=tmp_path)
+    text = built.lef.read_text()
+    order = [line.split()[1] for line in text.splitlines() if line.startswith("  PIN ")]
+    assert order == ["Y", "A", "VDD", "VSS"]
+    assert f"SIZE {built.width / 1000:g} BY 3.78 ;" in text
+    assert "OBS" not in text
+    # (6.72 + 4.44) um x 0.13 um, as the kit's LEF counts sg13g2_inv_4's 0.9672
+    assert "ANTENNAGATEAREA 1.4508 LAYER Metal1" in text
+
+
+def _relabel(source, target, cell_name, change):
+    layout = db.Layout()
+    layout.read(str(source))
+    cell = layout.cell(cell_name)
+    text = layout.find_layer(*TABLE.layer("Metal1.text"))
+    shapes = list(cell.shapes(text).each())
+    change(cell, text, shapes)
+    layout.write(str(target))
+
+
+def test_lef_refuses_a_port_without_its_label(tmp_path):
+    built = build("inv_1", LIBRARY, ROOT / "rules" / "sg13g2.yaml", out=tmp_path)
+    broken = tmp_path / "broken.gds"
+    _relabel(built.gds, broken, built.name,
+             lambda cell, layer, shapes: [cell.shapes(layer).erase(s) for s in shapes if s.text.string == "A"])
+    with pytest.raises(AgstixError, match="no labelled Metal1 for A"):
+        views.write_lef(broken, built.circuit, TABLE, tmp_path / "broken.lef")
+    assert not (tmp_path / "broken.lef").exists()
+
+
+def test_lef_refuses_a_label_that_names_no_port(tmp_path):
+    built = build("inv_1", LIBRARY, ROOT / "rules" / "sg13g2.yaml", out=tmp_path)
+    broken = tmp_path / "broken.gds"
+
+    def rename(cell, layer, shapes):
+        for shape in shapes:
+            if shape.text.string == "A":
+                shape.text = db.Text("B", shape.text.trans)
+        cell.shapes(layer).insert(db.Text("A", db.Trans(5, 5)))
+
+    _relabel(built.gds, broken, built.name, rename)
+    with pytest.raises(AgstixError):
+        views.write_lef(broken, built.circuit, TABLE, tmp_path / "broken.lef")
+
+
+def test_lef_puts_unlabelled_metal_under_obs(tmp_path):
+    built = build("inv_1", LIBRARY, ROOT / "rules" / "sg13g2.yaml", out=tmp_path)
+    layout = db.Layout()
+    layout.read(str(built.gds))
+    cell = layout.cell(built.name)
+    cell.shapes(layout.find_layer(*TABLE.layer("Metal1"))).insert(db.Box(1300, 2600, 1400, 2900))
+    extra = tmp_path / "extra.gds"
+    layout.write(str(extra))
+    views.write_lef(extra, built.circuit, TABLE, tmp_path / "extra.lef")
+    assert "  OBS" in (tmp_path / "extra.lef").read_text()
+
+
+def test_lef_refuses_a_missing_cell(tmp_path):
+    built = build("inv_1", LIBRARY, ROOT / "rules" / "sg13g2.yaml", out=tmp_path)
+    other = Circuit("agstix_inv_9", built.circuit.ports, built.circuit.directions, built.circuit.devices)
+    with pytest.raises(AgstixError, match="holds no cell"):
+        views.write_lef(built.gds, other, TABLE, tmp_path / "other.lef")

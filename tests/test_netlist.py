@@ -1,0 +1,294 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from agstix import cli, netlist, rules
+from agstix.circuit import NMOS, PMOS
+from agstix.errors import AgstixError
+from agstix.template import Template
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases" / "netlist"
+LIBRARY = ROOT / "cells" / "library.yaml"
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+KIT_CDL = KIT / "libs.ref" / "sg13g2_stdcell" / "cdl" / "sg13g2_stdcell.cdl"
+
+
+@pytest.fixture(scope="module")
+def template():
+    return Template(rules.load(ROOT / "rules" / "sg13g2.yaml"))
+
+
+@pytest.fixture(scope="module")
+def library():
+    return netlist.load_library(LIBRARY)
+
+
+@pytest.fixture(scope="module")
+def written(tmp_path_factory, library):
+    folder = tmp_path_factory.mktemp("cdl")
+    return {cell: netlist.write_cdl(cell, folder / f"{cell}.cdl", LIBRARY) for cell in library}
+
+
+# cell table
+def test_library_lists_both_inverters(library):
+    assert sorted(library) == ["agstix_inv_1", "agstix_inv_6"]
+    assert library["agstix_inv_1"]["stages"] == [{"wp": 1120, "wn": 740, "fingers": 1}]
+    assert library["agstix_inv_6"]["stages"] == [{"wp": 6720, "wn": 4440, "fingers": 6}]
+    assert all(entry["l"] == 130 and entry["function"] == "inv" for entry in library.values())
+
+
+def test_starting_sizes_are_drive_units_of_the_kit_ratio(library):
+    for entry in library.values():
+        assert entry["sizing"] == "starting"
+        for stage in entry["stages"]:
+            assert (stage["wp"], stage["wn"]) == (entry["drive"] * 1120, entry["drive"] * 740)
+
+
+def test_partners_are_the_nearest_kit_drive_on_a_log_scale(library):
+    kit_drives = sorted(int(drive) for drive in re.findall(r"^\.SUBCKT sg13g2_inv_(\d+) ", KIT_CDL.read_text(), re.M))
+    assert kit_drives == [1, 2, 4, 8, 16]
+    for entry in library.values():
+        nearest = min(kit_drives, key=lambda drive: abs(math.log(drive / entry["drive"])))
+        assert entry["partner"] == f"sg13g2_inv_{nearest}"
+        lower = [drive for drive in kit_drives if drive < entry["drive"]]
+        if entry["drive"] in kit_drives:
+            assert entry["lower_partner"] is None
+        else:
+            assert entry["lower_partner"] == f"sg13g2_inv_{lower[-1]}"
+
+
+def test_library_finger_counts_follow_the_preferred_rule(library, template):
+    for name, entry in library.items():
+        for stage in entry["stages"]:
+            assert stage["fingers"] == netlist.preferred_fingers(stage["wp"], stage["wn"], template), name
+
+
+@pytest.mark.parametrize("case, message", [
+    ("library_garbled.yaml", "not readable YAML"),
+    ("library_missing_field.yaml", "lacks partner"),
+    ("library_text_size.yaml", "wp must be a number"),
+])
+def test_bad_library_is_refused(case, message):
+    with pytest.raises(AgstixError, match=message):
+        netlist.load_library(CASES / case)
+
+
+def test_missing_library_is_refused(tmp_path):
+    with pytest.raises(AgstixError, match="does not exist"):
+        netlist.load_library(tmp_path / "library.yaml")
+
+
+# names
+def test_resolve_takes_full_and_short_names():
+    assert netlist.resolve("agstix_inv_6", LIBRARY) == "agstix_inv_6"
+    assert netlist.resolve("inv_6", LIBRARY) == "agstix_inv_6"
+
+
+def test_unknown_cell_lists_the_known_cells():
+    with pytest.raises(AgstixError, match="unknown cell inv_5; .* has agstix_inv_1, agstix_inv_6"):
+        netlist.resolve("inv_5", LIBRARY)
+
+
+# finger counts
+def test_preferred_fingers_at_and_past_the_row_limits(template):
+    p, n, grid = template.max_finger("p"), template.max_finger("n"), template.grid
+    assert netlist.preferred_fingers(1120, 740, template) == 1
+    assert netlist.preferred_fingers(p, n, template) == 1
+    assert netlist.preferred_fingers(p + grid, 740, template) == 2
+    assert netlist.preferred_fingers(1120, n + grid, template) == 2
+
+
+def test_preferred_fingers_takes_the_row_that_needs_more(template):
+    p, n = template.max_finger("p"), template.max_finger("n")
+    assert netlist.preferred_fingers(3 * p, 740, template) == 4
+    assert netlist.preferred_fingers(1120, 5 * n, template) == 6
+    assert netlist.preferred_fingers(5 * p, 3 * n, template) == 6
+    assert netlist.preferred_fingers(3 * p, 5 * n, template) == 6
+    assert netlist.preferred_fingers(3 * p, 2 * n, template) == 4
+    assert netlist.preferred_fingers(2 * p, 3 * n, template) == 4
+
+
+def test_preferred_fingers_refuses_no_width(template):
+    with pytest.raises(AgstixError, match="cannot be folded"):
+        netlist.preferred_fingers(0, 740, template)
+
+
+# finger widths
+@pytest.mark.parametrize("total, fingers, width", [
+    (6720, 6, 1120),
+    (5625, 6, 940),
+    (5628, 6, 940),
+    (5620, 6, 935),
+    (740, 3, 245),
+])
+def test_finger_width_rounds_to_the_nearest_grid_step(total, fingers, width):
+    assert netlist.finger_width(total, fingers, 5) == width
+
+
+def test_uneven_totals_are_drawn_and_netlisted_alike(tmp_path, template):
+    circuit = netlist.read_cdl(netlist.write_cdl("inv_6", tmp_path / "inv_6.cdl", CASES / "library_uneven.yaml"),
+                               "agstix_inv_6", template)
+    assert circuit.device("xp").w == 5640
+    assert circuit.device("xn").w == 4410
+
+
+@pytest.mark.parametrize("total, fingers", [(0, 1), (740, 0)])
+def test_finger_width_refuses_nothing_to_split(total, fingers):
+    with pytest.raises(AgstixError, match="cannot be split"):
+        netlist.finger_width(total, fingers, 5)
+
+
+@pytest.mark.parametrize("row", ["p", "n"])
+def test_finger_at_its_limits_is_accepted(template, row):
+    for width in (template.min_finger(), template.max_finger(row)):
+        assert netlist.check_finger(width, row, template) == width
+
+
+@pytest.mark.parametrize("row", ["p", "n"])
+def test_finger_one_step_past_its_limits_is_refused(template, row):
+    least, most, grid = template.min_finger(), template.max_finger(row), template.grid
+    with pytest.raises(AgstixError, match=f"{least - grid} nm is narrower than the kit's minimum of {least} nm"):
+        netlist.check_finger(least - grid, row, template)
+    with pytest.raises(AgstixError, match=f"{most + grid} nm is wider than the {most} nm"):
+        netlist.check_finger(most + grid, row, template)
+
+
+def test_finger_off_the_grid_is_refused(template):
+    with pytest.raises(AgstixError, match="742 nm is not a whole multiple of the 5 nm grid"):
+        netlist.check_finger(742, "n", template)
+
+
+# CDL view
+def test_cdl_reads_back_to_the_library(written, library, template):
+    for cell, path in written.items():
+        circuit = netlist.read_cdl(path, cell, template)
+        stage = library[cell]["stages"][0]
+        assert circuit.name == cell
+        assert circuit.ports == ("Y", "A", "VDD", "VSS")
+        assert circuit.directions == {"Y": "O", "A": "I", "VDD": "B", "VSS": "B"}
+        p, n = circuit.device("xp"), circuit.device("xn")
+        assert (p.model, p.drain, p.gate, p.source, p.bulk) == (PMOS, "Y", "A", "VDD", "VDD")
+        assert (n.model, n.drain, n.gate, n.source, n.bulk) == (NMOS, "Y", "A", "VSS", "VSS")
+        assert (p.w, n.w, p.fingers, n.fingers, p.l, n.l) == (stage["wp"], stage["wn"], stage["fingers"], stage["fingers"], 130, 130)
+
+
+def test_finger_widths_sum_to_the_netlist_w(written, library, template):
+    for cell, path in written.items():
+        circuit = netlist.read_cdl(path, cell, template)
+        stage = library[cell]["stages"][0]
+        for device, total in (("xp", stage["wp"]), ("xn", stage["wn"])):
+            fingers = [netlist.finger_width(total, stage["fingers"], template.grid)] * stage["fingers"]
+            assert sum(fingers) == circuit.device(device).w
+
+
+def test_cdl_has_header_and_pininfo_after_the_subckt(written):
+    lines = written["agstix_inv_6"].read_text().splitlines()
+    assert lines[0] == "* Generated by `agstix netlist` from cells/library.yaml"
+    start = next(index for index, line in enumerate(lines) if line.startswith(".SUBCKT"))
+    assert lines[start:start + 3] == [".SUBCKT agstix_inv_6", "+ Y A VDD VSS ", "*.PININFO Y:O A:I VDD:B VSS:B"]
+
+
+def test_netlist_command_writes_the_build_views(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    assert cli.main(["netlist", "inv_1", "agstix_inv_6"]) == 0
+    assert sorted(path.name for path in (tmp_path / "build" / "views" / "cdl").iterdir()) == ["agstix_inv_1.cdl", "agstix_inv_6.cdl"]
+
+
+def test_failed_write_leaves_the_old_file(tmp_path):
+    path = tmp_path / "agstix_inv_6.cdl"
+    path.write_text("old\n")
+    with pytest.raises(AgstixError, match="wider than the 1240 nm"):
+        netlist.write_cdl("inv_6", path, CASES / "library_one_finger.yaml")
+    assert path.read_text() == "old\n"
+    assert [entry.name for entry in tmp_path.iterdir()] == ["agstix_inv_6.cdl"]
+
+
+def test_unknown_cell_writes_nothing(tmp_path):
+    with pytest.raises(AgstixError, match="unknown cell"):
+        netlist.write_cdl("inv_5", tmp_path / "cdl" / "agstix_inv_5.cdl", LIBRARY)
+    assert not (tmp_path / "cdl" / "agstix_inv_5.cdl").exists()
+
+
+# CDL reader
+def test_reader_takes_kit_style_lines(template):
+    circuit = netlist.read_cdl(CASES / "inverter.cdl", "case_inv", template)
+    assert circuit.directions == {"Y": "O", "A": "I", "VDD": "B", "VSS": "B"}
+    assert (circuit.device("MP0").w, circuit.device("MN0").w, circuit.device("MN0").l) == (1120, 740, 130)
+
+
+def test_reader_takes_the_kit_inverter(template):
+    circuit = netlist.read_cdl(KIT_CDL, "sg13g2_inv_8", template)
+    assert circuit.ports == ("Y", "A", "VDD", "VSS")
+    assert (circuit.device("MP0").w, circuit.device("MN0").w, circuit.device("MN0").fingers) == (8960, 5920, 8)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("hv_device.cdl", "unknown device model sg13_hv_nmos"),
+    ("narrow_finger.cdl", "140 nm is narrower than the kit's minimum of 150 nm"),
+    ("wide_finger.cdl", "2000 nm is wider than the .* nm that the P row holds"),
+    ("off_grid_finger.cdl", "fingers of 937.5 nm .* not a whole multiple of the 5 nm grid"),
+    ("multiplier.cdl", "m=2"),
+    ("pininfo_missing_entry.cdl", "port VSS of case_inv has no \\*.PININFO entry"),
+    ("pininfo_absent.cdl", "has no \\*.PININFO line"),
+    ("missing_port.cdl", "PININFO names VSS, which is not a port"),
+    ("unparsed_line.cdl", "line 6: cannot parse 'R1 Y VSS 1k'"),
+    ("garbled_width.cdl", "w=0.74um is not a number"),
+    ("no_ends.cdl", "has no .ENDS"),
+])
+def test_bad_cdl_is_refused(template, case, message):
+    with pytest.raises(AgstixError, match=message):
+        netlist.read_cdl(CASES / case, "case_inv", template)
+
+
+def test_missing_cdl_or_subcircuit_is_refused(tmp_path, template):
+    with pytest.raises(AgstixError, match="does not exist"):
+        netlist.read_cdl(tmp_path / "none.cdl", "case_inv", template)
+    with pytest.raises(AgstixError, match="has no subcircuit agstix_inv_1"):
+        netlist.read_cdl(CASES / "inverter.cdl", "agstix_inv_1", template)
+
+
+# simulation
+DECK = """* agstix_inv_1 DC operating points
+.lib {models} mos_tt
+.include agstix_inv_1.cdl
+vdd vdd 0 1.2
+va a 0 0
+x1 y a vdd 0 agstix_inv_1
+.control
+set num_threads=1
+op
+let low = v(y)
+set output_low = "$&low"
+alter va dc = 1.2
+op
+let high = v(y)
+set output_high = "$&high"
+echo "agstix output $output_low $output_high"
+.endc
+.end
+"""
+
+
+def test_kit_ngspice_switches_the_inverter(written, tmp_path):
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        pytest.fail("ngspice is not on PATH")
+    shutil.copy(KIT / "libs.tech" / "ngspice" / ".spiceinit", tmp_path / ".spiceinit")
+    shutil.copy(written["agstix_inv_1"], tmp_path / "agstix_inv_1.cdl")
+    (tmp_path / "deck.sp").write_text(DECK.format(models=KIT / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"))
+    environment = dict(os.environ, PDK_ROOT=str(KIT.parent), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+
+    run = subprocess.run([ngspice, "-b", "deck.sp"], cwd=tmp_path, env=environment,
+                         capture_output=True, text=True, timeout=120)
+    found = re.search(r"^agstix output (\S+) (\S+)$", run.stdout, re.M)
+    if run.returncode or not found:
+        pytest.fail(f"ngspice did not simulate the inverter (exit {run.returncode}):\n{run.stdout}\n{run.stderr}")
+    low_input, high_input = float(found.group(1)), float(found.group(2))
+    assert low_input > 1.19
+    assert abs(high_input) < 0.01
