@@ -15,7 +15,7 @@ CELLS := $(shell sed -n 's/^  \(agstix_[a-z0-9_]*\):.*/\1/p' cells/library.yaml)
 
 export PDK_ROOT FLOW_HOME
 
-.PHONY: all setup build rules cells extract views test unit signoff budget clean
+.PHONY: all setup build rules cells extract views test unit signoff budget review clean
 
 all: build views
 
@@ -63,3 +63,10 @@ budget: setup
 
 clean:
 	rm -rf build
+
+# drive-row probe of the design review: agstix_inv_6 against sg13g2_inv_8 and sg13g2_inv_4, extracted (not in CI)
+review: build
+	signoff extract signoff/agstix.toml sg13g2_inv_8 sg13g2_inv_4
+	mkdir -p build/review
+	cp $(KIT)/libs.tech/ngspice/.spiceinit build/review/
+	cd build/review && PDK=ihp-sg13g2 ngspice -b ../../tests/cases/review/drive_row.sp | tee drive_row.out

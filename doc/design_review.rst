@@ -1,0 +1,174 @@
+Design review table
+===================
+
+This table follows every finding of the plan's design review (R1 to R8 and the minor findings) and every case of the second review that held for the plan (S1 to S4). Each row gives the failing case, how serious it is, what agstix does about it, and the test or run that covers it. Where the cover belongs to a part of the library that is not built yet, the row names that part, and ``signoff/pending`` lists the open item. A few findings came up while the first cells were built, and they close the table.
+
+"CI" below means ``.ci/run`` on a clean clone with an empty HOME, which runs ``make test``: ``make build``, the unit tests and ``signoff run signoff/agstix.toml``.
+
+Serious findings
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - A cell larger than its partner, judged at the partner's smaller load, cannot use less energy (inv_6 used 6.1 % more than sg13g2_inv_4 at 93.6 fF in the review's probe).
+     - serious
+     - The partner is the kit drive nearest on a log scale, and the win is judged at the cell's own reference load N x C1. ``cells/library.yaml`` names sg13g2_inv_8 as inv_6's partner and sg13g2_inv_4 as the second column.
+     - The comparison table and its spec rows, which come with the energy study. Open as ``brief:figure:compare``.
+   * - R2
+     - Every buffer was held to sg13g2_buf_1's delay, which the kit's own larger buffers miss.
+     - serious
+     - Each cell is held to its partner's delay at the cell's reference load, at typ and slow. S3 below refines this for drives between the kit's.
+     - The drive spec rows, with the energy study. Open as ``brief:figure:compare``.
+   * - R3
+     - Built views overwrote the committed ones, so the rebuilt check compared a file with itself.
+     - serious
+     - Every step writes under ``build/``. ``make views`` copies the built CDL and LEF into ``views/`` by hand before a commit, and ``[[rebuilt]]`` pairs ``views/cdl`` and ``views/lef`` with their built copies. Neither ``make build`` nor ``make test`` copies views (S1). The Verilog that takes its delays from the Liberty comes with characterisation.
+     - signoff rebuilt in CI (4 of 4 items pass), and the planted fault ``stale_views``, which signoff's faults check catches with rebuilt.
+   * - R4
+     - CI ran the unit tests and ``signoff run`` without building what signoff judges.
+     - serious
+     - ``make test`` depends on ``make build``, which runs the rule-table check, the netlist, stick, drawing and LEF steps and ``signoff extract`` from the committed tables. The study stays outside CI.
+     - CI on a clean clone, which ends in ``SIGNOFF OPEN`` with drc, abutment, lvs, pex, lef, original and rebuilt passing for both cells.
+   * - R5
+     - The kit's Liberty gives 9 to 13 % more delay than ngspice on the kit's extracted cells, which would show a false win.
+     - serious
+     - Every kit figure is to come from ngspice on signoff's extraction of the kit cell with our own bench. ``signoff extract`` already writes the kit cells' netlists (used by the S3 probe).
+     - The comparison's self-test (a kit cell against itself gives no win), with the energy study. Open as ``brief:figure:compare``.
+   * - R6
+     - Pending rows for cells that were not in the configuration, or for checks that do not exist, turned the run into FAIL or ERROR.
+     - serious
+     - ``agstix:`` rows name only items that fail now (routed, liberty, arcs and the logic runs, because there is no block or Liberty yet). Everything not built yet is a ``brief:`` row.
+     - CI's ``signoff run`` (SIGNOFF OPEN, no row without a failing item), and ``tests/test_pending.py``, which fails on a ``brief:`` row for a cell, fault, corner, Verilog view or block that is built.
+   * - R7
+     - The first release's 2-core budget came to 56 minutes with nothing measured.
+     - serious
+     - Each step and each check of ``signoff run`` is timed by ``make budget`` into ``reports/budget.md``, with the core count, date and commit. The sweep is outside CI.
+     - ``reports/budget.md``. It was measured on the 8 cores this machine has, so the 2-core figure is still to be measured on a 2-core machine.
+   * - R8
+     - buf_6's 5.625 um in six fingers is off the 5 nm grid, and a planted 60 nm shrink stayed inside LVS's 1 % tolerance.
+     - serious
+     - Fingers are whole 5 nm steps before the CDL is written, and the netlist's w is the finger count times that width, so the drawn total equals the schematic.
+     - ``tests/test_netlist.py`` (finger widths sum to w for every cell in the table, 5.625 um in six fingers gives 0.94 um fingers and 5.64 um, an off-grid finger is refused) and ``tests/test_stick.py`` (fold refuses a total that does not split into 5 nm fingers). The planted W fault comes with buf_6 and is open as ``brief:fault:finger_width``.
+
+Minor findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 34 26
+
+   * - Finding
+     - Fix in agstix
+     - Covered by
+   * - A fault's build that reran ``agstix rules`` would regenerate the patched rule table away.
+     - The compactor reads only the committed ``rules/sg13g2.yaml``. ``make build`` writes its fresh copy to ``build/rules/``, and ``make cells`` does not depend on the rules step.
+     - The rule-spacing fault, with buf_6 (``brief:fault:rule_spacing``).
+   * - A fault entry proves that LVS fails, not that DRC stays clean.
+     - The W fault's change will show both.
+     - With buf_6 (``brief:fault:finger_width``).
+   * - A gap check that reuses the ordering routine is disabled by the same patch.
+     - ``least_breaks`` in ``agstix/stick.py`` is an exhaustive search that shares no code with ``order``.
+     - ``tests/test_stick.py``. ``make check-stick`` and its planted fault come with buf_6 (``brief:fault:stick_gap``).
+   * - The models' default ``pre_layout=1`` counts parasitics twice in the study.
+     - The study is to run with ``pre_layout=0``.
+     - The study (``brief:figure:sizing_study``).
+   * - Python 3.12 exists only as pyenv's 3.12.1 build.
+     - The klayout-pex environment is to name that build and fail clearly without it.
+     - The second extraction (``brief:figure:extraction``).
+   * - Decap cells may break M1.b after routing.
+     - FILL_CELLS is to hold fill cells only.
+     - The block (``brief:block:clock_fanout``).
+   * - The router's tracks (Metal1 0.48 um, Metal2 0.42 um) are the reverse of the tech LEF's pitches.
+     - Every signal pin has a Metal1 bar at least 0.71 um long (the Metal2 pitch plus Via1 and its end enclosures) on a tech-LEF track.
+     - ``tests/test_layout.py`` tries every placement offset along the Metal2 grid and finds a whole Via1 on the bar each time. Routing itself is proved by the block.
+   * - The Verilog is compared token by token while Liberty may move by 1 %.
+     - Specify delays are to be rounded to whole picoseconds.
+     - Characterisation (``brief:view:verilog``).
+   * - Scaling every load point by drive leaves small loads out of large cells' tables.
+     - The first load point is to stay at 1 fF.
+     - Characterisation (``brief:corner:typ``).
+   * - The kit's port order (output, A, VDD, VSS) differs from the plan's first draft.
+     - The CDL, the LEF and ``[[cell]] ports`` all give Y, A, VDD, VSS.
+     - signoff lvs, whose port_order items pass for both cells.
+   * - Short names in commands, prefixed names in views.
+     - Every view and the configuration use ``agstix_CELL``; the command line also takes ``inv_6``.
+     - signoff lvs and lef today; liberty and routed later.
+   * - ORFS removed hand-placed buffers.
+     - dont_touch is to be set before the floorplan's repair steps.
+     - The block (``brief:block:clock_fanout``).
+   * - A study point on the boundary can miss after extraction.
+     - The chosen point is to be stepped up until it meets its rows when extracted.
+     - The spec rows, with the study.
+   * - Characterisation decks take 2.2 s (tt) and 3.5 s (ss).
+     - The budget is to be revised with measured times.
+     - ``reports/budget.md``, once characterisation exists.
+   * - Even finger counts widen some cells.
+     - None. Width is a reported figure.
+     - ``reports/budget.md`` gives agstix_inv_6 at 3.84 um beside sg13g2_inv_8 at 4.80 um and sg13g2_inv_4 at 2.88 um.
+
+Cases of the second review
+--------------------------
+
+These cases were found by reading the plan. Each held for the plan as written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 28 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or rule
+     - Covered by
+   * - S1
+     - If ``make build`` ran the Views step, CI would copy freshly built views over the committed ones before signoff compared them, so a cell-table change committed without its views would pass.
+     - serious
+     - Fixed. ``make views`` is run by hand before a commit and is part of neither ``make build`` nor ``make test``.
+     - The planted fault ``tests/faults/stale_views.patch`` widens inv_6's NMOS in the cell table and rebuilds the cells. signoff's faults check finds it caught by rebuilt (``views/cdl/agstix_inv_6.cdl`` differs from the built copy).
+   * - S2
+     - The drive row measures delay from an ideal ramp into a fixed load, so a cell with a larger input and a weaker output can pass and still slow a tree of its own kind (5.35 against 5.67 units of effort at a fixed load, 6 % slower at a fan-out of eight).
+     - serious
+     - Not built yet. Rule for the study and the spec rows: at typ and slow, a cell's input capacitance and its output transition at the reference load and slew are at most its partner's, scaled by drive where the drives differ, and the study applies the same rows when it chooses a point.
+     - Open as ``brief:figure:input_capacitance`` and ``brief:figure:output_slew``. Nothing was simulated for this case.
+   * - S3
+     - A true drive 6 is slower than sg13g2_inv_8 at 6 x C1, so the drive row would push inv_6 up to an inv_8 with another ratio.
+     - serious
+     - Not built yet. Rule for the comparison: for a drive between the kit's, the partner is simulated at its own reference load, delay is compared directly, and energy and input capacitance per unit of drive.
+     - ``make review`` runs ``tests/cases/review/drive_row.sp`` on the extracted cells at tt, 1.2 V, 25 C with a 96.6 ps ramp. It gave agstix_inv_6 (starting sizes) 101.9 ps falling and 114.0 ps rising at 140.4 fF, against sg13g2_inv_8's 89.3 and 98.2 ps at the same load and 102.2 and 114.4 ps at its own 187.2 fF. The case holds, and inv_6 matches inv_8 when each drives its own reference load. Open as ``brief:figure:per_drive``.
+   * - S4
+     - The gap check's least number of breaks came from each row's odd-degree nets alone. An AOI222 needs one break once its two rows share gate columns, so the check would refuse a correct AOI222.
+     - serious
+     - Fixed. ``least_breaks`` searches every column order common to both rows, and the odd-degree count stays as a lower bound that the search must reach.
+     - ``tests/test_stick.py`` with ``tests/cases/stick/aoi222.sp``: the bound is 0, the least is 1, a one-break diagram passes and a two-break diagram fails.
+
+Findings while building
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 30 26
+
+   * - Finding
+     - Case
+     - Fix
+     - Covered by
+   * - B1
+     - The plan puts the widest P finger at about 1.32 um (from NW.c, Gat.c and Gat.d). pSD.i keeps the PFET gate 0.30 um inside pSD, whose top the kit sets at 3.60 um, so P Activ must end at 3.30 um and the widest P finger is 1.24 um. pSD.j likewise keeps the NFET gate 0.30 um from the VSS tie's pSD, so N Activ starts at 0.48 um and the widest N finger is 0.96 um.
+     - ``agstix/template.py`` derives both rows from every rule that bounds them.
+     - ``tests/test_layout.py`` draws the widest finger of each row and refuses one grid step more; signoff drc.
+   * - B2
+     - On a lone cell, P Activ 0.105 um from the side broke pSD.c, because the pSD reaches only 0.07 um past the side.
+     - The P row's side margin includes pSD.c less the pSD's side extension (0.11 um).
+     - signoff drc and abutment.
+   * - B3
+     - On small random cells of five to nine columns, ``order`` left one break more than the least in about 6 % of a probe's cases, and ``build_stick`` refuses such cells. Inverters, the two-stage buffers and AOI222 are not affected.
+     - None yet. NAND, NOR and AOI gates need a stronger order.
+     - Listed as a miss in ``tests/test_stick.py`` and in ``signoff/pending`` under the gates.
