@@ -43,13 +43,13 @@ class Drawing:
         self.boxes.append(Box(layer, x0, y0, x1, y1, net))
 
 
-def _contact_stack(low: int, high: int, contact: int, space: int) -> list:
+def _contact_stack(low: int, high: int, contact: int, space: int, grid: int) -> list:
     """Contacts between low and high, centred, at the least pitch."""
     if high - low < contact:
         return []
     count = (high - low - contact) // (contact + space) + 1
     used = count * contact + (count - 1) * space
-    start = low + (high - low - used) // 2 // 5 * 5
+    start = low + (high - low - used) // 2 // grid * grid
     return [start + index * (contact + space) for index in range(count)]
 
 
@@ -82,15 +82,15 @@ def draw(placement: Placement, circuit: Circuit, template: Template) -> Drawing:
     # device strips and gates
     fingers = {"p": [], "n": []}
     for strip in placement.strips:
-        row_fingers = placement_row(placement, circuit, strip.row)
+        row_fingers = placement.finger_widths[strip.row]
         widths = {row_fingers[index] for index in range(strip.first, strip.last + 1)}
         if len(widths) != 1:
             raise AgstixError(f"{circuit.name}: fingers of unequal width share one {strip.row.upper()} strip")
         band = template.activ(strip.row, widths.pop())
         drawing.add("Activ", strip.left, band.low, strip.right, band.high)
         fingers[strip.row].append((strip, band))
-    n_band = template.activ("n", min(placement_row(placement, circuit, "n")))
-    p_band = template.activ("p", min(placement_row(placement, circuit, "p")))
+    n_band = template.activ("n", max(placement.finger_widths["n"]))
+    p_band = template.activ("p", max(placement.finger_widths["p"]))
     poly_low = template.n_row.low - rules.nm("Gat.c")
     poly_high = template.p_row.high + rules.nm("Gat.c")
     for x in placement.gates:
@@ -112,7 +112,7 @@ def draw(placement: Placement, circuit: Circuit, template: Template) -> Drawing:
                 high = min(high, n_source_top - endcap)
             else:
                 low = max(low, p_source_bottom + endcap)
-        stack = _contact_stack(low, high, contact, contact_space)
+        stack = _contact_stack(low, high, contact, contact_space, template.grid)
         if not stack:
             raise AgstixError(f"{circuit.name}: no room for a contact on {region.net} in the {region.row.upper()} row")
         for y in stack:
@@ -150,7 +150,7 @@ def draw(placement: Placement, circuit: Circuit, template: Template) -> Drawing:
                         template.track(INPUT_TRACK) + contact // 2, stage.input)
         if stage.input_bar:
             drawing.add("Metal1", stage.input_bar[0], input_bar.low, stage.input_bar[1], input_bar.high, stage.input)
-    _check_gap(drawing, n_band, p_band, pad_low, pad_high, rules)
+    _check_gap(drawing, n_band, p_band, (pad_low, pad_high), (pad_low + poly_enclosure, pad_high - poly_enclosure), rules)
 
     # pins and labels
     for port in circuit.ports:
@@ -159,13 +159,9 @@ def draw(placement: Placement, circuit: Circuit, template: Template) -> Drawing:
             raise AgstixError(f"{circuit.name}: port {port} has no Metal1")
         for box in pieces:
             drawing.add("Metal1.pin", box.x0, box.y0, box.x1, box.y1, port)
-        anchor = _label_anchor(port, pieces, placement, template)
+        anchor = _label_anchor(port, pieces, template.grid)
         drawing.labels.append(Label("Metal1.text", port, *anchor))
     return drawing
-
-
-def placement_row(placement: Placement, circuit: Circuit, row: str) -> list:
-    return placement.finger_widths[row]
 
 
 def _region_band(row_fingers, region) -> Band:
@@ -176,18 +172,17 @@ def _region_band(row_fingers, region) -> Band:
     raise AgstixError(f"no strip holds column {column}")
 
 
-def _check_gap(drawing, n_band, p_band, pad_low, pad_high, rules):
-    """The gate pads lie between the device rows, clear of both by Gat.d and Cnt.e."""
-    if pad_low - n_band.high < rules.nm("Gat.d") or p_band.low - pad_high < rules.nm("Gat.d"):
-        raise AgstixError(f"{drawing.name}: the gate pads do not fit between the device rows")
+def _check_gap(drawing, n_band, p_band, pad, contact, rules):
+    """The gate pads lie between the device rows, clear of both by Gat.d, and their contacts by Cnt.e."""
+    for (low, high), rule in ((pad, "Gat.d"), (contact, "Cnt.e")):
+        if low - n_band.high < rules.nm(rule) or p_band.low - high < rules.nm(rule):
+            raise AgstixError(f"{drawing.name}: the gate pads do not fit between the device rows ({rule})")
 
 
-def _label_anchor(port, pieces, placement, template):
-    if port in SUPPLIES:
-        box = pieces[0]
-        return ((box.x0 + box.x1) // 2, (box.y0 + box.y1) // 2)
-    widest = max(pieces, key=lambda box: (box.x1 - box.x0, -box.y0))
-    return ((widest.x0 + widest.x1) // 2 // 5 * 5, (widest.y0 + widest.y1) // 2 // 5 * 5)
+def _label_anchor(port, pieces, grid):
+    """Rails carry their label at the middle; a signal's label sits on its longest bar."""
+    box = pieces[0] if port in SUPPLIES else max(pieces, key=lambda box: (box.x1 - box.x0, -box.y0))
+    return ((box.x0 + box.x1) // 2 // grid * grid, (box.y0 + box.y1) // 2 // grid * grid)
 
 
 # writers

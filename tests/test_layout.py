@@ -224,3 +224,23 @@ def test_lef_refuses_a_missing_cell(tmp_path):
     other = Circuit("agstix_inv_9", built.circuit.ports, built.circuit.directions, built.circuit.devices)
     with pytest.raises(AgstixError, match="holds no cell"):
         views.write_lef(built.gds, other, TABLE, tmp_path / "other.lef")
+
+
+def _table_with(tmp_path, rule, value):
+    import yaml
+    table = yaml.safe_load((ROOT / "rules" / "sg13g2.yaml").read_text())
+    table["rules"][rule]["value"] = value
+    path = tmp_path / "rules.yaml"
+    path.write_text(yaml.safe_dump(table))
+    return Template(rules.load(path))
+
+
+def test_gate_pads_clear_the_widest_rows_at_the_limit_and_not_past_it(tmp_path):
+    # the widest N finger ends 90 nm under the pad and 160 nm under its contact
+    circuit, diagram = inverter(1, wp=TEMPLATE.max_finger("p"), wn=TEMPLATE.max_finger("n"))
+    for rule, limit in (("Gat.d", 0.09), ("Cnt.e", 0.16)):
+        template = _table_with(tmp_path, rule, limit)
+        draw.draw(compact.place(diagram, circuit, template), circuit, template)
+        template = _table_with(tmp_path, rule, limit + 0.005)
+        with pytest.raises(AgstixError, match=rf"do not fit between the device rows \({rule}\)"):
+            draw.draw(compact.place(diagram, circuit, template), circuit, template)

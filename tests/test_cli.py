@@ -1,0 +1,56 @@
+from pathlib import Path
+
+import yaml
+
+from agstix.cli import main
+
+ROOT = Path(__file__).resolve().parent.parent
+LIBRARY = ROOT / "cells" / "library.yaml"
+RULES = ROOT / "rules" / "sg13g2.yaml"
+
+
+def written(folder: Path) -> list:
+    return sorted(str(path.relative_to(folder)) for path in folder.rglob("*") if path.is_file())
+
+
+def test_build_writes_gds_cdl_and_lef(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    assert main(["--library", str(LIBRARY), "--rules", str(RULES), "build", "inv_1"]) == 0
+    assert written(tmp_path) == ["build/gds/agstix_inv_1.gds", "build/views/cdl/agstix_inv_1.cdl",
+                                 "build/views/lef/agstix_inv_1.lef"]
+
+
+def test_unknown_cell_stops_with_a_message_and_writes_nothing(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    assert main(["--library", str(LIBRARY), "--rules", str(RULES), "build", "inv_5"]) == 2
+    assert "unknown cell inv_5" in capsys.readouterr().err
+    assert written(tmp_path) == []
+
+
+def test_rule_table_without_a_rule_stops_the_build(tmp_path, monkeypatch, capsys):
+    table = yaml.safe_load(RULES.read_text())
+    del table["rules"]["Cnt.f"]
+    broken = tmp_path / "broken.yaml"
+    broken.write_text(yaml.safe_dump(table))
+    monkeypatch.chdir(tmp_path)
+    assert main(["--library", str(LIBRARY), "--rules", str(broken), "build", "inv_6"]) == 2
+    assert "rule Cnt.f is missing" in capsys.readouterr().err
+    assert written(tmp_path) == ["broken.yaml"]
+
+
+def test_rule_table_with_a_word_for_a_value_stops_the_build(tmp_path, monkeypatch, capsys):
+    table = yaml.safe_load(RULES.read_text())
+    table["rules"]["M1.b"]["value"] = "wide"
+    broken = tmp_path / "broken.yaml"
+    broken.write_text(yaml.safe_dump(table))
+    monkeypatch.chdir(tmp_path)
+    assert main(["--library", str(LIBRARY), "--rules", str(broken), "build", "inv_6"]) == 2
+    assert "not a number" in capsys.readouterr().err
+    assert written(tmp_path) == ["broken.yaml"]
+
+
+def test_missing_kit_stops_the_rules_step(tmp_path, capsys):
+    output = tmp_path / "rules.yaml"
+    assert main(["rules", "--kit", str(tmp_path / "nokit"), "--platform", str(tmp_path), "-o", str(output)]) == 2
+    assert "nokit" in capsys.readouterr().err
+    assert not output.exists()
