@@ -1,5 +1,6 @@
 from pathlib import Path
 
+import pytest
 import yaml
 
 from agstix.cli import main
@@ -27,25 +28,23 @@ def test_unknown_cell_stops_with_a_message_and_writes_nothing(tmp_path, monkeypa
     assert written(tmp_path) == []
 
 
-def test_rule_table_without_a_rule_stops_the_build(tmp_path, monkeypatch, capsys):
-    table = yaml.safe_load(RULES.read_text())
+def _without(table):
     del table["rules"]["Cnt.f"]
-    broken = tmp_path / "broken.yaml"
-    broken.write_text(yaml.safe_dump(table))
-    monkeypatch.chdir(tmp_path)
-    assert main(["--library", str(LIBRARY), "--rules", str(broken), "build", "inv_6"]) == 2
-    assert "rule Cnt.f is missing" in capsys.readouterr().err
-    assert written(tmp_path) == ["broken.yaml"]
 
 
-def test_rule_table_with_a_word_for_a_value_stops_the_build(tmp_path, monkeypatch, capsys):
-    table = yaml.safe_load(RULES.read_text())
+def _worded(table):
     table["rules"]["M1.b"]["value"] = "wide"
+
+
+@pytest.mark.parametrize("damage, message", [(_without, "rule Cnt.f is missing"), (_worded, "not a number")])
+def test_a_damaged_rule_table_stops_the_build(tmp_path, monkeypatch, capsys, damage, message):
+    table = yaml.safe_load(RULES.read_text())
+    damage(table)
     broken = tmp_path / "broken.yaml"
     broken.write_text(yaml.safe_dump(table))
     monkeypatch.chdir(tmp_path)
     assert main(["--library", str(LIBRARY), "--rules", str(broken), "build", "inv_6"]) == 2
-    assert "not a number" in capsys.readouterr().err
+    assert message in capsys.readouterr().err
     assert written(tmp_path) == ["broken.yaml"]
 
 
