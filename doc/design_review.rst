@@ -169,6 +169,6 @@ Findings while building
      - The P row's side margin includes pSD.c less the pSD's side extension (0.11 um).
      - signoff drc and abutment.
    * - B3
-     - On small random cells of five to nine columns, ``order`` left one break more than the least in about 6 % of a probe's cases, and ``build_stick`` refuses such cells. Inverters, the two-stage buffers and AOI222 are not affected.
-     - None yet. NAND, NOR and AOI gates need a stronger order.
-     - Listed as a miss in ``tests/test_stick.py`` and in ``signoff/pending`` under the gates.
+     - On small random cells of five to nine columns, ``order`` left one break more than the least in about 6 % of a probe's cases, and ``build_stick`` refuses such cells. The smallest real gate among them is AOI311 with one finger per device, where ``order`` finds one break and none is needed. The result depends on the order of the devices in the netlist. Inverters, the two-stage buffers and AOI222 are not affected.
+     - None yet. NAND, NOR and AOI gates need a stronger order, tried on several device orders.
+     - ``tests/test_stick.py`` with ``tests/cases/stick/aoi311.sp``, an expected failure that does not fail CI. ``signoff/pending`` lists it under the AOI gates.

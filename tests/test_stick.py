@@ -70,8 +70,12 @@ def read_case(name):
 
 def read_diagram(name, circuit, folding):
     """One column a line: P device, left net, right net, N device, left net, right net."""
+    return diagram_of((CASES / name).read_text().splitlines(), circuit, folding)
+
+
+def diagram_of(lines, circuit, folding):
     rows = {"p": [], "n": []}
-    for line in (CASES / name).read_text().splitlines():
+    for line in lines:
         if not line.strip() or line.startswith("#"):
             continue
         fields = line.split()
@@ -298,6 +302,34 @@ def test_least_breaks_ignores_the_order_of_devices_and_rows(template):
         folding = stick.fold(case, template)
         assert stick.least_breaks(case, folding) == 1
         assert stick.check(stick.order(case, folding), case, folding) == 1
+
+
+@pytest.mark.xfail(strict=True, reason="the ordering routine finds 1 break in aoi311 where 0 are possible; gates need a stronger order")
+def test_aoi311_order_reaches_the_least(template):
+    circuit = read_case("aoi311.sp")
+    folding = stick.fold(circuit, template)
+    assert breaks(stick.order(circuit, folding)) == stick.least_breaks(circuit, folding)
+
+
+def test_check_refuses_the_aoi311_order(template):
+    # Each row has a single trail, but the other row cannot follow it: the P trails take the parallel A
+    # fingers in listed order rather than the N stack's, and the N trails put B and C the wrong way round.
+    circuit = read_case("aoi311.sp")
+    folding = stick.fold(circuit, template)
+    assert stick.least_breaks(circuit, folding) == 0
+    assert every_order(circuit, folding) == 0
+    with pytest.raises(AgstixError, match="has 1 diffusion breaks, but its columns allow as few as 0"):
+        stick.check(stick.order(circuit, folding), circuit, folding)
+
+    # the A columns in stack order from VSS, then C before B
+    least = diagram_of([
+        "MPA2 VDD pa  MNA2 VSS n2",
+        "MPA3 pa  VDD MNA3 n2  n1",
+        "MPA1 VDD pa  MNA1 n1  Y",
+        "MPC  pa  pc  MNC  Y   VSS",
+        "MPB  pc  Y   MNB  VSS Y",
+    ], circuit, folding)
+    assert stick.check(least, circuit, folding) == 0
 
 
 def test_odd_degree_bound_counts_components_and_odd_nets(template):
