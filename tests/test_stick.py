@@ -1,14 +1,12 @@
 import itertools
 import sys
 import time
-import types
 from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
-import agstix
-from agstix import stick
+from agstix import netlist, stick
 from agstix.circuit import NMOS, PMOS, Circuit, Device, Finger, Stick
 from agstix.errors import AgstixError
 from agstix.rules import load
@@ -17,11 +15,12 @@ from agstix.template import Template
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases" / "stick"
 LENGTH = 130
+CASE_TEMPLATE = Template(load(ROOT / "rules" / "sg13g2.yaml"))
 
 
 @pytest.fixture(scope="module")
 def template():
-    return Template(load(ROOT / "rules" / "sg13g2.yaml"))
+    return CASE_TEMPLATE
 
 
 # hand-built circuits
@@ -48,24 +47,9 @@ def buffer(first, second):
     return Circuit(f"buf_{first}_{second}", ("A", "X", "VDD", "VSS"), {"A": "I", "X": "O", "VDD": "B", "VSS": "B"}, devices)
 
 
-def micrometres(text):
-    if not text.endswith("u"):
-        raise ValueError(f"{text} is not in micrometres")
-    return round(float(text[:-1]) * 1000)
-
-
 def read_case(name):
-    """A SPICE-like case: one .subckt of M lines with w, l in micrometres and nf fingers."""
-    lines = [line.split() for line in (CASES / name).read_text().splitlines() if line.strip() and not line.startswith("*")]
-    if lines[0][0] != ".subckt" or lines[-1] != [".ends"]:
-        raise ValueError(f"{name} is not one .subckt")
-    devices = []
-    for fields in lines[1:-1]:
-        device_name, drain, gate, source, bulk, model, *options = fields
-        values = dict(option.split("=") for option in options)
-        devices.append(Device(device_name, model, drain, gate, source, bulk, micrometres(values["w"]), micrometres(values["l"]), int(values["nf"])))
-    cell, *ports = lines[0][1:]
-    return Circuit(cell, tuple(ports), {port: "B" for port in ports}, tuple(devices))
+    """A gate case in CDL, read by the netlist step's own reader."""
+    return netlist.read_cdl(CASES / name, Path(name).stem, CASE_TEMPLATE)
 
 
 def read_diagram(name, circuit, folding):
@@ -446,10 +430,10 @@ def test_check_refuses_a_missing_diagram(template):
 
 def test_case_reader_refuses_a_garbled_case(tmp_path, monkeypatch):
     monkeypatch.setattr(sys.modules[__name__], "CASES", tmp_path)
-    (tmp_path / "cut.sp").write_text(".subckt cut A Y\nMN Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u nf=1\n")
-    with pytest.raises(ValueError):
+    (tmp_path / "cut.sp").write_text(".subckt cut A Y\n*.PININFO A:I Y:O\nMN Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1\n")
+    with pytest.raises(AgstixError, match="no .ENDS"):
         read_case("cut.sp")
-    with pytest.raises(FileNotFoundError):
+    with pytest.raises(AgstixError, match="does not exist"):
         read_case("absent.sp")
 
 
