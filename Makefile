@@ -10,12 +10,13 @@ PLATFORM := $(FLOW_HOME)/platforms/ihp-sg13g2
 PYTHON311 ?= /usr/bin/python3.11
 VENV := .venv
 # the checkout's own package comes first, so a planted fault in a copy of the project runs as patched
-AGSTIX := PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m agstix.cli
+PYTHON := PYTHONPATH=$(CURDIR) $(VENV)/bin/python
+AGSTIX := $(PYTHON) -m agstix.cli
 CELLS := $(shell sed -n 's/^  \(agstix_[a-z0-9_]*\):.*/\1/p' cells/library.yaml)
 
 export PDK_ROOT FLOW_HOME
 
-.PHONY: all setup build rules cells extract views test unit signoff budget review clean
+.PHONY: all setup build rules cells extract views test unit signoff sweep budget review clean
 
 all: build views
 
@@ -42,21 +43,29 @@ cells: setup
 extract: cells
 	signoff extract signoff/agstix.toml $(CELLS)
 
-# committed copies of the built views; run by hand before a commit, never by build or test
+# committed copies of the built views and reports; run by hand before a commit, never by build or test
 views:
 	@test -n "$$(ls build/views/cdl/*.cdl 2>/dev/null)" || { echo "views: nothing built; run make build first" >&2; exit 1; }
+	@test -f build/reports/sweep.md || { echo "views: no sweep report; run make sweep first" >&2; exit 1; }
 	mkdir -p views/cdl views/lef
 	cp build/views/cdl/*.cdl views/cdl/
 	cp build/views/lef/*.lef views/lef/
+	cp build/reports/sweep.md reports/
 
 # tests and sign-off
-test: build unit signoff
+test: build unit signoff sweep
 
 unit: setup
 	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m pytest tests
 
 signoff:
 	signoff run signoff/agstix.toml
+
+# inv at drives 1 to 16 in the drawn checks; the report is written even where a drive fails
+sweep: setup
+	$(PYTHON) -m agstix.sweep draw --out build/sweep
+	status=0; signoff run signoff/sweep.toml --only drc,lvs,abutment || status=$$?; \
+	$(PYTHON) -m agstix.sweep report --out build/sweep -o build/reports/sweep.md && exit $$status
 
 budget: setup
 	$(VENV)/bin/python -m agstix.budget --cells "$(CELLS)" -o reports/budget.md

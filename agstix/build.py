@@ -1,64 +1,64 @@
-"""One cell from its table row to GDS and LEF under build/."""
+"""Cells from their names to GDS, CDL and LEF under build/, each cell's three views written together."""
 
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import compact, draw, netlist, rules, stick, views
-from .circuit import Circuit
-from .template import Template
+from . import draw, files, netlist, synthesis
 
 
 @dataclass
 class Built:
     name: str
-    circuit: Circuit
-    placement: compact.Placement
+    cell: synthesis.Cell
     gds: Path
     lef: Path
     cdl: Path
 
     @property
+    def circuit(self):
+        return self.cell.circuit
+
+    @property
+    def placement(self):
+        return self.cell.placement
+
+    @property
     def width(self) -> int:
-        return self.placement.width
+        """Cell width in nanometres."""
+        return self.cell.placement.width
 
 
-def antenna(circuit: Circuit, placement: compact.Placement, template: Template) -> dict:
-    """Gate area on each input and drain diffusion area on each output, in square micrometres."""
-    lines = {}
-    for port, direction in circuit.directions.items():
-        if direction == "I":
-            area = sum(device.w * device.l for device in circuit.devices if device.gate == port)
-            lines[port] = [f"ANTENNAGATEAREA {area / 1e6:.4f} LAYER Metal1"]
-        elif direction == "O":
-            area = 0
-            for region in placement.regions:
-                if region.net != port:
-                    continue
-                column = region.left if region.left is not None else region.right
-                height = placement.finger_widths[region.row][column]
-                strip = next(s for s in placement.strips if s.row == region.row and s.first <= column <= s.last)
-                low = strip.left if region.left is None else placement.gates[region.left] + placement.gate_length
-                high = strip.right if region.right is None else placement.gates[region.right]
-                area += (high - low) * height
-            lines[port] = [f"ANTENNADIFFAREA {area / 1e6:.4f} LAYER Metal1"]
-    return lines
+def make(spec: netlist.Spec, rule_table=netlist.DEFAULT_RULES) -> synthesis.Cell:
+    """The cell of a resolved name, through the one path from module to cell."""
+    return synthesis.synthesise(netlist.module(spec), spec.scale, spec.name, spec.counts, rule_table, spec.source)
 
 
-def build(name: str, library: Path, rule_table: Path, writer: str = "klayout", out: Path = Path("build")) -> Built:
-    table = rules.load(rule_table)
-    template = Template(table)
-    cell = netlist.resolve(name, library)
+def paths(name: str, out: Path) -> dict:
+    out = Path(out)
+    return {"gds": out / "gds" / f"{name}.gds",
+            "cdl": out / "views" / "cdl" / f"{name}.cdl",
+            "lef": out / "views" / "lef" / f"{name}.lef"}
 
-    cdl = out / "views" / "cdl" / f"{cell}.cdl"
-    netlist.write_cdl(cell, cdl, library, rule_table)
-    circuit = netlist.read_cdl(cdl, cell, template)
 
-    diagram = stick.build_stick(circuit, template)
-    placement = compact.place(diagram, circuit, template)
-    drawing = draw.draw(placement, circuit, template)
+def write(cell: synthesis.Cell, out: Path, writer: str = "klayout") -> Built:
+    """GDS, CDL and LEF of a cell; where one cannot be written, none of them is."""
+    where = paths(cell.name, out)
+    write_gds = draw.gds_writer(cell.drawing, cell.table, writer)
+    drawn = []
 
-    gds = out / "gds" / f"{cell}.gds"
-    draw.write_gds(drawing, gds, table, writer)
-    lef = out / "views" / "lef" / f"{cell}.lef"
-    views.write_lef(gds, circuit, table, lef, antenna(circuit, placement, template))
-    return Built(cell, circuit, placement, gds, lef, cdl)
+    def gds(temporary):
+        write_gds(temporary)
+        drawn.append(temporary)
+
+    # the LEF is read back from the GDS just written, which the writers reach first
+    def lef(temporary):
+        temporary.write_text(cell.lef_from(drawn[0]))
+
+    files.write_together({where["gds"]: gds, where["cdl"]: lambda temporary: temporary.write_text(cell.cdl()),
+                          where["lef"]: lef})
+    return Built(cell.name, cell, where["gds"], where["lef"], where["cdl"])
+
+
+def build(name: str, library=netlist.DEFAULT_LIBRARY, rule_table=netlist.DEFAULT_RULES, writer: str = "klayout",
+          out: Path = Path("build")) -> Built:
+    return write(make(netlist.resolve(name, library), rule_table), out, writer)

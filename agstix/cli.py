@@ -17,24 +17,31 @@ def _rules(args):
     rules.write_table(Path(args.kit), Path(args.output), platform)
 
 
-def _netlist(args):
+def _resolve_all(names, library):
+    """Every name is resolved before any work, so that a bad one stops the command with nothing written."""
     from . import netlist
-    for name in args.cells:
-        cell = netlist.resolve(name, args.library)
-        netlist.write_cdl(cell, BUILD / "views" / "cdl" / f"{cell}.cdl", args.library, args.rules)
+    return [netlist.resolve(name, library) for name in names]
+
+
+def _netlist(args):
+    from . import build, files
+    for spec in _resolve_all(args.cells, args.library):
+        cell = build.make(spec, args.rules)
+        files.write_text(build.paths(cell.name, args.out)["cdl"], cell.cdl())
 
 
 def _stick(args):
-    from . import stick
-    text = stick.command(args.function, args.drive, args.library, args.rules)
+    from . import build
+    spec, = _resolve_all([f"{args.function}_{args.drive}"], args.library)
+    text = build.make(spec, args.rules).stick()
     if args.show:
-        print(text)
+        print(text, end="")
 
 
 def _build(args):
     from . import build
-    for name in args.cells:
-        build.build(name, library=args.library, rule_table=args.rules, writer=args.writer)
+    for spec in _resolve_all(args.cells, args.library):
+        build.write(build.make(spec, args.rules), args.out, args.writer)
 
 
 def main(argv=None):
@@ -50,17 +57,19 @@ def main(argv=None):
     command.set_defaults(run=_rules)
 
     command = commands.add_parser("netlist", help="write the CDL view of cells")
-    command.add_argument("cells", nargs="+")
+    command.add_argument("cells", nargs="+", help="names such as inv_6 or agstix_inv_6; any drive of a function can be named")
+    command.add_argument("--out", type=Path, default=BUILD, help="build folder (default: build)")
     command.set_defaults(run=_netlist)
 
     command = commands.add_parser("stick", help="fold, order and check the stick diagram of a cell")
-    command.add_argument("function", help="inv, buf or clkbuf")
+    command.add_argument("function", help="a function of the cell table, such as inv")
     command.add_argument("--drive", type=int, required=True)
     command.add_argument("--show", action="store_true", help="print the diagram")
     command.set_defaults(run=_stick)
 
-    command = commands.add_parser("build", help="draw cells into build/gds and write their LEF")
-    command.add_argument("cells", nargs="+")
+    command = commands.add_parser("build", help="draw cells into build/gds and write their CDL and LEF")
+    command.add_argument("cells", nargs="+", help="names such as inv_6 or agstix_inv_6; any drive of a function can be named")
+    command.add_argument("--out", type=Path, default=BUILD, help="build folder (default: build)")
     command.add_argument("--writer", choices=("klayout", "gdstk"), default="klayout")
     command.set_defaults(run=_build)
 
@@ -69,6 +78,10 @@ def main(argv=None):
         args.run(args)
     except AgstixError as error:
         print(f"agstix: error: {error}", file=sys.stderr)
+        return 2
+    except OSError as error:
+        where = f"{error.filename}: " if error.filename else ""
+        print(f"agstix: error: {where}{error.strerror or error}", file=sys.stderr)
         return 2
     return 0
 

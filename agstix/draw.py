@@ -2,9 +2,8 @@
 
 from dataclasses import dataclass
 from pathlib import Path
-import os
-import tempfile
 
+from . import files
 from .circuit import Circuit
 from .compact import Placement, SUPPLIES
 from .errors import AgstixError
@@ -192,23 +191,16 @@ def layer_numbers(rules) -> dict:
                                                   "pSD", "NWell", "prBoundary")}
 
 
-def write_gds(drawing: Drawing, path: Path, rules, writer: str = "klayout"):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
+def gds_writer(drawing: Drawing, rules, writer: str = "klayout"):
+    """A function that writes the drawing as GDS to the path it is given."""
+    if writer not in WRITERS:
+        raise AgstixError(f"unknown GDS writer {writer}")
     layers = layer_numbers(rules)
-    handle, temporary = tempfile.mkstemp(dir=path.parent, suffix=".gds")
-    os.close(handle)
-    try:
-        if writer == "klayout":
-            _write_klayout(drawing, temporary, layers)
-        elif writer == "gdstk":
-            _write_gdstk(drawing, temporary, layers)
-        else:
-            raise AgstixError(f"unknown GDS writer {writer}")
-        os.replace(temporary, path)
-    finally:
-        if os.path.exists(temporary):
-            os.unlink(temporary)
+    return lambda path: WRITERS[writer](drawing, str(path), layers)
+
+
+def write_gds(drawing: Drawing, path: Path, rules, writer: str = "klayout") -> Path:
+    return files.write_together({Path(path): gds_writer(drawing, rules, writer)})[0]
 
 
 def _write_klayout(drawing, path, layers):
@@ -222,6 +214,7 @@ def _write_klayout(drawing, path, layers):
     for label in drawing.labels:
         cell.shapes(index[label.layer]).insert(db.Text(label.text, db.Trans(label.x, label.y)))
     options = db.SaveLayoutOptions()
+    options.format = "GDS2"
     options.write_context_info = False
     layout.write(path, options)
 
@@ -238,3 +231,6 @@ def _write_gdstk(drawing, path, layers):
         layer, texttype = layers[label.layer]
         cell.add(gdstk.Label(label.text, (label.x / 1000, label.y / 1000), layer=layer, texttype=texttype))
     library.write_gds(path)
+
+
+WRITERS = {"klayout": _write_klayout, "gdstk": _write_gdstk}

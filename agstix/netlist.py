@@ -1,22 +1,24 @@
-"""The netlist step reads the cell table, writes each cell's CDL view from its Hdl21 generator and reads CDL back.
+"""The netlist step reads the cell table, makes each cell's Hdl21 module, exports CDL and reads CDL back.
 
-Every finger is a whole number of grid steps and the netlist's w is the finger count times that
-width, so the drawn total equals the schematic exactly. vlsirtools has no CDL writer, so the CDL
-view is Hdl21's SPICE export with a `*.PININFO` line added.
+The cell table gives each device's total width. The stick step folds it into fingers of whole grid
+steps, and the CDL is exported from the folded devices, so the drawn total equals the schematic
+exactly. vlsirtools has no CDL writer, so the CDL view is Hdl21's SPICE export with a `*.PININFO`
+line added.
 """
 
 import io
-import os
+import math
 import re
-import tempfile
+from dataclasses import dataclass
 from decimal import Decimal
+from fractions import Fraction
 from pathlib import Path
 
 import yaml
 
-from . import rules as rule_table
 from .circuit import MODELS, NMOS, PMOS, Circuit, Device
 from .errors import AgstixError
+from .stick import check_finger
 from .template import Template
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -24,11 +26,12 @@ DEFAULT_LIBRARY = ROOT / "cells" / "library.yaml"
 DEFAULT_RULES = ROOT / "rules" / "sg13g2.yaml"
 PREFIX = "agstix_"
 
-# stages of each function
-FUNCTIONS = {"inv": 1}
+# gate net of each stage, by function
+FUNCTIONS = {"inv": ("A",)}
 CELL_FIELDS = {"function", "drive", "l", "stages", "sizing", "partner", "lower_partner"}
 OPTIONAL_FIELDS = {"lower_partner"}
-STAGE_FIELDS = {"wp", "wn", "fingers"}
+STAGE_FIELDS = {"wp", "wn"}
+OPTIONAL_STAGE_FIELDS = {"fingers"}
 SIZING = ("starting", "studied")
 
 PIN_DIRECTIONS = ("I", "O", "B")
@@ -75,19 +78,20 @@ def _cell(path, name, entry):
     if sizing not in SIZING:
         raise AgstixError(f"{where}: sizing {sizing!r} is not one of {', '.join(SIZING)}")
 
-    stages, count = entry["stages"], FUNCTIONS[function]
+    stages, count = entry["stages"], len(FUNCTIONS[function])
     if not isinstance(stages, list) or len(stages) != count:
         raise AgstixError(f"{where}: stages must be a list of {count} for function {function}")
     sized = []
     for index, stage in enumerate(stages, 1):
         at = f"{where} stage {index}"
-        if not isinstance(stage, dict) or set(stage) != STAGE_FIELDS:
-            raise AgstixError(f"{at} must give exactly {', '.join(sorted(STAGE_FIELDS))}")
+        if not isinstance(stage, dict) or not STAGE_FIELDS <= set(stage) <= STAGE_FIELDS | OPTIONAL_STAGE_FIELDS:
+            raise AgstixError(f"{at} must give {' and '.join(sorted(STAGE_FIELDS))}, and may give fingers")
         sized.append({
             "wp": _nanometres(f"{at} wp", stage["wp"]),
             "wn": _nanometres(f"{at} wn", stage["wn"]),
-            "fingers": _whole(f"{at} fingers", stage["fingers"]),
         })
+        if "fingers" in stage:
+            sized[-1]["fingers"] = _whole(f"{at} fingers", stage["fingers"])
 
     return {
         "function": function,
@@ -120,80 +124,27 @@ def load_library(path=DEFAULT_LIBRARY) -> dict:
     return library
 
 
-def _full_name(name: str, library: dict, library_path) -> str:
-    full = name if name.startswith(PREFIX) else PREFIX + name
-    if full not in library:
-        raise AgstixError(f"unknown cell {name}; {library_path} has {', '.join(sorted(library))}")
-    return full
+@dataclass(frozen=True)
+class Spec:
+    """A cell to build: its generator's sizes, the scale to apply, and where they come from."""
+
+    name: str
+    function: str
+    drive: int
+    l: int
+    stages: tuple
+    scale: Fraction
+    source: str
+
+    @property
+    def counts(self) -> dict:
+        """Finger counts that the table sets, by gate net; none for a drive scaled from another row."""
+        if self.scale != 1:
+            return {}
+        return {FUNCTIONS[self.function][index]: stage["fingers"]
+                for index, stage in enumerate(self.stages) if "fingers" in stage}
 
 
-def resolve(name: str, library_path=DEFAULT_LIBRARY) -> str:
-    """The full cell name for `agstix_inv_6` or its short form `inv_6`."""
-    return _full_name(name, load_library(library_path), library_path)
-
-
-# fingers
-def preferred_fingers(wp_nm: int, wn_nm: int, template: Template) -> int:
-    """The least finger count at which both rows' fingers fit, made even when above one."""
-    counts = []
-    for row, total in (("p", wp_nm), ("n", wn_nm)):
-        if total <= 0:
-            raise AgstixError(f"a {row.upper()} width of {total} nm cannot be folded")
-        counts.append(-(-total // template.max_finger(row)))
-    fingers = max(counts)
-
-    # An even count puts the output on shared inner drains.
-    if fingers > 1 and fingers % 2:
-        fingers += 1
-    return fingers
-
-
-def finger_width(total_nm: int, fingers: int, grid: int) -> int:
-    """One finger of a total split into equal fingers, rounded to the nearest grid step (halves up)."""
-    if fingers < 1 or grid < 1 or total_nm <= 0:
-        raise AgstixError(f"{total_nm} nm cannot be split into {fingers} fingers on a {grid} nm grid")
-    return (2 * total_nm + fingers * grid) // (2 * fingers * grid) * grid
-
-
-def check_finger(width_nm: int, row: str, template: Template) -> int:
-    """Refuse a finger that is off the grid, narrower than Act.a or wider than its row holds."""
-    least, most = template.min_finger(), template.max_finger(row)
-    if width_nm % template.grid:
-        raise AgstixError(f"a {row.upper()} finger of {width_nm} nm is not a whole multiple of the {template.grid} nm grid")
-    if width_nm < least:
-        raise AgstixError(f"a {row.upper()} finger of {width_nm} nm is narrower than the kit's minimum of {least} nm (Act.a)")
-    if width_nm > most:
-        raise AgstixError(f"a {row.upper()} finger of {width_nm} nm is wider than the {most} nm that the {row.upper()} row holds")
-    return width_nm
-
-
-# Hdl21 module
-def _stage(stage: dict, length: int, template: Template):
-    from cells.inverter import Stage
-
-    fingers = stage["fingers"]
-    widths = {}
-    for row, total in (("p", stage["wp"]), ("n", stage["wn"])):
-        width = finger_width(total, fingers, template.grid)
-        widths[row] = fingers * check_finger(width, row, template)
-    return Stage(wp=widths["p"], wn=widths["n"], fingers=fingers, l=length)
-
-
-def module(cell: str, library_path=DEFAULT_LIBRARY, rules_path=DEFAULT_RULES):
-    """The Hdl21 module of a cell, with every finger on the grid."""
-    from cells.inverter import inverter
-
-    library = load_library(library_path)
-    name = _full_name(cell, library, library_path)
-    entry = library[name]
-    template = Template(rule_table.load(rules_path))
-    stages = [_stage(stage, entry["l"], template) for stage in entry["stages"]]
-    if entry["function"] == "inv":
-        return inverter(name, stages[0])
-    raise AgstixError(f"{name}: no generator for function {entry['function']}")
-
-
-# CDL view
 def _source(library_path) -> str:
     path = Path(library_path).resolve()
     try:
@@ -202,10 +153,63 @@ def _source(library_path) -> str:
         return str(path)
 
 
-def cdl_text(cell: str, library_path=DEFAULT_LIBRARY, rules_path=DEFAULT_RULES) -> str:
+def _split(name: str):
+    """Function and drive of agstix_FUNCTION_DRIVE or FUNCTION_DRIVE, or None."""
+    short = name.removeprefix(PREFIX)
+    function, _, drive = short.rpartition("_")
+    if not function or not re.fullmatch(r"-?\d+", drive):
+        return None
+    return function, int(drive)
+
+
+def nearest_drive(drive: int, listed) -> int:
+    """The listed drive nearest on a log scale, the lower one on a tie."""
+    return min(sorted(listed), key=lambda other: abs(math.log(other / drive)))
+
+
+def resolve(name: str, library_path=DEFAULT_LIBRARY) -> Spec:
+    """The cell `agstix_inv_6` or `inv_6`: its table row, or for any other drive the nearest row scaled."""
+    library = load_library(library_path)
+    full = name if name.startswith(PREFIX) else PREFIX + name
+    source = _source(library_path)
+    if full in library:
+        entry = library[full]
+        return Spec(full, entry["function"], entry["drive"], entry["l"], tuple(entry["stages"]), Fraction(1), source)
+
+    split = _split(name)
+    if split is None:
+        raise AgstixError(f"unknown cell {name}; {source} has {', '.join(sorted(library))}, "
+                          "and other drives are named like inv_5")
+    function, drive = split
+    if function not in FUNCTIONS:
+        raise AgstixError(f"unknown cell {name}: there is no generator for function {function}; "
+                          f"there are generators for {', '.join(FUNCTIONS)}")
+    listed = {entry["drive"]: cell for cell, entry in library.items() if entry["function"] == function}
+    if drive < 1:
+        raise AgstixError(f"unknown cell {name}: drive {drive} is below 1; "
+                          f"{source} lists {function} at drives {', '.join(map(str, sorted(listed)))}")
+    if not listed:
+        raise AgstixError(f"unknown cell {name}: {source} has no row of function {function} to scale from")
+    row = listed[nearest_drive(drive, listed)]
+    entry = library[row]
+    return Spec(PREFIX + f"{function}_{drive}", function, drive, entry["l"], tuple(entry["stages"]),
+                Fraction(drive, entry["drive"]), f"{source}, {row} scaled to drive {drive}")
+
+
+def module(spec: Spec):
+    """The Hdl21 module of a cell at its table row's sizes, before any scaling or folding."""
+    if spec.function == "inv":
+        from cells.inverter import Stage, inverter
+        stage = spec.stages[0]
+        return inverter(spec.name, Stage(wp=stage["wp"], wn=stage["wn"], l=spec.l))
+    raise AgstixError(f"{spec.name}: no generator for function {spec.function}")
+
+
+# CDL view
+def cdl_text(cell_module, source: str) -> str:
+    """Hdl21's SPICE export of a module, with a header line and a PININFO line."""
     import hdl21 as h
 
-    cell_module = module(cell, library_path, rules_path)
     stream = io.StringIO()
     h.netlist(cell_module, stream, fmt="spice")
     lines = stream.getvalue().splitlines()
@@ -224,28 +228,8 @@ def cdl_text(cell: str, library_path=DEFAULT_LIBRARY, rules_path=DEFAULT_RULES) 
 
     pininfo = "*.PININFO " + " ".join(f"{port}:{PIN_LETTERS[cell_module.ports[port].direction.name]}" for port in ports)
     lines.insert(end, pininfo)
-    lines.insert(0, f"* Generated by `agstix netlist` from {_source(library_path)}")
+    lines.insert(0, f"* Generated by agstix from {source}")
     return "\n".join(lines) + "\n"
-
-
-def _write_atomic(path: Path, text: str):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".tmp")
-    try:
-        with os.fdopen(handle, "w") as stream:
-            stream.write(text)
-        os.chmod(temporary, 0o644)
-        os.replace(temporary, path)
-    except BaseException:
-        if os.path.exists(temporary):
-            os.unlink(temporary)
-        raise
-
-
-def write_cdl(cell: str, path, library_path=DEFAULT_LIBRARY, rules_path=DEFAULT_RULES) -> Path:
-    path = Path(path)
-    _write_atomic(path, cdl_text(cell, library_path, rules_path))
-    return path
 
 
 # CDL reader

@@ -4,11 +4,9 @@ The gap check below finds the least number of diffusion breaks with its own exha
 It shares no code with the ordering, so that one fault cannot pass a bad order.
 """
 
-import tempfile
 from collections import Counter, defaultdict
 from dataclasses import replace
 from functools import cache
-from pathlib import Path
 
 from .circuit import MODELS, Circuit, Finger, Stick
 from .errors import AgstixError
@@ -25,14 +23,48 @@ class StickError(AgstixError):
 
 # folding
 
-def fold(circuit: Circuit, template) -> dict:
+def preferred_fingers(totals, template) -> int:
+    """The least finger count at which every (row, total width) fits its row, made even when above one."""
+    counts = []
+    for row, total in totals:
+        if total <= 0:
+            raise StickError(f"a {row.upper()} width of {total} nm cannot be folded")
+        counts.append(-(-total // template.max_finger(row)))
+    fingers = max(counts)
+
+    # An even count puts the output on shared inner drains.
+    if fingers > 1 and fingers % 2:
+        fingers += 1
+    return fingers
+
+
+def finger_width(total_nm: int, fingers: int, grid: int) -> int:
+    """One finger of a total split into equal fingers, rounded to the nearest grid step (halves up)."""
+    if fingers < 1 or grid < 1 or total_nm <= 0:
+        raise StickError(f"{total_nm} nm cannot be split into {fingers} fingers on a {grid} nm grid")
+    return (2 * total_nm + fingers * grid) // (2 * fingers * grid) * grid
+
+
+def check_finger(width_nm: int, row: str, template) -> int:
+    """Refuse a finger that is off the grid, narrower than Act.a or wider than its row holds."""
+    least, most = template.min_finger(), template.max_finger(row)
+    if width_nm % template.grid:
+        raise StickError(f"a {row.upper()} finger of {width_nm} nm is not a whole multiple of the {template.grid} nm grid")
+    if width_nm < least:
+        raise StickError(f"a {row.upper()} finger of {width_nm} nm is narrower than the kit's minimum of {least} nm (Act.a)")
+    if width_nm > most:
+        raise StickError(f"a {row.upper()} finger of {width_nm} nm is wider than the {most} nm that the {row.upper()} row holds")
+    return width_nm
+
+
+def _checked_devices(circuit: Circuit):
     if not circuit.devices:
         raise StickError(f"{circuit.name} has no devices to fold")
-    grid = template.grid
-    folding = {}
+    names = set()
     for device in circuit.devices:
-        if device.name in folding:
+        if device.name in names:
             raise StickError(f"{circuit.name}: device {device.name} appears twice")
+        names.add(device.name)
         if device.model not in MODELS:
             raise StickError(f"{device.name}: model {device.model} is neither {' nor '.join(MODELS)}")
         if not isinstance(device.fingers, int) or device.fingers < 1:
@@ -40,14 +72,61 @@ def fold(circuit: Circuit, template) -> dict:
         if not isinstance(device.w, int) or device.w <= 0:
             raise StickError(f"{device.name}: width {device.w!r} is not a positive whole number of nanometres")
 
+
+def fold(circuit: Circuit, template, counts: dict | None = None) -> Circuit:
+    """Each device's total width split into equal fingers on the grid, as few as the rows hold.
+
+    Every device on one gate net gets the same count, so that each gate column holds one P and one
+    N finger. `counts` sets the count of a gate net instead; its fingers must still fit their rows.
+    """
+    _checked_devices(circuit)
+    counts = dict(counts or {})
+    gates = {device.gate for device in circuit.devices}
+    for gate, count in counts.items():
+        if gate not in gates:
+            raise StickError(f"{circuit.name}: a finger count is given for {gate}, which is no gate net of the cell")
+        if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+            raise StickError(f"{circuit.name}: the finger count {count!r} of gate net {gate} is not a whole number of at least 1")
+    for device in circuit.devices:
+        if device.fingers != 1:
+            raise StickError(f"{device.name} is folded already ({device.fingers} fingers); give its total width as one device")
+
+    # every finger carries contacts on both sides, since no dogbone diffusion is drawn
+    rules = template.rules
+    contacted = rules.nm("Cnt.a") + 2 * rules.nm("Cnt.c")
+
+    folded = []
+    for device in circuit.devices:
+        gate = device.gate
+        if gate not in counts:
+            counts[gate] = preferred_fingers([(other.row, other.w) for other in circuit.devices if other.gate == gate], template)
+        fingers = counts[gate]
+        where = f"{circuit.name}: {device.name} ({device.w} nm in {fingers} fingers)"
+        try:
+            width = check_finger(finger_width(device.w, fingers, template.grid), device.row, template)
+        except StickError as error:
+            raise StickError(f"{where}: {error}") from None
+        if width < contacted:
+            raise StickError(f"{where}: a finger of {width} nm is narrower than the {contacted} nm that holds a contact "
+                             "(Cnt.a and Cnt.c on both sides)")
+        folded.append(replace(device, w=width * fingers, fingers=fingers))
+    return replace(circuit, devices=tuple(folded))
+
+
+def finger_widths(circuit: Circuit, template) -> dict:
+    """The finger widths of each device of a folded circuit, checked against the grid and the rows."""
+    _checked_devices(circuit)
+    grid = template.grid
+    widths = {}
+    for device in circuit.devices:
         width, rest = divmod(device.w, device.fingers)
         if rest or width % grid:
             raise StickError(f"{device.name}: {device.w} nm does not split into {device.fingers} equal fingers on the {grid} nm grid")
         low, high = template.min_finger(), template.max_finger(device.row)
         if not low <= width <= high:
             raise StickError(f"{device.name}: a finger of {width} nm is outside the {device.row.upper()} row's {low} to {high} nm")
-        folding[device.name] = [width] * device.fingers
-    return folding
+        widths[device.name] = [width] * device.fingers
+    return widths
 
 
 # ordering
@@ -418,7 +497,8 @@ def check(stick: Stick, circuit: Circuit, folding: dict) -> int:
 # the whole step
 
 def build_stick(circuit: Circuit, template) -> Stick:
-    folding = fold(circuit, template)
+    """Order and check the columns of a folded circuit."""
+    folding = finger_widths(circuit, template)
     stick = order(circuit, folding)
     check(stick, circuit, folding)
     return stick
@@ -461,16 +541,3 @@ def show(stick: Stick) -> str:
         cells = "  ".join(text.center(width) for text, width in zip(lines[name], widths))
         drawn.append(f"{label}  {cells}".rstrip())
     return "\n".join(drawn) + "\n"
-
-
-def command(function, drive, library_path, rules_path) -> str:
-    from . import netlist, rules
-    from .template import Template
-
-    template = Template(rules.load(rules_path))
-    cell = f"agstix_{function}_{drive}"
-    with tempfile.TemporaryDirectory(prefix="agstix-stick-") as folder:
-        path = Path(folder) / f"{cell}.cdl"
-        netlist.write_cdl(cell, path, library_path, rules_path)
-        circuit = netlist.read_cdl(path, cell, template)
-    return show(build_stick(circuit, template))

@@ -1,9 +1,8 @@
 """The LEF abstract, read back from the written GDS so that it describes what was drawn."""
 
 from pathlib import Path
-import os
-import tempfile
 
+from . import files
 from .circuit import Circuit
 from .errors import AgstixError
 
@@ -57,7 +56,7 @@ def read_metal(gds: Path, cell_name: str, rules) -> tuple:
     return size, named, unnamed
 
 
-def write_lef(gds: Path, circuit: Circuit, rules, path: Path, antenna: dict | None = None):
+def lef_text(gds: Path, circuit: Circuit, rules, antenna: dict | None = None) -> str:
     size, named, unnamed = read_metal(gds, circuit.name, rules)
     if size.left != 0 or size.bottom != 0:
         raise AgstixError(f"{circuit.name}: prBoundary does not start at the origin")
@@ -99,10 +98,8 @@ def write_lef(gds: Path, circuit: Circuit, rules, path: Path, antenna: dict | No
         lines += [f"      RECT {' '.join(_um(value) for value in box)} ;" for box in _rectangles(unnamed)]
         lines.append("  END")
     lines += [f"END {circuit.name}", "", "END LIBRARY", ""]
+    return "\n".join(lines)
 
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(dir=path.parent, suffix=".lef")
-    with os.fdopen(handle, "w") as stream:
-        stream.write("\n".join(lines))
-    os.replace(temporary, path)
+
+def write_lef(gds: Path, circuit: Circuit, rules, path: Path, antenna: dict | None = None) -> Path:
+    return files.write_text(path, lef_text(gds, circuit, rules, antenna))

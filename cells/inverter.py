@@ -9,22 +9,21 @@ from agstix.errors import AgstixError
 
 @h.paramclass
 class Stage:
-    wp = h.Param(dtype=int, desc="PMOS width summed over its fingers, nm")
-    wn = h.Param(dtype=int, desc="NMOS width summed over its fingers, nm")
-    fingers = h.Param(dtype=int, desc="gate fingers of each device", default=1)
+    wp = h.Param(dtype=int, desc="PMOS width, nm")
+    wn = h.Param(dtype=int, desc="NMOS width, nm")
     l = h.Param(dtype=int, desc="gate length, nm", default=130)
 
 
-def mos_params(width: int, stage: Stage) -> IhpMosParams:
-    if stage.fingers < 1 or width <= 0 or width % stage.fingers:
-        raise AgstixError(f"a width of {width} nm does not split into {stage.fingers} equal whole-nanometre fingers")
+def mos_params(width: int, length: int) -> IhpMosParams:
+    if width <= 0 or length <= 0:
+        raise AgstixError(f"a device of {width} nm by {length} nm cannot be drawn")
 
     # Bare numbers would be netlisted as metres, so every length carries its prefix.
-    return IhpMosParams(w=width * h.prefix.n, l=stage.l * h.prefix.n, ng=stage.fingers)
+    return IhpMosParams(w=width * h.prefix.n, l=length * h.prefix.n)
 
 
 def inverter(name: str, stage: Stage) -> h.Module:
-    """An inverter module named after its cell.
+    """An inverter module named after its cell, each device one unfolded transistor.
 
     This is a plain function rather than an `h.generator`, because Hdl21 appends a hash of the
     parameters to a generated module's name and the CDL subcircuit must carry the cell name.
@@ -36,6 +35,6 @@ def inverter(name: str, stage: Stage) -> h.Module:
     cell.VSS = h.Inout()
 
     # The SPICE netlister prefixes instance names with x, so these are xp and xn in the CDL.
-    cell.p = LV_PMOS(mos_params(stage.wp, stage))(d=cell.Y, g=cell.A, s=cell.VDD, b=cell.VDD)
-    cell.n = LV_NMOS(mos_params(stage.wn, stage))(d=cell.Y, g=cell.A, s=cell.VSS, b=cell.VSS)
+    cell.p = LV_PMOS(mos_params(stage.wp, stage.l))(d=cell.Y, g=cell.A, s=cell.VDD, b=cell.VDD)
+    cell.n = LV_NMOS(mos_params(stage.wn, stage.l))(d=cell.Y, g=cell.A, s=cell.VSS, b=cell.VSS)
     return cell

@@ -1,8 +1,15 @@
+import os
+import re
+import shutil
+import stat
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 import yaml
 
+from agstix import build, views
 from agstix.cli import main
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -14,19 +21,139 @@ def written(folder: Path) -> list:
     return sorted(str(path.relative_to(folder)) for path in folder.rglob("*") if path.is_file())
 
 
+def run(*arguments):
+    return main(["--library", str(LIBRARY), "--rules", str(RULES), *arguments])
+
+
 def test_build_writes_gds_cdl_and_lef(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
-    assert main(["--library", str(LIBRARY), "--rules", str(RULES), "build", "inv_1"]) == 0
+    assert run("build", "inv_1") == 0
     assert written(tmp_path) == ["build/gds/agstix_inv_1.gds", "build/views/cdl/agstix_inv_1.cdl",
                                  "build/views/lef/agstix_inv_1.lef"]
 
 
-def test_unknown_cell_stops_with_a_message_and_writes_nothing(tmp_path, monkeypatch, capsys):
+def test_built_views_share_one_file_mode(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
-    assert main(["--library", str(LIBRARY), "--rules", str(RULES), "build", "inv_5"]) == 2
-    assert "unknown cell inv_5" in capsys.readouterr().err
+    old = os.umask(0o022)
+    try:
+        assert run("build", "inv_1") == 0
+    finally:
+        os.umask(old)
+    modes = {name: stat.S_IMODE((tmp_path / name).stat().st_mode) for name in written(tmp_path)}
+    assert set(modes.values()) == {0o644}, modes
+
+
+# names
+
+@pytest.mark.parametrize("bad, message", [
+    ("inv_0", "drive 0 is below 1; .* lists inv at drives 1, 6"),
+    ("inv_-2", "drive -2 is below 1"),
+    ("xor_2", "no generator for function xor; there are generators for inv"),
+    ("inverter", "unknown cell inverter"),
+])
+def test_a_bad_name_stops_the_build_before_any_cell_is_written(tmp_path, monkeypatch, capsys, bad, message):
+    monkeypatch.chdir(tmp_path)
+    assert run("build", "inv_1", bad) == 2
+    error = capsys.readouterr().err
+    assert error.startswith("agstix: error: ") and "Traceback" not in error
+    assert re.search(message, error), error
     assert written(tmp_path) == []
 
+
+def test_any_drive_of_a_function_can_be_built(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    assert run("build", "inv_7") == 0
+    cdl = (tmp_path / "build" / "views" / "cdl" / "agstix_inv_7.cdl").read_text()
+    assert "agstix_inv_6 scaled to drive 7" in cdl
+    # 6.72 um times 7/6 in eight fingers of 0.98 um
+    assert "w='7840n'" in cdl and "ng='8'" in cdl
+
+
+def test_stick_shows_a_drive_the_table_does_not_list(capsys):
+    assert run("stick", "inv", "--drive", "5", "--show") == 0
+    out = capsys.readouterr().out
+    assert out.startswith("agstix_inv_5: 6 columns, 0 diffusion breaks")
+    # 5.60 um and 3.70 um in six fingers
+    assert out.count("[0.935]") == 6 and out.count("[0.615]") == 6
+
+
+def test_stick_refuses_a_drive_below_one(capsys):
+    assert run("stick", "inv", "--drive", "0", "--show") == 2
+    assert "drive 0 is below 1" in capsys.readouterr().err
+
+
+# outputs that cannot be written
+
+def test_an_output_under_a_file_is_refused_with_nothing_written(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "build").write_text("a file where the build folder should be\n")
+    assert run("build", "inv_1") == 2
+    error = capsys.readouterr().err
+    assert "cannot write build/gds/agstix_inv_1.gds" in error and "Traceback" not in error
+    assert written(tmp_path) == ["build"]
+
+
+def test_a_rule_table_under_a_file_is_refused(tmp_path, capsys):
+    (tmp_path / "rules").write_text("a file\n")
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+    platform = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "ihp-sg13g2"
+    assert main(["rules", "--kit", str(kit), "--platform", str(platform), "-o", str(tmp_path / "rules" / "sg13g2.yaml")]) == 2
+    error = capsys.readouterr().err
+    assert error.startswith("agstix: error: ") and "rules" in error
+    assert written(tmp_path) == ["rules"]
+
+
+def _read_only_build(folder: Path) -> list:
+    """The command prefix that runs agstix with folder/build read-only, for root too."""
+    (folder / "build").mkdir()
+    if os.geteuid() != 0:
+        (folder / "build").chmod(0o555)
+        return []
+    # Root writes through a read-only mode, so the folder is mounted read-only in a mount namespace of its own.
+    unshare = shutil.which("unshare")
+    if unshare is None:
+        pytest.fail("running as root and unshare is missing, so no folder can be made read-only")
+    return [unshare, "--mount", "sh", "-c", 'mount --bind build build && mount -o remount,bind,ro build && exec "$@"', "sh"]
+
+
+def test_a_read_only_build_folder_is_refused_with_nothing_written(tmp_path):
+    prefix = _read_only_build(tmp_path)
+    command = [*prefix, sys.executable, "-m", "agstix.cli", "--library", str(LIBRARY), "--rules", str(RULES), "build", "inv_1"]
+    result = subprocess.run(command, cwd=tmp_path, env=dict(os.environ, PYTHONPATH=str(ROOT)),
+                            capture_output=True, text=True, timeout=120)
+    (tmp_path / "build").chmod(0o755)
+    assert result.returncode == 2, result.stderr
+    assert "agstix: error: cannot write build/gds/agstix_inv_1.gds" in result.stderr
+    assert "Traceback" not in result.stderr
+    assert written(tmp_path) == []
+
+
+def test_a_failure_between_gds_and_lef_leaves_no_view(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+
+    def broken(*arguments, **options):
+        raise OSError(28, "No space left on device")
+
+    monkeypatch.setattr(views, "lef_text", broken)
+    assert run("build", "inv_1") == 2
+    assert "cannot write build/views/lef/agstix_inv_1.lef: No space left on device" in capsys.readouterr().err
+    assert written(tmp_path) == []
+
+
+def test_a_failed_build_keeps_the_views_of_the_last_good_one(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    assert run("build", "inv_1") == 0
+    before = {name: (tmp_path / name).read_bytes() for name in written(tmp_path)}
+
+    def broken(*arguments, **options):
+        raise OSError(28, "No space left on device")
+
+    monkeypatch.setattr(views, "lef_text", broken)
+    assert run("build", "inv_1") == 2
+    assert {name: (tmp_path / name).read_bytes() for name in written(tmp_path)} == before
+
+
+# rule tables
 
 def _without(table):
     del table["rules"]["Cnt.f"]

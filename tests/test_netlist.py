@@ -3,11 +3,12 @@ import os
 import re
 import shutil
 import subprocess
+from fractions import Fraction
 from pathlib import Path
 
 import pytest
 
-from agstix import cli, netlist, rules
+from agstix import build, cli, netlist, rules, stick
 from agstix.circuit import NMOS, PMOS
 from agstix.errors import AgstixError
 from agstix.template import Template
@@ -29,17 +30,22 @@ def library():
     return netlist.load_library(LIBRARY)
 
 
+def write_cdl(cell, path, library_path=LIBRARY):
+    path.write_text(build.make(netlist.resolve(cell, library_path)).cdl())
+    return path
+
+
 @pytest.fixture(scope="module")
 def written(tmp_path_factory, library):
     folder = tmp_path_factory.mktemp("cdl")
-    return {cell: netlist.write_cdl(cell, folder / f"{cell}.cdl", LIBRARY) for cell in library}
+    return {cell: write_cdl(cell, folder / f"{cell}.cdl") for cell in library}
 
 
 # cell table
 def test_library_lists_both_inverters(library):
     assert sorted(library) == ["agstix_inv_1", "agstix_inv_6"]
-    assert library["agstix_inv_1"]["stages"] == [{"wp": 1120, "wn": 740, "fingers": 1}]
-    assert library["agstix_inv_6"]["stages"] == [{"wp": 6720, "wn": 4440, "fingers": 6}]
+    assert library["agstix_inv_1"]["stages"] == [{"wp": 1120, "wn": 740}]
+    assert library["agstix_inv_6"]["stages"] == [{"wp": 6720, "wn": 4440}]
     assert all(entry["l"] == 130 and entry["function"] == "inv" for entry in library.values())
 
 
@@ -63,10 +69,12 @@ def test_partners_are_the_nearest_kit_drive_on_a_log_scale(library):
             assert entry["lower_partner"] == f"sg13g2_inv_{lower[-1]}"
 
 
-def test_library_finger_counts_follow_the_preferred_rule(library, template):
+def test_cdl_finger_counts_follow_the_preferred_rule(written, library, template):
     for name, entry in library.items():
-        for stage in entry["stages"]:
-            assert stage["fingers"] == netlist.preferred_fingers(stage["wp"], stage["wn"], template), name
+        circuit = netlist.read_cdl(written[name], name, template)
+        stage = entry["stages"][0]
+        counts = {device.fingers for device in circuit.devices}
+        assert counts == {stick.preferred_fingers([("p", stage["wp"]), ("n", stage["wn"])], template)}, name
 
 
 @pytest.mark.parametrize("case, message", [
@@ -86,82 +94,44 @@ def test_missing_library_is_refused(tmp_path):
 
 # names
 def test_resolve_takes_full_and_short_names():
-    assert netlist.resolve("agstix_inv_6", LIBRARY) == "agstix_inv_6"
-    assert netlist.resolve("inv_6", LIBRARY) == "agstix_inv_6"
+    assert netlist.resolve("agstix_inv_6", LIBRARY).name == "agstix_inv_6"
+    assert netlist.resolve("inv_6", LIBRARY).name == "agstix_inv_6"
+    assert netlist.resolve("inv_6", LIBRARY).scale == 1
 
 
 def test_unknown_cell_lists_the_known_cells():
-    with pytest.raises(AgstixError, match="unknown cell inv_5; .* has agstix_inv_1, agstix_inv_6"):
-        netlist.resolve("inv_5", LIBRARY)
+    with pytest.raises(AgstixError, match="unknown cell inv; .* has agstix_inv_1, agstix_inv_6"):
+        netlist.resolve("inv", LIBRARY)
 
 
-# finger counts
-def test_preferred_fingers_at_and_past_the_row_limits(template):
-    p, n, grid = template.max_finger("p"), template.max_finger("n"), template.grid
-    assert netlist.preferred_fingers(1120, 740, template) == 1
-    assert netlist.preferred_fingers(p, n, template) == 1
-    assert netlist.preferred_fingers(p + grid, 740, template) == 2
-    assert netlist.preferred_fingers(1120, n + grid, template) == 2
+@pytest.mark.parametrize("drive, row", [(2, 1), (3, 6), (5, 6), (7, 6), (16, 6)])
+def test_other_drives_scale_the_nearest_row_on_a_log_scale(drive, row):
+    spec = netlist.resolve(f"inv_{drive}", LIBRARY)
+    assert (spec.name, spec.drive, spec.scale) == (f"agstix_inv_{drive}", drive, Fraction(drive, row))
+    assert spec.source.endswith(f"agstix_inv_{row} scaled to drive {drive}")
+    assert spec.counts == {}
 
 
-def test_preferred_fingers_takes_the_row_that_needs_more(template):
-    p, n = template.max_finger("p"), template.max_finger("n")
-    assert netlist.preferred_fingers(3 * p, 740, template) == 4
-    assert netlist.preferred_fingers(1120, 5 * n, template) == 6
-    assert netlist.preferred_fingers(5 * p, 3 * n, template) == 6
-    assert netlist.preferred_fingers(3 * p, 5 * n, template) == 6
-    assert netlist.preferred_fingers(3 * p, 2 * n, template) == 4
-    assert netlist.preferred_fingers(2 * p, 3 * n, template) == 4
+def test_nearest_drive_takes_the_lower_on_a_tie_in_either_order():
+    # 2 lies as far from 1 as from 4 on a log scale
+    assert netlist.nearest_drive(2, [1, 4]) == 1
+    assert netlist.nearest_drive(2, [4, 1]) == 1
+    assert netlist.nearest_drive(3, [1, 4]) == 4
+    assert netlist.nearest_drive(3, [4, 1]) == 4
 
 
-def test_preferred_fingers_refuses_no_width(template):
-    with pytest.raises(AgstixError, match="cannot be folded"):
-        netlist.preferred_fingers(0, 740, template)
+def test_a_listed_row_keeps_its_finger_override():
+    spec = netlist.resolve("inv_6", CASES / "library_uneven.yaml")
+    assert spec.counts == {"A": 6}
+    assert netlist.resolve("inv_7", CASES / "library_uneven.yaml").counts == {}
 
 
-# finger widths
-@pytest.mark.parametrize("total, fingers, width", [
-    (6720, 6, 1120),
-    (5625, 6, 940),
-    (5628, 6, 940),
-    (5620, 6, 935),
-    (740, 3, 245),
-])
-def test_finger_width_rounds_to_the_nearest_grid_step(total, fingers, width):
-    assert netlist.finger_width(total, fingers, 5) == width
-
-
+# fingers
 def test_uneven_totals_are_drawn_and_netlisted_alike(tmp_path, template):
-    circuit = netlist.read_cdl(netlist.write_cdl("inv_6", tmp_path / "inv_6.cdl", CASES / "library_uneven.yaml"),
+    circuit = netlist.read_cdl(write_cdl("inv_6", tmp_path / "inv_6.cdl", CASES / "library_uneven.yaml"),
                                "agstix_inv_6", template)
     assert circuit.device("xp").w == 5640
     assert circuit.device("xn").w == 4410
-
-
-@pytest.mark.parametrize("total, fingers", [(0, 1), (740, 0)])
-def test_finger_width_refuses_nothing_to_split(total, fingers):
-    with pytest.raises(AgstixError, match="cannot be split"):
-        netlist.finger_width(total, fingers, 5)
-
-
-@pytest.mark.parametrize("row", ["p", "n"])
-def test_finger_at_its_limits_is_accepted(template, row):
-    for width in (template.min_finger(), template.max_finger(row)):
-        assert netlist.check_finger(width, row, template) == width
-
-
-@pytest.mark.parametrize("row", ["p", "n"])
-def test_finger_one_step_past_its_limits_is_refused(template, row):
-    least, most, grid = template.min_finger(), template.max_finger(row), template.grid
-    with pytest.raises(AgstixError, match=f"{least - grid} nm is narrower than the kit's minimum of {least} nm"):
-        netlist.check_finger(least - grid, row, template)
-    with pytest.raises(AgstixError, match=f"{most + grid} nm is wider than the {most} nm"):
-        netlist.check_finger(most + grid, row, template)
-
-
-def test_finger_off_the_grid_is_refused(template):
-    with pytest.raises(AgstixError, match="742 nm is not a whole multiple of the 5 nm grid"):
-        netlist.check_finger(742, "n", template)
 
 
 # CDL view
@@ -175,21 +145,22 @@ def test_cdl_reads_back_to_the_library(written, library, template):
         p, n = circuit.device("xp"), circuit.device("xn")
         assert (p.model, p.drain, p.gate, p.source, p.bulk) == (PMOS, "Y", "A", "VDD", "VDD")
         assert (n.model, n.drain, n.gate, n.source, n.bulk) == (NMOS, "Y", "A", "VSS", "VSS")
-        assert (p.w, n.w, p.fingers, n.fingers, p.l, n.l) == (stage["wp"], stage["wn"], stage["fingers"], stage["fingers"], 130, 130)
+        assert (p.w, n.w, p.l, n.l) == (stage["wp"], stage["wn"], 130, 130)
+        assert p.fingers == n.fingers == library[cell]["drive"]
 
 
 def test_finger_widths_sum_to_the_netlist_w(written, library, template):
     for cell, path in written.items():
         circuit = netlist.read_cdl(path, cell, template)
-        stage = library[cell]["stages"][0]
-        for device, total in (("xp", stage["wp"]), ("xn", stage["wn"])):
-            fingers = [netlist.finger_width(total, stage["fingers"], template.grid)] * stage["fingers"]
-            assert sum(fingers) == circuit.device(device).w
+        built = build.make(netlist.resolve(cell, LIBRARY))
+        for device in circuit.devices:
+            drawn = [finger.w for row in (built.diagram.p, built.diagram.n) for finger in row if finger.device == device.name]
+            assert len(drawn) == device.fingers and sum(drawn) == device.w, (cell, device.name)
 
 
 def test_cdl_has_header_and_pininfo_after_the_subckt(written):
     lines = written["agstix_inv_6"].read_text().splitlines()
-    assert lines[0] == "* Generated by `agstix netlist` from cells/library.yaml"
+    assert lines[0] == "* Generated by agstix from cells/library.yaml"
     start = next(index for index, line in enumerate(lines) if line.startswith(".SUBCKT"))
     assert lines[start:start + 3] == [".SUBCKT agstix_inv_6", "+ Y A VDD VSS ", "*.PININFO Y:O A:I VDD:B VSS:B"]
 
@@ -200,19 +171,25 @@ def test_netlist_command_writes_the_build_views(tmp_path, monkeypatch):
     assert sorted(path.name for path in (tmp_path / "build" / "views" / "cdl").iterdir()) == ["agstix_inv_1.cdl", "agstix_inv_6.cdl"]
 
 
-def test_failed_write_leaves_the_old_file(tmp_path):
-    path = tmp_path / "agstix_inv_6.cdl"
+def test_an_override_that_does_not_fit_leaves_the_old_file(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    path = tmp_path / "build" / "views" / "cdl" / "agstix_inv_6.cdl"
+    path.parent.mkdir(parents=True)
     path.write_text("old\n")
-    with pytest.raises(AgstixError, match="wider than the 1240 nm"):
-        netlist.write_cdl("inv_6", path, CASES / "library_one_finger.yaml")
+    assert cli.main(["--library", str(CASES / "library_one_finger.yaml"), "netlist", "inv_6"]) == 2
     assert path.read_text() == "old\n"
-    assert [entry.name for entry in tmp_path.iterdir()] == ["agstix_inv_6.cdl"]
+    assert [entry.name for entry in path.parent.iterdir()] == ["agstix_inv_6.cdl"]
 
 
-def test_unknown_cell_writes_nothing(tmp_path):
-    with pytest.raises(AgstixError, match="unknown cell"):
-        netlist.write_cdl("inv_5", tmp_path / "cdl" / "agstix_inv_5.cdl", LIBRARY)
-    assert not (tmp_path / "cdl" / "agstix_inv_5.cdl").exists()
+def test_an_override_that_does_not_fit_is_refused():
+    with pytest.raises(AgstixError, match="wider than the 1240 nm"):
+        build.make(netlist.resolve("inv_6", CASES / "library_one_finger.yaml"))
+
+
+def test_unknown_cell_writes_nothing(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    assert cli.main(["netlist", "inv_1", "nand_5"]) == 2
+    assert not (tmp_path / "build").exists()
 
 
 # CDL reader

@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from agstix import netlist, stick
+from agstix.cli import main
 from agstix.circuit import NMOS, PMOS, Circuit, Device, Finger, Stick
 from agstix.errors import AgstixError
 from agstix.rules import load
@@ -120,46 +121,46 @@ def every_order(circuit, folding):
     return least
 
 
-# folding
+# finger widths of a folded circuit
 
-def test_fold_splits_into_equal_fingers(template):
-    folding = stick.fold(inverter(6), template)
+def test_finger_widths_split_into_equal_fingers(template):
+    folding = stick.finger_widths(inverter(6), template)
     assert folding == {"MP": [1120] * 6, "MN": [740] * 6}
-    assert stick.fold(buffer(3, 5), template)["MN1"] == [370] * 3
+    assert stick.finger_widths(buffer(3, 5), template)["MN1"] == [370] * 3
 
 
 @pytest.mark.parametrize("w, fingers", [(6725, 6), (6006, 6), (1002, 1)])
-def test_fold_refuses_fingers_off_the_grid(template, w, fingers):
+def test_finger_widths_refuse_fingers_off_the_grid(template, w, fingers):
     circuit = replace(inverter(1), devices=(pmos("MP", "Y", "A", "VDD", w, fingers), nmos("MN", "Y", "A", "VSS", 740)))
     with pytest.raises(AgstixError, match="5 nm grid"):
-        stick.fold(circuit, template)
+        stick.finger_widths(circuit, template)
 
 
 @pytest.mark.parametrize("row, fingers, step, fits", [
     ("p", 1, 0, True), ("p", 1, 5, False), ("p", 2, 0, True), ("p", 2, 5, False),
     ("n", 1, 0, True), ("n", 1, 5, False), ("n", 3, 0, True), ("n", 3, 5, False),
 ])
-def test_fold_holds_fingers_under_the_row_height(template, row, fingers, step, fits):
+def test_finger_widths_hold_fingers_under_the_row_height(template, row, fingers, step, fits):
     width = template.max_finger(row) + step
     device = (pmos if row == "p" else nmos)("M", "Y", "A", "VDD" if row == "p" else "VSS", width * fingers, fingers)
     circuit = replace(inverter(1), devices=(device,))
     if fits:
-        assert stick.fold(circuit, template)["M"] == [width] * fingers
+        assert stick.finger_widths(circuit, template)["M"] == [width] * fingers
     else:
         with pytest.raises(AgstixError, match="outside the"):
-            stick.fold(circuit, template)
+            stick.finger_widths(circuit, template)
 
 
 @pytest.mark.parametrize("row, step, fits", [("p", 0, True), ("p", -5, False), ("n", 0, True), ("n", -5, False)])
-def test_fold_holds_fingers_over_the_least_width(template, row, step, fits):
+def test_finger_widths_hold_fingers_over_the_least_width(template, row, step, fits):
     width = template.min_finger() + step
     device = (pmos if row == "p" else nmos)("M", "Y", "A", "VDD" if row == "p" else "VSS", width)
     circuit = replace(inverter(1), devices=(device,))
     if fits:
-        assert stick.fold(circuit, template)["M"] == [width]
+        assert stick.finger_widths(circuit, template)["M"] == [width]
     else:
         with pytest.raises(AgstixError, match="outside the"):
-            stick.fold(circuit, template)
+            stick.finger_widths(circuit, template)
 
 
 @pytest.mark.parametrize("devices, message", [
@@ -169,9 +170,138 @@ def test_fold_holds_fingers_over_the_least_width(template, row, step, fits):
     ((nmos("MN", "Y", "A", "VSS", 740.0),), "whole number"),
     ((nmos("MN", "Y", "A", "VSS", 740), nmos("MN", "Y", "A", "VSS", 740)), "appears twice"),
 ])
-def test_fold_refuses_bad_devices(template, devices, message):
+def test_finger_widths_refuse_bad_devices(template, devices, message):
     with pytest.raises(AgstixError, match=message):
-        stick.fold(replace(inverter(1), devices=devices), template)
+        stick.finger_widths(replace(inverter(1), devices=devices), template)
+
+
+# finger counts
+
+def test_preferred_fingers_at_and_past_the_row_limits(template):
+    p, n, grid = template.max_finger("p"), template.max_finger("n"), template.grid
+    assert stick.preferred_fingers([("p", 1120), ("n", 740)], template) == 1
+    assert stick.preferred_fingers([("p", p), ("n", n)], template) == 1
+    assert stick.preferred_fingers([("p", p + grid), ("n", 740)], template) == 2
+    assert stick.preferred_fingers([("p", 1120), ("n", n + grid)], template) == 2
+
+
+def test_preferred_fingers_takes_the_row_that_needs_more(template):
+    p, n = template.max_finger("p"), template.max_finger("n")
+    assert stick.preferred_fingers([("p", 3 * p), ("n", 740)], template) == 4
+    assert stick.preferred_fingers([("p", 1120), ("n", 5 * n)], template) == 6
+    assert stick.preferred_fingers([("p", 5 * p), ("n", 3 * n)], template) == 6
+    assert stick.preferred_fingers([("p", 3 * p), ("n", 5 * n)], template) == 6
+    assert stick.preferred_fingers([("p", 3 * p), ("n", 2 * n)], template) == 4
+    assert stick.preferred_fingers([("p", 2 * p), ("n", 3 * n)], template) == 4
+
+
+def test_preferred_fingers_refuses_no_width(template):
+    with pytest.raises(AgstixError, match="cannot be folded"):
+        stick.preferred_fingers([("p", 0), ("n", 740)], template)
+
+
+# finger widths
+
+@pytest.mark.parametrize("total, fingers, width", [
+    (6720, 6, 1120),
+    (5625, 6, 940),
+    (5628, 6, 940),
+    (5620, 6, 935),
+    (740, 3, 245),
+])
+def test_finger_width_rounds_to_the_nearest_grid_step(total, fingers, width):
+    assert stick.finger_width(total, fingers, 5) == width
+
+
+@pytest.mark.parametrize("total, fingers", [(0, 1), (740, 0)])
+def test_finger_width_refuses_nothing_to_split(total, fingers):
+    with pytest.raises(AgstixError, match="cannot be split"):
+        stick.finger_width(total, fingers, 5)
+
+
+@pytest.mark.parametrize("row", ["p", "n"])
+def test_finger_at_its_limits_is_accepted(template, row):
+    for width in (template.min_finger(), template.max_finger(row)):
+        assert stick.check_finger(width, row, template) == width
+
+
+@pytest.mark.parametrize("row", ["p", "n"])
+def test_finger_one_step_past_its_limits_is_refused(template, row):
+    least, most, grid = template.min_finger(), template.max_finger(row), template.grid
+    with pytest.raises(AgstixError, match=f"{least - grid} nm is narrower than the kit's minimum of {least} nm"):
+        stick.check_finger(least - grid, row, template)
+    with pytest.raises(AgstixError, match=f"{most + grid} nm is wider than the {most} nm"):
+        stick.check_finger(most + grid, row, template)
+
+
+def test_finger_off_the_grid_is_refused(template):
+    with pytest.raises(AgstixError, match="742 nm is not a whole multiple of the 5 nm grid"):
+        stick.check_finger(742, "n", template)
+
+
+
+# folding totals into fingers
+
+def unfolded(wp, wn, gate="A"):
+    return Circuit("probe", ("Y", gate, "VDD", "VSS"), {"Y": "O", gate: "I", "VDD": "B", "VSS": "B"},
+                   (pmos("xp", "Y", gate, "VDD", wp), nmos("xn", "Y", gate, "VSS", wn)))
+
+
+def test_fold_chooses_the_preferred_count_for_both_rows(template):
+    folded = stick.fold(unfolded(6720, 4440), template)
+    assert [(device.w, device.fingers) for device in folded.devices] == [(6720, 6), (4440, 6)]
+    # the N row needs one finger, the P row three, and both take four
+    folded = stick.fold(unfolded(3 * template.max_finger("p"), 1480), template)
+    assert [device.fingers for device in folded.devices] == [4, 4]
+
+
+def test_fold_rounds_each_finger_to_the_grid(template):
+    folded = stick.fold(unfolded(5625, 4420), template)
+    assert [(device.w, device.fingers) for device in folded.devices] == [(5640, 6), (4410, 6)]
+
+
+def test_fold_folds_every_stage_of_a_chain_apart(template):
+    circuit = replace(buffer(1, 1), devices=tuple(replace(device, w=device.w * 6 if device.gate == "mid" else device.w)
+                                                  for device in buffer(1, 1).devices))
+    folded = {device.name: device.fingers for device in stick.fold(circuit, template).devices}
+    assert folded == {"MP1": 1, "MN1": 1, "MP2": 6, "MN2": 6}
+
+
+def test_fold_takes_a_count_that_fits(template):
+    folded = stick.fold(unfolded(6720, 4440), template, {"A": 8})
+    assert [(device.w, device.fingers) for device in folded.devices] == [(6720, 8), (4440, 8)]
+
+
+@pytest.mark.parametrize("counts, message", [
+    ({"A": 1}, "wider than the 1240 nm"),
+    ({"A": 46}, "145 nm is narrower than the kit's minimum of 150 nm"),
+    ({"A": 16}, "narrower than the 300 nm that holds a contact"),
+    ({"B": 2}, "no gate net of the cell"),
+    ({"A": 0}, "not a whole number of at least 1"),
+])
+def test_fold_refuses_a_count_that_does_not_fit(template, counts, message):
+    with pytest.raises(AgstixError, match=message):
+        stick.fold(unfolded(6720, 4440), template, counts)
+
+
+@pytest.mark.parametrize("wn, message", [
+    (145, "145 nm is narrower than the kit's minimum of 150 nm"),
+    (150, "150 nm is narrower than the 300 nm that holds a contact"),
+    (295, "295 nm is narrower than the 300 nm that holds a contact"),
+    (300, None),
+])
+def test_fold_refuses_a_finger_under_act_a_or_a_contact(template, wn, message):
+    circuit = unfolded(1120, wn)
+    if message is None:
+        assert stick.fold(circuit, template).device("xn").w == wn
+    else:
+        with pytest.raises(AgstixError, match=message):
+            stick.fold(circuit, template)
+
+
+def test_fold_refuses_a_folded_device(template):
+    with pytest.raises(AgstixError, match="folded already"):
+        stick.fold(inverter(2), template)
 
 
 # ordering
@@ -182,7 +312,7 @@ def test_inverter_with_one_finger(template):
     assert breaks(diagram) == 0
     assert nets(diagram.p) == ["VDD", "Y"]
     assert nets(diagram.n) == ["VSS", "Y"]
-    assert stick.least_breaks(circuit, stick.fold(circuit, template)) == 0
+    assert stick.least_breaks(circuit, stick.finger_widths(circuit, template)) == 0
 
 
 def test_inverter_with_six_fingers_puts_the_output_inside(template):
@@ -196,7 +326,7 @@ def test_inverter_with_six_fingers_puts_the_output_inside(template):
 
 def test_order_refuses_unequal_finger_counts_on_a_gate(template):
     circuit = inverter(1, p_fingers=2)
-    folding = stick.fold(circuit, template)
+    folding = stick.finger_widths(circuit, template)
     with pytest.raises(AgstixError, match="gate net A has 2 P fingers and 1 N fingers"):
         stick.order(circuit, folding)
     with pytest.raises(AgstixError, match="gate net A has 2 P fingers and 1 N fingers"):
@@ -212,7 +342,7 @@ def test_order_breaks_a_row_with_several_trails(template):
         nmos("MN3", "n2", "G3", "n3", 740), nmos("MN4", "n3", "G4", "n4", 740),
     ))
     for case in (circuit, dual(circuit)):
-        folding = stick.fold(case, template)
+        folding = stick.finger_widths(case, template)
         diagram = stick.order(case, folding)
         assert stick.check(diagram, case, folding) == 1
         assert stick.odd_degree_bound(case, folding) == 1
@@ -223,7 +353,7 @@ def test_order_breaks_a_row_with_several_trails(template):
 def test_buffer_needs_no_break(template, first, second):
     # both rows are two bundles meeting at the supply, with at most two odd nets, and the rows match
     circuit = buffer(first, second)
-    folding = stick.fold(circuit, template)
+    folding = stick.finger_widths(circuit, template)
     assert stick.odd_degree_bound(circuit, folding) == 0
     assert stick.least_breaks(circuit, folding) == 0
     assert breaks(stick.build_stick(circuit, template)) == 0
@@ -233,7 +363,7 @@ def test_buffer_needs_no_break(template, first, second):
 
 def test_check_passes_the_least_and_fails_one_more(template):
     circuit = inverter(6)
-    folding = stick.fold(circuit, template)
+    folding = stick.finger_widths(circuit, template)
     diagram = stick.order(circuit, folding)
     assert stick.check(diagram, circuit, folding) == 0
 
@@ -247,18 +377,18 @@ def test_check_passes_the_least_and_fails_one_more(template):
 
 def test_aoi222_needs_one_break_that_the_bound_misses(template):
     circuit = read_case("aoi222.sp")
-    folding = stick.fold(circuit, template)
+    folding = stick.finger_widths(circuit, template)
     assert stick.odd_degree_bound(circuit, folding) == 0
     assert stick.least_breaks(circuit, folding) == 1
 
     single = single_fingers(circuit)
-    assert stick.least_breaks(single, stick.fold(single, template)) == 1
-    assert every_order(single, stick.fold(single, template)) == 1
+    assert stick.least_breaks(single, stick.finger_widths(single, template)) == 1
+    assert every_order(single, stick.finger_widths(single, template)) == 1
 
 
 def test_aoi222_search_is_fast(template):
     circuit = read_case("aoi222.sp")
-    folding = stick.fold(circuit, template)
+    folding = stick.finger_widths(circuit, template)
     start = time.perf_counter()
     stick.least_breaks(circuit, folding)
     assert time.perf_counter() - start < 0.5
@@ -266,7 +396,7 @@ def test_aoi222_search_is_fast(template):
 
 def test_aoi222_hand_written_diagrams(template):
     circuit = read_case("aoi222.sp")
-    folding = stick.fold(circuit, template)
+    folding = stick.finger_widths(circuit, template)
     one = read_diagram("aoi222_one_break.txt", circuit, folding)
     assert stick.check(one, circuit, folding) == 1
 
@@ -283,7 +413,7 @@ def test_aoi222_hand_written_diagrams(template):
 def test_least_breaks_ignores_the_order_of_devices_and_rows(template):
     circuit = read_case("aoi222.sp")
     for case in (circuit, replace(circuit, devices=circuit.devices[::-1]), dual(circuit)):
-        folding = stick.fold(case, template)
+        folding = stick.finger_widths(case, template)
         assert stick.least_breaks(case, folding) == 1
         assert stick.check(stick.order(case, folding), case, folding) == 1
 
@@ -291,7 +421,7 @@ def test_least_breaks_ignores_the_order_of_devices_and_rows(template):
 @pytest.mark.xfail(strict=True, reason="the ordering routine finds 1 break in aoi311 where 0 are possible; gates need a stronger order")
 def test_aoi311_order_reaches_the_least(template):
     circuit = read_case("aoi311.sp")
-    folding = stick.fold(circuit, template)
+    folding = stick.finger_widths(circuit, template)
     assert breaks(stick.order(circuit, folding)) == stick.least_breaks(circuit, folding)
 
 
@@ -299,7 +429,7 @@ def test_check_refuses_the_aoi311_order(template):
     # Each row has a single trail, but the other row cannot follow it: the P trails take the parallel A
     # fingers in listed order rather than the N stack's, and the N trails put B and C the wrong way round.
     circuit = read_case("aoi311.sp")
-    folding = stick.fold(circuit, template)
+    folding = stick.finger_widths(circuit, template)
     assert stick.least_breaks(circuit, folding) == 0
     assert every_order(circuit, folding) == 0
     with pytest.raises(AgstixError, match="has 1 diffusion breaks, but its columns allow as few as 0"):
@@ -323,7 +453,7 @@ def test_odd_degree_bound_counts_components_and_odd_nets(template):
         nmos("MN1", "Y", "G1", "VSS", 740), nmos("MN2", "VSS", "G2", "Z", 740),
     ))
     for case in (circuit, dual(circuit)):
-        folding = stick.fold(case, template)
+        folding = stick.finger_widths(case, template)
         assert stick.odd_degree_bound(case, folding) == 1
         assert stick.least_breaks(case, folding) == 1
 
@@ -343,7 +473,7 @@ def test_odd_degree_bound_counts_components_and_odd_nets(template):
     )),
 ])
 def test_least_breaks_agrees_with_every_order(template, circuit):
-    folding = stick.fold(circuit, template)
+    folding = stick.finger_widths(circuit, template)
     least = stick.least_breaks(circuit, folding)
     assert least == every_order(circuit, folding)
     assert stick.odd_degree_bound(circuit, folding) <= least
@@ -400,7 +530,7 @@ def garble(diagram, how):
 ])
 def test_check_refuses_garbled_diagrams(template, how, message):
     circuit = read_case("aoi222.sp")
-    folding = stick.fold(circuit, template)
+    folding = stick.finger_widths(circuit, template)
     diagram = read_diagram("aoi222_one_break.txt", circuit, folding)
     with pytest.raises(AgstixError, match=message):
         stick.check(garble(diagram, how), circuit, folding)
@@ -425,7 +555,7 @@ def test_gap_check_refuses_a_missing_or_wrong_folding(template, folding, message
 def test_check_refuses_a_missing_diagram(template):
     circuit = inverter(1)
     with pytest.raises(AgstixError, match="no stick diagram"):
-        stick.check(None, circuit, stick.fold(circuit, template))
+        stick.check(None, circuit, stick.finger_widths(circuit, template))
 
 
 def test_case_reader_refuses_a_garbled_case(tmp_path, monkeypatch):
@@ -448,7 +578,7 @@ def test_show_draws_rows_gates_and_breaks(template):
     assert lines[3].split() == ["N"] + ["VSS", "[0.740]", "Y", "[0.740]"] * 3 + ["VSS"]
 
     circuit = read_case("aoi222.sp")
-    folding = stick.fold(circuit, template)
+    folding = stick.finger_widths(circuit, template)
     text = stick.show(read_diagram("aoi222_one_break.txt", circuit, folding))
     assert "1 diffusion break," in text
     assert "pa | pb" in text
@@ -460,12 +590,13 @@ def test_show_refuses_unequal_rows(template):
         stick.show(Stick(diagram.cell, diagram.p, diagram.n[:-1]))
 
 
-def test_command_builds_through_the_netlist():
-    text = stick.command("inv", 6, ROOT / "cells" / "library.yaml", ROOT / "rules" / "sg13g2.yaml")
+def test_command_builds_through_the_netlist(capsys):
+    assert main(["stick", "inv", "--drive", "6", "--show"]) == 0
+    text = capsys.readouterr().out
     assert text.startswith("agstix_inv_6: 6 columns, 0 diffusion breaks")
     assert text.count("[1.120]") == 6 and text.count("[0.740]") == 6
 
 
-def test_command_refuses_an_unknown_cell():
-    with pytest.raises(AgstixError, match="unknown cell agstix_inv_5"):
-        stick.command("inv", 5, ROOT / "cells" / "library.yaml", ROOT / "rules" / "sg13g2.yaml")
+def test_command_refuses_a_function_without_a_generator(capsys):
+    assert main(["stick", "nand", "--drive", "2", "--show"]) == 2
+    assert "no generator for function nand; there are generators for inv" in capsys.readouterr().err

@@ -1,0 +1,227 @@
+"""From an Hdl21 module to a drawn cell, the one path that every command takes.
+
+The module's devices are read and their widths scaled by the drive. The stick step folds them into
+fingers, the CDL is exported from the folded devices and read back, and the cell that this CDL
+describes is ordered, compacted and drawn. The GDS and LEF are written only on request.
+"""
+
+import tempfile
+from dataclasses import dataclass
+from fractions import Fraction
+from pathlib import Path
+
+from . import compact, draw, netlist, rules, stick, views
+from .circuit import NMOS, PMOS, Circuit, Device
+from .errors import AgstixError
+from .template import Template
+
+SUPPLIES = {NMOS: "VSS", PMOS: "VDD"}
+DIRECTIONS = {"INPUT": "I", "OUTPUT": "O", "INOUT": "B"}
+TERMINALS = ("d", "g", "s", "b")
+
+
+@dataclass
+class Cell:
+    name: str
+    circuit: Circuit
+    diagram: object
+    placement: compact.Placement
+    drawing: draw.Drawing
+    table: rules.RuleTable
+    netlist: str
+
+    @property
+    def width(self) -> float:
+        """Cell width in micrometres."""
+        return self.placement.width / 1000
+
+    def cdl(self) -> str:
+        """The LVS reference, with each device's fingers as ng."""
+        return self.netlist
+
+    def stick(self) -> str:
+        return stick.show(self.diagram)
+
+    def write_gds(self, path, writer: str = "klayout") -> Path:
+        path = Path(path)
+        draw.write_gds(self.drawing, path, self.table, writer)
+        return path
+
+    def lef(self) -> str:
+        with tempfile.TemporaryDirectory(prefix="agstix-lef-") as folder:
+            gds = self.write_gds(Path(folder) / f"{self.name}.gds")
+            return self.lef_from(gds)
+
+    def lef_from(self, gds: Path) -> str:
+        """The LEF of this cell, read back from its written GDS."""
+        template = Template(self.table)
+        return views.lef_text(gds, self.circuit, self.table, antenna(self.circuit, self.placement, template))
+
+
+def antenna(circuit: Circuit, placement: compact.Placement, template: Template) -> dict:
+    """Gate area on each input and drain diffusion area on each output, in square micrometres."""
+    lines = {}
+    for port, direction in circuit.directions.items():
+        if direction == "I":
+            area = sum(device.w * device.l for device in circuit.devices if device.gate == port)
+            lines[port] = [f"ANTENNAGATEAREA {area / 1e6:.4f} LAYER Metal1"]
+        elif direction == "O":
+            area = 0
+            for region in placement.regions:
+                if region.net != port:
+                    continue
+                column = region.left if region.left is not None else region.right
+                height = placement.finger_widths[region.row][column]
+                strip = next(s for s in placement.strips if s.row == region.row and s.first <= column <= s.last)
+                low = strip.left if region.left is None else placement.gates[region.left] + placement.gate_length
+                high = strip.right if region.right is None else placement.gates[region.right]
+                area += (high - low) * height
+            lines[port] = [f"ANTENNADIFFAREA {area / 1e6:.4f} LAYER Metal1"]
+    return lines
+
+
+# reading the module
+
+def _nanometres(where: str, value) -> Fraction:
+    import hdl21 as h
+
+    if not isinstance(value, h.Prefixed) or value.prefix == h.Prefix.UNIT:
+        raise AgstixError(f"{where} = {value!r} is not a length with a unit prefix; give it as, for example, 1.12 * h.prefix.µ")
+    return Fraction(str(value.number)) * Fraction(10) ** (value.prefix.value + 9)
+
+
+def _count(where: str, value) -> Fraction:
+    import hdl21 as h
+
+    if not isinstance(value, h.Prefixed) or value.prefix != h.Prefix.UNIT:
+        raise AgstixError(f"{where} = {value!r} is not a plain count")
+    return Fraction(str(value.number))
+
+
+def _whole_nanometres(length: Fraction) -> int:
+    return int(length * 2 + 1) // 2
+
+
+def read_module(cell_module, scale: Fraction, name: str) -> Circuit:
+    """The devices of a module as one unfolded transistor each, widths scaled and rounded to the nanometre."""
+    import hdl21 as h
+    from ihp_hdl21.primitives.primitives import LV_NMOS, LV_PMOS
+
+    if not isinstance(cell_module, h.Module):
+        raise AgstixError(f"synth takes an Hdl21 module, not {type(cell_module).__name__}")
+    if cell_module.instarrays or cell_module.instbundles:
+        raise AgstixError(f"{name}: instance arrays and bundles are not read; give each device as one instance")
+
+    # ports
+    ports, directions = [], {}
+    for port, signal in cell_module.ports.items():
+        direction = DIRECTIONS.get(signal.direction.name)
+        if direction is None or signal.width != 1:
+            raise AgstixError(f"{name}: port {port} is not a one-bit input, output or inout")
+        ports.append(port)
+        directions[port] = direction
+    outputs = [port for port in ports if directions[port] == "O"]
+    inputs = [port for port in ports if directions[port] == "I"]
+    lacking = [what for what, present in (("an output", len(outputs) == 1), ("an input", inputs),
+                                          ("VDD", "VDD" in ports), ("VSS", "VSS" in ports)) if not present]
+    if lacking:
+        raise AgstixError(f"{name}: a cell needs one output, an input, VDD and VSS, and this module lacks "
+                          f"{', '.join(lacking)} (its ports are {', '.join(ports) or 'none'})")
+    for supply in ("VDD", "VSS"):
+        if directions[supply] != "B":
+            raise AgstixError(f"{name}: port {supply} must be an inout")
+
+    # devices
+    models = {id(LV_NMOS): NMOS, id(LV_PMOS): PMOS}
+    devices = []
+    for instance_name, instance in cell_module.instances.items():
+        called = instance.of
+        model = models.get(id(getattr(called, "module", None)))
+        if model is None:
+            kind = getattr(getattr(called, "module", called), "name", type(called).__name__)
+            raise AgstixError(f"{name}: device {instance_name} is a {kind}; agstix draws only {NMOS} and {PMOS}")
+        nets = {}
+        for terminal in TERMINALS:
+            signal = instance.conns.get(terminal)
+            if signal is None:
+                what = "gate" if terminal == "g" else f"terminal {terminal}"
+                raise AgstixError(f"{name}: the {what} of device {instance_name} is left unconnected")
+            if not isinstance(signal, h.Signal) or signal.width != 1:
+                raise AgstixError(f"{name}: terminal {terminal} of device {instance_name} is not a one-bit signal")
+            nets[terminal] = signal.name
+        if nets["b"] != SUPPLIES[model]:
+            raise AgstixError(f"{name}: the bulk of {instance_name} is on {nets['b']}; the rows tie it to {SUPPLIES[model]}")
+
+        params = called.params
+        where = f"{name}: device {instance_name}"
+        if _count(f"{where} ng", params.ng) != 1 or _count(f"{where} m", params.m) != 1:
+            raise AgstixError(f"{where} has ng={params.ng} and m={params.m}; give its total width as one device "
+                              "with ng=1 and m=1, because the stick step chooses the fingers")
+        width = _nanometres(f"{where} w", params.w) * scale
+        length = _nanometres(f"{where} l", params.l)
+        if length.denominator != 1:
+            raise AgstixError(f"{where}: l = {float(length)} nm is not a whole number of nanometres")
+        devices.append(Device(name=f"x{instance_name}", model=model, drain=nets["d"], gate=nets["g"],
+                              source=nets["s"], bulk=nets["b"], w=_whole_nanometres(width), l=int(length)))
+    if not devices:
+        raise AgstixError(f"{name}: the module has no devices")
+    return Circuit(name=name, ports=tuple(ports), directions=directions, devices=tuple(devices))
+
+
+def folded_module(circuit: Circuit):
+    """An Hdl21 module of the folded circuit, for the CDL export."""
+    import hdl21 as h
+    from ihp_hdl21.pdk_data import IhpMosParams
+    from ihp_hdl21.primitives.primitives import LV_NMOS, LV_PMOS
+
+    made = h.Module(name=circuit.name)
+    kinds = {"I": h.Input, "O": h.Output, "B": h.Inout}
+    for port in circuit.ports:
+        setattr(made, port, kinds[circuit.directions[port]]())
+    for device in circuit.devices:
+        for net in (device.drain, device.gate, device.source, device.bulk):
+            if getattr(made, net, None) is None:
+                setattr(made, net, h.Signal())
+    for device in circuit.devices:
+        primitive = LV_PMOS if device.model == PMOS else LV_NMOS
+        params = IhpMosParams(w=device.w * h.prefix.n, l=device.l * h.prefix.n, ng=device.fingers)
+        connections = {"d": device.drain, "g": device.gate, "s": device.source, "b": device.bulk}
+        setattr(made, device.name.removeprefix("x"), primitive(params)(**{key: getattr(made, net) for key, net in connections.items()}))
+    return made
+
+
+# the path
+
+def synthesise(cell_module, scale: Fraction, name: str, counts: dict | None = None,
+               rules_path=netlist.DEFAULT_RULES, source: str | None = None) -> Cell:
+    table = rules.load(rules_path)
+    template = Template(table)
+
+    unfolded = read_module(cell_module, Fraction(scale), name)
+    folded = stick.fold(unfolded, template, counts)
+    text = netlist.cdl_text(folded_module(folded), source or f"the Hdl21 module {cell_module.name}")
+
+    # draw what the CDL says, so that layout and schematic cannot part
+    circuit = netlist.read_cdl(text, name, template)
+    if sorted(circuit.devices, key=lambda device: device.name) != sorted(folded.devices, key=lambda device: device.name):
+        raise AgstixError(f"{name}: the exported CDL does not read back to the folded devices")
+
+    diagram = stick.build_stick(circuit, template)
+    placement = compact.place(diagram, circuit, template)
+    drawing = draw.draw(placement, circuit, template)
+    return Cell(name, circuit, diagram, placement, drawing, table, text)
+
+
+def synth(cell_module, drive: int = 1, *, name: str | None = None, fingers: dict | None = None,
+          rules_path=netlist.DEFAULT_RULES) -> Cell:
+    """Draw a cell from an Hdl21 module sized for drive 1, every width scaled by the drive.
+
+    `fingers` sets the finger count of a gate net, such as {"A": 4}, in place of the stick step's choice.
+    """
+    if isinstance(drive, bool) or not isinstance(drive, int) or drive < 1:
+        raise AgstixError(f"drive {drive!r} is not a whole number of at least 1")
+    if not hasattr(cell_module, "name"):
+        raise AgstixError(f"synth takes an Hdl21 module, not {type(cell_module).__name__}")
+    name = name or cell_module.name
+    return synthesise(cell_module, Fraction(drive), name, fingers, rules_path,
+                      f"the Hdl21 module {cell_module.name} at drive {drive}")
