@@ -2,8 +2,9 @@
 
 `extract` reads them from the kit's DRC decks, rule values, layer properties, LEFs and cell GDS and from
 the flow's track file, and `write_table` writes them as YAML. `verify` compares a written table with the
-kit's decks. `load` reads the committed table, refuses one with a missing entry or a value that is not a
-number, and hands out values in integer nanometres, the kit's database unit.
+kit's decks. `load` reads the committed table, refuses one with a missing entry, a value that is not a
+number, a negative value or one off the table's manufacturing grid, and hands out the rules that the layout
+reads in integer nanometres, the kit's database unit.
 """
 
 import json
@@ -21,16 +22,30 @@ import yaml
 
 from .errors import AgstixError
 
-# rules that the layout uses
-REQUIRED_RULES = (
-    "Act.a", "Act.b", "Act.c", "Act.d",
-    "Gat.a", "Gat.b", "Gat.c", "Gat.d", "Gat.e",
-    "Cnt.a", "Cnt.b", "Cnt.c", "Cnt.d", "Cnt.e", "Cnt.f", "Cnt.g1", "Cnt.g2",
-    "M1.a", "M1.b", "M1.c", "M1.c1", "M1.d",
-    "NW.a", "NW.b", "NW.c", "NW.d", "NW.e", "NW.f",
-    "pSD.a", "pSD.b", "pSD.c", "pSD.d", "pSD.i", "pSD.j", "pSD.k",
+# rules that the layout reads
+LAYOUT_RULES = (
+    "Act.a", "Act.b", "Act.c",
+    "Gat.a", "Gat.b", "Gat.c", "Gat.d",
+    "Cnt.a", "Cnt.b", "Cnt.c", "Cnt.d", "Cnt.e", "Cnt.f",
+    "M1.a", "M1.b", "M1.c1",
+    "NW.c", "NW.d",
+    "pSD.c", "pSD.d", "pSD.i", "pSD.j",
     "V1.a", "V1.c", "V1.c1",
 )
+
+# rules recorded for provenance only
+PROVENANCE_RULES = (
+    "Act.d",
+    "Gat.e",
+    "Cnt.g1", "Cnt.g2",
+    "M1.c", "M1.d",
+    "NW.a", "NW.b", "NW.e", "NW.f",
+    "pSD.a", "pSD.b", "pSD.k",
+)
+
+# every recorded rule, in table order
+RULE_FAMILIES = ("Act", "Gat", "Cnt", "M1", "NW", "pSD", "V1")
+REQUIRED_RULES = tuple(sorted(LAYOUT_RULES + PROVENANCE_RULES, key=lambda name: (RULE_FAMILIES.index(name.split(".")[0]), name)))
 
 # area rules, in square micrometres
 AREA_RULES = ("Act.d", "Gat.e", "M1.d", "pSD.k")
@@ -93,21 +108,27 @@ class RuleTable:
     layers: dict
     kit_values: dict
 
+    def _value(self, name):
+        if name in PROVENANCE_RULES:
+            raise AgstixError(f"rule {name} is recorded for provenance only and is not read by the layout. Move it to LAYOUT_RULES in agstix/rules.py to read it")
+        if name not in LAYOUT_RULES or name not in self.rules:
+            raise AgstixError(f"{self.path}: rule {name} is not in the table")
+        return self.rules[name]
+
     def um(self, name: str) -> float:
-        try:
-            return self.rules[name]
-        except KeyError:
-            raise AgstixError(f"{self.path}: rule {name} is not in the table") from None
+        return self._value(name)
 
     def nm(self, name: str) -> int:
+        value = self._value(name)
         if name in AREA_RULES:
             raise AgstixError(f"rule {name} is an area; use area_nm2")
-        return round(self.um(name) * 1000)
+        return round(value * 1000)
 
     def area_nm2(self, name: str) -> int:
+        value = self._value(name)
         if name not in AREA_RULES:
             raise AgstixError(f"rule {name} is not an area rule")
-        return round(self.um(name) * 1_000_000)
+        return round(value * 1_000_000)
 
     def layer(self, name: str) -> tuple:
         try:
@@ -147,16 +168,52 @@ def _read_table(path):
     return data
 
 
+def _whole_steps(value, step):
+    """The number of steps in value, or None when value is not a whole number of them.
+
+    A scaled float misses its whole multiple by less than 1e-12 of a step, and a length one picometre off
+    the grid misses it by 2e-4 steps, so a millionth of a step separates float noise from a wrong value.
+    """
+    count = value / step
+    whole = round(count)
+    return whole if abs(count - whole) < 1e-6 else None
+
+
+def _entry_value(path, section, name, what):
+    entry = section.get(name)
+    if not isinstance(entry, dict) or "value" not in entry:
+        raise AgstixError(f"{path}: {what} {name} is missing")
+    return _micrometres(f"{path}: {what} {name}", entry["value"])
+
+
+def _on_grid(where, value, grid_nm, area):
+    if area:
+        units, scale, step, text = "um²", 1_000_000, grid_nm * grid_nm, f"the grid squared, {grid_nm * grid_nm} nm²"
+    else:
+        units, scale, step, text = "um", 1000, grid_nm, f"the {grid_nm / 1000:g} um grid"
+    if value < 0:
+        raise AgstixError(f"{where}: value {value!r} {units} is negative")
+    if _whole_steps(value * scale, step) is None:
+        raise AgstixError(f"{where}: value {value!r} {units} is not a whole multiple of {text}")
+
+
 def load(path) -> RuleTable:
     path = Path(path)
     data = _read_table(path)
 
+    # manufacturing grid
+    grid = _entry_value(path, data["kit"], "grid", "kit value")
+    if grid <= 0:
+        raise AgstixError(f"{path}: kit value grid: value {grid!r} um is not positive")
+    grid_nm = _whole_steps(grid * 1000, 1)
+    if not grid_nm:
+        raise AgstixError(f"{path}: kit value grid: value {grid!r} um is not a whole number of nanometres")
+
     rules = {}
     for name in REQUIRED_RULES:
-        entry = data["rules"].get(name)
-        if not isinstance(entry, dict) or "value" not in entry:
-            raise AgstixError(f"{path}: rule {name} is missing")
-        rules[name] = _micrometres(f"{path}: rule {name}", entry["value"])
+        value = _entry_value(path, data["rules"], name, "rule")
+        _on_grid(f"{path}: rule {name}", value, grid_nm, name in AREA_RULES)
+        rules[name] = value
 
     layers = {}
     for name in REQUIRED_LAYERS:
@@ -167,10 +224,9 @@ def load(path) -> RuleTable:
 
     kit_values = {}
     for name in REQUIRED_KIT_VALUES:
-        entry = data["kit"].get(name)
-        if not isinstance(entry, dict) or "value" not in entry:
-            raise AgstixError(f"{path}: kit value {name} is missing")
-        kit_values[name] = round(_micrometres(f"{path}: kit value {name}", entry["value"]) * 1000)
+        value = _entry_value(path, data["kit"], name, "kit value")
+        _on_grid(f"{path}: kit value {name}", value, grid_nm, False)
+        kit_values[name] = round(value * 1000)
 
     return RuleTable(path, rules, layers, kit_values)
 

@@ -36,7 +36,20 @@ def _worded(table):
     table["rules"]["M1.b"]["value"] = "wide"
 
 
-@pytest.mark.parametrize("damage, message", [(_without, "rule Cnt.f is missing"), (_worded, "not a number")])
+def _negative(table):
+    table["rules"]["M1.b"]["value"] = -0.5
+
+
+def _off_grid(table):
+    table["rules"]["Act.a"]["value"] = 0.1503
+
+
+@pytest.mark.parametrize("damage, message", [
+    (_without, "rule Cnt.f is missing"),
+    (_worded, "not a number"),
+    (_negative, "broken.yaml: rule M1.b: value -0.5 um is negative"),
+    (_off_grid, "broken.yaml: rule Act.a: value 0.1503 um is not a whole multiple of the 0.005 um grid"),
+])
 def test_a_damaged_rule_table_stops_the_build(tmp_path, monkeypatch, capsys, damage, message):
     table = yaml.safe_load(RULES.read_text())
     damage(table)

@@ -1,4 +1,6 @@
+import ast
 import os
+import re
 import shutil
 from pathlib import Path
 
@@ -99,7 +101,7 @@ def test_second_run_is_identical_and_leaves_one_file(tmp_path):
 def test_committed_table_loads_into_the_template():
     table = load(TABLE)
     assert table.nm("Cnt.f") == 110
-    assert table.area_nm2("Act.d") == 122_000
+    assert table.rules["Act.d"] == 0.122
     assert table.layer("prBoundary") == (189, 4)
     template = Template(table)
     assert (template.n_row.low, template.n_row.high) == (480, 1440)
@@ -335,6 +337,211 @@ def test_load_refuses_a_bad_layer(tmp_path):
         data["layers"]["Cont"]["value"] = [6]
     with pytest.raises(AgstixError, match="layer Cont is missing or is not"):
         load(table_copy(tmp_path, edit))
+
+
+def load_edited(tmp_path, section, name, value):
+    def edit(data):
+        data[section][name]["value"] = value
+    return load(table_copy(tmp_path, edit))
+
+
+def refused(tmp_path, section, name, value, text):
+    path = table_copy(tmp_path, lambda data: data[section][name].update(value=value))
+    what = "rule" if section == "rules" else "kit value"
+    with pytest.raises(AgstixError, match=re.escape(f"{path}: {what} {name}: value {value!r} {text}")):
+        load(path)
+
+
+@pytest.mark.parametrize("section, name", [("rules", "M1.c"), ("rules", "M1.b"), ("kit", "lef_metal1_offset"), ("kit", "psd_top")])
+def test_load_refuses_a_negative_value(tmp_path, section, name):
+    refused(tmp_path, section, name, -0.005, "um is negative")
+
+
+def test_load_accepts_zero_where_the_kit_gives_zero(tmp_path):
+    table = load(TABLE)
+    assert table.rules["M1.c"] == 0
+    assert [table.kit(name) for name in ("lef_metal1_offset", "lef_metal2_offset", "router_metal1_offset", "router_metal2_offset")] == [0, 0, 0, 0]
+    assert load_edited(tmp_path, "rules", "M1.b", 0).nm("M1.b") == 0
+
+
+@pytest.mark.parametrize("value", [0.1503, 0.1525, 0.1497, 0.151])
+def test_load_refuses_a_length_off_the_grid(tmp_path, value):
+    refused(tmp_path, "rules", "Act.a", value, "um is not a whole multiple of the 0.005 um grid")
+
+
+# 1.005 and 2.015 come out a float step off a whole number of grid steps
+@pytest.mark.parametrize("value, nm", [(0.15, 150), (0.155, 155), (0.145, 145), (1.005, 1005), (2.015, 2015)])
+def test_load_accepts_a_length_on_the_grid(tmp_path, value, nm):
+    assert load_edited(tmp_path, "rules", "Act.a", value).nm("Act.a") == nm
+
+
+@pytest.mark.parametrize("name, value", [("Act.d", 0.122001), ("Act.d", 0.121999), ("pSD.k", 0.250001), ("M1.d", 0.0900125)])
+def test_load_refuses_an_area_off_the_grid_squared(tmp_path, name, value):
+    refused(tmp_path, "rules", name, value, "um² is not a whole multiple of the grid squared, 25 nm²")
+
+
+@pytest.mark.parametrize("name, value", [("Act.d", 0.122025), ("Act.d", 0.121975), ("pSD.k", 0.250025), ("M1.d", 0.00785)])
+def test_load_accepts_an_area_on_the_grid_squared(tmp_path, name, value):
+    assert load_edited(tmp_path, "rules", name, value).rules[name] == value
+
+
+def test_load_refuses_a_negative_area(tmp_path):
+    refused(tmp_path, "rules", "Gat.e", -0.09, "um² is negative")
+
+
+@pytest.mark.parametrize("name, value", [("psd_top", 3.6025), ("psd_top", 3.601), ("nwell_bottom", 1.7475), ("row_height", 3.7801)])
+def test_load_refuses_a_kit_value_off_the_grid(tmp_path, name, value):
+    refused(tmp_path, "kit", name, value, "um is not a whole multiple of the 0.005 um grid")
+
+
+@pytest.mark.parametrize("value, nm", [(3.605, 3605), (4.025, 4025)])
+def test_load_accepts_a_kit_value_on_the_grid(tmp_path, value, nm):
+    assert load_edited(tmp_path, "kit", "psd_top", value).kit("psd_top") == nm
+
+
+def test_load_checks_against_the_table_grid(tmp_path):
+    coarse = load_edited(tmp_path, "kit", "grid", 0.01)
+    assert coarse.grid == 10
+
+    def edit(data):
+        data["kit"]["grid"]["value"] = 0.01
+        data["rules"]["Act.a"]["value"] = 0.155
+    path = table_copy(tmp_path, edit)
+    with pytest.raises(AgstixError, match=re.escape(f"{path}: rule Act.a: value 0.155 um is not a whole multiple of the 0.01 um grid")):
+        load(path)
+
+
+@pytest.mark.parametrize("value, text", [
+    (0.0, "um is not positive"),
+    (-0.005, "um is not positive"),
+    (0.0025, "um is not a whole number of nanometres"),
+    (0.0050001, "um is not a whole number of nanometres"),
+    (1e-12, "um is not a whole number of nanometres"),
+    ("fine", "is not a number"),
+    (None, "is not a number"),
+    (float("inf"), "is not a finite number"),
+])
+def test_load_refuses_a_garbled_grid(tmp_path, value, text):
+    refused(tmp_path, "kit", "grid", value, text)
+
+
+def test_load_refuses_a_missing_grid(tmp_path):
+    path = table_copy(tmp_path, lambda data: data["kit"].pop("grid"))
+    with pytest.raises(AgstixError, match="kit value grid is missing"):
+        load(path)
+
+
+# rules the layout reads
+
+READERS = ("nm", "um", "area_nm2")
+
+
+def _loop_values(variable, parents, where):
+    """The strings that a for loop over a literal tuple or list binds to a variable."""
+    node = parents.get(variable)
+    while node is not None:
+        if isinstance(node, ast.For):
+            target = node.target
+            if isinstance(target, ast.Name) and target.id == variable.id:
+                items = list(getattr(node.iter, "elts", []))
+            elif isinstance(target, ast.Tuple) and any(isinstance(part, ast.Name) and part.id == variable.id for part in target.elts):
+                position = next(index for index, part in enumerate(target.elts) if isinstance(part, ast.Name) and part.id == variable.id)
+                items = [item.elts[position] for item in getattr(node.iter, "elts", []) if isinstance(item, (ast.Tuple, ast.List))]
+                if len(items) != len(getattr(node.iter, "elts", [])):
+                    items = []
+            else:
+                node = parents.get(node)
+                continue
+            values = [item.value for item in items if isinstance(item, ast.Constant) and isinstance(item.value, str)]
+            if not values or len(values) != len(items):
+                raise AssertionError(f"{where}: the loop that binds {variable.id} is not over literal rule names")
+            return set(values)
+        node = parents.get(node)
+    raise AssertionError(f"{where}: cannot tell which rule {variable.id} names")
+
+
+def rules_read(source, filename):
+    """Rule names passed to nm, um and area_nm2 in one source file."""
+    tree = ast.parse(source, filename)
+    parents = {child: node for node in ast.walk(tree) for child in ast.iter_child_nodes(node)}
+    names = set()
+    for call in ast.walk(tree):
+        if not (isinstance(call, ast.Call) and isinstance(call.func, ast.Attribute) and call.func.attr in READERS):
+            continue
+        where = f"{filename} line {call.lineno}"
+        if len(call.args) != 1 or call.keywords:
+            raise AssertionError(f"{where}: {call.func.attr} is not called with one rule name")
+        argument = call.args[0]
+        if isinstance(argument, ast.Constant) and isinstance(argument.value, str):
+            names.add(argument.value)
+        elif isinstance(argument, ast.Name):
+            names |= _loop_values(argument, parents, where)
+        else:
+            raise AssertionError(f"{where}: cannot tell which rule {ast.unparse(argument)} names")
+    return names
+
+
+def test_layout_rules_are_the_rules_the_code_reads():
+    read = set()
+    for path in sorted((ROOT / "agstix").rglob("*.py")):
+        read |= rules_read(path.read_text(encoding="utf-8"), str(path.relative_to(ROOT)))
+    listed = set(rules.LAYOUT_RULES)
+    assert sorted(read - listed) == [], "read by the layout but not in LAYOUT_RULES"
+    assert sorted(listed - read) == [], "in LAYOUT_RULES but not read by the layout"
+
+
+def test_rule_lists_split_the_recorded_rules():
+    assert set(rules.LAYOUT_RULES).isdisjoint(rules.PROVENANCE_RULES)
+    assert sorted(rules.REQUIRED_RULES) == sorted(rules.LAYOUT_RULES + rules.PROVENANCE_RULES)
+    assert len(rules.REQUIRED_RULES) == len(set(rules.REQUIRED_RULES)) == 38
+    assert set(yaml.safe_load(TABLE.read_text(encoding="utf-8"))["rules"]) == set(rules.REQUIRED_RULES)
+
+
+def test_rules_read_finds_literal_and_looped_names():
+    source = (
+        "def f(rules, pad):\n"
+        "    width = rules.nm('M1.a') + rules.um(\"M1.b\")\n"
+        "    for (low, high), rule in ((pad, 'Gat.d'), (pad, 'Cnt.e')):\n"
+        "        width += rules.nm(rule)\n"
+        "    for name in ['Act.d']:\n"
+        "        width += rules.area_nm2(name)\n"
+    )
+    assert rules_read(source, "sample.py") == {"M1.a", "M1.b", "Gat.d", "Cnt.e", "Act.d"}
+
+
+@pytest.mark.parametrize("source", [
+    "def f(rules, name):\n    return rules.nm(name)\n",
+    "def f(rules, names):\n    for name in names:\n        rules.nm(name)\n",
+    "def f(rules, pad):\n    for rule, size in (('Gat.d', 1), (pad, 2)):\n        rules.nm(rule)\n",
+    "def f(rules):\n    return rules.nm('M1.' + 'a')\n",
+    "def f(rules):\n    return rules.nm()\n",
+])
+def test_rules_read_fails_on_a_name_it_cannot_tell(source):
+    with pytest.raises(AssertionError, match="sample.py line"):
+        rules_read(source, "sample.py")
+
+
+@pytest.mark.parametrize("reader", READERS)
+@pytest.mark.parametrize("name", ["NW.a", "M1.c", "pSD.k"])
+def test_provenance_rule_is_refused(reader, name):
+    table = load(TABLE)
+    with pytest.raises(AgstixError, match=f"rule {re.escape(name)} is recorded for provenance only and is not read by the layout"):
+        getattr(table, reader)(name)
+
+
+def test_unknown_rule_is_refused():
+    with pytest.raises(AgstixError, match="rule M9.z is not in the table"):
+        load(TABLE).nm("M9.z")
+
+
+def test_area_nm2_gives_square_nanometres(monkeypatch):
+    monkeypatch.setattr(rules, "LAYOUT_RULES", rules.LAYOUT_RULES + ("Act.d",))
+    monkeypatch.setattr(rules, "PROVENANCE_RULES", tuple(name for name in rules.PROVENANCE_RULES if name != "Act.d"))
+    table = load(TABLE)
+    assert table.area_nm2("Act.d") == 122_000
+    assert table.um("Act.d") == 0.122
+    with pytest.raises(AgstixError, match="is an area"):
+        table.nm("Act.d")
 
 
 # command line
