@@ -66,5 +66,5 @@ def write_together(writers: dict) -> list:
 
 def write_text(path, text: str) -> Path:
     path = Path(path)
-    write_together({path: lambda temporary: temporary.write_text(text)})
+    write_together({path: lambda temporary: temporary.write_text(text, encoding="utf-8")})
     return path

@@ -9,10 +9,8 @@ reads in integer nanometres, the kit's database unit.
 
 import json
 import math
-import os
 import posixpath
 import re
-import tempfile
 import xml.etree.ElementTree as ElementTree
 from dataclasses import dataclass
 from pathlib import Path
@@ -797,20 +795,8 @@ def render(table) -> str:
 
 
 def write_table(kit: Path, output: Path, platform: Path | None) -> None:
-    text = render(extract(kit, platform))
-    output = Path(output)
-    output.parent.mkdir(parents=True, exist_ok=True)
-    handle = tempfile.NamedTemporaryFile("w", encoding="utf-8", dir=output.parent, prefix=f".{output.name}.", suffix=".tmp", delete=False)
-    try:
-        with handle:
-            handle.write(text)
-        mask = os.umask(0)
-        os.umask(mask)
-        os.chmod(handle.name, 0o666 & ~mask)
-        os.replace(handle.name, output)
-    except BaseException:
-        Path(handle.name).unlink(missing_ok=True)
-        raise
+    from .files import write_text
+    write_text(output, render(extract(kit, platform)))
 
 
 def verify(table_path, kit) -> list:

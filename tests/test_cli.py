@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 import yaml
 
-from agstix import build, views
+from agstix import views
 from agstix.cli import main
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -99,7 +99,7 @@ def test_a_rule_table_under_a_file_is_refused(tmp_path, capsys):
     platform = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "ihp-sg13g2"
     assert main(["rules", "--kit", str(kit), "--platform", str(platform), "-o", str(tmp_path / "rules" / "sg13g2.yaml")]) == 2
     error = capsys.readouterr().err
-    assert error.startswith("agstix: error: ") and "rules" in error
+    assert error.startswith("agstix: error: cannot write ") and "cannot make its folder" in error
     assert written(tmp_path) == ["rules"]
 
 
