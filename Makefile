@@ -67,8 +67,11 @@ sweep: setup
 	status=0; signoff run signoff/sweep.toml --only drc,lvs,abutment || status=$$?; \
 	$(PYTHON) -m agstix.sweep report --out build/sweep -o build/reports/sweep.md && exit $$status
 
+# every CI step timed on all cores and on two, which is what nproc reports under taskset -c 0,1
 budget: setup
-	$(VENV)/bin/python -m agstix.budget --cells "$(CELLS)" -o reports/budget.md
+	$(PYTHON) -m agstix.budget measure --cells "$(CELLS)" -o build/budget/all_cores.json
+	taskset -c 0,1 $(PYTHON) -m agstix.budget measure --cells "$(CELLS)" -o build/budget/two_cores.json
+	$(PYTHON) -m agstix.budget report build/budget/all_cores.json build/budget/two_cores.json --cells "$(CELLS)" -o reports/budget.md
 
 clean:
 	rm -rf build
