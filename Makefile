@@ -18,7 +18,7 @@ export PDK_ROOT FLOW_HOME
 
 .PHONY: all setup build rules cells extract views test unit signoff sweep budget review clean
 
-all: build views
+all: build sweep views
 
 # environments
 setup: $(VENV)/.installed
