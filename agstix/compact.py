@@ -244,7 +244,7 @@ def place(stick: Stick, circuit: Circuit, template: Template) -> Placement:
             pin_left, pin_right = f"stage.{number}.pin.left", f"stage.{number}.pin.right"
             graph.at_least(pin_left, left, template.metal_margin)
             graph.at_least(pin_right, pin_left, template.access_length)
-            graph.at_least(connector, pin_right, metal_space)
+            graph.at_least(connector, pin_right, template.input_clearance)
             # at least the first gate carries a contact inside the pin bar
             graph.at_least(first, pin_left, endcap + contact // 2 - half_length)
             graph.at_least(pin_right, first, half_length + contact // 2 + endcap)

@@ -8,7 +8,7 @@ import tempfile
 from .circuit import Circuit
 from .compact import Placement, SUPPLIES
 from .errors import AgstixError
-from .template import (INPUT_TRACK, OUTPUT_HIGH_TRACK, OUTPUT_LOW_TRACK, Band, Template)
+from .template import INPUT_TRACK, Band, Template
 
 
 @dataclass(frozen=True)
@@ -99,8 +99,9 @@ def draw(placement: Placement, circuit: Circuit, template: Template) -> Drawing:
     # diffusion contacts and their straps
     n_source_top = template.n_source_top
     p_source_bottom = template.p_source_bottom
-    low_bar = template.bar(OUTPUT_LOW_TRACK)
-    high_bar = template.bar(OUTPUT_HIGH_TRACK)
+    low_bar = template.output_bar("n")
+    high_bar = template.output_bar("p")
+    input_bar = template.bar(INPUT_TRACK)
     for region in placement.regions:
         if region.contact is None:
             continue
@@ -112,6 +113,10 @@ def draw(placement: Placement, circuit: Circuit, template: Template) -> Drawing:
                 high = min(high, n_source_top - endcap)
             else:
                 low = max(low, p_source_bottom + endcap)
+        elif region.row == "n":
+            high = min(high, input_bar.low - template.input_clearance - endcap)
+        else:
+            low = max(low, input_bar.high + template.input_clearance + endcap)
         stack = _contact_stack(low, high, contact, contact_space, template.grid)
         if not stack:
             raise AgstixError(f"{circuit.name}: no room for a contact on {region.net} in the {region.row.upper()} row")
@@ -123,13 +128,12 @@ def draw(placement: Placement, circuit: Circuit, template: Template) -> Drawing:
         elif region.net == "VDD":
             top = height
         elif region.row == "n":
-            top = max(top, low_bar.high)
+            bottom, top = min(bottom, low_bar.low), max(top, low_bar.high)
         else:
-            bottom = min(bottom, high_bar.low)
+            bottom, top = min(bottom, high_bar.low), max(top, high_bar.high)
         drawing.add("Metal1", x, bottom, x + contact, top, region.net)
 
     # stage outputs, inputs and gate poly
-    input_bar = template.bar(INPUT_TRACK)
     poly_enclosure = rules.nm("Cnt.d")
     pad_low = template.track(INPUT_TRACK) - contact // 2 - poly_enclosure
     pad_high = pad_low + contact + 2 * poly_enclosure

@@ -1,7 +1,7 @@
 """The row template: where rails, ties, wells, device rows and pin tracks sit in a 3.78 um row.
 
-Every number here is derived from the rule table and the kit values stored beside it; the only
-constants of our own are which tech-LEF tracks carry the signal bars.
+Every number here is derived from the rule table and the kit values stored beside it. The only
+choices of our own are the tech-LEF track of the input bar and the double Metal1 space around it.
 """
 
 from dataclasses import dataclass
@@ -10,10 +10,8 @@ from functools import cached_property
 from .errors import AgstixError
 from .rules import RuleTable
 
-# tech-LEF Metal1 tracks, counted from the VSS rail
-OUTPUT_LOW_TRACK = 3
+# tech-LEF Metal1 track of the input bar, counted from the VSS rail
 INPUT_TRACK = 4
-OUTPUT_HIGH_TRACK = 5
 
 
 def _half_up(value: int, grid: int) -> int:
@@ -104,13 +102,9 @@ class Template:
 
     @cached_property
     def bar_height(self) -> int:
-        """Thin enough for three bars on neighbouring tracks, tall enough for a Via1 with its side enclosure."""
+        """Tall enough for a Via1 with its side enclosure."""
         r = self.rules
-        height = r.nm("V1.a") + 2 * r.nm("V1.c")
-        room = self.rules.kit("lef_metal1_pitch") - r.nm("M1.b")
-        if height > room:
-            raise AgstixError(f"signal bars of {height} nm leave less than M1.b between neighbouring tracks")
-        return max(height, r.nm("M1.a"))
+        return max(r.nm("V1.a") + 2 * r.nm("V1.c"), r.nm("M1.a"))
 
     def bar(self, index: int) -> Band:
         centre = self.track(index)
@@ -122,14 +116,40 @@ class Template:
         r = self.rules
         return r.kit("router_metal2_pitch") + r.nm("V1.a") + 2 * r.nm("V1.c1")
 
+    @cached_property
+    def input_clearance(self) -> int:
+        """Output metal keeps double M1.b from the input bar.
+
+        The stage's gain doubles that coupling as seen from the input (the Miller effect), so these two nets
+        are kept further apart than any others.
+        """
+        return 2 * self.rules.nm("M1.b")
+
+    # output bars in the device rows
+    def output_bar(self, row: str) -> Band:
+        """One output bar per row, as far from the input bar as leaves one source contact beside the rail."""
+        r = self.rules
+        source = r.nm("Cnt.c") + r.nm("Cnt.a") + r.nm("M1.c1") + r.nm("M1.b")
+        if row == "n":
+            low = self.n_row.low + source
+            band = Band(low, low + self.bar_height)
+            room = self.bar(INPUT_TRACK).low - band.high
+        else:
+            high = self.p_row.high - source
+            band = Band(high - self.bar_height, high)
+            room = band.low - self.bar(INPUT_TRACK).high
+        if room < self.input_clearance:
+            raise AgstixError(f"the {row.upper()} output bar comes within {room} nm of the input bar")
+        return band
+
     # source straps stop this far short of the output bars
     @cached_property
     def n_source_top(self) -> int:
-        return self.bar(OUTPUT_LOW_TRACK).low - self.rules.nm("M1.b")
+        return self.output_bar("n").low - self.rules.nm("M1.b")
 
     @cached_property
     def p_source_bottom(self) -> int:
-        return self.bar(OUTPUT_HIGH_TRACK).high + self.rules.nm("M1.b")
+        return self.output_bar("p").high + self.rules.nm("M1.b")
 
     def snap_up(self, value: int, step: int) -> int:
         return -(-value // step) * step

@@ -7,7 +7,7 @@ from agstix import compact, draw, rules, views
 from agstix.build import build
 from agstix.circuit import NMOS, PMOS, Circuit, Device, Finger, Stick
 from agstix.errors import AgstixError
-from agstix.template import INPUT_TRACK, OUTPUT_LOW_TRACK, Template
+from agstix.template import INPUT_TRACK, Template
 
 ROOT = Path(__file__).resolve().parent.parent
 TABLE = rules.load(ROOT / "rules" / "sg13g2.yaml")
@@ -25,6 +25,28 @@ def inverter(fingers, wp=1120, wn=740, name="probe_inv"):
         diagram.p.append(Finger("xp", "A", *(("VDD", "Y") if outer_first else ("Y", "VDD")), wp, 130))
         diagram.n.append(Finger("xn", "A", *(("VSS", "Y") if outer_first else ("Y", "VSS")), wn, 130))
     return circuit, diagram
+
+
+def chain(first, second, name="probe_chain"):
+    """Two inverter stages, A to X and X to Y, with equal fingers; the stages share a supply column."""
+    circuit = Circuit(name, ("Y", "A", "VDD", "VSS"), {"Y": "O", "A": "I", "VDD": "B", "VSS": "B"},
+                      (Device("xp1", PMOS, "X", "A", "VDD", "VDD", 1120 * first, 130, first),
+                       Device("xn1", NMOS, "X", "A", "VSS", "VSS", 740 * first, 130, first),
+                       Device("xp2", PMOS, "Y", "X", "VDD", "VDD", 1120 * second, 130, second),
+                       Device("xn2", NMOS, "Y", "X", "VSS", "VSS", 740 * second, 130, second)))
+    diagram = Stick(name)
+    for row, supply, device, width in (("p", "VDD", "xp", 1120), ("n", "VSS", "xn", 740)):
+        first_nets = [supply if (first - index) % 2 == 0 else "X" for index in range(first + 1)]
+        second_nets = [supply if index % 2 == 0 else "Y" for index in range(second + 1)]
+        for gate, nets, number in (("A", first_nets, 1), ("X", second_nets, 2)):
+            for left, right in zip(nets, nets[1:]):
+                diagram.row(row).append(Finger(f"{device}{number}", gate, left, right, width, 130))
+    return circuit, diagram
+
+
+def apart(first, second, distance):
+    return (second.x0 - first.x1 >= distance or first.x0 - second.x1 >= distance
+            or second.y0 - first.y1 >= distance or first.y0 - second.y1 >= distance)
 
 
 def shapes_by_layer(path, cell_name):
@@ -90,10 +112,13 @@ def test_signal_bars_sit_on_tracks_and_hold_an_access_point_anywhere(fingers):
     circuit, diagram = inverter(fingers)
     placement = compact.place(diagram, circuit, TEMPLATE)
     drawing = draw.draw(placement, circuit, TEMPLATE)
-    for net, track in (("A", INPUT_TRACK), ("Y", OUTPUT_LOW_TRACK)):
+    # the input bar on its tech-LEF track, an output bar in either device row
+    places = {"A": [TEMPLATE.bar(INPUT_TRACK)], "Y": [TEMPLATE.output_bar("n"), TEMPLATE.output_bar("p")]}
+    for net, bands in places.items():
         bars = [box for box in drawing.boxes if box.layer == "Metal1" and box.net == net
-                and (box.y0 + box.y1) // 2 == TEMPLATE.track(track) and box.y1 - box.y0 == TEMPLATE.bar_height]
+                and any((box.y0, box.y1) == (band.low, band.high) for band in bands)]
         assert bars, net
+        assert all(box.y1 - box.y0 == TEMPLATE.bar_height for box in bars)
         longest = max(box.x1 - box.x0 for box in bars)
         assert longest >= TEMPLATE.access_length
         # every placement offset along the router's Metal2 grid leaves one track with a whole Via1 on the bar
@@ -103,6 +128,42 @@ def test_signal_bars_sit_on_tracks_and_hold_an_access_point_anywhere(fingers):
         for offset in range(0, pitch, TEMPLATE.grid):
             tracks = range(offset, placement.width, pitch)
             assert any(bar.x0 + side <= track - via // 2 and track + via - via // 2 + side <= bar.x1 for track in tracks), offset
+
+
+@pytest.mark.parametrize("cell", [inverter(1), inverter(2), inverter(6), inverter(1, wp=TEMPLATE.max_finger("p"), wn=TEMPLATE.max_finger("n")),
+                                  chain(1, 1), chain(1, 2), chain(2, 6), chain(3, 5)],
+                         ids=["inv_1", "inv_2", "inv_6", "inv_widest", "chain_1_1", "chain_1_2", "chain_2_6", "chain_3_5"])
+def test_every_stage_output_keeps_double_space_from_the_input_bar(cell):
+    circuit, diagram = cell
+    placement = compact.place(diagram, circuit, TEMPLATE)
+    drawing = draw.draw(placement, circuit, TEMPLATE)
+    metal = [box for box in drawing.boxes if box.layer == "Metal1"]
+    inputs = [box for box in metal if box.net == "A"]
+    outputs = [box for box in metal if box.net not in ("A", "VDD", "VSS")]
+    assert {box.net for box in outputs} == {stage.output for stage in placement.stages}
+    for first in inputs:
+        for second in outputs:
+            assert apart(first, second, TEMPLATE.input_clearance), (first, second)
+
+
+def test_a_chain_is_placed_on_the_grid_in_whole_sites_and_clear_of_the_sides():
+    circuit, diagram = chain(2, 6)
+    placement = compact.place(diagram, circuit, TEMPLATE)
+    drawing = draw.draw(placement, circuit, TEMPLATE)
+    assert placement.width % TEMPLATE.site == 0
+    for box in drawing.boxes:
+        assert all(value % TEMPLATE.grid == 0 for value in (box.x0, box.y0, box.x1, box.y1)), box
+        if box.layer == "Metal1" and box.net not in ("VDD", "VSS"):
+            assert box.x0 >= TEMPLATE.metal_margin and box.x1 <= placement.width - TEMPLATE.metal_margin, box
+
+
+def test_output_bars_keep_double_space_from_the_input_bar_at_the_limit_and_not_past_it(tmp_path):
+    # a wider contact lifts the N output bar; at 0.225 um it stops exactly double M1.b under the input bar
+    template = _table_with(tmp_path, "Cnt.a", 0.225)
+    assert template.bar(INPUT_TRACK).low - template.output_bar("n").high == template.input_clearance
+    template = _table_with(tmp_path, "Cnt.a", 0.23)
+    with pytest.raises(AgstixError, match="N output bar comes within"):
+        template.output_bar("n")
 
 
 def test_first_gate_carries_a_contact_under_the_input_bar():
@@ -212,7 +273,10 @@ def test_lef_puts_unlabelled_metal_under_obs(tmp_path):
     layout = db.Layout()
     layout.read(str(built.gds))
     cell = layout.cell(built.name)
-    cell.shapes(layout.find_layer(*TABLE.layer("Metal1"))).insert(db.Box(1300, 2600, 1400, 2900))
+    # a loose piece in the free space between the input bar and the P output bar, at the left margin
+    space, width = TABLE.nm("M1.b"), TABLE.nm("M1.a")
+    low, high = TEMPLATE.bar(INPUT_TRACK).high + space, TEMPLATE.output_bar("p").low - space
+    cell.shapes(layout.find_layer(*TABLE.layer("Metal1"))).insert(db.Box(TEMPLATE.metal_margin, low, TEMPLATE.metal_margin + width, high))
     extra = tmp_path / "extra.gds"
     layout.write(str(extra))
     views.write_lef(extra, built.circuit, TABLE, tmp_path / "extra.lef")

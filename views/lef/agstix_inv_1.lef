@@ -16,11 +16,12 @@ MACRO agstix_inv_1
     ANTENNADIFFAREA 0.6324 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.795 0.55 0.955 1.155 ;
-        RECT 0.535 1.155 1.245 1.365 ;
-        RECT 1.085 1.365 1.245 2.205 ;
-        RECT 0.535 1.995 1.085 2.205 ;
-        RECT 0.795 2.205 0.955 3.21 ;
+        RECT 0.705 0.55 0.865 0.94 ;
+        RECT 0.625 0.94 1.335 1.15 ;
+        RECT 1.175 1.15 1.335 2.63 ;
+        RECT 0.705 2.27 0.865 2.63 ;
+        RECT 0.625 2.63 1.335 2.84 ;
+        RECT 0.705 2.84 0.865 3.21 ;
     END
   END Y
   PIN A
@@ -29,7 +30,7 @@ MACRO agstix_inv_1
     ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.195 1.575 0.905 1.785 ;
+        RECT 0.105 1.575 0.815 1.785 ;
     END
   END A
   PIN VDD
@@ -38,7 +39,7 @@ MACRO agstix_inv_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.285 2.53 0.445 3.56 ;
+        RECT 0.195 3.02 0.355 3.56 ;
         RECT 0 3.56 1.44 4 ;
     END
   END VDD
@@ -49,7 +50,7 @@ MACRO agstix_inv_1
     PORT
       LAYER Metal1 ;
         RECT 0 -0.22 1.44 0.22 ;
-        RECT 0.285 0.22 0.445 0.865 ;
+        RECT 0.195 0.22 0.355 0.76 ;
     END
   END VSS
 END agstix_inv_1

@@ -16,15 +16,17 @@ MACRO agstix_inv_6
     ANTENNADIFFAREA 2.1204 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.82 0.55 0.98 1.155 ;
-        RECT 1.84 0.55 2 1.155 ;
-        RECT 2.86 0.55 3.02 1.365 ;
-        RECT 0.82 1.155 2.86 1.365 ;
-        RECT 1.11 1.365 1.27 1.995 ;
-        RECT 0.82 1.995 2.86 2.205 ;
-        RECT 2.86 1.995 3.02 3.21 ;
-        RECT 0.82 2.205 0.98 3.21 ;
-        RECT 1.84 2.205 2 3.21 ;
+        RECT 0.82 0.55 0.98 0.94 ;
+        RECT 1.84 0.55 2 0.94 ;
+        RECT 2.86 0.55 3.02 1.15 ;
+        RECT 0.82 0.94 2.86 1.15 ;
+        RECT 1.29 1.15 1.45 2.63 ;
+        RECT 0.82 2.27 0.98 2.63 ;
+        RECT 1.84 2.27 2 2.63 ;
+        RECT 2.86 2.27 3.02 3.21 ;
+        RECT 0.82 2.63 2.86 2.84 ;
+        RECT 0.82 2.84 0.98 3.21 ;
+        RECT 1.84 2.84 2 3.21 ;
     END
   END Y
   PIN A
@@ -42,10 +44,10 @@ MACRO agstix_inv_6
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.31 2.53 0.47 3.56 ;
-        RECT 1.33 2.53 1.49 3.56 ;
-        RECT 2.35 2.53 2.51 3.56 ;
-        RECT 3.37 2.53 3.53 3.56 ;
+        RECT 0.31 3.02 0.47 3.56 ;
+        RECT 1.33 3.02 1.49 3.56 ;
+        RECT 2.35 3.02 2.51 3.56 ;
+        RECT 3.37 3.02 3.53 3.56 ;
         RECT 0 3.56 3.84 4 ;
     END
   END VDD
@@ -56,10 +58,10 @@ MACRO agstix_inv_6
     PORT
       LAYER Metal1 ;
         RECT 0 -0.22 3.84 0.22 ;
-        RECT 0.31 0.22 0.47 0.865 ;
-        RECT 1.33 0.22 1.49 0.865 ;
-        RECT 2.35 0.22 2.51 0.865 ;
-        RECT 3.37 0.22 3.53 0.865 ;
+        RECT 0.31 0.22 0.47 0.76 ;
+        RECT 1.33 0.22 1.49 0.76 ;
+        RECT 2.35 0.22 2.51 0.76 ;
+        RECT 3.37 0.22 3.53 0.76 ;
     END
   END VSS
 END agstix_inv_6
