@@ -15,7 +15,7 @@ CELLS := $(shell sed -n 's/^  \(agstix_[a-z0-9_]*\):.*/\1/p' cells/library.yaml)
 
 export PDK_ROOT FLOW_HOME
 
-.PHONY: all setup build rules cells extract views test unit signoff budget review clean
+.PHONY: all setup build rules cells extract views test unit signoff budget parasitics review clean
 
 all: build views
 
@@ -60,6 +60,11 @@ signoff:
 
 budget: setup
 	$(VENV)/bin/python -m agstix.budget --cells "$(CELLS)" -o reports/budget.md
+
+# A to Y coupling, Y wiring and input capacitance beside the kit partners (not in CI)
+parasitics: cells
+	names=$$(PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m agstix.parasitics --names) && signoff extract signoff/agstix.toml $$names
+	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m agstix.parasitics -o reports/parasitics.md
 
 clean:
 	rm -rf build

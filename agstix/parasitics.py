@@ -1,0 +1,492 @@
+"""A to Y coupling, Y wiring and input capacitance of every drawn cell beside its kit partners.
+
+Couplings are the Cw capacitors of signoff's extraction in build/extracted/. The input capacitance is
+the charge that the source on A delivers over an input edge in ngspice, checked against an AC sweep
+of the same netlist. `make parasitics` extracts the cells first and writes reports/parasitics.md.
+"""
+
+import argparse
+import datetime
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import netlist
+from .budget import commit
+from .errors import AgstixError
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+MODELS = KIT / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
+SPICEINIT = KIT / "libs.tech" / "ngspice" / ".spiceinit"
+
+# tt, 1.2 V, 25 C; the kit's second slew point (20 to 80 %) and its unit load
+SUPPLY = 1.2
+TEMPERATURE = 25
+SLEW = 96.6e-12
+SLEW_SPAN = 0.6
+UNIT_LOAD = 23.4e-15
+
+# each edge's window runs from the start of its ramp to the start of the next edge
+START = 100e-12
+WINDOW = 2e-9
+SETTLED = 0.01
+
+# AC cross-check: bias points over the supply, and how far it may stray from the edges
+AC_STEPS = 240
+AC_FREQUENCY = 1e6
+AGREEMENT = 0.02
+
+PORTS = ("A", "Y", "VDD", "VSS")
+TIMEOUT = 300
+
+
+class ParasiticsError(AgstixError):
+    pass
+
+
+# extracted netlists
+
+@dataclass
+class Extracted:
+    path: Path
+    cell: str
+    ports: tuple
+    devices: int
+    capacitors: list
+
+    def coupling(self, first: str, second: str) -> float:
+        values = [farads for _, one, other, farads in self.capacitors if {one, other} == {first, second}]
+        if not values:
+            raise ParasiticsError(f"{self.path}: no coupling entry between {first} and {second}")
+        return sum(values)
+
+    def wiring(self, net: str) -> float:
+        values = [farads for _, one, other, farads in self.capacitors if net in (one, other)]
+        if not values:
+            raise ParasiticsError(f"{self.path}: no wiring capacitance on {net}")
+        return sum(values)
+
+
+NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+
+
+def _farads(path, number, text):
+    if not NUMBER.fullmatch(text):
+        raise ParasiticsError(f"{path} line {number}: capacitance {text!r} is not a number")
+    value = float(text)
+    if not math.isfinite(value) or value <= 0:
+        raise ParasiticsError(f"{path} line {number}: capacitance {text} is not a finite positive value")
+    return value
+
+
+def read_extracted(path, cell: str) -> Extracted:
+    """One flat subcircuit as signoff extracts it: devices and Cw capacitors, nothing else."""
+    path = Path(path)
+    if not path.is_file():
+        raise ParasiticsError(f"extracted netlist {path} is missing; run `signoff extract signoff/agstix.toml {cell}`")
+    try:
+        lines = path.read_text(encoding="utf-8").splitlines()
+    except UnicodeDecodeError as error:
+        raise ParasiticsError(f"{path} is not UTF-8 text: {error}") from None
+
+    ports, devices, capacitors, ended = None, 0, [], False
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if ended:
+            raise ParasiticsError(f"{path} line {number}: text after .ends")
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if ports is not None or len(words) < 3 or words[1] != cell:
+                raise ParasiticsError(f"{path} line {number}: expected one .subckt {cell} with its ports")
+            ports = tuple(words[2:])
+        elif ports is None:
+            raise ParasiticsError(f"{path} line {number}: {words[0]} before .subckt {cell}")
+        elif keyword == ".ends":
+            if words[1:] not in ([], [cell]):
+                raise ParasiticsError(f"{path} line {number}: .ends names {' '.join(words[1:])}, not {cell}")
+            ended = True
+        elif keyword.startswith("x") and len(words) >= 6 and all("=" in word for word in words[6:]):
+            devices += 1
+        elif keyword.startswith("c") and len(words) == 4:
+            capacitors.append((words[0], words[1], words[2], _farads(path, number, words[3])))
+        else:
+            raise ParasiticsError(f"{path} line {number}: cannot read {line.strip()!r}")
+
+    if ports is None or not ended:
+        raise ParasiticsError(f"{path}: no complete .subckt {cell} ... .ends")
+    missing = [port for port in PORTS if port not in ports]
+    if missing:
+        raise ParasiticsError(f"{path}: subcircuit {cell} lacks ports {', '.join(missing)}")
+    if not devices:
+        raise ParasiticsError(f"{path}: subcircuit {cell} holds no devices")
+    return Extracted(path, cell, ports, devices, capacitors)
+
+
+# ngspice
+
+def _number(value: float) -> str:
+    return f"{value:.6g}"
+
+
+def _connections(extracted: Extracted) -> str:
+    nodes = {"A": "a", "Y": "y", "VDD": "vdd", "VSS": "0"}
+    unknown = [port for port in extracted.ports if port not in nodes]
+    if unknown:
+        raise ParasiticsError(f"{extracted.path}: no stimulus for ports {', '.join(unknown)}")
+    return " ".join(nodes[port] for port in extracted.ports)
+
+
+TRANSIENT = """\
+* {cell}: charge from the source on A over each input edge, Y loaded by {load_fF} fF
+.lib {models} mos_tt
+.include {netlist}
+.temp {temperature}
+.options method=gear reltol=1e-4
+vdd vdd 0 {supply}
+va a 0 pwl(0 0 {rise} 0 {rise_end} {supply} {fall} {supply} {fall_end} 0)
+x1 {connections} {cell}
+cload y 0 {load}
+.control
+set num_threads=1
+tran 1p {stop}
+meas tran charge_rise integ i(va) from={rise} to={fall}
+meas tran charge_fall integ i(va) from={fall} to={stop}
+meas tran output_after_rise find v(y) at={fall}
+meas tran output_after_fall find v(y) at={stop}
+echo "agstix transient $&charge_rise $&charge_fall $&output_after_rise $&output_after_fall"
+.endc
+.end
+"""
+
+AC = """\
+* {cell}: small-signal input capacitance over the bias of A, Y loaded by {load_fF} fF
+.lib {models} mos_tt
+.include {netlist}
+.temp {temperature}
+vdd vdd 0 {supply}
+va a 0 dc 0 ac 1
+x1 {connections} {cell}
+cload y 0 {load}
+.control
+set num_threads=1
+let index = 0
+while index <= {steps}
+  setplot const
+  let bias = {supply} * index / {steps}
+  alter va dc = bias
+  ac lin 1 {frequency} {frequency}
+  let capacitance = -imag(i(va)) / (2 * pi * {frequency})
+  echo "agstix ac $&const.bias $&capacitance"
+  destroy
+  setplot const
+  let index = index + 1
+end
+.endc
+.end
+"""
+
+TRANSIENT_LINE = re.compile(rf"^agstix transient ({NUMBER.pattern}) ({NUMBER.pattern}) ({NUMBER.pattern}) ({NUMBER.pattern})\s*$", re.M)
+AC_LINE = re.compile(r"^agstix ac(.*)$", re.M)
+
+
+def run_ngspice(deck: str, folder: Path, netlist_path: Path, ngspice: str = "ngspice") -> str:
+    """One batch run in a fresh folder of its own, on one thread; the standard output."""
+    executable = shutil.which(ngspice)
+    if executable is None:
+        raise ParasiticsError(f"ngspice ({ngspice}) is not on PATH")
+    if not SPICEINIT.is_file():
+        raise ParasiticsError(f"the kit's {SPICEINIT} is missing")
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    shutil.copy(SPICEINIT, folder / ".spiceinit")
+    shutil.copy(netlist_path, folder / netlist_path.name)
+    (folder / "deck.sp").write_text(deck)
+    environment = dict(os.environ, PDK_ROOT=str(KIT.parent), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    try:
+        run = subprocess.run([executable, "-b", "deck.sp"], cwd=folder, env=environment,
+                             capture_output=True, text=True, timeout=TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise ParasiticsError(f"ngspice in {folder} did not finish within {TIMEOUT} s") from None
+    (folder / "ngspice.out").write_text(run.stdout + run.stderr)
+    if run.returncode:
+        raise ParasiticsError(f"ngspice failed in {folder} (exit {run.returncode}):\n{_tail(run.stdout + run.stderr)}")
+    return run.stdout
+
+
+def _tail(text: str, lines: int = 15) -> str:
+    return "\n".join(text.strip().splitlines()[-lines:])
+
+
+def _deck(template: str, extracted: Extracted, load: float) -> str:
+    rise, fall = START, START + WINDOW
+    ramp = SLEW / SLEW_SPAN
+    return template.format(
+        cell=extracted.cell, models=MODELS, netlist=extracted.path.name, temperature=TEMPERATURE,
+        supply=SUPPLY, connections=_connections(extracted), load=_number(load), load_fF=f"{load * 1e15:g}",
+        rise=_number(rise), rise_end=_number(rise + ramp), fall=_number(fall), fall_end=_number(fall + ramp),
+        stop=_number(fall + WINDOW), steps=AC_STEPS, frequency=_number(AC_FREQUENCY))
+
+
+def edge_capacitance(output: str, where: str) -> tuple:
+    """Rising and falling input capacitance from the transient run's measurement line."""
+    found = TRANSIENT_LINE.findall(output)
+    if len(found) != 1:
+        raise ParasiticsError(f"ngspice printed no transient measurement in {where}:\n{_tail(output)}")
+    charge_rise, charge_fall, after_rise, after_fall = (float(value) for value in found[0])
+
+    # Y must have finished its swing inside each window, or part of the charge falls outside it
+    if after_rise > SETTLED * SUPPLY or after_fall < (1 - SETTLED) * SUPPLY:
+        raise ParasiticsError(f"Y has not settled within {WINDOW * 1e9:g} ns of an input edge in {where} "
+                              f"({after_rise:.4g} V after the rising edge, {after_fall:.4g} V after the falling edge)")
+
+    # ngspice counts a source's current into its positive node, so the delivered charge is its negative
+    rising = -charge_rise / SUPPLY
+    falling = charge_fall / SUPPLY
+    if rising <= 0 or falling <= 0:
+        raise ParasiticsError(f"the source on A delivered charge against its edge in {where} "
+                              f"({charge_rise:.4g} C rising, {charge_fall:.4g} C falling)")
+    return rising, falling
+
+
+def sweep_capacitance(output: str, where: str) -> float:
+    """The AC input capacitance integrated over the bias of A, per volt of supply."""
+    points = []
+    for text in AC_LINE.findall(output):
+        words = text.split()
+        if len(words) != 2 or not all(NUMBER.fullmatch(word) for word in words):
+            raise ParasiticsError(f"ngspice printed an unreadable AC point in {where}: {text.strip()!r}")
+        points.append((float(words[0]), float(words[1])))
+    biases = [bias for bias, _ in points]
+    expected = [SUPPLY * index / AC_STEPS for index in range(AC_STEPS + 1)]
+    if len(points) != len(expected) or any(abs(bias - want) > SUPPLY / AC_STEPS / 10 for bias, want in zip(biases, expected)):
+        raise ParasiticsError(f"ngspice printed {len(points)} of the {len(expected)} AC points in {where}:\n{_tail(output)}")
+    charge = sum((low[1] + high[1]) / 2 * (high[0] - low[0]) for low, high in zip(points, points[1:]))
+    return charge / SUPPLY
+
+
+def check_agreement(edges: float, sweep: float, cell: str):
+    if not edges > 0 or not sweep > 0 or abs(edges - sweep) > AGREEMENT * sweep:
+        raise ParasiticsError(f"{cell}: the input capacitance from the edges ({edges * 1e15:.4f} fF) and from the "
+                              f"AC sweep ({sweep * 1e15:.4f} fF) differ by more than {AGREEMENT:.0%}")
+
+
+# figures of one cell
+
+@dataclass
+class Figures:
+    cell: str
+    drive: int
+    load: float
+    coupling: float
+    wiring: float
+    rising: float
+    falling: float
+    sweep: float
+
+    @property
+    def input(self) -> float:
+        return (self.rising + self.falling) / 2
+
+    @property
+    def coupling_per_drive(self) -> float:
+        return self.coupling / self.drive
+
+
+def kit_drive(name: str) -> int:
+    match = re.fullmatch(r"sg13g2_[a-z0-9]+?_(\d+)", name)
+    if not match or int(match[1]) < 1:
+        raise ParasiticsError(f"the drive of kit cell {name} cannot be read from its name")
+    return int(match[1])
+
+
+def measure(cell: str, drive: int, extracted_folder: Path, runs: Path, ngspice: str = "ngspice") -> Figures:
+    extracted = read_extracted(extracted_folder / f"{cell}.spice", cell)
+    coupling = extracted.coupling("A", "Y")
+    wiring = extracted.wiring("Y")
+    load = drive * UNIT_LOAD
+    folder = runs / cell
+    output = run_ngspice(_deck(TRANSIENT, extracted, load), folder / "transient", extracted.path, ngspice)
+    rising, falling = edge_capacitance(output, f"{folder / 'transient'}")
+    output = run_ngspice(_deck(AC, extracted, load), folder / "ac", extracted.path, ngspice)
+    sweep = sweep_capacitance(output, f"{folder / 'ac'}")
+    figures = Figures(cell, drive, load, coupling, wiring, rising, falling, sweep)
+    check_agreement(figures.input, sweep, cell)
+    return figures
+
+
+# verdicts
+
+def is_miss(cell: Figures, partner: Figures) -> bool:
+    """The cell couples A to Y more per unit of drive than its partner; compared crosswise, without division."""
+    return cell.coupling * partner.drive > partner.coupling * cell.drive
+
+
+def ratio(cell: Figures, partner: Figures) -> float:
+    return cell.coupling_per_drive / partner.coupling_per_drive
+
+
+def largest_ratio(pairs: list) -> tuple:
+    """The (cell, partner) pair whose coupling per unit of drive stands highest against the partner's."""
+    if not pairs:
+        raise ParasiticsError("no cells to compare")
+    return max(pairs, key=lambda pair: ratio(*pair))
+
+
+# report
+
+def _fF(value: float, places: int) -> str:
+    return f"{value * 1e15:.{places}f}"
+
+
+def cell_table(cell: Figures, partner: Figures, lower: Figures | None) -> list:
+    columns = [(cell, cell.cell), (partner, f"{partner.cell} (partner)")]
+    if lower is not None:
+        columns.append((lower, f"{lower.cell} (lower partner)"))
+    rows = [
+        ("Drive", lambda f: str(f.drive)),
+        ("Load on Y (fF)", lambda f: f"{f.load * 1e15:.1f}"),
+        ("A to Y coupling (fF)", lambda f: _fF(f.coupling, 4)),
+        ("A to Y coupling per unit of drive (fF)", lambda f: _fF(f.coupling_per_drive, 4)),
+        ("Y wiring capacitance (fF)", lambda f: _fF(f.wiring, 3)),
+        ("Input capacitance, A rising (fF)", lambda f: _fF(f.rising, 3)),
+        ("Input capacitance, A falling (fF)", lambda f: _fF(f.falling, 3)),
+        ("Input capacitance, mean (fF)", lambda f: _fF(f.input, 3)),
+    ]
+    lines = ["| Figure | " + " | ".join(title for _, title in columns) + " |",
+             "|---|" + "---:|" * len(columns)]
+    for label, show in rows:
+        lines.append(f"| {label} | " + " | ".join(show(figures) for figures, _ in columns) + " |")
+    verdict = "**miss**" if is_miss(cell, partner) else "met"
+    lines += ["", f"A to Y coupling per unit of drive is {ratio(cell, partner):.2f} times {partner.cell}'s: {verdict}."]
+    return lines
+
+
+def render(results: list, run: dict) -> str:
+    """results: (cell, partner, lower partner or None) figures for every cell of the table."""
+    lines = [
+        "# Parasitics of the agstix cells beside their kit partners",
+        "",
+        f"Generated by `make parasitics` on {run['date']} at commit {run['commit']}, "
+        f"which ran `{run['extract']}` and then `{run['command']}`. Run it again rather than editing this file.",
+        "",
+        "Couplings and wiring capacitances are the `Cw` capacitors of signoff's extraction. The wiring capacitance "
+        "of Y is the sum of every `Cw` on Y, the coupling to A included. The input capacitance is the charge that the "
+        f"source on A delivers over one input edge, divided by {SUPPLY:g} V, in ngspice at tt, {SUPPLY:g} V and "
+        f"{TEMPERATURE} C. A is driven by a straight ramp of {SLEW * 1e12:g} ps from 20 % to 80 %, and Y is loaded by "
+        f"N x {UNIT_LOAD * 1e15:g} fF, where N is the cell's drive (for a kit cell, the number in its name). "
+        f"Each edge's window runs from the start of its ramp to the start of the next edge, {WINDOW * 1e9:g} ns later, "
+        "so that the charge which the output's swing draws through the Miller coupling is counted as well.",
+        "",
+        "A cell misses when its A to Y coupling per unit of drive exceeds that of its partner.",
+    ]
+    for cell, partner, lower in results:
+        lines += ["", f"## {cell.cell}", ""] + cell_table(cell, partner, lower)
+
+    misses = [cell.cell for cell, partner, _ in results if is_miss(cell, partner)]
+    worst_cell, worst_partner = largest_ratio([(cell, partner) for cell, partner, _ in results])
+    lines += ["", "## Summary", "",
+              "| Cell | Partner | Coupling per unit of drive against the partner's | Verdict |", "|---|---|---:|---|"]
+    for cell, partner, _ in results:
+        lines.append(f"| {cell.cell} | {partner.cell} | {ratio(cell, partner):.2f} | {'**miss**' if is_miss(cell, partner) else 'met'} |")
+    lines += ["", f"The highest ratio is {worst_cell.cell}'s, {ratio(worst_cell, worst_partner):.2f}. "
+              + (f"Misses: {', '.join(misses)}." if misses else "No cell misses.")]
+
+    lines += ["", "## Check of the input capacitance", "",
+              "Every input capacitance above is checked against a second method on the same netlist and load. "
+              f"An AC analysis at {AC_FREQUENCY / 1e6:g} MHz gives the small-signal input capacitance at "
+              f"{AC_STEPS + 1} bias points of A from 0 to {SUPPLY:g} V. Integrated over the bias and divided by "
+              f"{SUPPLY:g} V, it is the charge between the same two settled states as an input edge, because the "
+              "device models are charge-based. The Miller part follows from the output's small-signal swing. "
+              f"The script stops if the two differ by more than {AGREEMENT:.0%}.",
+              "",
+              "| Cell | From the edges, mean (fF) | From the AC sweep (fF) | Difference |", "|---|---:|---:|---:|"]
+    seen = set()
+    for group in results:
+        for figures in group:
+            if figures is None or figures.cell in seen:
+                continue
+            seen.add(figures.cell)
+            difference = (figures.input - figures.sweep) / figures.sweep
+            lines.append(f"| {figures.cell} | {_fF(figures.input, 3)} | {_fF(figures.sweep, 3)} | {difference:+.2%} |")
+    return "\n".join(lines) + "\n"
+
+
+def write_report(text: str, path: Path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    handle, temporary = tempfile.mkstemp(dir=path.parent, suffix=".md")
+    os.close(handle)
+    try:
+        Path(temporary).write_text(text)
+        os.replace(temporary, path)
+    finally:
+        if os.path.exists(temporary):
+            os.unlink(temporary)
+
+
+def collect(library: dict, extracted: Path, runs: Path, ngspice: str = "ngspice") -> list:
+    measured = {}
+
+    def figures(name, drive):
+        if name not in measured:
+            measured[name] = measure(name, drive, extracted, runs, ngspice)
+        return measured[name]
+
+    results = []
+    for name, entry in library.items():
+        cell = figures(name, entry["drive"])
+        partner = figures(entry["partner"], kit_drive(entry["partner"]))
+        lower = figures(entry["lower_partner"], kit_drive(entry["lower_partner"])) if entry["lower_partner"] else None
+        results.append((cell, partner, lower))
+    return results
+
+
+def names(library: dict) -> list:
+    """Every cell of the table, then every partner once."""
+    partners = [name for entry in library.values() for name in (entry["partner"], entry["lower_partner"]) if name]
+    return list(library) + sorted(set(partners))
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="python -m agstix.parasitics")
+    parser.add_argument("--library", type=Path, default=netlist.DEFAULT_LIBRARY)
+    parser.add_argument("--extracted", type=Path, default=Path("build/extracted"))
+    parser.add_argument("--runs", type=Path, default=Path("build/parasitics"))
+    parser.add_argument("--ngspice", default="ngspice")
+    parser.add_argument("--names", action="store_true", help="print the cells and partners to extract, and stop")
+    parser.add_argument("-o", "--output", type=Path)
+    args = parser.parse_args(argv)
+    if not args.names and args.output is None:
+        parser.error("the report needs -o")
+    try:
+        library = netlist.load_library(args.library)
+        if args.names:
+            print(" ".join(names(library)))
+            return 0
+        results = collect(library, args.extracted, args.runs, args.ngspice)
+        run = {
+            "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
+            "commit": commit(),
+            "extract": f"signoff extract signoff/agstix.toml {' '.join(names(library))}",
+            "command": " ".join(["python -m agstix.parasitics", *(argv if argv is not None else sys.argv[1:])]),
+        }
+        write_report(render(results, run), args.output)
+    except AgstixError as error:
+        print(f"parasitics: {error}", file=sys.stderr)
+        return 2
+    print(f"wrote {args.output}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
