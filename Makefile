@@ -16,7 +16,7 @@ CELLS := $(shell sed -n 's/^  \(agstix_[a-z0-9_]*\):.*/\1/p' cells/library.yaml)
 
 export PDK_ROOT FLOW_HOME
 
-.PHONY: all setup build rules cells extract views test unit signoff sweep budget review clean
+.PHONY: all setup build rules cells extract views test unit signoff sweep budget parasitics review clean
 
 all: build sweep views
 
@@ -72,6 +72,11 @@ budget: setup
 	$(PYTHON) -m agstix.budget measure --cells "$(CELLS)" -o build/budget/all_cores.json
 	taskset -c 0,1 $(PYTHON) -m agstix.budget measure --cells "$(CELLS)" -o build/budget/two_cores.json
 	$(PYTHON) -m agstix.budget report build/budget/all_cores.json build/budget/two_cores.json --cells "$(CELLS)" -o reports/budget.md
+
+# A to Y coupling, Y wiring and input capacitance beside the kit partners (not in CI)
+parasitics: cells
+	names=$$(PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m agstix.parasitics --names) && signoff extract signoff/agstix.toml $$names
+	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m agstix.parasitics -o reports/parasitics.md
 
 clean:
 	rm -rf build
