@@ -172,3 +172,41 @@ Findings while building
      - On small random cells of five to nine columns, ``order`` left one break more than the least in about 6 % of a probe's cases, and ``build_stick`` refuses such cells. The smallest real gate among them is AOI311 with one finger per device, where ``order`` finds one break and none is needed. The result depends on the order of the devices in the netlist. Inverters, the two-stage buffers and AOI222 are not affected.
      - None yet. NAND, NOR and AOI gates need a stronger order, tried on several device orders.
      - ``tests/test_stick.py`` with ``tests/cases/stick/aoi311.sp``, an expected failure that does not fail CI. ``signoff/pending`` lists it under the AOI gates.
+
+Findings of the first review of built cells
+-------------------------------------------
+
+These findings came from trying the first two cells as a new user would, and from the review's probes on them. Each row gives the case, what agstix now does, and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 34 28
+
+   * - Finding
+     - Case
+     - Fix
+     - Covered by
+   * - C1
+     - The cell table set every finger count and the stick step only checked it, so a module with one 6.72 um PMOS could not be drawn and ``agstix stick inv --drive 5`` failed for want of a table row.
+     - The stick step folds (``stick.fold``). It gives all devices on one gate net the least count that fits the rows, made even above one, and rounds each finger to the 5 nm grid. A count in the table is an override that must still fit. ``agstix.synth`` is the one path from an Hdl21 module to a cell, and ``agstix build``, ``stick`` and ``netlist`` go through it. A drive that the table does not list scales the nearest listed row of its function.
+     - ``tests/test_stick.py`` (the fold tests), ``tests/test_synthesis.py`` (synth and each module it refuses) and ``tests/test_netlist.py`` (nearest row on a log scale, the lower on a tie). ``make sweep`` draws inv at drives 1 to 16 through ``agstix.synth`` and runs ``signoff/sweep.toml`` in drc, lvs and abutment in CI, with each drive's result in ``reports/sweep.md``.
+   * - C2
+     - Bad input left tracebacks and half-built cells: an output folder that could not be written, ``agstix build inv_1 inv_7`` building inv_1 before refusing inv_7, a failure between a cell's GDS and its LEF, and LEF files written with mode 0600.
+     - Every name is resolved before any work. A cell's GDS, CDL and LEF are written to temporary files and moved into place together, with the mode that the umask gives. A file that cannot be written is an error with its path. Note that inv_7 is now a valid name, so the tests use inv_0, inv_-2, xor_2 and a name with no drive instead.
+     - ``tests/test_cli.py``: an output under a file, a read-only build folder (mounted read-only where the tests run as root), a bad second name, a failure between GDS and LEF with and without earlier views, and the file modes.
+   * - C3
+     - The rule table loader took ``M1.b: -0.5``, which draws a shorted cell, and ``Act.a: 0.1503`` without a word.
+     - ``rules.load`` refuses a negative value, a length off the table's own grid and an area off the grid squared. The rules that the layout reads are kept apart from those recorded for provenance only, and reading a provenance-only rule is an error.
+     - ``tests/test_rules.py``, with cases just inside and just past each limit, and a scan of the package's source that holds the layout list equal to the rules it reads. ``tests/test_cli.py`` runs a build on each damaged table.
+   * - C4
+     - On signoff's extraction at typ, agstix_inv_1 coupled A to Y with 0.213 fF against 0.072 fF in sg13g2_inv_1, because the Y bars ran on both sides of the A bar. The Miller effect doubled it, so the input capacitance was 3.34 fF against 3.10 fF at equal sizes.
+     - The output has one bar in each device row and a strap right of the input bar, and all output metal keeps twice M1.b from the input bar. Note that the P row's sources now carry one contact each, because the bar takes the room of the second.
+     - ``reports/parasitics.md`` from ``make parasitics``: 0.061 fF for agstix_inv_1 against 0.072 fF, and 0.042 fF per unit of drive for agstix_inv_6 against 0.084 fF for sg13g2_inv_8. ``tests/test_layout.py`` holds the double space in single stages and in two-stage chains. ``tests/test_parasitics.py`` covers the report's parser and measurement.
+   * - C5
+     - A draw of ten rule values lowered by 5 nm (seed 20261220) had six caught and four without effect on the layout. A sweep of all fifteen rules that move the layout left three uncaught. V1.c and V1.c1 shorten or thin the signal bars, whose Via1 enclosure only a routed block can show, because the cells hold no Via1. pSD.c has slack where it is used, so the layout stays correct.
+     - None for pSD.c. V1.c and V1.c1 wait for the block.
+     - Open as ``brief:fault:V1.c`` and ``brief:fault:V1.c1`` until the routed check of the clock fan-out block covers them.
+   * - C6
+     - A schematic with one ``ng=6`` device and ``pre_layout=0`` gave inv_6 12.1 fF of input capacitance against 17.65 fF extracted, because extraction writes one ``ng=1`` device per finger and the kit's fringe term is divided by ``ng``.
+     - Rule for the study: its estimate models each finger as its own ``ng=1`` device, as extraction writes it, adds the template's wiring estimate, and compares its chosen point with the extracted one.
+     - The study (``brief:figure:sizing_study``).

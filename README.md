@@ -9,15 +9,15 @@ The library starts with inverters, buffers and clock buffers that are to be size
 | agstix_inv_1 | Y = !A | 1 | 1.44 um (3 sites) | 1.12 / 0.74, one finger | sg13g2_inv_1 |
 | agstix_inv_6 | Y = !A | 6 | 3.84 um (8 sites) | 6.72 / 4.44, six fingers | sg13g2_inv_8 (sg13g2_inv_4 below) |
 
-The sizes are the kit's own ratio times the drive, kept until the sizing study replaces them. The widths come from the build recorded in `reports/budget.md`.
+The sizes are the kit's own ratio times the drive, kept until the sizing study replaces them. The widths come from the build recorded in `reports/budget.md`. Any other drive of a function can be drawn as well (see "Adding a cell" below), and `reports/sweep.md` shows the inverter at every drive from 1 to 16 in the drawn checks.
 
 ## Getting started
 
 On a fresh machine of this kind (Debian with the kit under `$PDK_ROOT` and the EDA tools on `PATH`), two commands do all the set-up and the work:
 
 ```
-make all     # creates .venv, builds every cell into build/, copies the views into views/
-make test    # builds from the committed tables, runs the unit tests and signoff run
+make all     # creates .venv, builds every cell and the sweep, copies the views into views/ as make views does
+make test    # builds from the committed tables, runs the unit tests, signoff run and the sweep
 ```
 
 `make setup` alone creates `.venv` from `requirements.txt` with Debian's `/usr/bin/python3.11` (packages `python3.11` and `python3.11-venv`); every target that needs the environment depends on it. `.ci/run` is what CI calls: it installs those apt packages, runs `make test` and prints `signoff/pending`.
@@ -29,6 +29,7 @@ make test    # builds from the committed tables, runs the unit tests and signoff
 | `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality and the later model checks |
 | KLayout, Magic, Netgen, ngspice | called by `signoff`; ngspice also runs the netlist tests |
 | Python 3.11 with hdl21 7.0, ihp-hdl21 7.0, klayout, gdstk, numpy, PyYAML, pytest | every agstix command, in `.venv` |
+| the flow's ihp-sg13g2 platform folder (`$FLOW_HOME/platforms/ihp-sg13g2`) | `agstix rules`, which reads the router's track file `make_tracks.tcl` from it |
 
 Only a run of `signoff run signoff/agstix.toml` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything failing is on the pending list, which is where the library stands today. agstix has no check command of its own. The check that a user would run on a freshly built library is
 
@@ -44,12 +45,17 @@ Every step writes under `build/`. `make build` runs the steps below for every ce
 
 | Step | Command | Writes |
 |---|---|---|
-| Rules | `agstix rules --kit $PDK_ROOT/ihp-sg13g2 -o build/rules/sg13g2.yaml` | a fresh rule table, which a unit test compares with the committed `rules/sg13g2.yaml` |
+| Rules | `agstix rules --kit $PDK_ROOT/ihp-sg13g2 --platform $FLOW_HOME/platforms/ihp-sg13g2 -o build/rules/sg13g2.yaml` | a fresh rule table, which a unit test compares with the committed `rules/sg13g2.yaml` |
 | Netlist | `agstix netlist inv_6` | `build/views/cdl/agstix_inv_6.cdl` |
 | Stick | `agstix stick inv --drive 6 --show` | prints the stick diagram |
 | Build | `agstix build inv_1 inv_6` | `build/gds/CELL.gds`, `build/views/cdl/CELL.cdl`, `build/views/lef/CELL.lef` |
 | Extract | `signoff extract signoff/agstix.toml CELL` | `build/extracted/CELL.spice` |
-| Views | `make views` | copies the built CDL and LEF into `views/` |
+| Sweep | `make sweep` | inv at drives 1 to 16 in `build/sweep/`, their drawn checks, `build/reports/sweep.md` |
+| Views | `make views` | copies the built CDL, LEF and sweep report into `views/` and `reports/` |
+| Parasitics | `make parasitics` | extracts the cells and their kit partners and writes `reports/parasitics.md` (not in CI) |
+| Budget | `make budget` | times every CI step on all cores and on two, and writes `reports/budget.md` (not in CI) |
+
+`agstix rules` takes the platform folder from `--platform`, or from `$FLOW_HOME` when that is set. `agstix build` and `agstix netlist` take `--out` for another build folder. Every name on a command line is checked before any cell is built, and a cell's GDS, CDL and LEF are written together, so a failure leaves none of them half-written.
 
 The compactor reads only the committed rule table. `make views` is run by hand before a commit and never by `make build` or `make test`, so that signoff's rebuilt check compares the committed views with the ones CI has just built. A change to the cell table that is committed without its views fails that check.
 
@@ -63,21 +69,66 @@ P  VDD  [1.120]  Y  [1.120]  VDD  [1.120]  Y  [1.120]  VDD  [1.120]  Y  [1.120] 
 N  VSS  [0.740]  Y  [0.740]  VSS  [0.740]  Y  [0.740]  VSS  [0.740]  Y  [0.740]  VSS
 ```
 
+## From Python
+
+Every command goes through one function, `agstix.synth`, which takes an Hdl21 module whose devices are `sg13_lv_nmos` and `sg13_lv_pmos` sized for drive 1:
+
+```python
+import agstix
+from cells.inverter import Stage, inverter
+
+cell = agstix.synth(inverter("agstix_inv_3", Stage(wp=1120, wn=740)), drive=3)
+cell.width                      # 2.88 (um)
+print(cell.stick())             # the stick diagram
+cell.write_gds("agstix_inv_3.gds")
+lef, cdl = cell.lef(), cell.cdl()
+```
+
+`synth` scales every width by the drive, lets the stick step fold each device, exports the CDL from the folded devices and draws the cell that this CDL describes. `fingers={"A": 8}` sets the finger count of a gate net instead. A module needs one output, an input, VDD and VSS, and every device must be given with its total width, `ng=1` and `m=1`, and lengths with a unit prefix (`1.12 * h.prefix.µ`). A device of another kind, a missing port, an unconnected terminal, a bulk off its rail and a finger narrower than Act.a, or than the 0.30 um that holds a contact, are each refused with a message.
+
+## Adding a cell
+
+A cell is a row of `cells/library.yaml`:
+
+| Field | Meaning |
+|---|---|
+| name | `agstix_FUNCTION_DRIVE`, such as `agstix_inv_6`; the `agstix_` prefix is required, and commands also take `inv_6` |
+| `function` | a function with a generator in `cells/` (today `inv`) |
+| `drive` | the drive N, whose reference load is N x 23.4 fF |
+| `l` | gate length in um (0.13) |
+| `stages` | one entry per stage with each device's total `wp` and `wn` in um, and optionally `fingers` |
+| `sizing` | `starting` until the sizing study has chosen the sizes, then `studied` |
+| `partner` | the kit cell of the same function whose drive is nearest on a log scale (1, 2, 4, 8, 16) |
+| `lower_partner` | for a drive between the kit's, the next lower kit drive |
+
+The new cell then goes into `[library] cells` and a `[[cell]]` entry of `signoff/agstix.toml`, and its views are committed after `make build` and `make views`.
+
+A drive that the table does not list can still be named, as in `agstix build inv_5` or `agstix stick inv --drive 5 --show`. Its sizes are those of the listed drive of the same function nearest on a log scale (the lower one on a tie), scaled by the ratio of the drives, so the row's P/N ratio and taper are kept. A finger count in that row is not carried over. A drive below 1 and a function without a generator are refused with the drives and functions that exist.
+
+## Looking at a cell
+
+The built GDS opens in KLayout with the kit's technology and layer colours:
+
+```
+klayout -nn $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyt \
+        -l $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp build/gds/agstix_inv_6.gds
+```
+
 ## Layout
 
-The row template in `agstix/template.py` places the rails, ties, NWell and pSD where the kit's sg13g2_inv_1 has them. It derives the device rows from the rule table (NMOS Activ between 0.48 um and 1.44 um, PMOS Activ between 2.06 um and 3.30 um), so the widest finger is 0.96 um in the N row and 1.24 um in the P row. Devices wider than that are folded into an even number of fingers, which puts the output on shared inner drains. Gates share one poly line across both rows and are joined by a poly bar between them.
+The row template in `agstix/template.py` places the rails, ties, NWell and pSD where the kit's sg13g2_inv_1 has them. It derives the device rows from the rule table (NMOS Activ between 0.48 um and 1.44 um, PMOS Activ between 2.06 um and 3.30 um), so the widest finger is 0.96 um in the N row and 1.24 um in the P row. The stick step folds each device into equal fingers of whole 5 nm steps, as few as fit the rows and an even number where more than one is needed, which puts the output on shared inner drains. All devices on one gate net get the same count. Gates share one poly line across both rows and are joined by a poly bar between them.
 
-Signal wiring is on Metal1 only and stays at least half of M1.b from the cell's sides. The input pin is a bar on the tech-LEF track at y = 1.68 um over the gate contacts. The output joins its drains with bars on the tracks at 1.26 um and 2.10 um and a strap between them. Each signal pin has a bar of at least 0.71 um, which holds a Via1 on one of the router's Metal2 tracks (0.42 um apart) wherever the cell is placed.
+Signal wiring is on Metal1 only and stays at least half of M1.b from the cell's sides. The input pin is a bar over the gate contacts in the gap between the device rows, centred at y = 1.68 um. The output joins its drains with one bar in each device row (y = 0.94 um to 1.15 um and 2.63 um to 2.84 um) and a strap to the right of the input bar. All output metal keeps twice M1.b from the input bar, because the stage's gain doubles that coupling as seen from the input. `reports/parasitics.md` gives the A to Y coupling of each cell beside its kit partner. Each signal pin has a bar of at least 0.71 um, which holds a Via1 on one of the router's Metal2 tracks (0.42 um apart) wherever the cell is placed. The input bar lies on a tech-LEF track, but the router's Metal1 tracks are 0.48 um apart, so it is on one of them in only one placement in eight. Access is by Via1 from Metal2, which always lands.
 
 ## Repository
 
 | Folder | Holds |
 |---|---|
-| `agstix/` | the package: command line, rule table, template, netlist, stick, compactor, drawing, LEF |
+| `agstix/` | the package: command line, rule table, template, netlist, stick, compactor, drawing, LEF, `synth`, and the sweep, parasitics and budget reports |
 | `cells/` | `library.yaml`, the cell table, and the Hdl21 generators |
 | `rules/` | `sg13g2.yaml`, generated by `agstix rules` |
 | `views/` | committed copies of the CDL and LEF views |
-| `signoff/` | `agstix.toml`, the locked `agstix.limits.toml`, and `pending` |
-| `reports/` | `budget.md` |
+| `signoff/` | `agstix.toml`, `sweep.toml`, the locked `agstix.limits.toml`, and `pending` |
+| `reports/` | `budget.md`, `sweep.md`, `parasitics.md` |
 | `doc/` | `design_review.rst` |
 | `tests/` | unit tests, `cases/` (our own inputs), `fixtures/`, `faults/` |

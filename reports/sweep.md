@@ -4,7 +4,7 @@
 
 `make sweep` draws the inverter at every drive from 1 to 16 through `agstix.synth`, from the drive-1 row of `cells/library.yaml` scaled by the drive, and runs `signoff run signoff/sweep.toml --only drc,lvs,abutment` on the cells. CI runs it as part of `make test`.
 
-The figures below are from a run on 2026-12-20 at commit abb4decb61b7. The verdict of the run was PARTIAL. Abutment is judged on one array of all the cells, so it has one result for the whole sweep.
+The figures below are from a run on 2026-12-20 at commit 1fe544f80982. The verdict of the run was PARTIAL. Abutment is judged on one array of all the cells, so it has one result for the whole sweep.
 
 | Drive | Width (um) | Sites | Kit drives beside it (um) | drc | lvs | abutment |
 |---:|---:|---:|---|---|---|---|
