@@ -70,7 +70,7 @@ sweep: setup
 # every CI step timed on all cores and on two, which is what nproc reports under taskset -c 0,1
 budget: setup
 	$(PYTHON) -m agstix.budget measure --cells "$(CELLS)" -o build/budget/all_cores.json
-	taskset -c 0,1 $(PYTHON) -m agstix.budget measure --cells "$(CELLS)" -o build/budget/two_cores.json
+	PYTHONPATH=$(CURDIR) taskset -c 0,1 $(VENV)/bin/python -m agstix.budget measure --cells "$(CELLS)" -o build/budget/two_cores.json
 	$(PYTHON) -m agstix.budget report build/budget/all_cores.json build/budget/two_cores.json --cells "$(CELLS)" -o reports/budget.md
 
 # A to Y coupling, Y wiring and input capacitance beside the kit partners (not in CI)
