@@ -13,13 +13,13 @@ import re
 import shutil
 import subprocess
 import sys
-import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import netlist
 from .budget import commit
 from .errors import AgstixError
+from .files import write_text
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
@@ -421,19 +421,6 @@ def render(results: list, run: dict) -> str:
     return "\n".join(lines) + "\n"
 
 
-def write_report(text: str, path: Path):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(dir=path.parent, suffix=".md")
-    os.close(handle)
-    try:
-        Path(temporary).write_text(text)
-        os.replace(temporary, path)
-    finally:
-        if os.path.exists(temporary):
-            os.unlink(temporary)
-
-
 def collect(library: dict, extracted: Path, runs: Path, ngspice: str = "ngspice") -> list:
     measured = {}
 
@@ -480,7 +467,7 @@ def main(argv=None) -> int:
             "extract": f"signoff extract signoff/agstix.toml {' '.join(names(library))}",
             "command": " ".join(["python -m agstix.parasitics", *(argv if argv is not None else sys.argv[1:])]),
         }
-        write_report(render(results, run), args.output)
+        write_text(args.output, render(results, run))
     except AgstixError as error:
         print(f"parasitics: {error}", file=sys.stderr)
         return 2
