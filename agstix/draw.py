@@ -78,16 +78,15 @@ def draw(placement: Placement, circuit: Circuit, template: Template) -> Drawing:
     drawing.add("NWell", -well_side, rules.kit("nwell_bottom"), width + well_side, height + rules.kit("nwell_top_extension"))
     drawing.add("prBoundary", 0, 0, width, height)
 
-    # device strips and gates
-    fingers = {"p": [], "n": []}
-    for strip in placement.strips:
-        row_fingers = placement.finger_widths[strip.row]
-        widths = {row_fingers[index] for index in range(strip.first, strip.last + 1)}
-        if len(widths) != 1:
-            raise AgstixError(f"{circuit.name}: fingers of unequal width share one {strip.row.upper()} strip")
-        band = template.activ(strip.row, widths.pop())
-        drawing.add("Activ", strip.left, band.low, strip.right, band.high)
-        fingers[strip.row].append((strip, band))
+    # device diffusion, a box for each gate channel and each region between or beside them
+    bands = {row: [template.activ(row, width) for width in placement.finger_widths[row]] for row in ("p", "n")}
+    for column, x in enumerate(placement.gates):
+        for row in ("p", "n"):
+            band = bands[row][column]
+            drawing.add("Activ", x, band.low, x + length, band.high)
+    strips = {(strip.row, column): strip for strip in placement.strips for column in range(strip.first, strip.last + 1)}
+    for region in placement.regions:
+        _draw_region(drawing, region, placement, bands[region.row], strips, rules.nm("Gat.d"))
     n_band = template.activ("n", max(placement.finger_widths["n"]))
     p_band = template.activ("p", max(placement.finger_widths["p"]))
     poly_low = template.n_row.low - rules.nm("Gat.c")
@@ -104,7 +103,7 @@ def draw(placement: Placement, circuit: Circuit, template: Template) -> Drawing:
     for region in placement.regions:
         if region.contact is None:
             continue
-        band = _region_band(fingers[region.row], region)
+        band = _contact_band(bands[region.row], region)
         x = region.contact
         low, high = band.low + activ_enclosure, band.high - activ_enclosure
         if region.net in SUPPLIES:
@@ -167,12 +166,45 @@ def draw(placement: Placement, circuit: Circuit, template: Template) -> Drawing:
     return drawing
 
 
-def _region_band(row_fingers, region) -> Band:
-    column = region.left if region.left is not None else region.right
-    for strip, band in row_fingers:
-        if strip.first <= column <= strip.last:
-            return band
-    raise AgstixError(f"no strip holds column {column}")
+def _contact_band(bands, region) -> Band:
+    """The Activ that a region's contacts sit in: where two fingers of unequal width meet, the narrower one."""
+    columns = [column for column in (region.left, region.right) if column is not None]
+    return min((bands[column] for column in columns), key=lambda band: band.height)
+
+
+def _draw_region(drawing, region, placement, bands, strips, space):
+    """Diffusion between two gates, or between a gate and its strip's end.
+
+    Where the fingers on either side differ in width, the step up to the wider one keeps Gat.d from the
+    narrower finger's gate, because that gate's poly runs on past its own Activ.
+    """
+    gates, length = placement.gates, placement.gate_length
+    if region.left is None:
+        strip = strips[(region.row, region.right)]
+        band = bands[region.right]
+        drawing.add("Activ", strip.left, band.low, gates[region.right], band.high, region.net)
+        return
+    if region.right is None:
+        strip = strips[(region.row, region.left)]
+        band = bands[region.left]
+        drawing.add("Activ", gates[region.left] + length, band.low, strip.right, band.high, region.net)
+        return
+
+    low, high = gates[region.left] + length, gates[region.right]
+    narrow = _contact_band(bands, region)
+    drawing.add("Activ", low, narrow.low, high, narrow.high, region.net)
+    left, right = bands[region.left], bands[region.right]
+    if left.height == right.height:
+        return
+    if high - low <= space:
+        raise AgstixError(f"{drawing.name}: fingers of unequal width in columns {region.left} and {region.right} "
+                          f"stand {high - low} nm apart, too close for a step in the Activ (Gat.d)")
+    if left.height > right.height:
+        wide, high = left, high - space
+    else:
+        wide, low = right, low + space
+    extra = (wide.low, narrow.low) if wide.low < narrow.low else (narrow.high, wide.high)
+    drawing.add("Activ", low, extra[0], high, extra[1], region.net)
 
 
 def _check_gap(drawing, n_band, p_band, pad, contact, rules):

@@ -27,7 +27,7 @@ DEFAULT_RULES = ROOT / "rules" / "sg13g2.yaml"
 PREFIX = "agstix_"
 
 # gate net of each stage, by function
-FUNCTIONS = {"inv": ("A",)}
+FUNCTIONS = {"inv": ("A",), "buf": ("A", "inner"), "clkbuf": ("A", "inner")}
 CELL_FIELDS = {"function", "drive", "l", "stages", "sizing", "partner", "lower_partner"}
 OPTIONAL_FIELDS = {"lower_partner"}
 STAGE_FIELDS = {"wp", "wn"}
@@ -202,6 +202,11 @@ def module(spec: Spec):
         from cells.inverter import Stage, inverter
         stage = spec.stages[0]
         return inverter(spec.name, Stage(wp=stage["wp"], wn=stage["wn"], l=spec.l))
+    if spec.function in ("buf", "clkbuf"):
+        from cells.buffer import buffer
+        from cells.inverter import Stage
+        first, output = (Stage(wp=stage["wp"], wn=stage["wn"], l=spec.l) for stage in spec.stages)
+        return buffer(spec.name, first, output)
     raise AgstixError(f"{spec.name}: no generator for function {spec.function}")
 
 

@@ -54,11 +54,10 @@ class Cell:
 
     def lef_from(self, gds: Path) -> str:
         """The LEF of this cell, read back from its written GDS."""
-        template = Template(self.table)
-        return views.lef_text(gds, self.circuit, self.table, antenna(self.circuit, self.placement, template))
+        return views.lef_text(gds, self.circuit, self.table, antenna(self.circuit, self.drawing))
 
 
-def antenna(circuit: Circuit, placement: compact.Placement, template: Template) -> dict:
+def antenna(circuit: Circuit, drawing: draw.Drawing) -> dict:
     """Gate area on each input and drain diffusion area on each output, in square micrometres."""
     lines = {}
     for port, direction in circuit.directions.items():
@@ -66,16 +65,7 @@ def antenna(circuit: Circuit, placement: compact.Placement, template: Template) 
             area = sum(device.w * device.l for device in circuit.devices if device.gate == port)
             lines[port] = [f"ANTENNAGATEAREA {area / 1e6:.4f} LAYER Metal1"]
         elif direction == "O":
-            area = 0
-            for region in placement.regions:
-                if region.net != port:
-                    continue
-                column = region.left if region.left is not None else region.right
-                height = placement.finger_widths[region.row][column]
-                strip = next(s for s in placement.strips if s.row == region.row and s.first <= column <= s.last)
-                low = strip.left if region.left is None else placement.gates[region.left] + placement.gate_length
-                high = strip.right if region.right is None else placement.gates[region.right]
-                area += (high - low) * height
+            area = sum((box.x1 - box.x0) * (box.y1 - box.y0) for box in drawing.boxes if box.layer == "Activ" and box.net == port)
             lines[port] = [f"ANTENNADIFFAREA {area / 1e6:.4f} LAYER Metal1"]
     return lines
 

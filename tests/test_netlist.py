@@ -42,39 +42,50 @@ def written(tmp_path_factory, library):
 
 
 # cell table
-def test_library_lists_both_inverters(library):
-    assert sorted(library) == ["agstix_inv_1", "agstix_inv_6"]
+KIT_FAMILY = {"inv": "inv", "buf": "buf", "clkbuf": "buf"}
+OUTPUT = {"inv": "Y", "buf": "X", "clkbuf": "X"}
+
+
+def test_library_lists_the_first_release(library):
+    assert sorted(library) == ["agstix_buf_6", "agstix_clkbuf_8", "agstix_inv_1", "agstix_inv_6"]
     assert library["agstix_inv_1"]["stages"] == [{"wp": 1120, "wn": 740}]
     assert library["agstix_inv_6"]["stages"] == [{"wp": 6720, "wn": 4440}]
-    assert all(entry["l"] == 130 and entry["function"] == "inv" for entry in library.values())
+    assert library["agstix_buf_6"]["stages"] == [{"wp": 1680, "wn": 1110}, {"wp": 6720, "wn": 4440}]
+    assert library["agstix_clkbuf_8"]["stages"] == [{"wp": 2240, "wn": 1480}, {"wp": 8960, "wn": 5920}]
+    assert all(entry["l"] == 130 for entry in library.values())
 
 
-def test_starting_sizes_are_drive_units_of_the_kit_ratio(library):
+def test_starting_sizes_are_drive_units_of_the_kit_ratio_with_a_quarter_first_stage(library):
     for entry in library.values():
         assert entry["sizing"] == "starting"
-        for stage in entry["stages"]:
-            assert (stage["wp"], stage["wn"]) == (entry["drive"] * 1120, entry["drive"] * 740)
+        output = entry["stages"][-1]
+        assert (output["wp"], output["wn"]) == (entry["drive"] * 1120, entry["drive"] * 740)
+        if len(entry["stages"]) == 2:
+            first = entry["stages"][0]
+            assert (4 * first["wp"], 4 * first["wn"]) == (output["wp"], output["wn"])
 
 
 def test_partners_are_the_nearest_kit_drive_on_a_log_scale(library):
-    kit_drives = sorted(int(drive) for drive in re.findall(r"^\.SUBCKT sg13g2_inv_(\d+) ", KIT_CDL.read_text(), re.M))
-    assert kit_drives == [1, 2, 4, 8, 16]
+    text = KIT_CDL.read_text()
     for entry in library.values():
+        family = KIT_FAMILY[entry["function"]]
+        kit_drives = sorted(int(drive) for drive in re.findall(rf"^\.SUBCKT sg13g2_{family}_(\d+) ", text, re.M))
+        assert kit_drives[:4] == [1, 2, 4, 8]
         nearest = min(kit_drives, key=lambda drive: abs(math.log(drive / entry["drive"])))
-        assert entry["partner"] == f"sg13g2_inv_{nearest}"
+        assert entry["partner"] == f"sg13g2_{family}_{nearest}"
         lower = [drive for drive in kit_drives if drive < entry["drive"]]
         if entry["drive"] in kit_drives:
             assert entry["lower_partner"] is None
         else:
-            assert entry["lower_partner"] == f"sg13g2_inv_{lower[-1]}"
+            assert entry["lower_partner"] == f"sg13g2_{family}_{lower[-1]}"
 
 
 def test_cdl_finger_counts_follow_the_preferred_rule(written, library, template):
     for name, entry in library.items():
         circuit = netlist.read_cdl(written[name], name, template)
-        stage = entry["stages"][0]
-        counts = {device.fingers for device in circuit.devices}
-        assert counts == {stick.preferred_fingers([("p", stage["wp"]), ("n", stage["wn"])], template)}, name
+        for gate, stage in zip(netlist.FUNCTIONS[entry["function"]], entry["stages"]):
+            counts = {device.fingers for device in circuit.devices if device.gate == gate}
+            assert counts == {stick.preferred_fingers([("p", stage["wp"]), ("n", stage["wn"])], template)}, (name, gate)
 
 
 @pytest.mark.parametrize("case, message", [
@@ -100,7 +111,7 @@ def test_resolve_takes_full_and_short_names():
 
 
 def test_unknown_cell_lists_the_known_cells():
-    with pytest.raises(AgstixError, match="unknown cell inv; .* has agstix_inv_1, agstix_inv_6"):
+    with pytest.raises(AgstixError, match="unknown cell inv; .* has agstix_buf_6, agstix_clkbuf_8, agstix_inv_1, agstix_inv_6"):
         netlist.resolve("inv", LIBRARY)
 
 
@@ -138,15 +149,22 @@ def test_uneven_totals_are_drawn_and_netlisted_alike(tmp_path, template):
 def test_cdl_reads_back_to_the_library(written, library, template):
     for cell, path in written.items():
         circuit = netlist.read_cdl(path, cell, template)
-        stage = library[cell]["stages"][0]
+        entry = library[cell]
+        output = OUTPUT[entry["function"]]
         assert circuit.name == cell
-        assert circuit.ports == ("Y", "A", "VDD", "VSS")
-        assert circuit.directions == {"Y": "O", "A": "I", "VDD": "B", "VSS": "B"}
-        p, n = circuit.device("xp"), circuit.device("xn")
-        assert (p.model, p.drain, p.gate, p.source, p.bulk) == (PMOS, "Y", "A", "VDD", "VDD")
-        assert (n.model, n.drain, n.gate, n.source, n.bulk) == (NMOS, "Y", "A", "VSS", "VSS")
-        assert (p.w, n.w, p.l, n.l) == (stage["wp"], stage["wn"], 130, 130)
-        assert p.fingers == n.fingers == library[cell]["drive"]
+        assert circuit.ports == (output, "A", "VDD", "VSS")
+        assert circuit.directions == {output: "O", "A": "I", "VDD": "B", "VSS": "B"}
+        if entry["function"] == "inv":
+            stages = [("xp", "xn", "A", output)]
+        else:
+            stages = [("xp_first", "xn_first", "A", "inner"), ("xp_output", "xn_output", "inner", output)]
+        assert len(circuit.devices) == 2 * len(stages)
+        for (p_name, n_name, gate, drain), stage in zip(stages, entry["stages"]):
+            p, n = circuit.device(p_name), circuit.device(n_name)
+            assert (p.model, p.drain, p.gate, p.source, p.bulk) == (PMOS, drain, gate, "VDD", "VDD")
+            assert (n.model, n.drain, n.gate, n.source, n.bulk) == (NMOS, drain, gate, "VSS", "VSS")
+            assert (p.w, n.w, p.l, n.l) == (stage["wp"], stage["wn"], 130, 130)
+        assert circuit.device(stages[-1][0]).fingers == library[cell]["drive"]
 
 
 def test_finger_widths_sum_to_the_netlist_w(written, library, template):

@@ -1,0 +1,80 @@
+# LEF abstract of agstix_buf_6, written by `agstix build` from the drawn GDS.
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO agstix_buf_6
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN agstix_buf_6 0 0 ;
+  SIZE 4.8 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 2.1204 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.81 0.55 1.97 0.94 ;
+        RECT 2.83 0.55 2.99 0.94 ;
+        RECT 3.85 0.55 4.01 1.15 ;
+        RECT 1.78 0.94 1.94 2.27 ;
+        RECT 1.94 0.94 3.85 1.15 ;
+        RECT 1.78 2.27 1.97 2.63 ;
+        RECT 2.83 2.27 2.99 2.63 ;
+        RECT 3.85 2.27 4.01 3.21 ;
+        RECT 1.78 2.63 3.85 2.84 ;
+        RECT 1.81 2.84 1.97 3.21 ;
+        RECT 2.83 2.84 2.99 3.21 ;
+    END
+  END X
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.3627 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.19 1.575 0.9 1.785 ;
+    END
+  END A
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.28 3.02 0.44 3.56 ;
+        RECT 1.3 3.02 1.46 3.56 ;
+        RECT 2.32 3.02 2.48 3.56 ;
+        RECT 3.34 3.02 3.5 3.56 ;
+        RECT 4.36 3.02 4.52 3.56 ;
+        RECT 0 3.56 4.8 4 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 4.8 0.22 ;
+        RECT 0.28 0.22 0.44 0.76 ;
+        RECT 1.3 0.22 1.46 0.76 ;
+        RECT 2.32 0.22 2.48 0.76 ;
+        RECT 3.34 0.22 3.5 0.76 ;
+        RECT 4.36 0.22 4.52 0.76 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.79 0.625 0.95 1.15 ;
+      RECT 0.95 0.94 1.6 1.15 ;
+      RECT 1.44 1.15 1.6 2.63 ;
+      RECT 0.79 2.58 0.95 2.63 ;
+      RECT 0.79 2.63 0.95 3.18 ;
+      RECT 0.95 2.63 1.6 2.84 ;
+  END
+END agstix_buf_6
+
+END LIBRARY
