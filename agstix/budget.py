@@ -78,6 +78,11 @@ def measure(cells: list) -> dict:
     steps.append(("unit tests", "pytest", timed([python, "-m", "pytest", "tests"])))
     steps.append(("sign-off", "signoff run", timed(["signoff", "run", "signoff/agstix.toml"])))
     report = json.loads((ROOT / "build" / "signoff" / "agstix" / "report.json").read_text())
+
+    # the same run without its faults, for what they add; signoff runs checks side by side, so the faults
+    # check's own time is not what they add to the whole run
+    others = ",".join(name for name in report["checks"] if name != "faults")
+    without_faults = timed(["signoff", "run", "signoff/agstix.toml", "--only", others])
     steps.append(("inverter sweep, drives 1 to 16, drawn checks", "make sweep", timed(["make", "--no-print-directory", "sweep"])))
     return {
         "date": datetime.date.today().isoformat(),
@@ -85,8 +90,13 @@ def measure(cells: list) -> dict:
         "cores": cores(),
         "steps": [{"name": name, "command": command, "seconds": round(seconds, 1)} for name, command, seconds in steps],
         "verdict": report["verdict"],
+        "faults": len(report["checks"]["faults"]["items"]),
+        "without_faults": round(without_faults, 1),
         "checks": {name: {"status": check["status"], "seconds": check["seconds"]} for name, check in report["checks"].items()},
     }
+
+
+FIELDS = {"date", "commit", "cores", "steps", "verdict", "checks", "faults", "without_faults"}
 
 
 def _runs(paths: list) -> list:
@@ -96,8 +106,8 @@ def _runs(paths: list) -> list:
             run = json.loads(Path(path).read_text())
         except (OSError, json.JSONDecodeError) as error:
             raise AgstixError(f"budget measurement {path} cannot be read: {error}") from None
-        if not isinstance(run, dict) or not {"date", "commit", "cores", "steps", "verdict", "checks"} <= set(run):
-            raise AgstixError(f"budget measurement {path} lacks one of date, commit, cores, steps, verdict and checks")
+        if not isinstance(run, dict) or not FIELDS <= set(run):
+            raise AgstixError(f"budget measurement {path} lacks one of {', '.join(sorted(FIELDS))}")
         runs.append(run)
     if not runs:
         raise AgstixError("no budget measurement to report")
@@ -106,6 +116,13 @@ def _runs(paths: list) -> list:
     if any(names != steps[0] for names in steps):
         raise AgstixError("the budget measurements did not run the same steps")
     return runs
+
+
+def _signoff_seconds(run: dict) -> float:
+    for step in run["steps"]:
+        if step["command"] == "signoff run":
+            return step["seconds"]
+    raise AgstixError(f"the {run['cores']}-core budget measurement has no signoff run step")
 
 
 def report_text(runs: list, cells: list) -> str:
@@ -127,6 +144,15 @@ def report_text(runs: list, cells: list) -> str:
                      + " | ".join(f"{run['steps'][index]['seconds']:.1f}" for run in runs) + " |")
     lines.append("| total | | " + " | ".join(f"{sum(step['seconds'] for step in run['steps']):.1f}" for run in runs) + " |")
 
+    with_faults = [_signoff_seconds(run) for run in runs]
+    lines += ["", "## signoff run and its faults", "",
+              "Each fault plants a bug in a copy of the project and runs a check there. The run without them takes "
+              "`--only` with every other check.", "",
+              f"| signoff run | {columns} |", f"|---|{rule}|",
+              "| with the faults | " + " | ".join(f"{seconds:.1f}" for seconds in with_faults) + " |",
+              "| without them | " + " | ".join(f"{run['without_faults']:.1f}" for run in runs) + " |",
+              f"| added by the {runs[0]['faults']} faults | "
+              + " | ".join(f"{seconds - run['without_faults']:.1f}" for seconds, run in zip(with_faults, runs)) + " |"]
     lines += ["", "## signoff run by check", "",
               "Times are signoff's own, from its report.json. signoff runs its checks side by side, so they add up to more than the run.",
               "", f"| Check | Status | {columns} |", f"|---|---|{rule}|"]

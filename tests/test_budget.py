@@ -7,7 +7,7 @@ from agstix.errors import AgstixError
 
 
 def run(cores, seconds):
-    return {"date": "2026-12-20", "commit": "abc", "cores": cores, "verdict": "OPEN",
+    return {"date": "2026-12-20", "commit": "abc", "cores": cores, "verdict": "OPEN", "faults": 5, "without_faults": 1.5 * seconds,
             "steps": [{"name": "unit tests", "command": "pytest", "seconds": seconds},
                       {"name": "sign-off", "command": "signoff run", "seconds": 2 * seconds}],
             "checks": {"drc": {"status": "pass", "seconds": seconds}, "lvs": {"status": "pass", "seconds": 1.0}}}
@@ -32,6 +32,15 @@ def test_report_gives_each_run_a_column(tmp_path, monkeypatch):
     assert "| Step | Command | 8 cores (s) | 2 cores (s) |" in text
     assert "| unit tests | `pytest` | 10.0 | 30.0 |" in text
     assert "| total | | 30.0 | 90.0 |" in text
+    assert "| added by the 5 faults | 5.0 | 15.0 |" in text
+
+
+def test_a_measurement_without_a_signoff_step_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(budget, "kit_widths", lambda names: {})
+    other = run(2, 30.0)
+    other["steps"] = [step for step in other["steps"] if step["command"] != "signoff run"]
+    with pytest.raises(AgstixError, match="no signoff run step"):
+        budget.report_text([other], [])
 
 
 @pytest.mark.parametrize("content, message", [

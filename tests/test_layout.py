@@ -1,10 +1,11 @@
 from pathlib import Path
+from types import SimpleNamespace
 
 import klayout.db as db
 import pytest
 
-from agstix import compact, draw, rules, views
-from agstix.build import build
+from agstix import compact, draw, netlist, rules, views
+from agstix.build import build, make
 from agstix.circuit import NMOS, PMOS, Circuit, Device, Finger, Stick
 from agstix.errors import AgstixError
 from agstix.template import INPUT_TRACK, Template
@@ -199,6 +200,79 @@ def test_a_gate_net_that_is_no_port_cannot_start_the_chain():
     renamed = Circuit(circuit.name, ("Y", "B", "VDD", "VSS"), {"Y": "O", "B": "I", "VDD": "B", "VSS": "B"}, circuit.devices)
     with pytest.raises(AgstixError, match="not a port"):
         compact.place(diagram, renamed, TEMPLATE)
+
+
+# fingers of unequal width in one strip
+
+@pytest.fixture(scope="module")
+def buffer_cell():
+    return make(netlist.resolve("buf_6", LIBRARY))
+
+
+def _activ(drawing):
+    region = db.Region()
+    for box in drawing.boxes:
+        if box.layer == "Activ":
+            region.insert(db.Box(box.x0, box.y0, box.x1, box.y1))
+    return region.merged()
+
+
+def test_every_gate_crosses_exactly_its_finger_and_the_step_keeps_gat_d(buffer_cell):
+    placement, drawing = buffer_cell.placement, buffer_cell.drawing
+    assert sorted(set(placement.finger_widths["p"])) == [840, 1120]
+    assert sorted(set(placement.finger_widths["n"])) == [555, 740]
+    activ, space, length = _activ(drawing), TABLE.nm("Gat.d"), placement.gate_length
+    for row in ("p", "n"):
+        row_band = TEMPLATE.row_band(row)
+        for column, x in enumerate(placement.gates):
+            band = TEMPLATE.activ(row, placement.finger_widths[row][column])
+            window = db.Region(db.Box(x - space, row_band.low, x + length + space, row_band.high))
+            expected = db.Region(db.Box(x - space, band.low, x + length + space, band.high))
+            assert ((activ & window) ^ expected).is_empty(), (row, column)
+
+
+def test_each_row_is_one_strip_of_diffusion(buffer_cell):
+    activ = _activ(buffer_cell.drawing)
+    for row in ("p", "n"):
+        band = TEMPLATE.row_band(row)
+        assert (activ & db.Region(db.Box(0, band.low, buffer_cell.placement.width, band.high))).count() == 1, row
+
+
+def test_contacts_between_unequal_fingers_keep_cnt_c_inside_the_narrower(buffer_cell):
+    activ, enclosure = _activ(buffer_cell.drawing), TABLE.nm("Cnt.c")
+    inner = activ.sized(-enclosure)
+    rows = db.Region(db.Box(0, TEMPLATE.n_row.low, buffer_cell.placement.width, TEMPLATE.p_row.high))
+    contacts = [box for box in buffer_cell.drawing.boxes if box.layer == "Cont"]
+    in_rows = [box for box in contacts if db.Region(db.Box(box.x0, box.y0, box.x1, box.y1)).inside(rows).count()
+               and not (TEMPLATE.n_row.high <= box.y0 and box.y1 <= TEMPLATE.p_row.low)]
+    assert in_rows
+    for box in in_rows:
+        assert not (db.Region(db.Box(box.x0, box.y0, box.x1, box.y1)) - inner).count(), box
+
+
+@pytest.mark.parametrize("widths", [(840, 1120), (1120, 840)])
+def test_a_step_one_grid_step_past_gat_d_is_drawn_and_at_gat_d_refused(widths):
+    length, space, grid = 130, TABLE.nm("Gat.d"), TEMPLATE.grid
+    bands = [TEMPLATE.activ("p", width) for width in widths]
+    region = compact.Region("p", "VDD", 0, 1)
+
+    drawing = draw.Drawing("probe", 0, 0, [], [])
+    placement = SimpleNamespace(gates=[0, length + space + grid], gate_length=length)
+    draw._draw_region(drawing, region, placement, bands, {}, space)
+    narrow, step = drawing.boxes
+    assert (narrow.y1 - narrow.y0) == 840 and step.x1 - step.x0 == grid
+    assert step.x0 == (length + space if widths[0] < widths[1] else length)
+
+    placement = SimpleNamespace(gates=[0, length + space], gate_length=length)
+    with pytest.raises(AgstixError, match="too close for a step in the Activ"):
+        draw._draw_region(draw.Drawing("probe", 0, 0, [], []), region, placement, bands, {}, space)
+
+
+def test_output_diffusion_area_by_hand(buffer_cell):
+    # three X drains in each row, each 2 Cnt.f + Cnt.a wide, under 1.12 um and 0.74 um fingers
+    span = 2 * TABLE.nm("Cnt.f") + TABLE.nm("Cnt.a")
+    expected = 3 * span * (1120 + 740) / 1e6
+    assert buffer_cell.lef().count(f"ANTENNADIFFAREA {expected:.4f} LAYER Metal1") == 1
 
 
 # writers and LEF

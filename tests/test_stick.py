@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from agstix import netlist, stick
+from agstix import build, netlist, stick
 from agstix.cli import main
 from agstix.circuit import NMOS, PMOS, Circuit, Device, Finger, Stick
 from agstix.errors import AgstixError
@@ -373,6 +373,22 @@ def test_check_passes_the_least_and_fails_one_more(template):
     assert breaks(flipped) == 1
     with pytest.raises(AgstixError, match="has 1 diffusion breaks, but its columns allow as few as 0"):
         stick.check(flipped, circuit, folding)
+
+
+def test_check_passes_buf_6_at_no_break_and_fails_it_at_one():
+    built = build.make(netlist.resolve("buf_6"))
+    circuit, diagram = built.circuit, built.diagram
+    folding = stick.finger_widths(circuit, CASE_TEMPLATE)
+    assert stick.check(diagram, circuit, folding) == 0
+
+    # the first stage's last N finger turned round breaks the diffusion on both its sides
+    turned = Stick(diagram.cell, list(diagram.p), list(diagram.n))
+    column = max(index for index, finger in enumerate(turned.n) if finger.gate == "A")
+    finger = turned.n[column]
+    turned.n[column] = replace(finger, left=finger.right, right=finger.left)
+    assert breaks(turned) == 2
+    with pytest.raises(AgstixError, match="has 2 diffusion breaks, but its columns allow as few as 0"):
+        stick.check(turned, circuit, folding)
 
 
 def test_aoi222_needs_one_break_that_the_bound_misses(template):
