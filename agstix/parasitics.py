@@ -1,4 +1,4 @@
-"""A to Y coupling, Y wiring and input capacitance of every drawn cell beside its kit partners.
+"""A to Y coupling, Y wiring and input capacitance of every drawn inverter beside its kit partners.
 
 Couplings are the Cw capacitors of signoff's extraction in build/extracted/. The input capacitance is
 the charge that the source on A delivers over an input edge in ngspice, checked against an AC sweep
@@ -388,6 +388,10 @@ def render(results: list, run: dict) -> str:
         "so that the charge which the output's swing draws through the Miller coupling is counted as well.",
         "",
         "A cell misses when its A to Y coupling per unit of drive exceeds that of its partner.",
+        "",
+        "The report holds the inverters of `cells/library.yaml`. In a buffer, A drives the first stage, and the "
+        "coupling that the Miller effect doubles is the one to the inner node, which has no port. The buffers' "
+        "input capacitance is to come from characterisation.",
     ]
     for cell, partner, lower in results:
         lines += ["", f"## {cell.cell}", ""] + cell_table(cell, partner, lower)
@@ -430,7 +434,7 @@ def collect(library: dict, extracted: Path, runs: Path, ngspice: str = "ngspice"
         return measured[name]
 
     results = []
-    for name, entry in library.items():
+    for name, entry in inverters(library).items():
         cell = figures(name, entry["drive"])
         partner = figures(entry["partner"], kit_drive(entry["partner"]))
         lower = figures(entry["lower_partner"], kit_drive(entry["lower_partner"])) if entry["lower_partner"] else None
@@ -438,10 +442,16 @@ def collect(library: dict, extracted: Path, runs: Path, ngspice: str = "ngspice"
     return results
 
 
+def inverters(library: dict) -> dict:
+    """The inverter rows of the table; a buffer's input couples to its inner node, which has no port to measure."""
+    return {name: entry for name, entry in library.items() if entry["function"] == "inv"}
+
+
 def names(library: dict) -> list:
-    """Every cell of the table, then every partner once."""
-    partners = [name for entry in library.values() for name in (entry["partner"], entry["lower_partner"]) if name]
-    return list(library) + sorted(set(partners))
+    """Every inverter of the table, then every partner once."""
+    rows = inverters(library)
+    partners = [name for entry in rows.values() for name in (entry["partner"], entry["lower_partner"]) if name]
+    return list(rows) + sorted(set(partners))
 
 
 def main(argv=None) -> int:

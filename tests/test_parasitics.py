@@ -194,3 +194,8 @@ def test_a_missing_ngspice_stops_the_run(tmp_path, capsys):
 def test_names_lists_cells_then_partners(capsys):
     assert parasitics.main(["--library", str(LIBRARY), "--names"]) == 0
     assert capsys.readouterr().out.split() == [CELL, PARTNER]
+
+
+def test_names_leave_out_buffer_rows(capsys):
+    assert parasitics.main(["--library", str(CASES / "library_with_buffer.yaml"), "--names"]) == 0
+    assert capsys.readouterr().out.split() == [CELL, PARTNER]
