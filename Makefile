@@ -16,7 +16,7 @@ CELLS := $(shell sed -n 's/^  \(agstix_[a-z0-9_]*\):.*/\1/p' cells/library.yaml)
 
 export PDK_ROOT FLOW_HOME
 
-.PHONY: all setup build rules cells extract views test unit signoff sweep budget parasitics review clean
+.PHONY: all setup build rules cells extract views test unit signoff sweep budget parasitics review clock-row clean
 
 all: build sweep views
 
@@ -87,3 +87,20 @@ review: build
 	mkdir -p build/review
 	cp $(KIT)/libs.tech/ngspice/.spiceinit build/review/
 	cd build/review && PDK=ihp-sg13g2 ngspice -b ../../tests/cases/review/drive_row.sp | tee drive_row.out
+
+# clock-row probe: agstix_clkbuf_8's delays and output slews at 8 x C1, typ and slow, on the extracted cell or with CLOCK_ROW_VIEW=schematic on its CDL (not in CI)
+CLOCK_ROW_VIEW ?= extracted
+
+clock-row: cells
+	case "$(CLOCK_ROW_VIEW)" in \
+	  extracted) signoff extract signoff/agstix.toml agstix_clkbuf_8; netlist=build/extracted/agstix_clkbuf_8.spice ;; \
+	  schematic) netlist=build/views/cdl/agstix_clkbuf_8.cdl ;; \
+	  *) echo "clock-row: CLOCK_ROW_VIEW must be extracted or schematic, not $(CLOCK_ROW_VIEW)" >&2; exit 1 ;; \
+	esac; \
+	for corner in typ slow; do \
+	  run=build/review/clock_row_$(CLOCK_ROW_VIEW)_$$corner; \
+	  rm -rf $$run; mkdir -p $$run; \
+	  cp $(KIT)/libs.tech/ngspice/.spiceinit $$run/; \
+	  cp $$netlist $$run/agstix_clkbuf_8.spice; \
+	  (cd $$run && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/tests/cases/review/clock_row_$$corner.sp | tee clock_row.out); \
+	done
