@@ -2,14 +2,16 @@
 
 agstix turns a transistor netlist, written as an Hdl21 module on ihp-hdl21's `sg13_lv_nmos` and `sg13_lv_pmos`, into a standard cell for IHP SG13G2 in the kit's 3.78 um rows. Each cell is folded into a stick diagram of two device rows, compacted from rule values read out of the kit, drawn with KLayout's Python module, and written as GDS, CDL and LEF. The cells abut the kit's own sg13g2_stdcell cells, tie their own wells as the kit's cells do, and are judged by `signoff` in the kit's DRC and LVS.
 
-The library starts with inverters, buffers and clock buffers that are to be sized for least switching energy at 1.2 V, followed by NAND, NOR and AOI gates. Today it holds two drawn cells at starting sizes; `signoff/pending` lists everything that is still open.
+The library starts with inverters, buffers and clock buffers that are to be sized for least switching energy at 1.2 V, followed by NAND, NOR and AOI gates. Today it holds four drawn cells at starting sizes, the first release's inverters, buffer and clock buffer. `signoff/pending` lists everything that is still open.
 
 | Cell | Function | Drive | Width | Wp / Wn (um) | Kit partner |
 |---|---|---:|---:|---|---|
 | agstix_inv_1 | Y = !A | 1 | 1.44 um (3 sites) | 1.12 / 0.74, one finger | sg13g2_inv_1 |
 | agstix_inv_6 | Y = !A | 6 | 3.84 um (8 sites) | 6.72 / 4.44, six fingers | sg13g2_inv_8 (sg13g2_inv_4 below) |
+| agstix_buf_6 | X = A | 6 | 4.80 um (10 sites) | 1.68 / 1.11 in two fingers, then 6.72 / 4.44 in six | sg13g2_buf_8 (sg13g2_buf_4 below) |
+| agstix_clkbuf_8 | X = A | 8 | 5.76 um (12 sites) | 2.24 / 1.48 in two fingers, then 8.96 / 5.92 in eight | sg13g2_buf_8 |
 
-The sizes are the kit's own ratio times the drive, kept until the sizing study replaces them. The widths come from the build recorded in `reports/budget.md`. Any other drive of a function can be drawn as well (see "Adding a cell" below), and `reports/sweep.md` shows the inverter at every drive from 1 to 16 in the drawn checks.
+The sizes are the kit's own ratio times the drive, and a buffer's first stage is a quarter of its output stage. They are starting sizes, kept until the sizing study replaces them. The clock buffer must also keep its rising and falling delays within 5 % of each other, and at these sizes the extracted agstix_clkbuf_8 differs by 0.69 % at typ and 1.63 % at slow at 8 x 23.4 fF and a 96.6 ps input slew (`make clock-row` at commit 59679d9). `reports/budget.md` gives each width beside the kit partners' widths. Any other drive of a function can be drawn as well (see "Adding a cell" below), and `reports/sweep.md` shows the inverter at every drive from 1 to 16 in the drawn checks.
 
 ## Getting started
 
@@ -47,12 +49,14 @@ Every step writes under `build/`. `make build` runs the steps below for every ce
 |---|---|---|
 | Rules | `agstix rules --kit $PDK_ROOT/ihp-sg13g2 --platform $FLOW_HOME/platforms/ihp-sg13g2 -o build/rules/sg13g2.yaml` | a fresh rule table, which a unit test compares with the committed `rules/sg13g2.yaml` |
 | Netlist | `agstix netlist inv_6` | `build/views/cdl/agstix_inv_6.cdl` |
-| Stick | `agstix stick inv --drive 6 --show` | prints the stick diagram |
-| Build | `agstix build inv_1 inv_6` | `build/gds/CELL.gds`, `build/views/cdl/CELL.cdl`, `build/views/lef/CELL.lef` |
+| Stick | `agstix stick buf --drive 6 --show` | prints the stick diagram |
+| Stick check | `make check-stick` | runs the stick step and its gap check on every cell of the table |
+| Build | `agstix build inv_1 inv_6 buf_6 clkbuf_8` | `build/gds/CELL.gds`, `build/views/cdl/CELL.cdl`, `build/views/lef/CELL.lef` |
 | Extract | `signoff extract signoff/agstix.toml CELL` | `build/extracted/CELL.spice` |
 | Sweep | `make sweep` | inv at drives 1 to 16 in `build/sweep/`, their drawn checks, `build/reports/sweep.md` |
 | Views | `make views` | copies the built CDL, LEF and sweep report into `views/` and `reports/` |
 | Parasitics | `make parasitics` | extracts the cells and their kit partners and writes `reports/parasitics.md` (not in CI) |
+| Clock row | `make clock-row` | rise and fall delays and slews of the extracted agstix_clkbuf_8 at typ and slow, printed (not in CI) |
 | Budget | `make budget` | times every CI step on all cores and on two, and writes `reports/budget.md` (not in CI) |
 
 `agstix rules` takes the platform folder from `--platform`, or from `$FLOW_HOME` when that is set. `agstix build` and `agstix netlist` take `--out` for another build folder. Every name on a command line is checked before any cell is built, and a cell's GDS, CDL and LEF are written together, so a failure leaves none of them half-written.
@@ -62,12 +66,14 @@ The compactor reads only the committed rule table. `make views` is run by hand b
 The stick diagram of a cell can be printed in the terminal:
 
 ```
-$ .venv/bin/agstix stick inv --drive 6 --show
-agstix_inv_6: 6 columns, 0 diffusion breaks, finger widths in um
-           A           A             A           A             A           A
-P  VDD  [1.120]  Y  [1.120]  VDD  [1.120]  Y  [1.120]  VDD  [1.120]  Y  [1.120]  VDD
-N  VSS  [0.740]  Y  [0.740]  VSS  [0.740]  Y  [0.740]  VSS  [0.740]  Y  [0.740]  VSS
+$ .venv/bin/agstix stick buf --drive 6 --show
+agstix_buf_6: 8 columns, 0 diffusion breaks, finger widths in um
+           A               A           inner       inner         inner       inner         inner       inner
+P  VDD  [0.840]  inner  [0.840]  VDD  [1.120]  X  [1.120]  VDD  [1.120]  X  [1.120]  VDD  [1.120]  X  [1.120]  VDD
+N  VSS  [0.555]  inner  [0.555]  VSS  [0.740]  X  [0.740]  VSS  [0.740]  X  [0.740]  VSS  [0.740]  X  [0.740]  VSS
 ```
+
+The first stage's two fingers drive the inner node between them, and the two stages share the supply diffusion where they meet, so neither row has a break.
 
 ## From Python
 
@@ -84,7 +90,7 @@ cell.write_gds("agstix_inv_3.gds")
 lef, cdl = cell.lef(), cell.cdl()
 ```
 
-`synth` scales every width by the drive, lets the stick step fold each device, exports the CDL from the folded devices and draws the cell that this CDL describes. `fingers={"A": 8}` sets the finger count of a gate net instead. A module needs one output, an input, VDD and VSS, and every device must be given with its total width, `ng=1` and `m=1`, and lengths with a unit prefix (`1.12 * h.prefix.µ`). A device of another kind, a missing port, an unconnected terminal, a bulk off its rail and a finger narrower than Act.a, or than the 0.30 um that holds a contact, are each refused with a message.
+A buffer comes from `cells.buffer.buffer(name, first, output)`, with a `Stage` for each of its two stages. `synth` scales every width by the drive, lets the stick step fold each device, exports the CDL from the folded devices and draws the cell that this CDL describes. `fingers={"A": 8}` sets the finger count of a gate net instead. A module needs one output, an input, VDD and VSS, and every device must be given with its total width, `ng=1` and `m=1`, and lengths with a unit prefix (`1.12 * h.prefix.µ`). A device of another kind, a missing port, an unconnected terminal, a bulk off its rail and a finger narrower than Act.a, or than the 0.30 um that holds a contact, are each refused with a message.
 
 ## Adding a cell
 
@@ -93,15 +99,15 @@ A cell is a row of `cells/library.yaml`:
 | Field | Meaning |
 |---|---|
 | name | `agstix_FUNCTION_DRIVE`, such as `agstix_inv_6`; the `agstix_` prefix is required, and commands also take `inv_6` |
-| `function` | a function with a generator in `cells/` (today `inv`) |
+| `function` | a function with a generator in `cells/`: `inv`, `buf` or `clkbuf` (the clock buffer shares the buffer's generator) |
 | `drive` | the drive N, whose reference load is N x 23.4 fF |
 | `l` | gate length in um (0.13) |
-| `stages` | one entry per stage with each device's total `wp` and `wn` in um, and optionally `fingers` |
+| `stages` | one entry per stage, in signal order, with each device's total `wp` and `wn` in um, and optionally `fingers` |
 | `sizing` | `starting` until the sizing study has chosen the sizes, then `studied` |
 | `partner` | the kit cell of the same function whose drive is nearest on a log scale (1, 2, 4, 8, 16) |
 | `lower_partner` | for a drive between the kit's, the next lower kit drive |
 
-The new cell then goes into `[library] cells` and a `[[cell]]` entry of `signoff/agstix.toml`, and its views are committed after `make build` and `make views`.
+The new cell then goes into `[library] cells` and a `[[cell]]` entry of `signoff/agstix.toml` with its ports in order (`Y A VDD VSS` for an inverter, `X A VDD VSS` for a buffer), and its views are committed after `make build` and `make views`.
 
 A drive that the table does not list can still be named, as in `agstix build inv_5` or `agstix stick inv --drive 5 --show`. Its sizes are those of the listed drive of the same function nearest on a log scale (the lower one on a tie), scaled by the ratio of the drives, so the row's P/N ratio and taper are kept. A finger count in that row is not carried over. A drive below 1 and a function without a generator are refused with the drives and functions that exist.
 
@@ -117,6 +123,8 @@ klayout -nn $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyt \
 ## Layout
 
 The row template in `agstix/template.py` places the rails, ties, NWell and pSD where the kit's sg13g2_inv_1 has them. It derives the device rows from the rule table (NMOS Activ between 0.48 um and 1.44 um, PMOS Activ between 2.06 um and 3.30 um), so the widest finger is 0.96 um in the N row and 1.24 um in the P row. The stick step folds each device into equal fingers of whole 5 nm steps, as few as fit the rows and an even number where more than one is needed, which puts the output on shared inner drains. All devices on one gate net get the same count. Gates share one poly line across both rows and are joined by a poly bar between them.
+
+In a buffer, the first stage's columns come first. Its output, the inner node, has a bar in each device row and a strap that lands on a poly contact at the left end of the output stage's poly bar. Fingers of unequal width can share one diffusion strip. The Activ then steps up to the wider finger no closer than Gat.d to the narrower finger's gate, because that gate's poly runs on past its own Activ, and contacts between two such fingers sit in the narrower one's Activ.
 
 Signal wiring is on Metal1 only and stays at least half of M1.b from the cell's sides. The input pin is a bar over the gate contacts in the gap between the device rows, centred at y = 1.68 um. The output joins its drains with one bar in each device row (y = 0.94 um to 1.15 um and 2.63 um to 2.84 um) and a strap to the right of the input bar. All output metal keeps twice M1.b from the input bar, because the stage's gain doubles that coupling as seen from the input. `reports/parasitics.md` gives the A to Y coupling of each cell beside its kit partner. Each signal pin has a bar of at least 0.71 um, which holds a Via1 on one of the router's Metal2 tracks (0.42 um apart) wherever the cell is placed. The input bar lies on a tech-LEF track, but the router's Metal1 tracks are 0.48 um apart, so it is on one of them in only one placement in eight. Access is by Via1 from Metal2, which always lands.
 
