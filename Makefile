@@ -16,7 +16,7 @@ CELLS := $(shell sed -n 's/^  \(agstix_[a-z0-9_]*\):.*/\1/p' cells/library.yaml)
 
 export PDK_ROOT FLOW_HOME
 
-.PHONY: all setup build rules cells extract views test unit signoff sweep budget parasitics review clean
+.PHONY: all setup build rules cells extract views test check-stick unit signoff sweep budget parasitics review clean
 
 all: build sweep views
 
@@ -53,7 +53,14 @@ views:
 	cp build/reports/sweep.md reports/
 
 # tests and sign-off
-test: build unit signoff sweep
+test: build check-stick unit signoff sweep
+
+# the stick step with its own gap check, on every cell of the table
+check-stick: setup
+	for cell in $(CELLS); do \
+	  name=$${cell#agstix_}; \
+	  $(AGSTIX) stick $${name%_*} --drive $${name##*_}; \
+	done
 
 unit: setup
 	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m pytest tests
