@@ -75,6 +75,7 @@ def measure(cells: list) -> dict:
     steps.append(("rule table from the kit", "agstix rules", timed([*agstix, "rules", "--kit", kit, "--platform", platform, "-o", "build/rules/sg13g2.yaml"])))
     steps.append((f"netlist, stick, compaction, drawing and LEF of {len(cells)} cells", "agstix build", timed([*agstix, "build", *cells])))
     steps.append((f"extraction of {len(cells)} cells", "signoff extract", timed(["signoff", "extract", "signoff/agstix.toml", *cells])))
+    steps.append(("stick step and its gap check on every cell", "make check-stick", timed(["make", "--no-print-directory", "check-stick"])))
     steps.append(("unit tests", "pytest", timed([python, "-m", "pytest", "tests"])))
     steps.append(("sign-off", "signoff run", timed(["signoff", "run", "signoff/agstix.toml"])))
     report = json.loads((ROOT / "build" / "signoff" / "agstix" / "report.json").read_text())
