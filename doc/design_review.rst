@@ -31,12 +31,12 @@ Serious findings
      - Built views overwrote the committed ones, so the rebuilt check compared a file with itself.
      - serious
      - Every step writes under ``build/``. ``make views`` copies the built CDL and LEF into ``views/`` by hand before a commit, and ``[[rebuilt]]`` pairs ``views/cdl`` and ``views/lef`` with their built copies. Neither ``make build`` nor ``make test`` copies views (S1). The Verilog that takes its delays from the Liberty comes with characterisation.
-     - signoff rebuilt in CI (4 of 4 items pass), and the planted fault ``stale_views``, which signoff's faults check catches with rebuilt.
+     - signoff rebuilt in CI, where every committed CDL and LEF equals its built copy, and the planted fault ``stale_views``, which signoff's faults check catches with rebuilt.
    * - R4
      - CI ran the unit tests and ``signoff run`` without building what signoff judges.
      - serious
      - ``make test`` depends on ``make build``, which runs the rule-table check, the netlist, stick, drawing and LEF steps and ``signoff extract`` from the committed tables. The study stays outside CI.
-     - CI on a clean clone, which ends in ``SIGNOFF OPEN`` with drc, abutment, lvs, pex, lef, original and rebuilt passing for both cells.
+     - CI on a clean clone, which ends in ``SIGNOFF OPEN`` with drc, abutment, lvs, pex, lef, original and rebuilt passing for all four cells.
    * - R5
      - The kit's Liberty gives 9 to 13 % more delay than ngspice on the kit's extracted cells, which would show a false win.
      - serious
@@ -56,7 +56,7 @@ Serious findings
      - buf_6's 5.625 um in six fingers is off the 5 nm grid, and a planted 60 nm shrink stayed inside LVS's 1 % tolerance.
      - serious
      - Fingers are whole 5 nm steps before the CDL is written, and the netlist's w is the finger count times that width, so the drawn total equals the schematic.
-     - ``tests/test_netlist.py`` (finger widths sum to w for every cell in the table, 5.625 um in six fingers gives 0.94 um fingers and 5.64 um, an off-grid finger is refused) and ``tests/test_stick.py`` (fold refuses a total that does not split into 5 nm fingers). The planted W fault comes with buf_6 and is open as ``brief:fault:finger_width``.
+     - ``tests/test_netlist.py`` (``test_finger_widths_sum_to_the_netlist_w`` for every cell in the table, the buffers included; 5.625 um in six fingers gives 0.94 um fingers and 5.64 um; an off-grid finger is refused) and ``tests/test_stick.py`` (fold refuses a total that does not split into 5 nm fingers). The planted fault ``finger_width`` narrows one inner finger of agstix_buf_6's output PMOS by 70 nm, the smallest 5 nm step over 1 % of its 6.72 um, after the stick step's check. signoff's faults check finds it caught by lvs of agstix_buf_6, with W = 6.72 um in the schematic and 6.65 um in the layout.
 
 Minor findings
 --------------
@@ -70,13 +70,13 @@ Minor findings
      - Covered by
    * - A fault's build that reran ``agstix rules`` would regenerate the patched rule table away.
      - The compactor reads only the committed ``rules/sg13g2.yaml``. ``make build`` writes its fresh copy to ``build/rules/``, and ``make cells`` does not depend on the rules step.
-     - The rule-spacing fault, with buf_6 (``brief:fault:rule_spacing``).
+     - The planted fault ``rule_spacing`` lowers Cnt.f to 0.105 um in the committed table and builds with ``make cells``. signoff's faults check finds it caught by drc on Cnt.f.
    * - A fault entry proves that LVS fails, not that DRC stays clean.
-     - The W fault's change will show both.
-     - With buf_6 (``brief:fault:finger_width``).
+     - The W fault was also run through drc on a patched copy, because signoff's faults check runs only lvs on it.
+     - See `The finger-width fault in drc`_ below: drc passes on all four cells and lvs fails on agstix_buf_6.
    * - A gap check that reuses the ordering routine is disabled by the same patch.
      - ``least_breaks`` in ``agstix/stick.py`` is an exhaustive search that shares no code with ``order``.
-     - ``tests/test_stick.py``. ``make check-stick`` and its planted fault come with buf_6 (``brief:fault:stick_gap``).
+     - ``tests/test_stick.py``: ``test_check_passes_the_least_and_fails_one_more``, ``test_check_passes_buf_6_at_no_break_and_fails_it_at_one``, ``test_aoi222_hand_written_diagrams`` (one break passes where one is least, two fail) and ``test_check_refuses_garbled_diagrams``. The planted fault ``stick_gap`` stops the ordering from turning the follower row's fingers, and signoff's faults check finds that ``make check-stick`` exits with the gap check's message.
    * - The models' default ``pre_layout=1`` counts parasitics twice in the study.
      - The study is to run with ``pre_layout=0``.
      - The study (``brief:figure:sizing_study``).
@@ -112,7 +112,7 @@ Minor findings
      - ``reports/budget.md``, once characterisation exists.
    * - Even finger counts widen some cells.
      - None. Width is a reported figure.
-     - ``reports/budget.md`` gives agstix_inv_6 at 3.84 um beside sg13g2_inv_8 at 4.80 um and sg13g2_inv_4 at 2.88 um.
+     - ``reports/budget.md`` gives each cell's width beside its partners'. At starting sizes agstix_clkbuf_8 takes 12 sites against sg13g2_buf_8's 13, so the review's estimate of about 19 sites did not come true.
 
 Cases of the second review
 --------------------------
@@ -172,6 +172,10 @@ Findings while building
      - On small random cells of five to nine columns, ``order`` left one break more than the least in about 6 % of a probe's cases, and ``build_stick`` refuses such cells. The smallest real gate among them is AOI311 with one finger per device, where ``order`` finds one break and none is needed. The result depends on the order of the devices in the netlist. Inverters, the two-stage buffers and AOI222 are not affected.
      - None yet. NAND, NOR and AOI gates need a stronger order, tried on several device orders.
      - ``tests/test_stick.py`` with ``tests/cases/stick/aoi311.sp``, an expected failure that does not fail CI. ``signoff/pending`` lists it under the AOI gates.
+   * - B4
+     - A buffer's first stage has narrower fingers than its output stage, and the drawing step refused fingers of unequal width in one diffusion strip. Two strips would cost a break and the Act.b space between them.
+     - The drawing step draws each gate's Activ at its own finger's width. Between two unequal fingers the Activ steps up to the wider one no closer than Gat.d to the narrower finger's gate, whose poly runs on past its own Activ, and the contacts sit in the narrower finger's Activ.
+     - ``tests/test_layout.py``: every gate of agstix_buf_6 crosses exactly its finger's Activ within Gat.d on each side, each row is one strip, every contact keeps Cnt.c inside the Activ, and a step one grid step past Gat.d is drawn while one at Gat.d is refused, with the narrower finger on either side. signoff drc and lvs on agstix_buf_6, and drc on the finger-width fault's copy.
 
 Findings of the first review of built cells
 -------------------------------------------
@@ -201,7 +205,7 @@ These findings came from trying the first two cells as a new user would, and fro
    * - C4
      - On signoff's extraction at typ, agstix_inv_1 coupled A to Y with 0.213 fF against 0.072 fF in sg13g2_inv_1, because the Y bars ran on both sides of the A bar. The Miller effect doubled it, so the input capacitance was 3.34 fF against 3.10 fF at equal sizes.
      - The output has one bar in each device row and a strap right of the input bar, and all output metal keeps twice M1.b from the input bar. Note that the P row's sources now carry one contact each, because the bar takes the room of the second.
-     - ``reports/parasitics.md`` from ``make parasitics``: 0.061 fF for agstix_inv_1 against 0.072 fF, and 0.042 fF per unit of drive for agstix_inv_6 against 0.084 fF for sg13g2_inv_8. ``tests/test_layout.py`` holds the double space in single stages and in two-stage chains. ``tests/test_parasitics.py`` covers the report's parser and measurement.
+     - ``reports/parasitics.md`` from ``make parasitics``, which holds the inverters only: 0.061 fF for agstix_inv_1 against 0.072 fF, and 0.042 fF per unit of drive for agstix_inv_6 against 0.084 fF for sg13g2_inv_8. ``tests/test_layout.py`` holds the double space in single stages and in two-stage chains. ``tests/test_parasitics.py`` covers the report's parser and measurement.
    * - C5
      - A draw of ten rule values lowered by 5 nm (seed 20261220) had six caught and four without effect on the layout. A sweep of all fifteen rules that move the layout left three uncaught. V1.c and V1.c1 shorten or thin the signal bars, whose Via1 enclosure only a routed block can show, because the cells hold no Via1. pSD.c has slack where it is used, so the layout stays correct.
      - None for pSD.c. V1.c and V1.c1 wait for the block.
