@@ -214,3 +214,29 @@ These findings came from trying the first two cells as a new user would, and fro
      - A schematic with one ``ng=6`` device and ``pre_layout=0`` gave inv_6 12.1 fF of input capacitance against 17.65 fF extracted, because extraction writes one ``ng=1`` device per finger and the kit's fringe term is divided by ``ng``.
      - Rule for the study: its estimate models each finger as its own ``ng=1`` device, as extraction writes it, adds the template's wiring estimate, and compares its chosen point with the extracted one.
      - The study (``brief:figure:sizing_study``).
+
+The finger-width fault in drc
+-----------------------------
+
+signoff's faults check runs only lvs on the copy that holds the ``finger_width`` fault, so its report says nothing about drc. The drawn checks were therefore run on a patched copy of commit d0689ce5a4b1 on 2026-12-20:
+
+.. code-block:: sh
+
+   git archive HEAD | tar -x -C /tmp/fwcopy
+   cd /tmp/fwcopy
+   patch -p1 < tests/faults/finger_width.patch
+   make cells
+   agstix stick buf --drive 6 --show
+   signoff run signoff/agstix.toml --only drc,lvs -v
+
+The stick diagram showed the fourth of the six output PMOS fingers at 1.050 um and the others at 1.120 um. signoff printed, among the lines of the other cells:
+
+.. code-block:: text
+
+   FAIL  lvs          7 of 8 items passed, 1 s
+           fail agstix_buf_6: xp_output is sg13_lv_pmos W=6.72 L=0.13 in the schematic and W=6.65 L=0.13 in the layout
+   PASS  drc          4 of 4 items passed, 9 s
+           pass agstix_buf_6: no violation
+   SIGNOFF FAIL agstix (not signed off): 1 passed; failed: lvs; not run: lock, abutment, pex, lef, original, routed, logic, liberty, arcs, spec, rebuilt, goals, faults
+
+The narrowed finger is drawn with the Activ step of finding B4 on both its sides, and the kit's deck finds no violation in it. The shrink of 70 nm is 1.04 % of the schematic's 6.72 um, and one 5 nm step less (65 nm, 0.97 %) would stay inside the tolerance.
