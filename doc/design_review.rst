@@ -239,4 +239,4 @@ The stick diagram showed the fourth of the six output PMOS fingers at 1.050 um a
            pass agstix_buf_6: no violation
    SIGNOFF FAIL agstix (not signed off): 1 passed; failed: lvs; not run: lock, abutment, pex, lef, original, routed, logic, liberty, arcs, spec, rebuilt, goals, faults
 
-The narrowed finger is drawn with the Activ step of finding B4 on both its sides, and the kit's deck finds no violation in it. The shrink of 70 nm is 1.04 % of the schematic's 6.72 um, and one 5 nm step less (65 nm, 0.97 %) would stay inside the tolerance.
+The narrowed finger is drawn with the Activ step of finding B4 on both its sides, and the kit's deck finds no violation in it. The shrink of 70 nm is 1.04 % of the schematic's 6.72 um. One 5 nm step less, 65 nm, is 0.97 %, which is under the 1 % that signoff's lvs allows by its help text. That smaller shrink was not run.
