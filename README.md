@@ -128,6 +128,20 @@ In a buffer, the first stage's columns come first. Its output, the inner node, h
 
 Signal wiring is on Metal1 only and stays at least half of M1.b from the cell's sides. The input pin is a bar over the gate contacts in the gap between the device rows, centred at y = 1.68 um. The output joins its drains with one bar in each device row (y = 0.94 um to 1.15 um and 2.63 um to 2.84 um) and a strap to the right of the input bar. All output metal keeps twice M1.b from the input bar, because the stage's gain doubles that coupling as seen from the input. `reports/parasitics.md` gives the A to Y coupling of each cell beside its kit partner. Each signal pin has a bar of at least 0.71 um, which holds a Via1 on one of the router's Metal2 tracks (0.42 um apart) wherever the cell is placed. The input bar lies on a tech-LEF track, but the router's Metal1 tracks are 0.48 um apart, so it is on one of them in only one placement in eight. Access is by Via1 from Metal2, which always lands.
 
+## Planted faults
+
+Five planted faults show that the checks catch what they must. Each is a patch under `tests/faults/` with a `[[fault]]` entry in `signoff/agstix.toml`, and signoff's faults check applies it to a copy of the project, never to the project itself.
+
+| Fault | What the patch does | Caught by |
+|---|---|---|
+| `stale_views` | widens agstix_inv_6's NMOS in the cell table and leaves the committed views as they were | rebuilt |
+| `rule_spacing` | lowers Cnt.f by 5 nm in the committed rule table, which `make cells` reads as it stands | drc |
+| `buf_inner_cut` | stops agstix_buf_6's inner strap short of the P-row drains in the drawing step | lvs of agstix_buf_6 |
+| `finger_width` | narrows one inner finger of agstix_buf_6's output PMOS by 70 nm after the stick step's check | lvs of agstix_buf_6 |
+| `stick_gap` | stops the ordering from turning the follower row's fingers | the stick step's own gap check, through `make check-stick` |
+
+signoff runs only lvs on the finger-width fault's copy, so `doc/design_review.rst` records a run of drc on such a copy as well, where the narrowed finger stays clean. `reports/budget.md` gives the time that the faults add to `signoff run`.
+
 ## Repository
 
 | Folder | Holds |
