@@ -50,7 +50,7 @@ Serious findings
    * - R7
      - The first release's 2-core budget came to 56 minutes with nothing measured.
      - serious
-     - Each step and each check of ``signoff run`` is timed by ``make budget`` into ``reports/budget.md``, with the core count, date and commit. The sweep is outside CI.
+     - Each step and each check of ``signoff run`` is timed by ``make budget`` into ``reports/budget.md``, with the core count, date and commit. The sizing study is outside CI.
      - ``reports/budget.md``, measured on the 8 cores this machine has and on two of them under ``taskset``, with the time that the planted faults add.
    * - R8
      - buf_6's 5.625 um in six fingers is off the 5 nm grid, and a planted 60 nm shrink stayed inside LVS's 1 % tolerance.
