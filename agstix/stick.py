@@ -315,6 +315,12 @@ def order(circuit: Circuit, folding: dict) -> Stick:
                 if best is None or score < best[0]:
                     best = (score, {lead: led, follower: followed})
     placed = best[1]
+
+    # inputs on the left, because the drawing runs a chain of stages from left to right
+    inputs = {port for port, direction in circuit.directions.items() if direction == "I"}
+    if placed["p"][0].gate not in inputs and placed["p"][-1].gate in inputs:
+        placed = {row: [replace(finger, left=finger.right, right=finger.left) for finger in reversed(fingers)]
+                  for row, fingers in placed.items()}
     return Stick(circuit.name, p=placed["p"], n=placed["n"])
 
 

@@ -375,6 +375,21 @@ def test_check_passes_the_least_and_fails_one_more(template):
         stick.check(flipped, circuit, folding)
 
 
+@pytest.mark.parametrize("drive", [2, 3, 4, 6])
+def test_a_buffer_starts_at_its_input_whatever_its_first_stage_folds_to(drive):
+    diagram = build.make(netlist.resolve(f"buf_{drive}")).diagram
+    assert diagram.p[0].gate == diagram.n[0].gate == "A"
+    assert breaks(diagram) == 0
+
+
+def test_an_order_that_ends_at_the_input_is_mirrored(template):
+    circuit = buffer(1, 2)
+    folding = stick.finger_widths(circuit, template)
+    ordered = stick.order(circuit, folding)
+    assert [finger.gate for finger in ordered.p] == ["A", "mid", "mid"]
+    assert stick.check(ordered, circuit, folding) == 0
+
+
 def test_check_passes_buf_6_at_no_break_and_fails_it_at_one():
     built = build.make(netlist.resolve("buf_6"))
     circuit, diagram = built.circuit, built.diagram
