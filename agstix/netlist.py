@@ -135,6 +135,7 @@ class Spec:
     stages: tuple
     scale: Fraction
     source: str
+    row: str
 
     @property
     def counts(self) -> dict:
@@ -174,7 +175,7 @@ def resolve(name: str, library_path=DEFAULT_LIBRARY) -> Spec:
     source = _source(library_path)
     if full in library:
         entry = library[full]
-        return Spec(full, entry["function"], entry["drive"], entry["l"], tuple(entry["stages"]), Fraction(1), source)
+        return Spec(full, entry["function"], entry["drive"], entry["l"], tuple(entry["stages"]), Fraction(1), source, full)
 
     split = _split(name)
     if split is None:
@@ -193,7 +194,7 @@ def resolve(name: str, library_path=DEFAULT_LIBRARY) -> Spec:
     row = listed[nearest_drive(drive, listed)]
     entry = library[row]
     return Spec(PREFIX + f"{function}_{drive}", function, drive, entry["l"], tuple(entry["stages"]),
-                Fraction(drive, entry["drive"]), f"{source}, {row} scaled to drive {drive}")
+                Fraction(drive, entry["drive"]), f"{source}, {row} scaled to drive {drive}", row)
 
 
 def module(spec: Spec):

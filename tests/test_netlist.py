@@ -108,6 +108,7 @@ def test_resolve_takes_full_and_short_names():
     assert netlist.resolve("agstix_inv_6", LIBRARY).name == "agstix_inv_6"
     assert netlist.resolve("inv_6", LIBRARY).name == "agstix_inv_6"
     assert netlist.resolve("inv_6", LIBRARY).scale == 1
+    assert netlist.resolve("inv_6", LIBRARY).row == "agstix_inv_6"
 
 
 def test_unknown_cell_lists_the_known_cells():
@@ -120,6 +121,7 @@ def test_other_drives_scale_the_nearest_row_on_a_log_scale(drive, row):
     spec = netlist.resolve(f"inv_{drive}", LIBRARY)
     assert (spec.name, spec.drive, spec.scale) == (f"agstix_inv_{drive}", drive, Fraction(drive, row))
     assert spec.source.endswith(f"agstix_inv_{row} scaled to drive {drive}")
+    assert spec.row == f"agstix_inv_{row}"
     assert spec.counts == {}
 
 
