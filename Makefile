@@ -68,7 +68,7 @@ unit: setup
 signoff:
 	signoff run signoff/agstix.toml
 
-# inv at drives 1 to 16 in the drawn checks; the report is written even where a drive fails
+# inv and buf at drives 1 to 16 in the drawn checks; the report is written even where a drive fails or is refused
 sweep: setup
 	$(PYTHON) -m agstix.sweep draw --out build/sweep
 	status=0; signoff run signoff/sweep.toml --only drc,lvs,abutment || status=$$?; \
