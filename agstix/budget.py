@@ -84,7 +84,7 @@ def measure(cells: list) -> dict:
     # check's own time is not what they add to the whole run
     others = ",".join(name for name in report["checks"] if name != "faults")
     without_faults = timed(["signoff", "run", "signoff/agstix.toml", "--only", others])
-    steps.append(("inverter sweep, drives 1 to 16, drawn checks", "make sweep", timed(["make", "--no-print-directory", "sweep"])))
+    steps.append(("inverter and buffer sweep, drives 1 to 16, drawn checks", "make sweep", timed(["make", "--no-print-directory", "sweep"])))
     return {
         "date": datetime.date.today().isoformat(),
         "commit": commit(),

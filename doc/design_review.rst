@@ -193,7 +193,7 @@ These findings came from trying the first two cells as a new user would, and fro
    * - C1
      - The cell table set every finger count and the stick step only checked it, so a module with one 6.72 um PMOS could not be drawn and ``agstix stick inv --drive 5`` failed for want of a table row.
      - The stick step folds (``stick.fold``). It gives all devices on one gate net the least count that fits the rows, made even above one, and rounds each finger to the 5 nm grid. A count in the table is an override that must still fit. ``agstix.synth`` is the one path from an Hdl21 module to a cell, and ``agstix build``, ``stick`` and ``netlist`` go through it. A drive that the table does not list scales the nearest listed row of its function.
-     - ``tests/test_stick.py`` (the fold tests), ``tests/test_synthesis.py`` (synth and each module it refuses) and ``tests/test_netlist.py`` (nearest row on a log scale, the lower on a tie). ``make sweep`` draws inv at drives 1 to 16 through ``agstix.synth`` and runs ``signoff/sweep.toml`` in drc, lvs and abutment in CI, with each drive's result in ``reports/sweep.md``.
+     - ``tests/test_stick.py`` (the fold tests), ``tests/test_synthesis.py`` (synth and each module it refuses) and ``tests/test_netlist.py`` (nearest row on a log scale, the lower on a tie). ``make sweep`` draws inv at drives 1 to 16 through ``agstix.synth``, and buf at the same drives from its scaled row, and runs ``signoff/sweep.toml`` in drc, lvs and abutment in CI, with each drive's result in ``reports/sweep.md``.
    * - C2
      - Bad input left tracebacks and half-built cells: an output folder that could not be written, ``agstix build inv_1 inv_7`` building inv_1 before refusing inv_7, a failure between a cell's GDS and its LEF, and LEF files written with mode 0600.
      - Every name is resolved before any work. A cell's GDS, CDL and LEF are written to temporary files and moved into place together, with the mode that the umask gives. A file that cannot be written is an error with its path. Note that inv_7 is now a valid name, so the tests use inv_0, inv_-2, xor_2 and a name with no drive instead.

@@ -11,7 +11,7 @@ The library starts with inverters, buffers and clock buffers that are to be size
 | agstix_buf_6 | X = A | 6 | 4.80 um (10 sites) | 1.68 / 1.11 in two fingers, then 6.72 / 4.44 in six | sg13g2_buf_8 (sg13g2_buf_4 below) |
 | agstix_clkbuf_8 | X = A | 8 | 5.76 um (12 sites) | 2.24 / 1.48 in two fingers, then 8.96 / 5.92 in eight | sg13g2_buf_8 |
 
-The sizes are the kit's own ratio times the drive, and a buffer's first stage is a quarter of its output stage. They are starting sizes, kept until the sizing study replaces them. The clock buffer must also keep its rising and falling delays within 5 % of each other, and at these sizes the extracted agstix_clkbuf_8 differs by 0.69 % at typ and 1.63 % at slow at 8 x 23.4 fF and a 96.6 ps input slew (`make clock-row` at commit 59679d9). `reports/budget.md` gives each width beside the kit partners' widths. Any other drive of a function can be drawn as well (see "Adding a cell" below), and `reports/sweep.md` shows the inverter at every drive from 1 to 16 in the drawn checks.
+The sizes are the kit's own ratio times the drive, and a buffer's first stage is a quarter of its output stage. They are starting sizes, kept until the sizing study replaces them. The clock buffer must also keep its rising and falling delays within 5 % of each other, and at these sizes the extracted agstix_clkbuf_8 differs by 0.69 % at typ and 1.63 % at slow at 8 x 23.4 fF and a 96.6 ps input slew (`make clock-row` at commit 59679d9). `reports/budget.md` gives each width beside the kit partners' widths. Any other drive of a function can be drawn as well (see "Adding a cell" below), and `reports/sweep.md` shows the inverter and the buffer at every drive from 1 to 16 in the drawn checks. The buffer at drive 1 is refused, because a sixth of agstix_buf_6's first stage gives a 0.28 um P finger, too narrow to hold a contact.
 
 ## Getting started
 
@@ -53,7 +53,7 @@ Every step writes under `build/`. `make build` runs the steps below for every ce
 | Stick check | `make check-stick` | runs the stick step and its gap check on every cell of the table |
 | Build | `agstix build inv_1 inv_6 buf_6 clkbuf_8` | `build/gds/CELL.gds`, `build/views/cdl/CELL.cdl`, `build/views/lef/CELL.lef` |
 | Extract | `signoff extract signoff/agstix.toml CELL` | `build/extracted/CELL.spice` |
-| Sweep | `make sweep` | inv at drives 1 to 16 in `build/sweep/`, their drawn checks, `build/reports/sweep.md` |
+| Sweep | `make sweep` | inv and buf at drives 1 to 16 in `build/sweep/`, their drawn checks, `build/reports/sweep.md` |
 | Views | `make views` | copies the built CDL, LEF and sweep report into `views/` and `reports/` |
 | Parasitics | `make parasitics` | extracts the cells and their kit partners and writes `reports/parasitics.md` (not in CI) |
 | Clock row | `make clock-row` | rise and fall delays and slews of the extracted agstix_clkbuf_8 at typ and slow, printed (not in CI) |
