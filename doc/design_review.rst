@@ -176,6 +176,10 @@ Findings while building
      - A buffer's first stage has narrower fingers than its output stage, and the drawing step refused fingers of unequal width in one diffusion strip. Two strips would cost a break and the Act.b space between them.
      - The drawing step draws each gate's Activ at its own finger's width. Between two unequal fingers the Activ steps up to the wider one no closer than Gat.d to the narrower finger's gate, whose poly runs on past its own Activ, and the contacts sit in the narrower finger's Activ.
      - ``tests/test_layout.py``: every gate of agstix_buf_6 crosses exactly its finger's Activ within Gat.d on each side, each row is one strip, every contact keeps Cnt.c inside the Activ, and a step one grid step past Gat.d is drawn while one at Gat.d is refused, with the narrower finger on either side. signoff drc and lvs on agstix_buf_6, and drc on the finger-width fault's copy.
+   * - B5
+     - ``agstix build buf_2`` to ``buf_4`` failed with "only the first stage may take a port on its gates". With a one-finger first stage, the stick order put the output stage's columns first, and the compactor draws a chain from its input.
+     - ``stick.order`` mirrors an order that ends at an input port, which keeps its breaks.
+     - ``tests/test_stick.py``: ``test_a_buffer_starts_at_its_input_whatever_its_first_stage_folds_to`` at drives 2, 3, 4 and 6, and ``test_an_order_that_ends_at_the_input_is_mirrored``. ``make sweep`` draws buf at drives 2 to 16 and passes drc, lvs and abutment on each. buf_1 is refused with the stick step's message, because its first stage's P finger is 0.28 um, and the sweep report lists it as refused.
 
 Findings of the first review of built cells
 -------------------------------------------
