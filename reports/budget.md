@@ -4,19 +4,30 @@
 
 Each column is one run of every step, once and in order, on the cores that the run was given (the narrower run under `taskset`). The apt packages that `.ci/run` installs are not timed here.
 
-- 8 cores: 2026-12-20, commit 6ccde48b2d34, signoff verdict OPEN
-- 2 cores: 2026-12-20, commit 6ccde48b2d34, signoff verdict OPEN
+- 8 cores: 2026-12-20, commit 5e6eb70d5bc5, signoff verdict OPEN
+- 2 cores: 2026-12-20, commit 5e6eb70d5bc5, signoff verdict OPEN
 
 | Step | Command | 8 cores (s) | 2 cores (s) |
 |---|---|---:|---:|
-| setup (.venv from the pinned requirements, no cache) | `make setup` | 33.2 | 23.1 |
-| rule table from the kit | `agstix rules` | 0.4 | 0.4 |
-| netlist, stick, compaction, drawing and LEF of 2 cells | `agstix build` | 2.2 | 2.1 |
-| extraction of 2 cells | `signoff extract` | 1.7 | 1.4 |
-| unit tests | `pytest` | 21.3 | 19.3 |
-| sign-off | `signoff run` | 14.3 | 19.9 |
-| inverter sweep, drives 1 to 16, drawn checks | `make sweep` | 28.1 | 32.4 |
-| total | | 101.2 | 98.6 |
+| setup (.venv from the pinned requirements, no cache) | `make setup` | 28.9 | 29.0 |
+| rule table from the kit | `agstix rules` | 0.6 | 0.4 |
+| netlist, stick, compaction, drawing and LEF of 4 cells | `agstix build` | 2.0 | 2.1 |
+| extraction of 4 cells | `signoff extract` | 1.6 | 1.8 |
+| stick step and its gap check on every cell | `make check-stick` | 7.2 | 7.0 |
+| unit tests | `pytest` | 24.4 | 22.5 |
+| sign-off | `signoff run` | 41.7 | 75.3 |
+| inverter and buffer sweep, drives 1 to 16, drawn checks | `make sweep` | 45.9 | 59.1 |
+| total | | 152.3 | 197.2 |
+
+## signoff run and its faults
+
+Each fault plants a bug in a copy of the project and runs a check there. The run without them takes `--only` with every other check.
+
+| signoff run | 8 cores (s) | 2 cores (s) |
+|---|---:|---:|
+| with the faults | 41.7 | 75.3 |
+| without them | 14.8 | 27.6 |
+| added by the 5 faults | 26.9 | 47.7 |
 
 ## signoff run by check
 
@@ -24,20 +35,20 @@ Times are signoff's own, from its report.json. signoff runs its checks side by s
 
 | Check | Status | 8 cores (s) | 2 cores (s) |
 |---|---|---:|---:|
-| abutment | pass | 8.3 | 13.0 |
-| drc | pass | 8.1 | 15.7 |
-| faults | pass | 5.3 | 3.4 |
-| lvs | pass | 0.6 | 1.0 |
-| pex | pass | 0.6 | 1.0 |
-| lef | pass | 0.1 | 0.1 |
+| faults | pass | 30.1 | 43.2 |
+| abutment | pass | 10.6 | 31.3 |
+| drc | pass | 8.1 | 20.8 |
+| lvs | pass | 0.8 | 2.3 |
+| pex | pass | 0.8 | 2.3 |
+| lef | pass | 0.2 | 0.2 |
+| logic | open | 0.2 | 0.2 |
+| liberty | open | 0.2 | 0.1 |
+| lock | pass | 0.1 | 0.0 |
 | original | pass | 0.1 | 0.2 |
-| logic | open | 0.1 | 0.1 |
-| liberty | open | 0.1 | 0.1 |
 | arcs | open | 0.1 | 0.1 |
-| lock | pass | 0.0 | 0.0 |
+| rebuilt | pass | 0.1 | 0.1 |
 | routed | open | 0.0 | 0.0 |
 | spec | n/a | 0.0 | 0.0 |
-| rebuilt | pass | 0.0 | 0.0 |
 | goals | n/a | 0.0 | 0.0 |
 
 ## Cell widths
@@ -49,3 +60,6 @@ Widths are read from the built LEF and from the kit's sg13g2_stdcell.lef.
 | agstix_inv_1 | 1.44 | 3 | sg13g2_inv_1 | 1.44 |
 | agstix_inv_6 | 3.84 | 8 | sg13g2_inv_8 | 4.80 |
 |  | | | sg13g2_inv_4 | 2.88 |
+| agstix_buf_6 | 4.80 | 10 | sg13g2_buf_8 | 6.24 |
+|  | | | sg13g2_buf_4 | 3.84 |
+| agstix_clkbuf_8 | 5.76 | 12 | sg13g2_buf_8 | 6.24 |
