@@ -19,7 +19,7 @@ On a fresh machine of this kind (Debian with the kit under `$PDK_ROOT` and the E
 
 ```
 make all     # creates .venv, builds every cell and the sweep, copies the views into views/ as make views does
-make test    # builds from the committed tables, runs the unit tests, signoff run and the sweep
+make test    # builds from the committed tables, runs the stick check, the unit tests, signoff run and the sweep
 ```
 
 `make setup` alone creates `.venv` from `requirements.txt` with Debian's `/usr/bin/python3.11` (packages `python3.11` and `python3.11-venv`); every target that needs the environment depends on it. `.ci/run` is what CI calls: it installs those apt packages, runs `make test` and prints `signoff/pending`.
