@@ -193,8 +193,7 @@ def report_text(report: dict, swept: list, widths: dict, kit: dict, site: int, r
         "with every width scaled by the drive. "
         "The buffer at drive N is the cell that `agstix build buf_N` makes, on the same path from module to cell, "
         f"from the module of {_rows(swept, 'buf')} with every width scaled by N over that row's drive. "
-        "The clock buffer agstix_clkbuf_8 is not swept separately, because it is the buffer's generator at "
-        "agstix_buf_6's sizes times 8/6, which is the buffer at drive 8.",
+        "The clock buffer shares the buffer's generator and is not swept apart from it.",
         "",
         f"{run} The verdict of the run was {report.get('verdict', 'missing')}. "
         "Abutment is judged on one array of all the drawn cells, so it has one result for the whole sweep. "
