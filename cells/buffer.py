@@ -3,7 +3,7 @@
 import hdl21 as h
 from ihp_hdl21.primitives.primitives import LV_NMOS, LV_PMOS
 
-from cells.inverter import Stage, mos_params
+from cells.inverter import Stage, cell_module, mos_params
 
 
 def buffer(name: str, first: Stage, output: Stage) -> h.Module:
@@ -11,11 +11,7 @@ def buffer(name: str, first: Stage, output: Stage) -> h.Module:
 
     The clock buffer uses this generator too, with sizes of its own.
     """
-    cell = h.Module(name=name)
-    cell.X = h.Output()
-    cell.A = h.Input()
-    cell.VDD = h.Inout()
-    cell.VSS = h.Inout()
+    cell = cell_module(name, "X")
     cell.inner = h.Signal()
 
     cell.p_first = LV_PMOS(mos_params(first.wp, first.l))(d=cell.inner, g=cell.A, s=cell.VDD, b=cell.VDD)

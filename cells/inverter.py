@@ -22,17 +22,23 @@ def mos_params(width: int, length: int) -> IhpMosParams:
     return IhpMosParams(w=width * h.prefix.n, l=length * h.prefix.n)
 
 
+def cell_module(name: str, output: str) -> h.Module:
+    """An empty cell with the kit's ports in the kit's order: output, A, VDD, VSS."""
+    cell = h.Module(name=name)
+    setattr(cell, output, h.Output())
+    cell.A = h.Input()
+    cell.VDD = h.Inout()
+    cell.VSS = h.Inout()
+    return cell
+
+
 def inverter(name: str, stage: Stage) -> h.Module:
     """An inverter module named after its cell, each device one unfolded transistor.
 
     This is a plain function rather than an `h.generator`, because Hdl21 appends a hash of the
     parameters to a generated module's name and the CDL subcircuit must carry the cell name.
     """
-    cell = h.Module(name=name)
-    cell.Y = h.Output()
-    cell.A = h.Input()
-    cell.VDD = h.Inout()
-    cell.VSS = h.Inout()
+    cell = cell_module(name, "Y")
 
     # The SPICE netlister prefixes instance names with x, so these are xp and xn in the CDL.
     cell.p = LV_PMOS(mos_params(stage.wp, stage.l))(d=cell.Y, g=cell.A, s=cell.VDD, b=cell.VDD)
