@@ -7,11 +7,7 @@ of the same netlist. `make parasitics` extracts the cells first and writes repor
 
 import argparse
 import datetime
-import math
-import os
 import re
-import shutil
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -20,12 +16,9 @@ from . import netlist
 from .budget import commit
 from .errors import AgstixError
 from .files import write_text
+from .spice import MODELS, NUMBER, Extracted, SpiceError, number, read_extracted, run_ngspice, tail
 
 ROOT = Path(__file__).resolve().parent.parent
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-MODELS = KIT / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
-SPICEINIT = KIT / "libs.tech" / "ngspice" / ".spiceinit"
-
 # tt, 1.2 V, 25 C; the kit's second slew point (20 to 80 %) and its unit load
 SUPPLY = 1.2
 TEMPERATURE = 25
@@ -43,99 +36,10 @@ AC_STEPS = 240
 AC_FREQUENCY = 1e6
 AGREEMENT = 0.02
 
-PORTS = ("A", "Y", "VDD", "VSS")
-TIMEOUT = 300
-
-
-class ParasiticsError(AgstixError):
-    pass
-
-
-# extracted netlists
-
-@dataclass
-class Extracted:
-    path: Path
-    cell: str
-    ports: tuple
-    devices: int
-    capacitors: list
-
-    def coupling(self, first: str, second: str) -> float:
-        values = [farads for _, one, other, farads in self.capacitors if {one, other} == {first, second}]
-        if not values:
-            raise ParasiticsError(f"{self.path}: no coupling entry between {first} and {second}")
-        return sum(values)
-
-    def wiring(self, net: str) -> float:
-        values = [farads for _, one, other, farads in self.capacitors if net in (one, other)]
-        if not values:
-            raise ParasiticsError(f"{self.path}: no wiring capacitance on {net}")
-        return sum(values)
-
-
-NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
-
-
-def _farads(path, number, text):
-    if not NUMBER.fullmatch(text):
-        raise ParasiticsError(f"{path} line {number}: capacitance {text!r} is not a number")
-    value = float(text)
-    if not math.isfinite(value) or value <= 0:
-        raise ParasiticsError(f"{path} line {number}: capacitance {text} is not a finite positive value")
-    return value
-
-
-def read_extracted(path, cell: str) -> Extracted:
-    """One flat subcircuit as signoff extracts it: devices and Cw capacitors, nothing else."""
-    path = Path(path)
-    if not path.is_file():
-        raise ParasiticsError(f"extracted netlist {path} is missing; run `signoff extract signoff/agstix.toml {cell}`")
-    try:
-        lines = path.read_text(encoding="utf-8").splitlines()
-    except UnicodeDecodeError as error:
-        raise ParasiticsError(f"{path} is not UTF-8 text: {error}") from None
-
-    ports, devices, capacitors, ended = None, 0, [], False
-    for number, line in enumerate(lines, 1):
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if ended:
-            raise ParasiticsError(f"{path} line {number}: text after .ends")
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            if ports is not None or len(words) < 3 or words[1] != cell:
-                raise ParasiticsError(f"{path} line {number}: expected one .subckt {cell} with its ports")
-            ports = tuple(words[2:])
-        elif ports is None:
-            raise ParasiticsError(f"{path} line {number}: {words[0]} before .subckt {cell}")
-        elif keyword == ".ends":
-            if words[1:] not in ([], [cell]):
-                raise ParasiticsError(f"{path} line {number}: .ends names {' '.join(words[1:])}, not {cell}")
-            ended = True
-        elif keyword.startswith("x") and len(words) >= 6 and all("=" in word for word in words[6:]):
-            devices += 1
-        elif keyword.startswith("c") and len(words) == 4:
-            capacitors.append((words[0], words[1], words[2], _farads(path, number, words[3])))
-        else:
-            raise ParasiticsError(f"{path} line {number}: cannot read {line.strip()!r}")
-
-    if ports is None or not ended:
-        raise ParasiticsError(f"{path}: no complete .subckt {cell} ... .ends")
-    missing = [port for port in PORTS if port not in ports]
-    if missing:
-        raise ParasiticsError(f"{path}: subcircuit {cell} lacks ports {', '.join(missing)}")
-    if not devices:
-        raise ParasiticsError(f"{path}: subcircuit {cell} holds no devices")
-    return Extracted(path, cell, ports, devices, capacitors)
+ParasiticsError = SpiceError
 
 
 # ngspice
-
-def _number(value: float) -> str:
-    return f"{value:.6g}"
-
 
 def _connections(extracted: Extracted) -> str:
     nodes = {"A": "a", "Y": "y", "VDD": "vdd", "VSS": "0"}
@@ -198,50 +102,21 @@ TRANSIENT_LINE = re.compile(rf"^agstix transient ({NUMBER.pattern}) ({NUMBER.pat
 AC_LINE = re.compile(r"^agstix ac(.*)$", re.M)
 
 
-def run_ngspice(deck: str, folder: Path, netlist_path: Path, ngspice: str = "ngspice") -> str:
-    """One batch run in a fresh folder of its own, on one thread; the standard output."""
-    executable = shutil.which(ngspice)
-    if executable is None:
-        raise ParasiticsError(f"ngspice ({ngspice}) is not on PATH")
-    if not SPICEINIT.is_file():
-        raise ParasiticsError(f"the kit's {SPICEINIT} is missing")
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    shutil.copy(SPICEINIT, folder / ".spiceinit")
-    shutil.copy(netlist_path, folder / netlist_path.name)
-    (folder / "deck.sp").write_text(deck)
-    environment = dict(os.environ, PDK_ROOT=str(KIT.parent), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    try:
-        run = subprocess.run([executable, "-b", "deck.sp"], cwd=folder, env=environment,
-                             capture_output=True, text=True, timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise ParasiticsError(f"ngspice in {folder} did not finish within {TIMEOUT} s") from None
-    (folder / "ngspice.out").write_text(run.stdout + run.stderr)
-    if run.returncode:
-        raise ParasiticsError(f"ngspice failed in {folder} (exit {run.returncode}):\n{_tail(run.stdout + run.stderr)}")
-    return run.stdout
-
-
-def _tail(text: str, lines: int = 15) -> str:
-    return "\n".join(text.strip().splitlines()[-lines:])
-
-
 def _deck(template: str, extracted: Extracted, load: float) -> str:
     rise, fall = START, START + WINDOW
     ramp = SLEW / SLEW_SPAN
     return template.format(
         cell=extracted.cell, models=MODELS, netlist=extracted.path.name, temperature=TEMPERATURE,
-        supply=SUPPLY, connections=_connections(extracted), load=_number(load), load_fF=f"{load * 1e15:g}",
-        rise=_number(rise), rise_end=_number(rise + ramp), fall=_number(fall), fall_end=_number(fall + ramp),
-        stop=_number(fall + WINDOW), steps=AC_STEPS, frequency=_number(AC_FREQUENCY))
+        supply=SUPPLY, connections=_connections(extracted), load=number(load), load_fF=f"{load * 1e15:g}",
+        rise=number(rise), rise_end=number(rise + ramp), fall=number(fall), fall_end=number(fall + ramp),
+        stop=number(fall + WINDOW), steps=AC_STEPS, frequency=number(AC_FREQUENCY))
 
 
 def edge_capacitance(output: str, where: str) -> tuple:
     """Rising and falling input capacitance from the transient run's measurement line."""
     found = TRANSIENT_LINE.findall(output)
     if len(found) != 1:
-        raise ParasiticsError(f"ngspice printed no transient measurement in {where}:\n{_tail(output)}")
+        raise ParasiticsError(f"ngspice printed no transient measurement in {where}:\n{tail(output)}")
     charge_rise, charge_fall, after_rise, after_fall = (float(value) for value in found[0])
 
     # Y must have finished its swing inside each window, or part of the charge falls outside it
@@ -269,7 +144,7 @@ def sweep_capacitance(output: str, where: str) -> float:
     biases = [bias for bias, _ in points]
     expected = [SUPPLY * index / AC_STEPS for index in range(AC_STEPS + 1)]
     if len(points) != len(expected) or any(abs(bias - want) > SUPPLY / AC_STEPS / 10 for bias, want in zip(biases, expected)):
-        raise ParasiticsError(f"ngspice printed {len(points)} of the {len(expected)} AC points in {where}:\n{_tail(output)}")
+        raise ParasiticsError(f"ngspice printed {len(points)} of the {len(expected)} AC points in {where}:\n{tail(output)}")
     charge = sum((low[1] + high[1]) / 2 * (high[0] - low[0]) for low, high in zip(points, points[1:]))
     return charge / SUPPLY
 
