@@ -18,7 +18,6 @@ from .errors import AgstixError
 from .files import write_text
 from .spice import MODELS, NUMBER, Extracted, SpiceError, number, read_extracted, run_ngspice, tail
 
-ROOT = Path(__file__).resolve().parent.parent
 # tt, 1.2 V, 25 C; the kit's second slew point (20 to 80 %) and its unit load
 SUPPLY = 1.2
 TEMPERATURE = 25
