@@ -16,7 +16,7 @@ CELLS := $(shell sed -n 's/^  \(agstix_[a-z0-9_]*\):.*/\1/p' cells/library.yaml)
 
 export PDK_ROOT FLOW_HOME
 
-.PHONY: all setup build rules cells extract views test check-stick unit signoff sweep budget parasitics review clock-row clean
+.PHONY: all setup build rules cells extract char views test check-stick unit signoff sweep budget parasitics review clock-row clean
 
 all: build sweep views
 
@@ -32,7 +32,7 @@ $(VENV)/.installed: requirements.txt pyproject.toml
 	touch $@
 
 # the library, from the committed cell table and rule table
-build: rules cells extract
+build: rules cells extract char
 
 rules: setup
 	$(AGSTIX) rules --kit $(KIT) --platform $(PLATFORM) -o build/rules/sg13g2.yaml
@@ -42,6 +42,10 @@ cells: setup
 
 extract: cells
 	signoff extract signoff/agstix.toml $(CELLS)
+
+# Liberty at typ and slow from the extracted netlists, on every core that make may use
+char: extract
+	$(AGSTIX) char --corners typ,slow $(CELLS)
 
 # committed copies of the built views and reports; run by hand before a commit, never by build or test
 views:

@@ -44,6 +44,11 @@ def _build(args):
         build.write(build.make(spec, args.rules), args.out, args.writer)
 
 
+def _char(args):
+    from . import char
+    char.run(args)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="agstix", description="Standard cells for IHP SG13G2 from Hdl21 netlists.")
     parser.add_argument("--library", type=Path, default=DEFAULT_LIBRARY, help="cell table (default: cells/library.yaml)")
@@ -72,6 +77,11 @@ def main(argv=None):
     command.add_argument("--out", type=Path, default=BUILD, help="build folder (default: build)")
     command.add_argument("--writer", choices=("klayout", "gdstk"), default="klayout")
     command.set_defaults(run=_build)
+
+    command = commands.add_parser("char", help="characterise the extracted cells into Liberty at each corner")
+    from . import char
+    char.add_arguments(command)
+    command.set_defaults(run=_char)
 
     args = parser.parse_args(argv)
     try:
