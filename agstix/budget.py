@@ -75,6 +75,9 @@ def measure(cells: list) -> dict:
     steps.append(("rule table from the kit", "agstix rules", timed([*agstix, "rules", "--kit", kit, "--platform", platform, "-o", "build/rules/sg13g2.yaml"])))
     steps.append((f"netlist, stick, compaction, drawing and LEF of {len(cells)} cells", "agstix build", timed([*agstix, "build", *cells])))
     steps.append((f"extraction of {len(cells)} cells", "signoff extract", timed(["signoff", "extract", "signoff/agstix.toml", *cells])))
+    steps.append((f"characterisation of {len(cells)} cells at typ and slow", "agstix char",
+                  timed([*agstix, "char", "--corners", "typ,slow", *cells])))
+    char = read_char(ROOT / "build" / "char" / "timing.json")
     steps.append(("stick step and its gap check on every cell", "make check-stick", timed(["make", "--no-print-directory", "check-stick"])))
     steps.append(("unit tests", "pytest", timed([python, "-m", "pytest", "tests"])))
     steps.append(("sign-off", "signoff run", timed(["signoff", "run", "signoff/agstix.toml"])))
@@ -93,11 +96,30 @@ def measure(cells: list) -> dict:
         "verdict": report["verdict"],
         "faults": len(report["checks"]["faults"]["items"]),
         "without_faults": round(without_faults, 1),
+        "char": char,
         "checks": {name: {"status": check["status"], "seconds": check["seconds"]} for name, check in report["checks"].items()},
     }
 
 
-FIELDS = {"date", "commit", "cores", "steps", "verdict", "checks", "faults", "without_faults"}
+FIELDS = {"date", "commit", "cores", "steps", "verdict", "checks", "faults", "without_faults", "char"}
+
+
+def read_char(path: Path) -> dict:
+    """The characteriser's record of its workers and of the ngspice seconds of each corner and cell."""
+    try:
+        record = json.loads(Path(path).read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise AgstixError(f"characterisation times {path} cannot be read: {error}") from None
+    _check_char(record, str(path))
+    return record
+
+
+def _check_char(record, where: str):
+    seconds = record.get("seconds") if isinstance(record, dict) else None
+    if not isinstance(record, dict) or not isinstance(record.get("workers"), int) or not isinstance(seconds, dict) or not seconds \
+            or not all(isinstance(cells, dict) and cells and all(isinstance(value, (int, float)) and value > 0 for value in cells.values())
+                       for cells in seconds.values()):
+        raise AgstixError(f"characterisation times in {where} need workers and positive seconds for each corner and cell")
 
 
 def _runs(paths: list) -> list:
@@ -112,6 +134,8 @@ def _runs(paths: list) -> list:
         runs.append(run)
     if not runs:
         raise AgstixError("no budget measurement to report")
+    for path, run in zip(paths, runs):
+        _check_char(run["char"], str(path))
     runs.sort(key=lambda run: -run["cores"])
     steps = [[step["name"] for step in run["steps"]] for run in runs]
     if any(names != steps[0] for names in steps):
@@ -164,6 +188,20 @@ def report_text(runs: list, cells: list) -> str:
     for name in names:
         lines.append(f"| {name} | {runs[0]['checks'][name]['status']} | "
                      + " | ".join(f"{run['checks'][name]['seconds']:.1f}" for run in runs) + " |")
+
+    corners = list(runs[0]["char"]["seconds"])
+    for run in runs:
+        if {corner: set(cells) for corner, cells in run["char"]["seconds"].items()} != \
+                {corner: set(cells) for corner, cells in runs[0]["char"]["seconds"].items()}:
+            raise AgstixError(f"the {run['cores']}-core run characterised other cells or corners than the {runs[0]['cores']}-core run")
+    workers = ", ".join(f"{run['char']['workers']} at a time in the {run['cores']}-core run" for run in runs)
+    lines += ["", "## Characterisation by cell and corner", "",
+              "Each figure is the ngspice time of one cell at one corner, summed over its decks (one for each of the seven "
+              f"input slews and one for the leakage states), each on one core. The decks ran {workers}.", "",
+              f"| Cell | Corner | {columns} |", f"|---|---|{rule}|"]
+    for corner in corners:
+        for cell in sorted(runs[0]["char"]["seconds"][corner]):
+            lines.append(f"| {cell} | {corner} | " + " | ".join(f"{run['char']['seconds'][corner][cell]:.1f}" for run in runs) + " |")
 
     from . import netlist, rules
     site = rules.load(ROOT / "rules" / "sg13g2.yaml").kit("site_width") / 1000

@@ -10,7 +10,9 @@ def run(cores, seconds):
     return {"date": "2026-12-20", "commit": "abc", "cores": cores, "verdict": "OPEN", "faults": 5, "without_faults": 1.5 * seconds,
             "steps": [{"name": "unit tests", "command": "pytest", "seconds": seconds},
                       {"name": "sign-off", "command": "signoff run", "seconds": 2 * seconds}],
-            "checks": {"drc": {"status": "pass", "seconds": seconds}, "lvs": {"status": "pass", "seconds": 1.0}}}
+            "checks": {"drc": {"status": "pass", "seconds": seconds}, "lvs": {"status": "pass", "seconds": 1.0}},
+            "char": {"workers": cores, "decks": 16, "seconds": {"typ": {"agstix_inv_1": seconds / 10},
+                                                                "slow": {"agstix_inv_1": seconds / 5}}}}
 
 
 def write(tmp_path, name, data):
@@ -33,6 +35,8 @@ def test_report_gives_each_run_a_column(tmp_path, monkeypatch):
     assert "| unit tests | `pytest` | 10.0 | 30.0 |" in text
     assert "| total | | 30.0 | 90.0 |" in text
     assert "| added by the 5 faults | 5.0 | 15.0 |" in text
+    assert "| agstix_inv_1 | typ | 1.0 | 3.0 |" in text and "| agstix_inv_1 | slow | 2.0 | 6.0 |" in text
+    assert "8 at a time in the 8-core run, 2 at a time in the 2-core run" in text
 
 
 def test_a_measurement_without_a_signoff_step_fails(tmp_path, monkeypatch):
@@ -70,3 +74,30 @@ def test_runs_of_different_steps_or_checks_fail(tmp_path, monkeypatch):
     runs = budget._runs([write(tmp_path, "a.json", run(8, 10.0)), write(tmp_path, "c.json", other)])
     with pytest.raises(AgstixError, match="other checks"):
         budget.report_text(runs, [])
+
+
+@pytest.mark.parametrize("char", [
+    None,
+    {"workers": 2, "seconds": {}},
+    {"workers": 2, "seconds": {"typ": {"agstix_inv_1": 0.0}}},
+    {"workers": "two", "seconds": {"typ": {"agstix_inv_1": 1.0}}},
+])
+def test_garbled_characterisation_times_fail(tmp_path, char):
+    other = run(2, 30.0)
+    other["char"] = char
+    with pytest.raises(AgstixError, match="characterisation times"):
+        budget._runs([write(tmp_path, "a.json", other)])
+
+
+def test_runs_of_different_characterised_cells_fail(tmp_path, monkeypatch):
+    monkeypatch.setattr(budget, "kit_widths", lambda names: {})
+    other = run(2, 30.0)
+    other["char"]["seconds"]["slow"] = {"agstix_inv_6": 1.0}
+    runs = budget._runs([write(tmp_path, "a.json", run(8, 10.0)), write(tmp_path, "b.json", other)])
+    with pytest.raises(AgstixError, match="other cells or corners"):
+        budget.report_text(runs, [])
+
+
+def test_a_missing_characterisation_record_fails(tmp_path):
+    with pytest.raises(AgstixError, match="cannot be read"):
+        budget.read_char(tmp_path / "timing.json")
