@@ -1,0 +1,770 @@
+"""Hand figures for a cell's input capacitance and switching energy, set beside the characterised ones.
+
+Gate capacitances come from the devices of the cell's CDL and the oxide, overlap and fringe terms of
+the kit's PSP 103 model cards at the corner. Junction areas and wiring capacitances come from Magic's
+extraction. The characterised numbers are passed in, so that a wrong edge, a lost C_load V^2 or a
+factor of 2 in the characteriser shows up as a failed check.
+"""
+
+import argparse
+import ast
+import datetime
+import math
+import operator
+import os
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import netlist, rules
+from .circuit import NMOS, PMOS
+from .errors import AgstixError
+from .files import write_text
+from .template import Template
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+CORNER_LIBRARY = Path("libs.tech") / "ngspice" / "models" / "cornerMOSlv.lib"
+
+EPSILON_0 = 8.8541878128e-12
+UNIT = 1e-6
+
+# the kit's sg13_lv_nmos and sg13_lv_pmos subcircuits instantiate these cards when rfmode=0, their default
+CARDS = {NMOS: "sg13g2_lv_nmos_psp", PMOS: "sg13g2_lv_pmos_psp"}
+
+# Magic's extraction gives every finger as a device of its own with pre_layout=0, and the characteriser
+# simulates that netlist, so the cards' expressions in ng and pre_layout are evaluated as it sees them.
+INSTANCE = {"ng": 1.0, "pre_layout": 0.0, "rfmode": 0.0}
+KIT_DEFAULTS = {"ng": 1.0, "pre_layout": 1.0, "rfmode": 0.0}
+
+GATE_PARAMETERS = ("toxo", "epsroxo", "toxovo", "lov", "lap", "dlq", "wot", "dwq", "lvaro", "lvarl", "lvarw",
+                   "wvaro", "wvarl", "wvarw", "cfrw", "cgbovl")
+JUNCTION_PARAMETERS = ("cjorbot", "cjorsti", "cjorgat", "vbirbot", "vbirsti", "vbirgat", "pbot", "psti", "pgat")
+
+# the geometry and junction equations below are those of these switch settings
+SWITCHES = {"swgeo": 1.0, "swjuncap": 3.0, "swjunasym": 0.0}
+
+# tolerances
+CAPACITANCE_BAND = (0.7, 1.3)
+CYCLE_BAND = (0.9, 1.1)
+EDGE_SHARE = 0.1
+
+
+class HandcheckError(AgstixError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    section: str
+    supply: float
+    temperature: float
+
+    @property
+    def title(self) -> str:
+        return f"{self.name} ({self.section.removeprefix('mos_')}, {self.supply:.2f} V, {self.temperature:g} C)"
+
+
+CORNERS = {
+    "typ": Corner("typ", "mos_tt", 1.20, 25),
+    "slow": Corner("slow", "mos_ss", 1.08, 125),
+}
+
+
+# expressions of the model files
+
+OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv,
+             ast.Pow: operator.pow}
+
+
+def evaluate(text: str, scope: dict, where: str) -> float:
+    """A number or an arithmetic expression of names in scope, as the model files write them."""
+    try:
+        tree = ast.parse(text.strip().strip("'").strip(), mode="eval")
+    except SyntaxError:
+        raise HandcheckError(f"{where}: cannot read {text!r} as a number or an expression") from None
+
+    def value(node):
+        if isinstance(node, ast.Constant) and type(node.value) in (int, float):
+            return float(node.value)
+        if isinstance(node, ast.Name):
+            name = node.id.lower()
+            if name not in scope:
+                raise HandcheckError(f"{where}: {text!r} uses {node.id}, which is not defined")
+            return scope[name]
+        if isinstance(node, ast.UnaryOp) and isinstance(node.op, (ast.UAdd, ast.USub)):
+            operand = value(node.operand)
+            return -operand if isinstance(node.op, ast.USub) else operand
+        if isinstance(node, ast.BinOp) and type(node.op) in OPERATORS:
+            return OPERATORS[type(node.op)](value(node.left), value(node.right))
+        raise HandcheckError(f"{where}: cannot evaluate {text!r}")
+
+    try:
+        result = value(tree.body)
+    except (ZeroDivisionError, OverflowError):
+        raise HandcheckError(f"{where}: {text!r} has no finite value") from None
+    if not math.isfinite(result):
+        raise HandcheckError(f"{where}: {text!r} has no finite value")
+    return result
+
+
+def _lines(path: Path) -> list:
+    if not path.is_file():
+        raise HandcheckError(f"model file {path} is missing")
+    try:
+        return path.read_text(encoding="utf-8").splitlines()
+    except UnicodeDecodeError as error:
+        raise HandcheckError(f"model file {path} is not text: {error}") from None
+
+
+PARAM_LINE = re.compile(r"^\.param\s+(\w+)\s*=\s*(.+?)\s*$", re.I)
+INCLUDE_LINE = re.compile(r"^\.include\s+['\"]?([^'\"\s]+)['\"]?\s*$", re.I)
+
+
+def read_corner(library: Path, section: str) -> tuple:
+    """The .param values and the included files of one .LIB section of the corner library."""
+    lines = _lines(library)
+    start = [index for index, line in enumerate(lines) if line.split()[:2] and
+             [word.lower() for word in line.split()[:2]] == [".lib", section.lower()]]
+    if len(start) != 1:
+        raise HandcheckError(f"{library}: expected one .LIB {section} section, found {len(start)}")
+
+    parameters, includes = {}, []
+    for number, line in enumerate(lines[start[0] + 1:], start[0] + 2):
+        text = line.strip()
+        if not text or text.startswith("*"):
+            continue
+        if text.lower().split()[0] == ".endl":
+            break
+        if match := PARAM_LINE.match(text):
+            parameters[match[1].lower()] = evaluate(match[2], parameters, f"{library} line {number}")
+        elif match := INCLUDE_LINE.match(text):
+            includes.append(library.parent / match[1])
+        else:
+            raise HandcheckError(f"{library} line {number}: cannot read {text!r} in section {section}")
+    else:
+        raise HandcheckError(f"{library}: section {section} has no .ENDL")
+    return parameters, includes
+
+
+def _card_text(path: Path, name: str, seen: set):
+    """The statement of `.model NAME`, continuation lines joined, from the file or the files it includes."""
+    if path in seen:
+        return None
+    seen.add(path)
+    lines = _lines(path)
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".model" and words[1].lower() == name.lower():
+            statement = [line]
+            for following in lines[index + 1:]:
+                if not following.strip().startswith("+"):
+                    break
+                statement.append(following.strip()[1:])
+            return path, " ".join(statement)
+    for line in lines:
+        if match := INCLUDE_LINE.match(line.strip()):
+            found = _card_text(path.parent / match[1], name, seen)
+            if found:
+                return found
+    return None
+
+
+CARD_ENTRY = re.compile(r"(\w+)\s*=\s*('[^']*'|[^\s']+)")
+
+
+@dataclass
+class Card:
+    """One PSP model card, its parameters evaluated for the corner and the extracted instances."""
+
+    model: str
+    name: str
+    path: Path
+    values: dict
+
+    def __getitem__(self, parameter: str) -> float:
+        return self.values[parameter]
+
+
+def read_card(includes: list, model: str, name: str, corner_parameters: dict) -> Card:
+    found = None
+    seen = set()
+    for include in includes:
+        found = _card_text(include, name, seen)
+        if found:
+            break
+    if found is None:
+        raise HandcheckError(f"no file included by the corner section defines model card {name}")
+    path, statement = found
+
+    words = statement.split(None, 3)
+    entries = {key.lower(): text for key, text in CARD_ENTRY.findall(words[3] if len(words) > 3 else "")}
+    scope = dict(corner_parameters, **INSTANCE)
+    values = {}
+    for parameter in (*GATE_PARAMETERS, *JUNCTION_PARAMETERS, *SWITCHES):
+        if parameter not in entries:
+            raise HandcheckError(f"{path}: model card {name} has no {parameter}")
+        values[parameter] = evaluate(entries[parameter], scope, f"{path}: {name} {parameter}")
+    for switch, wanted in SWITCHES.items():
+        if values[switch] != wanted:
+            raise HandcheckError(f"{path}: {name} sets {switch}={values[switch]:g}; the hand model follows {switch}={wanted:g}")
+    for parameter in ("toxo", "toxovo", "epsroxo"):
+        if values[parameter] <= 0:
+            raise HandcheckError(f"{path}: {name} {parameter} is not positive")
+    for grading in ("pbot", "psti", "pgat"):
+        if not 0 < values[grading] < 1:
+            raise HandcheckError(f"{path}: {name} {grading}={values[grading]:g} is not a grading between 0 and 1")
+    return Card(model, name, path, values)
+
+
+@dataclass
+class Models:
+    corner: Corner
+    library: Path
+    cards: dict
+
+    def card(self, model: str) -> Card:
+        if model not in self.cards:
+            raise HandcheckError(f"no model card for device model {model}")
+        return self.cards[model]
+
+
+def load_models(kit: Path, corner: Corner) -> Models:
+    library = Path(kit) / CORNER_LIBRARY
+    parameters, includes = read_corner(library, corner.section)
+    if not includes:
+        raise HandcheckError(f"{library}: section {corner.section} includes no model file")
+    return Models(corner, library, {model: read_card(includes, model, name, parameters) for model, name in CARDS.items()})
+
+
+# device geometry, as PSP 103 scales it for one finger
+
+def _variations(card: Card, width: float, length: float) -> tuple:
+    inverse_length, inverse_width = UNIT / length, UNIT / width
+    return (card["lvaro"] * (1 + card["lvarl"] * inverse_length) * (1 + card["lvarw"] * inverse_width),
+            card["wvaro"] * (1 + card["wvarl"] * inverse_length) * (1 + card["wvarw"] * inverse_width))
+
+
+@dataclass(frozen=True)
+class Finger:
+    channel: float
+    overlap: float
+    fringe: float
+    bulk_overlap: float
+
+
+def finger(card: Card, width: float, length: float) -> Finger:
+    """Gate capacitances of one finger of drawn width and length in metres; overlap and fringe per side."""
+    c = card
+    length_variation, width_variation = _variations(c, width, length)
+    effective_length = length + length_variation - 2 * c["lap"] + c["dlq"]
+    effective_width = width + width_variation - 2 * c["wot"] + c["dwq"]
+    fringe_width = width + width_variation + c["dwq"]
+    bulk_length = length + length_variation + c["dlq"]
+    for label, value in (("channel length", effective_length), ("channel width", effective_width),
+                         ("fringe width", fringe_width), ("gate to bulk length", bulk_length)):
+        if value <= 0:
+            raise HandcheckError(f"{c.path}: {c.name} gives an effective {label} of {value * 1e9:.3g} nm "
+                                 f"for W={width * 1e9:g} nm, L={length * 1e9:g} nm")
+    oxide = EPSILON_0 * c["epsroxo"] / c["toxo"]
+    return Finger(
+        channel=oxide * effective_width * effective_length,
+        overlap=EPSILON_0 * c["epsroxo"] * effective_width * c["lov"] / c["toxovo"],
+        fringe=c["cfrw"] * fringe_width / UNIT,
+        bulk_overlap=c["cgbovl"] * bulk_length / UNIT,
+    )
+
+
+def junction(card: Card, area: float, perimeter: float, width: float, length: float, swing: float) -> float:
+    """Charge over swing of one diffusion reverse-biased from 0 to swing, divided by swing, in farads.
+
+    With swjuncap=3 the model takes the gate edge as the finger's effective width and the rest of the
+    perimeter as the isolation edge.
+    """
+    c = card
+    _, width_variation = _variations(c, width, length)
+    gate_edge = width + width_variation - 2 * c["wot"]
+    sidewall = max(perimeter - gate_edge, 0.0)
+    total = 0.0
+    for zero_bias, built_in, grading in ((c["cjorbot"] * area, c["vbirbot"], c["pbot"]),
+                                         (c["cjorsti"] * sidewall, c["vbirsti"], c["psti"]),
+                                         (c["cjorgat"] * gate_edge, c["vbirgat"], c["pgat"])):
+        total += zero_bias * built_in / ((1 - grading) * swing) * ((1 + swing / built_in) ** (1 - grading) - 1)
+    return total
+
+
+# extracted netlists
+
+@dataclass(frozen=True)
+class ExtractedDevice:
+    name: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    model: str
+    width: float
+    length: float
+    drain_area: float
+    drain_perimeter: float
+    source_area: float
+    source_perimeter: float
+
+
+@dataclass
+class Extraction:
+    path: Path
+    ports: tuple
+    devices: list
+    capacitors: list
+
+
+SI = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+SPICE_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([fpnum]?)", re.I)
+
+
+def _si(text: str, where: str) -> float:
+    match = SPICE_NUMBER.fullmatch(text)
+    if not match:
+        raise HandcheckError(f"{where}: {text!r} is not a number")
+    return float(match[1]) * SI[match[2].lower()]
+
+
+GEOMETRY = ("w", "l", "ad", "pd", "as", "ps")
+
+
+def read_extraction(path, cell: str) -> Extraction:
+    """One flat subcircuit of Magic's extraction: devices with their diffusion, and Cw capacitors."""
+    path = Path(path)
+    if not path.is_file():
+        raise HandcheckError(f"extracted netlist {path} is missing; run `signoff extract signoff/agstix.toml {cell}`")
+    lines = path.read_text(encoding="utf-8", errors="replace").splitlines()
+    ports, devices, capacitors, ended = None, [], [], False
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        where = f"{path} line {number}"
+        if not words or words[0].startswith("*"):
+            continue
+        if ended:
+            raise HandcheckError(f"{where}: text after .ends")
+        keyword = words[0].lower()
+        if keyword == ".subckt" and ports is None and len(words) > 2 and words[1] == cell:
+            ports = tuple(words[2:])
+        elif ports is None:
+            raise HandcheckError(f"{where}: {words[0]} before .subckt {cell}")
+        elif keyword == ".ends":
+            ended = True
+        elif keyword.startswith("x") and len(words) >= 6:
+            parameters = {}
+            for word in words[6:]:
+                key, equals, value = word.partition("=")
+                if not equals:
+                    raise HandcheckError(f"{where}: cannot read {word!r} as a device parameter")
+                parameters[key.lower()] = value
+            if words[5] not in CARDS:
+                raise HandcheckError(f"{where}: {words[0]} uses {words[5]}, which the hand model does not know")
+            for key, wanted in INSTANCE.items():
+                given = _si(parameters[key], where) if key in parameters else KIT_DEFAULTS[key]
+                if given != wanted:
+                    raise HandcheckError(f"{where}: {words[0]} has {key}={given:g}, "
+                                         f"but the hand model evaluates the cards at {key}={wanted:g}")
+            if _si(parameters.get("m", "1"), where) != 1:
+                raise HandcheckError(f"{where}: {words[0]} has m={parameters['m']}; the hand model takes one device a line")
+            missing = [key for key in GEOMETRY if key not in parameters]
+            if missing:
+                raise HandcheckError(f"{where}: {words[0]} gives no {', '.join(missing)}")
+            geometry = [_si(parameters[key], where) for key in GEOMETRY]
+            if not (geometry[0] > 0 and geometry[1] > 0 and min(geometry[2:]) >= 0):
+                raise HandcheckError(f"{where}: {words[0]} has a width, length, area or perimeter below zero or none")
+            devices.append(ExtractedDevice(*words[:6], *geometry))
+        elif keyword.startswith("c") and len(words) == 4:
+            farads = _si(words[3], where)
+            if not farads > 0:
+                raise HandcheckError(f"{where}: capacitance {words[3]} is not positive")
+            capacitors.append((words[1], words[2], farads))
+        else:
+            raise HandcheckError(f"{where}: cannot read {line.strip()!r}")
+    if ports is None or not ended:
+        raise HandcheckError(f"{path}: no complete .subckt {cell} ... .ends")
+    if not devices:
+        raise HandcheckError(f"{path}: subcircuit {cell} holds no devices")
+    return Extraction(path, ports, devices, capacitors)
+
+
+# how each net swings against another
+
+def swings(circuit, input_net: str) -> dict:
+    """+1 for nets that swing with the input, -1 against it, 0 for the rails.
+
+    Every net that a device drives takes the opposite sign of that device's gate, so the cell must be a
+    chain of inverting stages from its input.
+    """
+    rails = [port for port in circuit.ports if circuit.directions[port] == "B"]
+    sign = {rail: 0 for rail in rails}
+    sign[input_net] = 1
+    changed = True
+    while changed:
+        changed = False
+        for device in circuit.devices:
+            if device.gate not in sign or sign[device.gate] == 0:
+                continue
+            for net in (device.drain, device.source):
+                if net in rails:
+                    continue
+                if net not in sign:
+                    sign[net] = -sign[device.gate]
+                    changed = True
+                elif sign[net] != -sign[device.gate]:
+                    raise HandcheckError(f"{circuit.name}: net {net} is driven both with and against the input; "
+                                         "the hand model takes a chain of inverting stages")
+    return sign
+
+
+def factor(own: int, other: int) -> int:
+    """Charge per volt of own swing: 1 to a rail, 2 to a net swinging against it (Miller), 0 to one swinging with it."""
+    return 1 - own * other
+
+
+# capacitance of one net
+
+KINDS = ("gate channel", "gate overlap", "gate fringe", "gate to bulk overlap",
+         "junctions", "drain overlap", "drain fringe", "wiring")
+
+
+@dataclass
+class NetCapacitance:
+    net: str
+    parts: dict = field(default_factory=dict)
+
+    def add(self, kind: str, multiplier: int, farads: float):
+        self.parts[(kind, multiplier)] = self.parts.get((kind, multiplier), 0.0) + farads
+
+    @property
+    def total(self) -> float:
+        return sum(multiplier * farads for (_, multiplier), farads in self.parts.items())
+
+    def rows(self) -> list:
+        return sorted(self.parts.items(), key=lambda item: (KINDS.index(item[0][0]), -item[0][1]))
+
+
+class HandModel:
+    """The CDL devices and the extraction of one cell, with how every net swings against the input."""
+
+    def __init__(self, circuit, extraction: Extraction, models: Models):
+        self.circuit, self.extraction, self.models = circuit, extraction, models
+        inputs = [port for port in circuit.ports if circuit.directions[port] == "I"]
+        outputs = [port for port in circuit.ports if circuit.directions[port] == "O"]
+        if len(inputs) != 1:
+            raise HandcheckError(f"{circuit.name}: expected one input pin in the CDL's PININFO, found {len(inputs) or 'none'}")
+        if len(outputs) != 1:
+            raise HandcheckError(f"{circuit.name}: expected one output pin in the CDL's PININFO, found {len(outputs) or 'none'}")
+        self.input, self.output = inputs[0], outputs[0]
+        if not any(device.gate == self.input for device in circuit.devices):
+            raise HandcheckError(f"{circuit.name}: no device has its gate on the input net {self.input}")
+        if set(extraction.ports) != set(circuit.ports):
+            raise HandcheckError(f"{extraction.path}: ports {' '.join(extraction.ports)} are not those of the CDL's "
+                                 f"{circuit.name}, {' '.join(circuit.ports)}")
+        self.sign = swings(circuit, self.input)
+        if self.output not in self.sign:
+            raise HandcheckError(f"{circuit.name}: the output {self.output} is not driven from the input {self.input}")
+        for net in {*(net for one, other, _ in extraction.capacitors for net in (one, other)),
+                    *(net for device in extraction.devices for net in (device.drain, device.gate, device.source))}:
+            if net not in self.sign:
+                raise HandcheckError(f"{extraction.path}: net {net} is not a net of the CDL's {circuit.name} "
+                                     "driven from its input")
+        if self.input not in {net for one, other, _ in extraction.capacitors for net in (one, other)}:
+            raise HandcheckError(f"{extraction.path}: no wiring capacitance on the input net {self.input}")
+
+    @property
+    def supply(self) -> float:
+        return self.models.corner.supply
+
+    def internal(self) -> list:
+        return sorted(net for net in self.sign if net not in self.circuit.ports)
+
+    def capacitance(self, net: str) -> NetCapacitance:
+        own = self.sign[net]
+        result = NetCapacitance(net)
+
+        # gates on the net, and gates whose diffusion is on it, from the CDL
+        for device in self.circuit.devices:
+            card = self.models.card(device.model)
+            one = finger(card, device.w / device.fingers * 1e-9, device.l * 1e-9)
+            if device.gate == net:
+                result.add("gate channel", 1, device.fingers * one.channel)
+                result.add("gate to bulk overlap", 1, device.fingers * one.bulk_overlap)
+                for side in (device.drain, device.source):
+                    result.add("gate overlap", factor(own, self.sign[side]), device.fingers * one.overlap)
+                    result.add("gate fringe", factor(own, self.sign[side]), device.fingers * one.fringe)
+            for side in (device.drain, device.source):
+                if side == net and device.gate != net:
+                    result.add("drain overlap", factor(own, self.sign[device.gate]), device.fingers * one.overlap)
+                    result.add("drain fringe", factor(own, self.sign[device.gate]), device.fingers * one.fringe)
+
+        # diffusion and wiring, from the extraction
+        for device in self.extraction.devices:
+            card = self.models.card(device.model)
+            for side, area, perimeter in ((device.drain, device.drain_area, device.drain_perimeter),
+                                          (device.source, device.source_area, device.source_perimeter)):
+                if side == net:
+                    result.add("junctions", 1, junction(card, area, perimeter, device.width, device.length, self.supply))
+        for one, other, farads in self.extraction.capacitors:
+            if net in (one, other) and one != other:
+                result.add("wiring", factor(own, self.sign[other if one == net else one]), farads)
+        return result
+
+
+def load_model(cell: str, cdl: Path, extracted: Path, kit: Path, corner: Corner, rules_path=netlist.DEFAULT_RULES) -> HandModel:
+    template = Template(rules.load(rules_path))
+    circuit = netlist.read_cdl(Path(cdl), cell, template)
+    return HandModel(circuit, read_extraction(extracted, cell), load_models(kit, corner))
+
+
+# checks
+
+@dataclass
+class Row:
+    label: str
+    hand: float
+    characterised: float
+    measure: float
+    passed: bool
+
+
+@dataclass
+class Check:
+    title: str
+    unit: str
+    scale: float
+    measure: str
+    tolerance: str
+    rows: list
+    notes: list
+    tables: list = field(default_factory=list)
+
+    @property
+    def passed(self) -> bool:
+        return all(row.passed for row in self.rows)
+
+
+def _ratio(characterised: float, hand: float) -> float:
+    return characterised / hand if hand > 0 else math.nan
+
+
+def _within(value: float, band: tuple) -> bool:
+    return math.isfinite(value) and band[0] <= value <= band[1]
+
+
+def _band(band: tuple) -> str:
+    return f"{band[0]:g} to {band[1]:g}"
+
+
+def _parts_table(capacitance: NetCapacitance) -> list:
+    lines = [f"| Part of {capacitance.net} | Capacitance (fF) | Factor | Counted (fF) |", "|---|---:|---:|---:|"]
+    for (kind, multiplier), farads in capacitance.rows():
+        lines.append(f"| {kind} | {farads * 1e15:.4f} | x{multiplier} | {multiplier * farads * 1e15:.4f} |")
+    lines.append(f"| sum | | | {capacitance.total * 1e15:.4f} |")
+    return lines
+
+
+def _parameter_table(model: HandModel) -> list:
+    models = model.models
+    used = sorted({device.model for device in model.circuit.devices})
+    cards = [models.card(name) for name in used]
+    lines = ["| Parameter | " + " | ".join(card.name for card in cards) + " |", "|---|" + "---:|" * len(cards)]
+    for parameter in (*GATE_PARAMETERS, *JUNCTION_PARAMETERS):
+        lines.append(f"| {parameter} | " + " | ".join(f"{card[parameter]:.5g}" for card in cards) + " |")
+    oxide = [EPSILON_0 * card["epsroxo"] / card["toxo"] for card in cards]
+    lines.append("| oxide capacitance (fF/um^2) | " + " | ".join(f"{value * 1e3:.4g}" for value in oxide) + " |")
+    files = sorted({str(card.path) for card in cards})
+    return lines + ["", f"The cards are read from {', '.join(files)} with the .param values of section "
+                        f"`{models.corner.section}` of {models.library}, and evaluated at "
+                        + ", ".join(f"{key}={value:g}" for key, value in INSTANCE.items()) + "."]
+
+
+def capacitance_check(model: HandModel, rise: float, fall: float) -> Check:
+    """The characterised rise_capacitance and fall_capacitance of the input, in farads, against the hand figure."""
+    capacitance = model.capacitance(model.input)
+    hand = capacitance.total
+    rows = []
+    for label, value in (("rise_capacitance", rise), ("fall_capacitance", fall), ("capacitance", (rise + fall) / 2)):
+        ratio = _ratio(value, hand)
+        rows.append(Row(label, hand, value, ratio, _within(ratio, CAPACITANCE_BAND)))
+    notes = [
+        "The hand figure is the charge over one input swing of every capacitance on the input net, divided by the swing. "
+        "The channel of each device on the input counts in full, because over one input edge each device goes from off "
+        "to fully inverted with its drain at its source potential.",
+        "Overlap, fringe and wiring count once towards a rail, twice towards a net that swings against the input "
+        "(the Miller factor, because the stage's output completes its swing within the measured edge) and not at all "
+        "towards a net that swings with it. Overlap is taken at its full oxide value, although the model lets the "
+        "overlapped diffusion deplete while the gate is below it.",
+        f"The ratio is characterised over hand, and the check passes from {_band(CAPACITANCE_BAND)}, because the hand "
+        "model counts the channel below threshold and the depleted overlap at full value and so comes out about a fifth "
+        "high, while a factor of 2 either way falls well outside.",
+    ]
+    return Check("Input capacitance", "fF", 1e15, "Ratio", _band(CAPACITANCE_BAND), rows, notes,
+                 [_parts_table(capacitance), _parameter_table(model)])
+
+
+@dataclass
+class Energies:
+    load: float
+    supply: float
+    output: NetCapacitance
+    internal: list
+    rise: float
+    fall: float
+
+    @property
+    def load_energy(self) -> float:
+        return self.load * self.supply ** 2
+
+
+def hand_energies(model: HandModel, load: float) -> Energies:
+    """Energy drawn from VDD on the rising and the falling output edge, each net charged on the edge where it rises."""
+    if not math.isfinite(load) or load <= 0:
+        raise HandcheckError(f"the load must be a positive capacitance, not {load!r}")
+    supply = model.supply
+    output = model.capacitance(model.output)
+    internal = [model.capacitance(net) for net in model.internal()]
+    with_output = sum(net.total for net in internal if model.sign[net.net] == model.sign[model.output])
+    against_output = sum(net.total for net in internal if model.sign[net.net] == -model.sign[model.output])
+    return Energies(load, supply, output, internal,
+                    rise=(load + output.total + with_output) * supply ** 2, fall=against_output * supply ** 2)
+
+
+def _energy_tables(energies: Energies) -> list:
+    tables = [_parts_table(energies.output)]
+    return tables + [_parts_table(net) for net in energies.internal]
+
+
+def cycle_check(model: HandModel, rise_power: float, fall_power: float, load: float) -> Check:
+    """Energy per output cycle at the load in farads, from the characterised rise_power and fall_power in joules."""
+    energies = hand_energies(model, load)
+    hand = energies.rise + energies.fall
+    characterised = rise_power + fall_power + energies.load_energy
+    ratio = _ratio(characterised, hand)
+    notes = [
+        f"C_load is {load * 1e12:.4g} pF and V is {energies.supply:.2f} V, so C_load V^2 is "
+        f"{energies.load_energy * 1e15:.4g} fJ. The characterised figure is rise_power + fall_power + C_load V^2, "
+        f"and the hand figure is (C_load + C_{model.output} + C_internal) V^2.",
+        "A net's own capacitance is its junctions, the overlap and fringe of the gates that drive it and its wiring, "
+        "with the Miller factor towards nets that swing against it, and for an internal node also the gates that it "
+        "drives. The hand figure leaves out the short-circuit current, the charge that the input's gates return to "
+        "VDD and the temperature dependence of the junctions.",
+        f"The ratio is characterised over hand, and the check passes from {_band(CYCLE_BAND)}, because what the hand "
+        "figure leaves out stays within a few percent of C_load V^2 at the largest load, while a lost or doubled "
+        "C_load V^2 moves the cycle by a factor of 2.",
+    ]
+    row = Row("energy per output cycle", hand, characterised, ratio, _within(ratio, CYCLE_BAND))
+    return Check("Energy per output cycle", "fJ", 1e15, "Ratio", _band(CYCLE_BAND), [row], notes,
+                 _energy_tables(energies))
+
+
+def edge_check(model: HandModel, rise_power: float, fall_power: float, load: float) -> Check:
+    """Energy drawn from VDD on each output edge at the load in farads, from rise_power and fall_power in joules."""
+    energies = hand_energies(model, load)
+    rows = []
+    for label, hand, characterised in (("rising output", energies.rise, rise_power + energies.load_energy),
+                                       ("falling output", energies.fall, fall_power)):
+        share = (characterised - hand) / energies.load_energy
+        rows.append(Row(label, hand, characterised, share, math.isfinite(share) and abs(share) <= EDGE_SHARE))
+    notes = [
+        "The characterised rising output draws rise_power + C_load V^2 from VDD and the falling output draws "
+        "fall_power. In the hand figures the rising output draws (C_load + C_"
+        f"{model.output}) V^2 and the charge of every internal node that rises with it, and the falling output draws "
+        "only the charge of the internal nodes that rise against it.",
+        f"Each edge passes when it lies within {EDGE_SHARE:g} C_load V^2 of its hand figure, because a swapped edge, "
+        "where C_load V^2 is taken from the falling output, moves both edges by the whole of C_load V^2, while what the "
+        "hand figures leave out stays within a few percent of it.",
+    ]
+    return Check("Energy per output edge", "fJ", 1e15, "Difference over C_load V^2", f"within {EDGE_SHARE:g}",
+                 rows, notes)
+
+
+# report
+
+def _verdict(passed: bool) -> str:
+    return "pass" if passed else "**fail**"
+
+
+def _check_section(check: Check) -> list:
+    lines = [f"### {check.title}", "",
+             f"| Figure | Hand ({check.unit}) | Characterised ({check.unit}) | {check.measure} | Tolerance | Verdict |",
+             "|---|---:|---:|---:|---|---|"]
+    for row in check.rows:
+        lines.append(f"| {row.label} | {row.hand * check.scale:.4f} | {row.characterised * check.scale:.4f} | "
+                     f"{row.measure:.3f} | {check.tolerance} | {_verdict(row.passed)} |")
+    lines.append("")
+    for note in check.notes:
+        lines += [note, ""]
+    for table in check.tables:
+        lines += table + [""]
+    return lines
+
+
+def report_section(model: HandModel, checks: list, run: dict) -> str:
+    """The Markdown section `## Hand checks` of one cell at one corner."""
+    lines = ["## Hand checks", "",
+             f"Hand figures for {model.circuit.name} at {model.models.corner.title}, made by `{run['command']}` "
+             f"on {run['date']} at commit {run['commit']}. The devices are those of {run['cdl']}, and the junctions "
+             f"and wiring those of {model.extraction.path}.", ""]
+    for check in checks:
+        lines += _check_section(check)
+    failed = [check.title.lower() for check in checks if not check.passed]
+    lines.append(f"Failed: {', '.join(failed)}." if failed else "Every hand check passes.")
+    return "\n".join(lines) + "\n"
+
+
+# command line
+
+def _commit() -> str:
+    from .budget import commit
+    return commit()
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="python -m agstix.handcheck",
+                                     description="Hand checks of input capacitance and switching energy, in Liberty units.")
+    parser.add_argument("--cell", required=True, help="such as agstix_inv_1 or inv_1")
+    parser.add_argument("--corner", required=True, choices=sorted(CORNERS))
+    parser.add_argument("--capacitance", nargs=2, type=float, required=True, metavar=("RISE", "FALL"),
+                        help="characterised rise_capacitance and fall_capacitance of the input, pF")
+    parser.add_argument("--energy", nargs=2, type=float, required=True, metavar=("RISE", "FALL"),
+                        help="characterised rise_power and fall_power at the largest load, pJ")
+    parser.add_argument("--load", type=float, required=True, help="the largest load of the power tables, pF")
+    parser.add_argument("--cdl", type=Path, help="default views/cdl/CELL.cdl")
+    parser.add_argument("--extracted", type=Path, help="default build/extracted/CELL.spice")
+    parser.add_argument("--kit", type=Path, default=KIT)
+    parser.add_argument("-o", "--output", type=Path, help="also write the section to this file")
+    args = parser.parse_args(argv)
+
+    name = args.cell if args.cell.startswith(netlist.PREFIX) else netlist.PREFIX + args.cell
+    cdl = args.cdl or ROOT / "views" / "cdl" / f"{name}.cdl"
+    extracted = args.extracted or Path("build") / "extracted" / f"{name}.spice"
+    try:
+        model = load_model(name, cdl, extracted, args.kit, CORNERS[args.corner])
+        rise_power, fall_power, load = args.energy[0] * 1e-12, args.energy[1] * 1e-12, args.load * 1e-12
+        checks = [capacitance_check(model, args.capacitance[0] * 1e-12, args.capacitance[1] * 1e-12),
+                  cycle_check(model, rise_power, fall_power, load),
+                  edge_check(model, rise_power, fall_power, load)]
+        run = {
+            "command": " ".join(["python -m agstix.handcheck", *(argv if argv is not None else sys.argv[1:])]),
+            "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
+            "commit": _commit(),
+            "cdl": cdl,
+        }
+        text = report_section(model, checks, run)
+        if args.output:
+            write_text(args.output, text)
+    except AgstixError as error:
+        print(f"handcheck: {error}", file=sys.stderr)
+        return 2
+    print(text, end="")
+    return 0 if all(check.passed for check in checks) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,367 @@
+import math
+import shutil
+from pathlib import Path
+
+import pytest
+
+from agstix import handcheck
+from agstix.errors import AgstixError
+from agstix.handcheck import CAPACITANCE_BAND, CORNERS, CYCLE_BAND, EDGE_SHARE, HandcheckError
+
+CASES = Path(__file__).resolve().parent / "cases" / "handcheck"
+KIT = CASES / "kit"
+MODELS = Path("libs.tech") / "ngspice" / "models"
+EPSILON_0 = 8.8541878128e-12
+SUPPLY = 1.2
+LOAD = 0.3e-12
+
+# junction charge over a 1.2 V swing per farad of zero-bias capacitance, for vbir = 1 V and p = 0.5
+JUNCTION = (math.sqrt(1 + SUPPLY) - 1) / (0.5 * SUPPLY)
+
+
+def model(cell="agstix_case_1", corner="typ", kit=KIT, cdl=None, extracted=None):
+    return handcheck.load_model(cell, cdl or CASES / f"{cell}.cdl", extracted or CASES / f"{cell}.spice",
+                                kit, CORNERS[corner])
+
+
+def nmos_finger():
+    """W = 0.5 um, L = 0.13 um: channel 90 nm long, overlap 20 nm at pre_layout = 0, fringe 1e-16 F/um at ng = 1."""
+    oxide = EPSILON_0 * 4 / 2e-9
+    return oxide * 0.5e-6 * 90e-9, EPSILON_0 * 4 * 0.5e-6 * 20e-9 / 2e-9, 1e-16 * 0.5, 0.0
+
+
+def pmos_finger():
+    """W = 1 um, L = 0.13 um, with the length variation 2e-8 (1 - 0.1 um / 0.13 um)."""
+    variation = 2e-8 * (1 - 0.1 / 0.13)
+    oxide = EPSILON_0 * 4 / 2.5e-9
+    channel = oxide * 995e-9 * (130e-9 + variation - 20e-9 - 30e-9)
+    overlap = EPSILON_0 * 4 * 995e-9 * 10e-9 / 2.5e-9
+    return channel, overlap, 2e-16 * 1.005, 1e-17 * (130e-9 + variation - 30e-9) / 1e-6
+
+
+def copy_kit(tmp_path):
+    kit = tmp_path / "kit"
+    shutil.copytree(KIT, kit)
+    return kit
+
+
+def edit(path, old, new):
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+
+
+# hand figures
+
+def test_input_capacitance_of_the_case_inverter():
+    n_channel, n_overlap, n_fringe, _ = nmos_finger()
+    p_channel, p_overlap, p_fringe, p_bulk = pmos_finger()
+
+    # overlap and fringe once to the rail and twice to Y, for one N finger and two P fingers
+    expected = (n_channel + 3 * (n_overlap + n_fringe)
+                + 2 * (p_channel + 3 * (p_overlap + p_fringe) + p_bulk)
+                + 1e-16 + 1e-16 + 2 * 5e-17)
+    assert model().capacitance("A").total == pytest.approx(expected, rel=1e-9)
+
+
+def test_output_capacitance_and_edge_energies_of_the_case_inverter():
+    _, n_overlap, n_fringe, _ = nmos_finger()
+    _, p_overlap, p_fringe, _ = pmos_finger()
+    junctions = JUNCTION * (1e-3 * 0.2e-12 + 2e-3 * 0.5e-12 + 1e-10 * (3e-6 - 0.99e-6))
+    expected = junctions + 2 * (n_overlap + n_fringe) + 4 * (p_overlap + p_fringe) + 2e-16 + 1e-16 + 2 * 5e-17
+
+    energies = handcheck.hand_energies(model(), LOAD)
+    assert energies.output.total == pytest.approx(expected, rel=1e-9)
+    assert energies.rise == pytest.approx((LOAD + expected) * SUPPLY ** 2, rel=1e-9)
+    assert energies.fall == 0
+
+
+def test_buffer_inner_node_is_drawn_on_the_falling_output():
+    hand = model("agstix_case_2")
+    assert hand.sign == {"A": 1, "inner": -1, "X": 1, "VDD": 0, "VSS": 0}
+
+    # A and X swing together, so their coupling adds nothing to the input
+    wiring = {multiplier: farads for (kind, multiplier), farads in hand.capacitance("A").parts.items() if kind == "wiring"}
+    assert wiring == {1: pytest.approx(1e-16), 2: pytest.approx(5e-17), 0: pytest.approx(1e-18)}
+
+    energies = handcheck.hand_energies(hand, LOAD)
+    inner = hand.capacitance("inner").total
+    assert energies.fall == pytest.approx(inner * SUPPLY ** 2, rel=1e-12)
+    assert energies.rise == pytest.approx((LOAD + energies.output.total) * SUPPLY ** 2, rel=1e-12)
+
+
+def test_slow_corner_takes_its_section_and_supply():
+    slow = model(corner="slow")
+    nmos = slow.models.card("sg13_lv_nmos")
+    assert nmos["toxo"] == pytest.approx(2.2e-9)
+    assert nmos["cjorbot"] == pytest.approx(1.2e-3)
+    assert nmos["lov"] == pytest.approx(20e-9)
+    assert slow.supply == 1.08
+
+
+# tolerances
+
+def capacitance_rows(hand_model, rise, fall):
+    return {row.label: row.passed for row in handcheck.capacitance_check(hand_model, rise, fall).rows}
+
+
+@pytest.mark.parametrize("ratio, passed", [
+    (CAPACITANCE_BAND[0] * 1.001, True), (CAPACITANCE_BAND[0] * 0.999, False),
+    (CAPACITANCE_BAND[1] * 0.999, True), (CAPACITANCE_BAND[1] * 1.001, False),
+])
+def test_capacitance_band_edges(ratio, passed):
+    hand_model = model()
+    hand = hand_model.capacitance("A").total
+    rows = capacitance_rows(hand_model, ratio * hand, ratio * hand)
+    assert rows == {"rise_capacitance": passed, "fall_capacitance": passed, "capacitance": passed}
+
+
+def test_capacitance_factor_of_two_fails_either_way():
+    hand_model = model()
+    hand = hand_model.capacitance("A").total
+    assert not handcheck.capacitance_check(hand_model, 2 * hand, 2 * hand).passed
+    assert not handcheck.capacitance_check(hand_model, hand / 2, hand / 2).passed
+
+
+def test_one_edge_outside_fails_in_either_order():
+    hand_model = model()
+    hand = hand_model.capacitance("A").total
+    inside, outside = hand, 1.5 * hand
+    assert capacitance_rows(hand_model, inside, outside) == {"rise_capacitance": True, "fall_capacitance": False,
+                                                             "capacitance": True}
+    assert capacitance_rows(hand_model, outside, inside) == {"rise_capacitance": False, "fall_capacitance": True,
+                                                             "capacitance": True}
+    assert not handcheck.capacitance_check(hand_model, inside, outside).passed
+    assert not handcheck.capacitance_check(hand_model, outside, inside).passed
+
+
+def test_capacitance_that_is_not_a_positive_number_fails():
+    hand_model = model()
+    assert not handcheck.capacitance_check(hand_model, 0.0, 0.0).passed
+    assert not handcheck.capacitance_check(hand_model, math.nan, math.nan).passed
+
+
+@pytest.mark.parametrize("ratio, passed", [
+    (CYCLE_BAND[0] * 1.001, True), (CYCLE_BAND[0] * 0.999, False),
+    (CYCLE_BAND[1] * 0.999, True), (CYCLE_BAND[1] * 1.001, False),
+])
+def test_cycle_band_edges(ratio, passed):
+    hand_model = model()
+    energies = handcheck.hand_energies(hand_model, LOAD)
+    cycle = ratio * (energies.rise + energies.fall)
+    rise_power = cycle - energies.load_energy
+    assert handcheck.cycle_check(hand_model, rise_power, 0.0, LOAD).passed is passed
+
+
+def test_lost_or_doubled_load_energy_fails_the_cycle():
+    hand_model = model()
+    energies = handcheck.hand_energies(hand_model, LOAD)
+    rise_power = energies.rise - energies.load_energy
+    assert handcheck.cycle_check(hand_model, rise_power, 0.0, LOAD).passed
+    assert not handcheck.cycle_check(hand_model, rise_power - energies.load_energy, 0.0, LOAD).passed
+    assert not handcheck.cycle_check(hand_model, rise_power + energies.load_energy, 0.0, LOAD).passed
+
+
+@pytest.mark.parametrize("edge", ["rising output", "falling output"])
+@pytest.mark.parametrize("share, passed", [
+    (EDGE_SHARE * 0.999, True), (EDGE_SHARE * 1.001, False),
+    (-EDGE_SHARE * 0.999, True), (-EDGE_SHARE * 1.001, False),
+])
+def test_edge_limits(edge, share, passed):
+    hand_model = model()
+    energies = handcheck.hand_energies(hand_model, LOAD)
+    rise_power, fall_power = energies.rise - energies.load_energy, energies.fall
+    if edge == "rising output":
+        rise_power += share * energies.load_energy
+    else:
+        fall_power += share * energies.load_energy
+    rows = {row.label: row.passed for row in handcheck.edge_check(hand_model, rise_power, fall_power, LOAD).rows}
+    other = "falling output" if edge == "rising output" else "rising output"
+    assert rows == {edge: passed, other: True}
+
+
+@pytest.mark.parametrize("cell", ["agstix_case_1", "agstix_case_2"])
+def test_swapped_edges_fail_where_the_cycle_passes(cell):
+    hand_model = model(cell)
+    energies = handcheck.hand_energies(hand_model, LOAD)
+
+    # the load's C V^2 is drawn on the rising output; a swap takes it from the falling one
+    rise_power, fall_power = energies.rise - energies.load_energy, energies.fall
+    swapped_rise, swapped_fall = energies.fall - energies.load_energy, energies.rise
+    assert handcheck.edge_check(hand_model, rise_power, fall_power, LOAD).passed
+    assert handcheck.cycle_check(hand_model, swapped_rise, swapped_fall, LOAD).passed
+    rows = handcheck.edge_check(hand_model, swapped_rise, swapped_fall, LOAD).rows
+    assert [row.passed for row in rows] == [False, False]
+
+
+def test_load_must_be_positive():
+    with pytest.raises(HandcheckError, match="positive"):
+        handcheck.hand_energies(model(), 0.0)
+
+
+# model files
+
+def test_missing_model_parameter(tmp_path):
+    kit = copy_kit(tmp_path)
+    edit(kit / MODELS / "case_moslv_parm.lib", "lov           =  '2.5e-08 -((1-pre_layout)*5e-09 )'", "")
+    with pytest.raises(HandcheckError, match="sg13g2_lv_nmos_psp has no lov"):
+        model(kit=kit)
+
+
+@pytest.mark.parametrize("name", ["case_moslv_mod.lib", "case_moslv_parm.lib"])
+def test_missing_model_file(tmp_path, name):
+    kit = copy_kit(tmp_path)
+    (kit / MODELS / name).unlink()
+    with pytest.raises(HandcheckError, match=f"{name} is missing"):
+        model(kit=kit)
+
+
+def test_missing_model_card(tmp_path):
+    kit = copy_kit(tmp_path)
+    edit(kit / MODELS / "case_moslv_parm.lib", ".model sg13g2_lv_pmos_psp", ".model sg13g2_lv_pmos_other")
+    with pytest.raises(HandcheckError, match="no file included by the corner section defines model card sg13g2_lv_pmos_psp"):
+        model(kit=kit)
+
+
+def test_missing_kit(tmp_path):
+    with pytest.raises(HandcheckError, match="cornerMOSlv.lib is missing"):
+        model(kit=tmp_path / "nokit")
+
+
+def test_missing_corner_section(tmp_path):
+    kit = copy_kit(tmp_path)
+    edit(kit / MODELS / "cornerMOSlv.lib", ".LIB mos_ss", ".LIB mos_sf")
+    with pytest.raises(HandcheckError, match="expected one .LIB mos_ss section"):
+        model(corner="slow", kit=kit)
+
+
+def test_undefined_name_in_a_card(tmp_path):
+    kit = copy_kit(tmp_path)
+    edit(kit / MODELS / "cornerMOSlv.lib", "  .param case_toxo    = 1.0\n", "")
+    with pytest.raises(HandcheckError, match="uses case_toxo, which is not defined"):
+        model(kit=kit)
+
+
+def test_garbled_card_value(tmp_path):
+    kit = copy_kit(tmp_path)
+    edit(kit / MODELS / "case_moslv_parm.lib", "cgbovl        =  1e-17", "cgbovl        =  'max(1e-17,0)'")
+    with pytest.raises(HandcheckError, match="cannot evaluate"):
+        model(kit=kit)
+
+
+def test_other_junction_switch_is_refused(tmp_path):
+    kit = copy_kit(tmp_path)
+    edit(kit / MODELS / "case_moslv_parm.lib", "swjuncap      =  3.0", "swjuncap      =  2.0")
+    with pytest.raises(HandcheckError, match="swjuncap=2"):
+        model(kit=kit)
+
+
+# netlists
+
+def test_garbled_cdl(tmp_path):
+    cdl = tmp_path / "agstix_case_1.cdl"
+    cdl.write_text((CASES / "agstix_case_1.cdl").read_text().replace("w='500n'", "w='5x0n'"))
+    with pytest.raises(AgstixError, match="is not a number"):
+        model(cdl=cdl)
+
+
+def test_cdl_without_an_input_pin(tmp_path):
+    cdl = tmp_path / "agstix_case_1.cdl"
+    cdl.write_text((CASES / "agstix_case_1.cdl").read_text().replace("A:I", "A:B"))
+    with pytest.raises(HandcheckError, match="expected one input pin"):
+        model(cdl=cdl)
+
+
+def test_input_that_gates_no_device(tmp_path):
+    cdl = tmp_path / "agstix_case_1.cdl"
+    text = (CASES / "agstix_case_1.cdl").read_text()
+    cdl.write_text(text.replace("+ Y A VDD VSS", "+ Y A B VDD VSS").replace("A:I", "A:B B:I"))
+    with pytest.raises(HandcheckError, match="no device has its gate on the input net B"):
+        model(cdl=cdl)
+
+
+def test_extraction_without_the_input_net(tmp_path):
+    extracted = tmp_path / "agstix_case_1.spice"
+    text = (CASES / "agstix_case_1.spice").read_text()
+    extracted.write_text("\n".join(line for line in text.splitlines() if not line.startswith("Cw") or " A " not in line) + "\n")
+    with pytest.raises(HandcheckError, match="no wiring capacitance on the input net A"):
+        model(extracted=extracted)
+
+
+def test_garbled_extraction(tmp_path):
+    extracted = tmp_path / "agstix_case_1.spice"
+    extracted.write_text((CASES / "agstix_case_1.spice").read_text().replace("Cw4 VDD Y 1e-16", "Cw4 VDD Y"))
+    with pytest.raises(HandcheckError, match="cannot read"):
+        model(extracted=extracted)
+
+
+def test_missing_extraction(tmp_path):
+    with pytest.raises(HandcheckError, match="is missing"):
+        model(extracted=tmp_path / "agstix_case_1.spice")
+
+
+def test_extraction_at_the_kit_default_pre_layout(tmp_path):
+    extracted = tmp_path / "agstix_case_1.spice"
+    extracted.write_text((CASES / "agstix_case_1.spice").read_text().replace("X2 Y A VSS VSS sg13_lv_nmos ad=0.2p pd=1.8u as=0.2p ps=1.8u w=0.5u l=0.13u pre_layout=0",
+                                                                            "X2 Y A VSS VSS sg13_lv_nmos ad=0.2p pd=1.8u as=0.2p ps=1.8u w=0.5u l=0.13u"))
+    with pytest.raises(HandcheckError, match="pre_layout=1"):
+        model(extracted=extracted)
+
+
+def test_extraction_net_unknown_to_the_cdl(tmp_path):
+    extracted = tmp_path / "agstix_case_1.spice"
+    extracted.write_text((CASES / "agstix_case_1.spice").read_text().replace("Cw4 VDD Y", "Cw4 VDD stray"))
+    with pytest.raises(HandcheckError, match="net stray"):
+        model(extracted=extracted)
+
+
+def test_extraction_with_other_ports(tmp_path):
+    extracted = tmp_path / "agstix_case_1.spice"
+    extracted.write_text((CASES / "agstix_case_1.spice").read_text().replace(".subckt agstix_case_1 Y A VDD VSS",
+                                                                            ".subckt agstix_case_1 Y A VDD"))
+    with pytest.raises(HandcheckError, match="are not those of the CDL"):
+        model(extracted=extracted)
+
+
+# report and command line
+
+def run_main(capsys, capacitance, energy):
+    code = handcheck.main(["--cell", "agstix_case_1", "--corner", "typ", "--kit", str(KIT),
+                           "--cdl", str(CASES / "agstix_case_1.cdl"), "--extracted", str(CASES / "agstix_case_1.spice"),
+                           "--capacitance", *map(str, capacitance), "--energy", *map(str, energy), "--load", "0.3"])
+    return code, capsys.readouterr()
+
+
+def passing_numbers():
+    hand_model = model()
+    hand = hand_model.capacitance("A").total * 1e12
+    energies = handcheck.hand_energies(hand_model, LOAD)
+    return (hand, hand), ((energies.rise - energies.load_energy) * 1e12, energies.fall * 1e12)
+
+
+def test_command_passes_and_prints_the_section(capsys):
+    capacitance, energy = passing_numbers()
+    code, output = run_main(capsys, capacitance, energy)
+    assert code == 0
+    assert output.out.startswith("## Hand checks\n")
+    for title in ("### Input capacitance", "### Energy per output cycle", "### Energy per output edge"):
+        assert title in output.out
+    assert "**fail**" not in output.out
+    assert "Every hand check passes." in output.out
+
+
+def test_command_fails_on_a_swapped_edge(capsys):
+    capacitance, (rise, fall) = passing_numbers()
+    load_energy = LOAD * SUPPLY ** 2 * 1e12
+    code, output = run_main(capsys, capacitance, (fall - load_energy, rise + load_energy))
+    assert code == 1
+    assert "Failed: energy per output edge." in output.out
+
+
+def test_command_stops_on_a_missing_file(capsys, tmp_path):
+    code = handcheck.main(["--cell", "agstix_case_1", "--corner", "typ", "--kit", str(tmp_path / "nokit"),
+                           "--cdl", str(CASES / "agstix_case_1.cdl"), "--extracted", str(CASES / "agstix_case_1.spice"),
+                           "--capacitance", "0.003", "0.003", "--energy", "0.004", "0", "--load", "0.3"])
+    assert code == 2
+    assert "cornerMOSlv.lib is missing" in capsys.readouterr().err
+
