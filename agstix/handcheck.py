@@ -720,6 +720,11 @@ def report_section(model: HandModel, checks: list, run: dict) -> str:
 
 # command line
 
+def _shown(path: Path) -> Path:
+    path = Path(path).resolve()
+    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+
+
 def _commit() -> str:
     from .budget import commit
     return commit()
@@ -754,7 +759,7 @@ def main(argv=None) -> int:
             "command": " ".join(["python -m agstix.handcheck", *(argv if argv is not None else sys.argv[1:])]),
             "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
             "commit": _commit(),
-            "cdl": cdl,
+            "cdl": _shown(cdl),
         }
         text = report_section(model, checks, run)
         if args.output:
