@@ -576,8 +576,11 @@ def _parameter_table(model: HandModel) -> list:
     lines = ["| Parameter | " + " | ".join(card.name for card in cards) + " |", "|---|" + "---:|" * len(cards)]
     for parameter in (*GATE_PARAMETERS, *JUNCTION_PARAMETERS):
         lines.append(f"| {parameter} | " + " | ".join(f"{card[parameter]:.5g}" for card in cards) + " |")
-    oxide = [EPSILON_0 * card["epsroxo"] / card["toxo"] for card in cards]
-    lines.append("| oxide capacitance (fF/um^2) | " + " | ".join(f"{value * 1e3:.4g}" for value in oxide) + " |")
+    derived = (("oxide capacitance (fF/um^2)", lambda card: EPSILON_0 * card["epsroxo"] / card["toxo"] * 1e3),
+               ("overlap per side and width (fF/um)", lambda card: EPSILON_0 * card["epsroxo"] * card["lov"] / card["toxovo"] * 1e9),
+               ("fringe per side and width (fF/um)", lambda card: card["cfrw"] * 1e15))
+    for label, value in derived:
+        lines.append(f"| {label} | " + " | ".join(f"{value(card):.4g}" for card in cards) + " |")
     files = sorted({str(card.path) for card in cards})
     return lines + ["", f"The cards are read from {', '.join(files)} with the .param values of section "
                         f"`{models.corner.section}` of {models.library}, and evaluated at "
