@@ -9,6 +9,9 @@ KIT := $(PDK_ROOT)/ihp-sg13g2
 PLATFORM := $(FLOW_HOME)/platforms/ihp-sg13g2
 PYTHON311 ?= /usr/bin/python3.11
 VENV := .venv
+# klayout-pex needs Python 3.12, which only pyenv's build provides here; CI has an empty HOME, so give the binary itself
+PYTHON312 ?= /root/.pyenv/versions/3.12.1/bin/python3.12
+VENV_PEX ?= .venv-pex
 # the checkout's own package comes first, so a planted fault in a copy of the project runs as patched
 PYTHON := PYTHONPATH=$(CURDIR) $(VENV)/bin/python
 AGSTIX := $(PYTHON) -m agstix.cli
@@ -16,7 +19,7 @@ CELLS := $(shell sed -n 's/^  \(agstix_[a-z0-9_]*\):.*/\1/p' cells/library.yaml)
 
 export PDK_ROOT FLOW_HOME
 
-.PHONY: all setup build rules cells extract views test check-stick unit signoff sweep budget parasitics review clock-row clean
+.PHONY: all setup setup-pex build rules cells extract views test check-stick unit signoff sweep budget parasitics review clock-row clean
 
 all: build sweep views
 
@@ -29,6 +32,16 @@ $(VENV)/.installed: requirements.txt pyproject.toml
 	$(PYTHON311) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --no-cache-dir -r requirements.txt
 	$(VENV)/bin/pip install --quiet --no-cache-dir --no-deps --config-settings editable_mode=compat -e .
+	touch $@
+
+# klayout-pex for the second extraction, apart from .venv and from setup and test
+setup-pex: $(VENV_PEX)/.installed
+
+$(VENV_PEX)/.installed: requirements-pex.txt
+	@test -x $(PYTHON312) || { echo "setup-pex: $(PYTHON312) is missing; set PYTHON312 to a Python 3.12 interpreter" >&2; exit 1; }
+	rm -rf $(VENV_PEX)
+	$(PYTHON312) -m venv $(VENV_PEX)
+	$(VENV_PEX)/bin/pip install --quiet --no-cache-dir -r requirements-pex.txt
 	touch $@
 
 # the library, from the committed cell table and rule table
