@@ -19,7 +19,7 @@ CELLS := $(shell sed -n 's/^  \(agstix_[a-z0-9_]*\):.*/\1/p' cells/library.yaml)
 
 export PDK_ROOT FLOW_HOME
 
-.PHONY: all setup setup-pex build rules cells extract views test check-stick unit signoff sweep budget parasitics review clock-row clean
+.PHONY: all setup setup-pex build rules cells extract views test check-stick unit signoff sweep budget parasitics review clock-row extraction clean
 
 all: build sweep views
 
@@ -100,6 +100,10 @@ parasitics: cells
 
 clean:
 	rm -rf build
+
+# klayout-pex's extraction beside signoff's Magic extraction, written to reports/extraction.md (not in CI)
+extraction: extract setup-pex
+	$(PYTHON) -m agstix.extraction --kpex $(VENV_PEX)/bin/kpex -o reports/extraction.md
 
 # drive-row probe of the design review: agstix_inv_6 against sg13g2_inv_8 and sg13g2_inv_4, extracted (not in CI)
 review: build

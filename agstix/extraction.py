@@ -1,0 +1,529 @@
+"""Wiring capacitance of every cell from two extractions, signoff's Magic netlist and klayout-pex's.
+
+klayout-pex runs its 2.5D engine in CC mode on the built GDS with the IHP SG13G2 support that it ships.
+Its LVS matches the layout to the cell's CDL, and its cross-reference names the nets that carry no label,
+such as a buffer's inner node. `make extraction` runs both extractions and writes reports/extraction.md.
+"""
+
+import argparse
+import datetime
+import math
+import re
+import shutil
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import netlist, rules
+from .budget import commit
+from .errors import AgstixError
+from .files import write_text
+from .template import Template
+
+ROOT = Path(__file__).resolve().parent.parent
+MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+SUPPLIES = ("VDD", "VSS")
+ENGINE = ("--2.5D", "--mode", "CC")
+TIMEOUT = 600
+
+
+class ExtractionError(AgstixError):
+    pass
+
+
+# numbers
+
+PLAIN = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+SCALED = re.compile(rf"({PLAIN.pattern})(meg|[tgkmunpfa])?", re.IGNORECASE)
+SCALES = {None: 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
+          "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+
+
+def spice_number(text: str) -> float | None:
+    """A SPICE number with an optional scale letter, or None."""
+    match = SCALED.fullmatch(text)
+    if not match:
+        return None
+    scale = match.group(2).lower() if match.group(2) else None
+    return float(match.group(1)) * SCALES[scale]
+
+
+def _farads(where: str, text: str, scaled: bool) -> float:
+    value = spice_number(text) if scaled else (float(text) if PLAIN.fullmatch(text) else None)
+    if value is None:
+        raise ExtractionError(f"{where}: capacitance {text!r} is not a number")
+    if not math.isfinite(value) or value <= 0:
+        raise ExtractionError(f"{where}: capacitance {text} is not a finite positive value")
+    return value
+
+
+# one extracted netlist
+
+@dataclass
+class Device:
+    name: str
+    nets: tuple
+    model: str
+    parameters: list
+
+
+@dataclass
+class Capacitor:
+    name: str
+    first: str
+    second: str
+    farads: float
+
+
+@dataclass
+class Extracted:
+    path: Path
+    cell: str
+    ports: tuple
+    devices: list = field(default_factory=list)
+    capacitors: list = field(default_factory=list)
+
+    def nets(self) -> set:
+        found = set(self.ports)
+        for device in self.devices:
+            found.update(device.nets)
+        for capacitor in self.capacitors:
+            found.update((capacitor.first, capacitor.second))
+        return found
+
+    def wiring(self, net: str) -> float:
+        """Every capacitor on the net, to whatever lies at its other end."""
+        values = [capacitor.farads for capacitor in self.capacitors if net in (capacitor.first, capacitor.second)]
+        if not values:
+            raise ExtractionError(f"{self.path}: no capacitor on net {net}")
+        return sum(values)
+
+    def total(self) -> float:
+        return sum(capacitor.farads for capacitor in self.capacitors)
+
+
+def _statements(path: Path) -> list:
+    """(line number, words) of every statement, + continuations joined and comment lines dropped."""
+    if not path.is_file():
+        raise ExtractionError(f"netlist {path} is missing")
+    try:
+        lines = path.read_text(encoding="utf-8").splitlines()
+    except UnicodeDecodeError as error:
+        raise ExtractionError(f"{path} is not UTF-8 text: {error}") from None
+    statements = []
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].startswith("+"):
+            if not statements:
+                raise ExtractionError(f"{path} line {number}: a continuation line follows no statement")
+            statements[-1][1].extend([words[0][1:]] if words[0] != "+" else [])
+            statements[-1][1].extend(words[1:])
+            continue
+        statements.append((number, words))
+    return statements
+
+
+def _device(where: str, words: list, net) -> Device:
+    parameters = [word.split("=", 1) for word in words[6:]]
+    if any(len(pair) != 2 or not pair[0] or spice_number(pair[1]) is None for pair in parameters):
+        raise ExtractionError(f"{where}: device {words[0]} has a parameter that is not name=number: {' '.join(words[6:])}")
+    return Device(words[0], tuple(net(word) for word in words[1:5]), words[5], parameters)
+
+
+def _read(path, cell: str, capacitor_prefix: str, scaled: bool, net) -> Extracted:
+    """One flat subcircuit of MOS devices and two-terminal capacitors; anything else is refused."""
+    path = Path(path)
+    extracted, ended = None, False
+    for number, words in _statements(path):
+        where = f"{path} line {number}"
+        keyword = words[0].lower()
+        if ended:
+            raise ExtractionError(f"{where}: text after .ends")
+        if keyword == ".subckt":
+            if extracted is not None or len(words) < 3 or words[1] != cell:
+                raise ExtractionError(f"{where}: expected one .subckt {cell} with its ports")
+            extracted = Extracted(path, cell, tuple(net(word) for word in words[2:]))
+        elif extracted is None:
+            raise ExtractionError(f"{where}: {words[0]} before .subckt {cell}")
+        elif keyword == ".ends":
+            if words[1:] not in ([], [cell]):
+                raise ExtractionError(f"{where}: .ends names {' '.join(words[1:])}, not {cell}")
+            ended = True
+        elif keyword.startswith("x") and len(words) >= 6 and words[5] in MODELS:
+            extracted.devices.append(_device(where, words, net))
+        elif keyword.startswith(capacitor_prefix.lower()) and len(words) == 4:
+            extracted.capacitors.append(Capacitor(words[0], net(words[1]), net(words[2]), _farads(where, words[3], scaled)))
+        else:
+            raise ExtractionError(f"{where}: cannot read {' '.join(words)!r}")
+
+    if extracted is None or not ended:
+        raise ExtractionError(f"{path}: no complete .subckt {cell} ... .ends")
+    if not extracted.devices:
+        raise ExtractionError(f"{path}: subcircuit {cell} holds no devices")
+    if not extracted.capacitors:
+        raise ExtractionError(f"{path}: subcircuit {cell} holds no capacitor")
+    return extracted
+
+
+def read_magic(path, cell: str) -> Extracted:
+    """signoff's extraction: Cw capacitors between nets, in farads without a unit."""
+    return _read(path, cell, "Cw", scaled=False, net=lambda word: word)
+
+
+def _unescape(word: str) -> str:
+    # KLayout's SPICE writer escapes the $ of an unnamed net ($2 is written \$2)
+    return re.sub(r"\\(.)", r"\1", word)
+
+
+def read_kpex(path, cell: str) -> Extracted:
+    """klayout-pex's 2.5D netlist: X$N devices over + lines, and Cext_N capacitors with a scale letter."""
+    return _read(path, cell, "Cext_", scaled=True, net=_unescape)
+
+
+# the rewrite that ngspice and the report need
+
+def rename(extracted: Extracted, names: dict, ports: tuple) -> Extracted:
+    """The netlist with the schematic's net names and port order.
+
+    names maps every layout net name of klayout-pex's netlist to its schematic name. A net that it does not
+    map is refused, because it would be left floating or merged wrongly in simulation.
+    """
+    unmapped = sorted(extracted.nets() - set(names))
+    if unmapped:
+        raise ExtractionError(f"{extracted.path}: no schematic name for net {', '.join(unmapped)}")
+    renamed = sorted(names[port] for port in extracted.ports)
+    if renamed != sorted(ports):
+        raise ExtractionError(f"{extracted.path}: ports {' '.join(extracted.ports)} do not map to the schematic's "
+                              f"{' '.join(ports)}")
+    devices = [Device(device.name, tuple(names[net] for net in device.nets), device.model, device.parameters)
+               for device in extracted.devices]
+    capacitors = [Capacitor(capacitor.name, names[capacitor.first], names[capacitor.second], capacitor.farads)
+                  for capacitor in extracted.capacitors]
+    return Extracted(extracted.path, extracted.cell, tuple(ports), devices, capacitors)
+
+
+def spice_text(extracted: Extracted, header: str) -> str:
+    """One-line devices and Cw capacitors in farads, in the form of signoff's extraction, which read_magic reads.
+
+    Device names lose their $, which ngspice can take for the start of a comment. Every device gets
+    pre_layout=0, as in signoff's extraction, because the kit's models otherwise add an estimate of the
+    wiring that the extraction already holds.
+    """
+    lines = [f"* {header}", f".subckt {extracted.cell} {' '.join(extracted.ports)}"]
+    names = set()
+    for device in extracted.devices:
+        name = device.name.replace("$", "")
+        if name in names:
+            raise ExtractionError(f"{extracted.path}: device {device.name} clashes with another once its $ is dropped")
+        names.add(name)
+        parameters = [f"{key}={value}" for key, value in device.parameters if key.lower() != "pre_layout"]
+        lines.append(" ".join([name, *device.nets, device.model, *parameters, "pre_layout=0"]))
+    for index, capacitor in enumerate(extracted.capacitors):
+        lines.append(f"Cw{index} {capacitor.first} {capacitor.second} {capacitor.farads:.6g}")
+    lines.append(f".ends {extracted.cell}")
+    return "\n".join(lines) + "\n"
+
+
+# klayout-pex's input and run
+
+def schematic_text(circuit, source: str) -> str:
+    """The CDL's devices as M lines, one per finger.
+
+    klayout-pex's LVS deck makes devices only of M lines, and it compares finger by finger without
+    combining parallel devices, so each finger of w/ng becomes an M line of its own.
+    """
+    lines = [f"* {circuit.name} for klayout-pex's LVS, one M line per finger, from {source}",
+             f".subckt {circuit.name} {' '.join(circuit.ports)}"]
+    for device in circuit.devices:
+        width = device.w // device.fingers
+        if width * device.fingers != device.w:
+            raise ExtractionError(f"{source}: {device.name} has w={device.w} nm, which {device.fingers} fingers do not divide")
+        for finger in range(1, device.fingers + 1):
+            lines.append(f"M{device.name.removeprefix('x')}_{finger} {device.drain} {device.gate} {device.source} {device.bulk} "
+                         f"{device.model} w={width}n l={device.l}n")
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+def signal_nets(circuit) -> list:
+    """Inputs, outputs, then the inner nets in the order the devices first name them."""
+    inputs = [port for port in circuit.ports if circuit.directions[port] == "I"]
+    outputs = [port for port in circuit.ports if circuit.directions[port] == "O"]
+    inner = []
+    for device in circuit.devices:
+        for net in (device.drain, device.gate, device.source, device.bulk):
+            if net not in circuit.ports and net not in inner:
+                inner.append(net)
+    return inputs + outputs + inner
+
+
+def schematic_nets(circuit) -> list:
+    return list(circuit.ports) + [net for net in signal_nets(circuit) if net not in circuit.ports]
+
+
+def lvs_names(lvsdb: Path, circuit) -> dict:
+    """Layout net name to schematic net name, from klayout-pex's LVS cross-reference, which must match."""
+    import klayout.db as db
+
+    if not lvsdb.is_file():
+        raise ExtractionError(f"klayout-pex wrote no LVS database {lvsdb}")
+    lvs = db.LayoutVsSchematic()
+    try:
+        lvs.read(str(lvsdb))
+    except RuntimeError as error:
+        raise ExtractionError(f"{lvsdb} cannot be read: {error}") from None
+    cross = lvs.xref()
+    pairs = [pair for pair in cross.each_circuit_pair() if pair.first() and pair.first().name == circuit.name]
+    if len(pairs) != 1:
+        raise ExtractionError(f"{lvsdb}: no layout circuit {circuit.name} in the cross-reference")
+    if pairs[0].status() != db.NetlistCrossReference.Match:
+        raise ExtractionError(f"{lvsdb}: klayout-pex's LVS does not match {circuit.name} to its schematic "
+                              f"({pairs[0].status()})")
+
+    # the reader upper-cases schematic names
+    spelled = {net.upper(): net for net in schematic_nets(circuit)}
+    names = {}
+    for pair in cross.each_net_pair(pairs[0]):
+        layout, schematic = pair.first(), pair.second()
+        if layout is None or schematic is None or schematic.name.upper() not in spelled:
+            raise ExtractionError(f"{lvsdb}: net {layout and layout.expanded_name()} of the layout has no schematic "
+                                  f"net of {circuit.name}")
+        names[layout.expanded_name()] = spelled[schematic.name.upper()]
+    return names
+
+
+@dataclass
+class Paths:
+    cell: str
+    folder: Path
+
+    @property
+    def schematic(self) -> Path:
+        return self.folder / f"{self.cell}.lvs.cdl"
+
+    @property
+    def runs(self) -> Path:
+        return self.folder / "kpex"
+
+    @property
+    def rewritten(self) -> Path:
+        return self.folder / f"{self.cell}.spice"
+
+    def _one(self, pattern: str) -> Path:
+        found = sorted(self.runs.glob(pattern))
+        if len(found) != 1:
+            raise ExtractionError(f"{self.runs}: expected one {pattern}, found {len(found)}; run klayout-pex first")
+        return found[0]
+
+    @property
+    def netlist(self) -> Path:
+        return self._one(f"*/{self.cell}_k25d_pex_netlist.spice")
+
+    @property
+    def lvsdb(self) -> Path:
+        return self._one(f"*/{self.cell}.lvsdb.gz")
+
+
+def kpex_version(kpex: str) -> str:
+    executable = shutil.which(kpex)
+    if executable is None:
+        raise ExtractionError(f"klayout-pex ({kpex}) is not there; run make setup-pex")
+    run = subprocess.run([executable, "--version"], capture_output=True, text=True, timeout=60)
+    match = re.fullmatch(r"kpex (\S+)", run.stdout.strip())
+    if run.returncode or not match:
+        raise ExtractionError(f"{kpex} --version printed {run.stdout.strip() or run.stderr.strip()!r}")
+    return match[1]
+
+
+def run_kpex(kpex: str, gds: Path, circuit, cdl: Path, paths: Paths):
+    executable = shutil.which(kpex)
+    if executable is None:
+        raise ExtractionError(f"klayout-pex ({kpex}) is not there; run make setup-pex")
+    if not gds.is_file():
+        raise ExtractionError(f"layout {gds} is missing; run make cells")
+    if paths.folder.exists():
+        shutil.rmtree(paths.folder)
+    paths.folder.mkdir(parents=True)
+    write_text(paths.schematic, schematic_text(circuit, str(cdl)))
+    command = [executable, "extract", "--pdk", "ihp-sg13g2", "--gds", str(gds), "--schematic", str(paths.schematic),
+               "--cell", circuit.name, *ENGINE, "--threads", "1", "--out-dir", str(paths.runs)]
+    try:
+        run = subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise ExtractionError(f"klayout-pex on {circuit.name} did not finish within {TIMEOUT} s") from None
+    (paths.folder / "kpex.out").write_text(run.stdout + run.stderr)
+    if run.returncode:
+        raise ExtractionError(f"klayout-pex failed on {circuit.name} (exit {run.returncode}); see {paths.folder / 'kpex.out'}")
+
+
+def second_extraction(paths: Paths, circuit, version: str) -> tuple:
+    """klayout-pex's netlist as it wrote it, its net names, and the netlist renamed, which is written beside it."""
+    raw = read_kpex(paths.netlist, circuit.name)
+    names = lvs_names(paths.lvsdb, circuit)
+    renamed = rename(raw, names, circuit.ports)
+    header = (f"{circuit.name}, extracted by klayout-pex {version} ({' '.join(ENGINE)}) and renamed by "
+              f"agstix.extraction from {paths.netlist}")
+    write_text(paths.rewritten, spice_text(renamed, header))
+    return raw, names, renamed
+
+
+# figures
+
+@dataclass
+class Wiring:
+    cell: str
+    net: str
+    magic: float
+    kpex: float
+
+    @property
+    def ratio(self) -> float:
+        return self.kpex / self.magic
+
+
+ALL = "all"
+
+
+def wiring_rows(cell: str, nets: list, magic: Extracted, kpex: Extracted) -> list:
+    rows = [Wiring(cell, net, magic.wiring(net), kpex.wiring(net)) for net in nets]
+    rows.append(Wiring(cell, ALL, magic.total(), kpex.total()))
+    return rows
+
+
+def widest(rows: list) -> Wiring:
+    """The signal net on which the two extractions stand furthest apart, by the size of the log of their ratio."""
+    nets = [row for row in rows if row.net != ALL]
+    if not nets:
+        raise ExtractionError("no signal nets to compare")
+    return max(nets, key=lambda row: abs(math.log(row.ratio)))
+
+
+# report
+
+@dataclass
+class CellResult:
+    cell: str
+    drive: int
+    kpex_ports: tuple
+    renamed: dict
+    wiring: list
+
+
+def _fF(value: float) -> str:
+    return f"{value * 1e15:.3f}"
+
+
+def render(results: list, run: dict) -> str:
+    lines = [
+        "# Second extraction",
+        "",
+        f"Generated by `{run['make']}` on {run['date']} at commit {run['commit']}, which ran `{run['extract']}` and "
+        f"then `{run['command']}` with klayout-pex {run['version']}. Run it again rather than editing this file.",
+        "",
+        "Every cell is extracted twice from the same built GDS. The first extraction is signoff's, by Magic, in "
+        "`build/extracted/CELL.spice`, and it is the netlist that the characteriser uses. The second is klayout-pex's "
+        "2.5D engine in CC mode, run with the IHP SG13G2 technology that klayout-pex ships, into `build/pex/CELL/`. "
+        "We use the 2.5D engine in CC mode because it gives capacitors alone, as signoff's extraction does, and is "
+        "independent of Magic, while klayout-pex's other engines are Magic itself or field solvers that this machine "
+        "does not have.",
+        "",
+        "## Netlists",
+        "",
+        "Magic's netlist holds the subcircuit with the schematic's port order and net names, X lines for the "
+        "devices and `Cw` lines for the capacitance between pairs of nets, in farads. It has no substrate node of its "
+        "own, so capacitance to the substrate is on VSS.",
+        "",
+        "klayout-pex's netlist holds a subcircuit of the cell's name with its ports in the order of the layout, "
+        "`X$N` lines for the devices, continued over `+` lines with w, l, as, ad, ps and pd in metres, and "
+        "`Cext_N` lines between pairs of nets in fF. Its substrate node is merged into VSS, and a net without a "
+        "label has the layout's name, such as `$2`. Its LVS reads only M lines and does not combine fingers, so "
+        "it is given the CDL with one M line per finger, `build/pex/CELL/CELL.lvs.cdl`, and every cell must match.",
+        "",
+        "For simulation the netlist is rewritten into `build/pex/CELL/CELL.spice`. The ports are put in the "
+        "schematic's order, unlabelled nets take their schematic names from klayout-pex's LVS cross-reference, "
+        "the devices lose the `$` of their names, and every device gets `pre_layout=0` as in Magic's netlist, "
+        "because the kit's models otherwise add their own estimate of the wiring.",
+        "",
+        "| Cell | Ports in klayout-pex's order | Nets renamed |",
+        "|---|---|---|",
+    ]
+    for result in results:
+        renamed = ", ".join(f"`{layout}` to {schematic}" for layout, schematic in sorted(result.renamed.items())
+                            if layout != schematic) or "none"
+        lines.append(f"| {result.cell} | {' '.join(result.kpex_ports)} | {renamed} |")
+
+    lines += [
+        "",
+        "## Wiring capacitance",
+        "",
+        "The wiring capacitance of a net is the sum of every capacitor on it, to any other net or to the "
+        "substrate, so a coupling between two signal nets counts on both. The row `all` is the sum of every "
+        "capacitor of the netlist, each counted once, the one between VDD and VSS included.",
+        "",
+        "| Cell | Net | Magic (fF) | klayout-pex (fF) | klayout-pex / Magic |",
+        "|---|---|---:|---:|---:|",
+    ]
+    for result in results:
+        for row in result.wiring:
+            lines.append(f"| {row.cell} | {row.net} | {_fF(row.magic)} | {_fF(row.kpex)} | {row.ratio:.2f} |")
+    furthest = widest([row for result in results for row in result.wiring])
+    lines += ["", f"The two extractions stand furthest apart on {furthest.cell}'s net {furthest.net}, where "
+                  f"klayout-pex gives {furthest.ratio:.2f} times Magic's figure."]
+
+    lines += ["", "## Hand checks", "", "This section is filled by the hand-check module, `agstix/handcheck.py`."]
+    return "\n".join(lines) + "\n"
+
+
+# the command
+
+def collect(cells: list, library: dict, kpex: str, version: str, build: Path, template: Template) -> list:
+    results = []
+    for cell in cells:
+        if cell not in library:
+            raise ExtractionError(f"{cell} is not in the cell table")
+        cdl = build / "views" / "cdl" / f"{cell}.cdl"
+        circuit = netlist.read_cdl(cdl, cell, template)
+        paths = Paths(cell, build / "pex" / cell)
+        run_kpex(kpex, build / "gds" / f"{cell}.gds", circuit, cdl, paths)
+        raw, names, renamed = second_extraction(paths, circuit, version)
+        magic = read_magic(build / "extracted" / f"{cell}.spice", cell)
+        results.append(CellResult(cell, library[cell]["drive"], raw.ports, names,
+                                  wiring_rows(cell, signal_nets(circuit), magic, renamed)))
+    return results
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="python -m agstix.extraction")
+    parser.add_argument("--kpex", default=".venv-pex/bin/kpex", help="klayout-pex's command (default: .venv-pex/bin/kpex)")
+    parser.add_argument("--build", type=Path, default=Path("build"))
+    parser.add_argument("--library", type=Path, default=netlist.DEFAULT_LIBRARY)
+    parser.add_argument("--rules", type=Path, default=netlist.DEFAULT_RULES)
+    parser.add_argument("-o", "--output", type=Path, required=True)
+    parser.add_argument("cells", nargs="*", help="cells to extract (default: every cell of the table)")
+    args = parser.parse_args(argv)
+    try:
+        library = netlist.load_library(args.library)
+        cells = args.cells or list(library)
+        version = kpex_version(args.kpex)
+        results = collect(cells, library, args.kpex, version, args.build, Template(rules.load(args.rules)))
+        run = {
+            "make": "make extraction",
+            "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
+            "commit": commit(),
+            "extract": f"signoff extract signoff/agstix.toml {' '.join(cells)}",
+            "command": " ".join(["python -m agstix.extraction", *(argv if argv is not None else sys.argv[1:])]),
+            "version": version,
+        }
+        write_text(args.output, render(results, run))
+    except AgstixError as error:
+        print(f"extraction: {error}", file=sys.stderr)
+        return 2
+    print(f"wrote {args.output}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

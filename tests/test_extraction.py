@@ -1,0 +1,174 @@
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from agstix import extraction, netlist, rules
+from agstix.circuit import Circuit, Device
+from agstix.errors import AgstixError
+from agstix.extraction import ExtractionError, Wiring
+from agstix.template import Template
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases" / "extraction"
+MAGIC, KPEX = "agstix_probe_1", "agstix_probe_2"
+NAMES = {"VDD": "VDD", "X": "X", "A": "A", "VSS": "VSS", "$2": "inner"}
+
+
+def buffer():
+    return netlist.read_cdl(CASES / "agstix_probe_2.cdl", KPEX, Template(rules.load(netlist.DEFAULT_RULES)))
+
+
+# Magic's netlist
+
+def test_magic_wiring_sums_every_capacitor_on_a_net():
+    magic = extraction.read_magic(CASES / "magic.spice", MAGIC)
+    assert magic.ports == ("Y", "A", "VDD", "VSS")
+    assert len(magic.devices) == 2
+    assert magic.wiring("A") == pytest.approx(1e-16 + 1.5e-16 + 5e-17)
+    assert magic.wiring("Y") == pytest.approx(5e-17 + 1.2e-16 + 2.4e-16)
+    assert magic.total() == pytest.approx(7.6e-16)
+
+
+def test_a_net_without_capacitors_is_refused():
+    magic = extraction.read_magic(CASES / "magic.spice", MAGIC)
+    with pytest.raises(ExtractionError, match="no capacitor on net inner"):
+        magic.wiring("inner")
+
+
+# klayout-pex's netlist
+
+def test_kpex_netlist_is_read_over_continuations_with_scaled_values():
+    kpex = extraction.read_kpex(CASES / "kpex.spice", KPEX)
+    assert kpex.ports == ("VDD", "X", "A", "VSS")
+    assert [device.nets for device in kpex.devices][0] == ("$2", "A", "VSS", "VSS")
+    assert dict(kpex.devices[0].parameters)["pd"] == "9.35e-07"
+    assert kpex.wiring("$2") == pytest.approx(1.1e-15)
+    assert kpex.wiring("A") == pytest.approx(2e-16 + 1e-16 + 1.5e-16)
+    assert kpex.wiring("X") == pytest.approx(5e-16 + 3e-16)
+    assert kpex.total() == pytest.approx(1.9e-15)
+
+
+def test_spice_numbers_take_a_scale_letter():
+    assert extraction.spice_number("0.0759071f") == pytest.approx(7.59071e-17)
+    assert extraction.spice_number("150a") == pytest.approx(1.5e-16)
+    assert extraction.spice_number("2MEG") == pytest.approx(2e6)
+    assert extraction.spice_number("0.5ff") is None
+    assert extraction.spice_number("f") is None
+
+
+# refusals
+
+@pytest.mark.parametrize("reader, case, cell, message", [
+    (extraction.read_magic, "magic_garbled.spice", MAGIC, r"magic_garbled.spice line 8: cannot read 'Cw3 VDD VSS 1e-16 m=1'"),
+    (extraction.read_kpex, "kpex_garbled.spice", KPEX, r"kpex_garbled.spice line 16: capacitance '0.5ff' is not a number"),
+    (extraction.read_kpex, "kpex_resistor.spice", KPEX, r"kpex_resistor.spice line 9: cannot read 'R1 X VSS 100'"),
+    (extraction.read_magic, "magic_empty.spice", MAGIC, r"magic_empty.spice: subcircuit agstix_probe_1 holds no capacitor"),
+    (extraction.read_kpex, "kpex_empty.spice", KPEX, r"kpex_empty.spice: subcircuit agstix_probe_2 holds no capacitor"),
+    (extraction.read_magic, "no_such.spice", MAGIC, r"netlist .*no_such.spice is missing"),
+    (extraction.read_kpex, "no_such.spice", KPEX, r"netlist .*no_such.spice is missing"),
+    (extraction.read_magic, "kpex.spice", MAGIC, r"kpex.spice line 5: expected one .subckt agstix_probe_1"),
+])
+def test_a_netlist_that_cannot_be_read_is_refused(reader, case, cell, message):
+    with pytest.raises(AgstixError, match=message):
+        reader(CASES / case, cell)
+
+
+def test_magic_values_carry_no_unit(tmp_path):
+    path = tmp_path / "magic.spice"
+    path.write_text((CASES / "magic.spice").read_text().replace("Cw2 A Y 5e-17", "Cw2 A Y 0.05f"))
+    with pytest.raises(ExtractionError, match="capacitance '0.05f' is not a number"):
+        extraction.read_magic(path, MAGIC)
+
+
+# the rewrite
+
+def test_rename_takes_the_schematic_names_and_port_order():
+    renamed = extraction.rename(extraction.read_kpex(CASES / "kpex.spice", KPEX), NAMES, ("X", "A", "VDD", "VSS"))
+    assert renamed.ports == ("X", "A", "VDD", "VSS")
+    assert renamed.devices[1].nets == ("X", "inner", "VSS", "VSS")
+    assert renamed.wiring("inner") == pytest.approx(1.1e-15)
+
+
+def test_an_unnamed_net_is_refused():
+    names = {net: name for net, name in NAMES.items() if net != "$2"}
+    with pytest.raises(ExtractionError, match=r"no schematic name for net \$2"):
+        extraction.rename(extraction.read_kpex(CASES / "kpex.spice", KPEX), names, ("X", "A", "VDD", "VSS"))
+
+
+def test_ports_that_do_not_map_to_the_schematic_are_refused():
+    with pytest.raises(ExtractionError, match="do not map to the schematic's Y A VDD VSS"):
+        extraction.rename(extraction.read_kpex(CASES / "kpex.spice", KPEX), NAMES, ("Y", "A", "VDD", "VSS"))
+
+
+def test_the_rewritten_netlist_reads_back_as_signoff_form(tmp_path):
+    renamed = extraction.rename(extraction.read_kpex(CASES / "kpex.spice", KPEX), NAMES, ("X", "A", "VDD", "VSS"))
+    path = tmp_path / f"{KPEX}.spice"
+    path.write_text(extraction.spice_text(renamed, "test"))
+    text = path.read_text()
+    assert "$" not in text
+    assert text.count("pre_layout=0") == 4
+    again = extraction.read_magic(path, KPEX)
+    assert again.ports == ("X", "A", "VDD", "VSS")
+    for net in ("A", "X", "inner"):
+        assert again.wiring(net) == pytest.approx(renamed.wiring(net))
+    assert again.total() == pytest.approx(renamed.total())
+
+
+# klayout-pex's schematic
+
+def test_every_finger_becomes_an_m_line():
+    text = extraction.schematic_text(buffer(), "probe")
+    lines = [line for line in text.splitlines() if line.startswith("M")]
+    assert len(lines) == 6
+    assert "Mp_first_2 inner A VDD VDD sg13_lv_pmos w=840n l=130n" in lines
+    assert "Mn_output_1 X inner VSS VSS sg13_lv_nmos w=740n l=130n" in lines
+    assert ".subckt agstix_probe_2 X A VDD VSS" in text
+
+
+def test_a_width_that_its_fingers_do_not_divide_is_refused():
+    device = Device("xp", "sg13_lv_pmos", "Y", "A", "VDD", "VDD", w=1125, l=130, fingers=2)
+    circuit = Circuit("agstix_probe_3", ("Y", "A", "VDD", "VSS"), {}, (device,))
+    with pytest.raises(ExtractionError, match="w=1125 nm, which 2 fingers do not divide"):
+        extraction.schematic_text(circuit, "probe")
+
+
+def test_signal_nets_are_inputs_outputs_then_inner_nets():
+    assert extraction.signal_nets(buffer()) == ["A", "X", "inner"]
+
+
+# the widest disagreement
+
+def rows(first, second):
+    return [Wiring("agstix_probe_1", "A", 1e-15, first * 1e-15), Wiring("agstix_probe_1", "Y", 1e-15, second * 1e-15)]
+
+
+@pytest.mark.parametrize("first, second, net", [
+    (0.8, 1.3, "Y"), (1.3, 0.8, "A"),
+    (0.7, 1.3, "A"), (1.3, 0.7, "Y"),
+])
+def test_widest_is_the_net_furthest_from_agreement_in_either_order(first, second, net):
+    assert extraction.widest(rows(first, second)).net == net
+
+
+def test_the_all_row_is_not_a_net_to_compare():
+    compared = rows(0.9, 0.95) + [Wiring("agstix_probe_1", extraction.ALL, 1e-15, 0.5e-15)]
+    assert extraction.widest(compared).net == "A"
+    with pytest.raises(ExtractionError, match="no signal nets"):
+        extraction.widest(compared[2:])
+
+
+# klayout-pex itself
+
+def test_a_missing_kpex_is_refused():
+    with pytest.raises(ExtractionError, match="klayout-pex .*/nonexistent/kpex.* is not there; run make setup-pex"):
+        extraction.kpex_version("/nonexistent/kpex")
+
+
+def test_setup_pex_stops_at_once_without_its_python(tmp_path):
+    venv = tmp_path / "venv-pex"
+    run = subprocess.run(["make", "--no-print-directory", "-C", str(ROOT), "setup-pex", "PYTHON312=/nonexistent",
+                          f"VENV_PEX={venv}"], capture_output=True, text=True, timeout=60)
+    assert run.returncode != 0
+    assert run.stderr.splitlines()[0] == "setup-pex: /nonexistent is missing; set PYTHON312 to a Python 3.12 interpreter"
+    assert not venv.exists()
