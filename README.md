@@ -31,6 +31,7 @@ make test    # builds from the committed tables, runs the stick check, the unit 
 | `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality and the later model checks |
 | KLayout, Magic, Netgen, ngspice | called by `signoff`; ngspice also runs the netlist tests |
 | Python 3.11 with hdl21 7.0, ihp-hdl21 7.0, klayout, gdstk, numpy, PyYAML, pytest | every agstix command, in `.venv` |
+| Python 3.12 with klayout-pex 0.6.12 | the second extraction, in `.venv-pex` |
 | the flow's ihp-sg13g2 platform folder (`$FLOW_HOME/platforms/ihp-sg13g2`) | `agstix rules`, which reads the router's track file `make_tracks.tcl` from it |
 
 Only a run of `signoff run signoff/agstix.toml` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything failing is on the pending list, which is where the library stands today. agstix has no check command of its own. The check that a user would run on a freshly built library is
@@ -39,7 +40,7 @@ Only a run of `signoff run signoff/agstix.toml` whose last line is `SIGNOFF PASS
 signoff run signoff/agstix.toml --only drc,abutment,lvs,lef,original,pex
 ```
 
-The plan names vlsirtools for netlists. vlsirtools 7.0 has no CDL writer, so the CDL view is Hdl21's SPICE export with a `*.PININFO` line added after the port list. matplotlib and klayout-pex are not installed yet, because nothing uses them before characterisation.
+The plan names vlsirtools for netlists. vlsirtools 7.0 has no CDL writer, so the CDL view is Hdl21's SPICE export with a `*.PININFO` line added after the port list. matplotlib is not installed yet, because nothing uses it before characterisation. klayout-pex needs Python 3.12, which Debian does not have, so `make setup-pex` installs it from `requirements-pex.txt` into a venv of its own, `.venv-pex`, made with pyenv's build at `/root/.pyenv/versions/3.12.1/bin/python3.12`. Another interpreter is given with `PYTHON312=...`. Neither `make setup` nor `make test` needs it.
 
 ## The flow
 
@@ -56,6 +57,7 @@ Every step writes under `build/`. `make build` runs the steps below for every ce
 | Sweep | `make sweep` | inv and buf at drives 1 to 16 in `build/sweep/`, their drawn checks, `build/reports/sweep.md` |
 | Views | `make views` | copies the built CDL, LEF and sweep report into `views/` and `reports/` |
 | Parasitics | `make parasitics` | extracts the cells and their kit partners and writes `reports/parasitics.md` (not in CI) |
+| Second extraction | `make extraction` | klayout-pex's extraction of every cell in `build/pex/CELL/`, compared with Magic's in `reports/extraction.md` (not in CI) |
 | Clock row | `make clock-row` | rise and fall delays and slews of the extracted agstix_clkbuf_8 at typ and slow, printed (not in CI) |
 | Budget | `make budget` | times every CI step on all cores and on two, and writes `reports/budget.md` (not in CI) |
 
@@ -128,6 +130,10 @@ In a buffer, the first stage's columns come first. Its output, the inner node, h
 
 Signal wiring is on Metal1 only and stays at least half of M1.b from the cell's sides. The input pin is a bar over the gate contacts in the gap between the device rows, centred at y = 1.68 um. The output joins its drains with one bar in each device row (y = 0.94 um to 1.15 um and 2.63 um to 2.84 um) and a strap to the right of the input bar. All output metal keeps twice M1.b from the input bar, because the stage's gain doubles that coupling as seen from the input. `reports/parasitics.md` gives the A to Y coupling of each cell beside its kit partner. Each signal pin has a bar of at least 0.71 um, which holds a Via1 on one of the router's Metal2 tracks (0.42 um apart) wherever the cell is placed. The input bar lies on a tech-LEF track, but the router's Metal1 tracks are 0.48 um apart, so it is on one of them in only one placement in eight. Access is by Via1 from Metal2, which always lands.
 
+## Second extraction
+
+signoff extracts each cell with Magic, and that netlist is the one we characterise. `make extraction` extracts every built cell a second time with klayout-pex, using its 2.5D engine in CC mode and the IHP SG13G2 support that klayout-pex ships, and `python -m agstix.extraction` compares the two. klayout-pex's own LVS must match each cell to its CDL, given with one M line per finger, and its cross-reference names the buffers' inner net. `reports/extraction.md` gives the wiring capacitance of A, the output and the inner net, and of the whole cell, from each extraction. The rewritten klayout-pex netlist, with the schematic's ports and names, is in `build/pex/CELL/CELL.spice`.
+
 ## Planted faults
 
 Five planted faults show that the checks catch what they must. Each is a patch under `tests/faults/` with a `[[fault]]` entry in `signoff/agstix.toml`, and signoff's faults check applies it to a copy of the project, never to the project itself.
@@ -151,6 +157,6 @@ signoff runs only lvs on the finger-width fault's copy, so `doc/design_review.rs
 | `rules/` | `sg13g2.yaml`, generated by `agstix rules` |
 | `views/` | committed copies of the CDL and LEF views |
 | `signoff/` | `agstix.toml`, `sweep.toml`, the locked `agstix.limits.toml`, and `pending` |
-| `reports/` | `budget.md`, `sweep.md`, `parasitics.md` |
+| `reports/` | `budget.md`, `sweep.md`, `parasitics.md`, `extraction.md` |
 | `doc/` | `design_review.rst` |
 | `tests/` | unit tests, `cases/` (our own inputs), `fixtures/`, `faults/` |
