@@ -1,11 +1,13 @@
-"""Wiring capacitance of every cell from two extractions, signoff's Magic netlist and klayout-pex's.
+"""Wiring capacitance and delay of every cell from two extractions, signoff's Magic netlist and klayout-pex's.
 
 klayout-pex runs its 2.5D engine in CC mode on the built GDS with the IHP SG13G2 support that it ships.
 Its LVS matches the layout to the cell's CDL, and its cross-reference names the nets that carry no label,
-such as a buffer's inner node. `make extraction` runs both extractions and writes reports/extraction.md.
+such as a buffer's inner node. The characteriser measures both netlists at the reference point, and
+`make extraction` runs it all and writes reports/extraction.md.
 """
 
 import argparse
+import dataclasses
 import datetime
 import math
 import re
@@ -15,7 +17,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import netlist, rules
+from . import char, netlist, rules
 from .budget import commit
 from .errors import AgstixError
 from .files import write_text
@@ -401,6 +403,50 @@ def widest(rows: list) -> Wiring:
     return max(nets, key=lambda row: abs(math.log(row.ratio)))
 
 
+@dataclass
+class Delay:
+    cell: str
+    corner: str
+    magic: char.Point
+    kpex: char.Point
+
+    def change(self, edge: str) -> float:
+        """klayout-pex's delay of an output edge over Magic's, less one."""
+        return self.kpex.delay[edge] / self.magic.delay[edge] - 1
+
+
+EDGES = ("rise", "fall")
+
+
+def largest_change(delays: list) -> tuple:
+    """The (delay, edge) whose two extractions differ most, in either direction."""
+    if not delays:
+        raise ExtractionError("no delays to compare")
+    return max(((delay, edge) for delay in delays for edge in EDGES), key=lambda pair: abs(pair[0].change(pair[1])))
+
+
+def reference_point(drive: int) -> tuple:
+    """The characteriser's reference slew (ns) and load (pF) for a cell of this drive."""
+    slew_index, load_index = char.REFERENCE
+    return char.SLEWS[slew_index], char.load_index(drive)[load_index]
+
+
+def measure_delays(info: char.CellInfo, rewritten: Path, corners: list, runs: Path) -> list:
+    """Both netlists at the reference point, at every corner, each ngspice run in a folder of its own."""
+    slew, load = reference_point(info.drive)
+    second = dataclasses.replace(info, netlist=rewritten)
+    delays = []
+    for corner in corners:
+        points = {}
+        for name, cell in (("magic", info), ("kpex", second)):
+            found = char.measure(cell, corner, slew, (load,), runs / corner.name / name)
+            if len(found) != 1:
+                raise ExtractionError(f"{info.name}: the characteriser gave {len(found)} points at {corner.name}, not one")
+            points[name] = found[0]
+        delays.append(Delay(info.name, corner.name, points["magic"], points["kpex"]))
+    return delays
+
+
 # report
 
 @dataclass
@@ -410,6 +456,7 @@ class CellResult:
     kpex_ports: tuple
     renamed: dict
     wiring: list
+    delays: list
 
 
 def _fF(value: float) -> str:
@@ -473,13 +520,42 @@ def render(results: list, run: dict) -> str:
     lines += ["", f"The two extractions stand furthest apart on {furthest.cell}'s net {furthest.net}, where "
                   f"klayout-pex gives {furthest.ratio:.2f} times Magic's figure."]
 
+    slew, unit = reference_point(1)
+    lines += [
+        "",
+        "## Delay at the reference point",
+        "",
+        f"The reference point is an input slew of {slew * 1e3:g} ps (20 % to 80 %) and a load of N x "
+        f"{unit * 1e3:g} fF, where N is the cell's drive. The characteriser, `agstix.char`, measures each netlist "
+        "there in a run of its own, with the same deck for both. Delays are taken at 50 % of the supply and "
+        "output slews from 20 % to 80 %, as in the Liberty. The rise and fall are those of the output.",
+        "",
+        "| Cell | Load (fF) | Corner | Extraction | Rise delay (ps) | Fall delay (ps) | Rise slew (ps) | "
+        "Fall slew (ps) | Rise delay against Magic | Fall delay against Magic |",
+        "|---|---:|---|---|---:|---:|---:|---:|---:|---:|",
+    ]
+    for result in results:
+        load = reference_point(result.drive)[1]
+        for delay in result.delays:
+            for name, point in (("Magic", delay.magic), ("klayout-pex", delay.kpex)):
+                changes = ([f"{delay.change(edge):+.1%}" for edge in EDGES] if point is delay.kpex else ["", ""])
+                lines.append(f"| {delay.cell} | {load * 1e3:.1f} | {delay.corner} | {name} | "
+                             + " | ".join(f"{point.delay[edge] * 1e3:.1f}" for edge in EDGES) + " | "
+                             + " | ".join(f"{point.slew[edge] * 1e3:.1f}" for edge in EDGES) + " | "
+                             + " | ".join(changes) + " |")
+    delay, edge = largest_change([delay for result in results for delay in result.delays])
+    lines += ["", f"The delays of the two extractions differ most for {delay.cell}'s {edge} delay at {delay.corner}, "
+                  f"where klayout-pex's netlist gives {delay.change(edge):+.1%} against Magic's."]
+
     lines += ["", "## Hand checks", "", "This section is filled by the hand-check module, `agstix/handcheck.py`."]
     return "\n".join(lines) + "\n"
 
 
 # the command
 
-def collect(cells: list, library: dict, kpex: str, version: str, build: Path, template: Template) -> list:
+def collect(cells: list, library_path: Path, kpex: str, version: str, build: Path, template: Template,
+            corners: list) -> list:
+    library = netlist.load_library(library_path)
     results = []
     for cell in cells:
         if cell not in library:
@@ -490,8 +566,13 @@ def collect(cells: list, library: dict, kpex: str, version: str, build: Path, te
         run_kpex(kpex, build / "gds" / f"{cell}.gds", circuit, cdl, paths)
         raw, names, renamed = second_extraction(paths, circuit, version)
         magic = read_magic(build / "extracted" / f"{cell}.spice", cell)
+        info = char.cell_info(cell, build, library_path)
+        if info.ports != renamed.ports:
+            raise ExtractionError(f"{cell}: Magic's ports {' '.join(info.ports)} and the schematic's "
+                                  f"{' '.join(renamed.ports)} differ")
+        delays = measure_delays(info, paths.rewritten, corners, paths.folder / "delay")
         results.append(CellResult(cell, library[cell]["drive"], raw.ports, names,
-                                  wiring_rows(cell, signal_nets(circuit), magic, renamed)))
+                                  wiring_rows(cell, signal_nets(circuit), magic, renamed), delays))
     return results
 
 
@@ -501,14 +582,16 @@ def main(argv=None) -> int:
     parser.add_argument("--build", type=Path, default=Path("build"))
     parser.add_argument("--library", type=Path, default=netlist.DEFAULT_LIBRARY)
     parser.add_argument("--rules", type=Path, default=netlist.DEFAULT_RULES)
+    parser.add_argument("--corners", default="typ,slow", help="corners of the delays (default: typ,slow)")
     parser.add_argument("-o", "--output", type=Path, required=True)
     parser.add_argument("cells", nargs="*", help="cells to extract (default: every cell of the table)")
     args = parser.parse_args(argv)
     try:
         library = netlist.load_library(args.library)
         cells = args.cells or list(library)
+        corners = char.pick_corners(args.corners, char.load_corners())
         version = kpex_version(args.kpex)
-        results = collect(cells, library, args.kpex, version, args.build, Template(rules.load(args.rules)))
+        results = collect(cells, args.library, args.kpex, version, args.build, Template(rules.load(args.rules)), corners)
         run = {
             "make": "make extraction",
             "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),

@@ -57,7 +57,7 @@ Every step writes under `build/`. `make build` runs the steps below for every ce
 | Sweep | `make sweep` | inv and buf at drives 1 to 16 in `build/sweep/`, their drawn checks, `build/reports/sweep.md` |
 | Views | `make views` | copies the built CDL, LEF and sweep report into `views/` and `reports/` |
 | Parasitics | `make parasitics` | extracts the cells and their kit partners and writes `reports/parasitics.md` (not in CI) |
-| Second extraction | `make extraction` | klayout-pex's extraction of every cell in `build/pex/CELL/`, compared with Magic's in `reports/extraction.md` (not in CI) |
+| Second extraction | `make extraction` | klayout-pex's extraction of every cell in `build/pex/CELL/`, compared with Magic's in wiring capacitance and delay in `reports/extraction.md` (not in CI) |
 | Clock row | `make clock-row` | rise and fall delays and slews of the extracted agstix_clkbuf_8 at typ and slow, printed (not in CI) |
 | Budget | `make budget` | times every CI step on all cores and on two, and writes `reports/budget.md` (not in CI) |
 
@@ -132,7 +132,7 @@ Signal wiring is on Metal1 only and stays at least half of M1.b from the cell's 
 
 ## Second extraction
 
-signoff extracts each cell with Magic, and that netlist is the one we characterise. `make extraction` extracts every built cell a second time with klayout-pex, using its 2.5D engine in CC mode and the IHP SG13G2 support that klayout-pex ships, and `python -m agstix.extraction` compares the two. klayout-pex's own LVS must match each cell to its CDL, given with one M line per finger, and its cross-reference names the buffers' inner net. `reports/extraction.md` gives the wiring capacitance of A, the output and the inner net, and of the whole cell, from each extraction. The rewritten klayout-pex netlist, with the schematic's ports and names, is in `build/pex/CELL/CELL.spice`.
+signoff extracts each cell with Magic, and that netlist is the one we characterise. `make extraction` extracts every built cell a second time with klayout-pex, using its 2.5D engine in CC mode and the IHP SG13G2 support that klayout-pex ships, and `python -m agstix.extraction` compares the two. klayout-pex's own LVS must match each cell to its CDL, given with one M line per finger, and its cross-reference names the buffers' inner net. The klayout-pex netlist is rewritten with the schematic's ports and names into `build/pex/CELL/CELL.spice`, and the characteriser measures it and Magic's netlist at the reference point, at typ and slow. `reports/extraction.md` gives the wiring capacitance of A, the output and the inner net, and of the whole cell, from each extraction, and the rise and fall delays and output slews of each netlist.
 
 ## Planted faults
 
