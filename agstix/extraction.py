@@ -23,9 +23,7 @@ from .errors import AgstixError
 from .files import write_text
 from .template import Template
 
-ROOT = Path(__file__).resolve().parent.parent
 MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
-SUPPLIES = ("VDD", "VSS")
 ENGINE = ("--2.5D", "--mode", "CC")
 TIMEOUT = 600
 
@@ -121,8 +119,7 @@ def _statements(path: Path) -> list:
         if words[0].startswith("+"):
             if not statements:
                 raise ExtractionError(f"{path} line {number}: a continuation line follows no statement")
-            statements[-1][1].extend([words[0][1:]] if words[0] != "+" else [])
-            statements[-1][1].extend(words[1:])
+            statements[-1][1].extend(line.strip()[1:].split())
             continue
         statements.append((number, words))
     return statements
@@ -210,19 +207,13 @@ def rename(extracted: Extracted, names: dict, ports: tuple) -> Extracted:
 def spice_text(extracted: Extracted, header: str) -> str:
     """One-line devices and Cw capacitors in farads, in the form of signoff's extraction, which read_magic reads.
 
-    Device names lose their $, which ngspice can take for the start of a comment. Every device gets
-    pre_layout=0, as in signoff's extraction, because the kit's models otherwise add an estimate of the
-    wiring that the extraction already holds.
+    Every device gets pre_layout=0, as in signoff's extraction, because the kit's models otherwise add an
+    estimate of the wiring that the extraction already holds.
     """
     lines = [f"* {header}", f".subckt {extracted.cell} {' '.join(extracted.ports)}"]
-    names = set()
     for device in extracted.devices:
-        name = device.name.replace("$", "")
-        if name in names:
-            raise ExtractionError(f"{extracted.path}: device {device.name} clashes with another once its $ is dropped")
-        names.add(name)
         parameters = [f"{key}={value}" for key, value in device.parameters if key.lower() != "pre_layout"]
-        lines.append(" ".join([name, *device.nets, device.model, *parameters, "pre_layout=0"]))
+        lines.append(" ".join([device.name, *device.nets, device.model, *parameters, "pre_layout=0"]))
     for index, capacitor in enumerate(extracted.capacitors):
         lines.append(f"Cw{index} {capacitor.first} {capacitor.second} {capacitor.farads:.6g}")
     lines.append(f".ends {extracted.cell}")
@@ -237,7 +228,7 @@ def schematic_text(circuit, source: str) -> str:
     klayout-pex's LVS deck makes devices only of M lines, and it compares finger by finger without
     combining parallel devices, so each finger of w/ng becomes an M line of its own.
     """
-    lines = [f"* {circuit.name} for klayout-pex's LVS, one M line per finger, from {source}",
+    lines = [f"* {circuit.name} for klayout-pex's LVS, one M line per finger, written by `python -m agstix.extraction` from {source}",
              f".subckt {circuit.name} {' '.join(circuit.ports)}"]
     for device in circuit.devices:
         width = device.w // device.fingers
@@ -366,8 +357,8 @@ def second_extraction(paths: Paths, circuit, version: str) -> tuple:
     raw = read_kpex(paths.netlist, circuit.name)
     names = lvs_names(paths.lvsdb, circuit)
     renamed = rename(raw, names, circuit.ports)
-    header = (f"{circuit.name}, extracted by klayout-pex {version} ({' '.join(ENGINE)}) and renamed by "
-              f"agstix.extraction from {paths.netlist}")
+    header = (f"{circuit.name}, extracted by klayout-pex {version} ({' '.join(ENGINE)}) and rewritten by "
+              f"`python -m agstix.extraction` from {paths.netlist}")
     write_text(paths.rewritten, spice_text(renamed, header))
     return raw, names, renamed
 
@@ -491,7 +482,7 @@ def render(results: list, run: dict) -> str:
         "",
         "For simulation the netlist is rewritten into `build/pex/CELL/CELL.spice`. The ports are put in the "
         "schematic's order, unlabelled nets take their schematic names from klayout-pex's LVS cross-reference, "
-        "the devices lose the `$` of their names, and every device gets `pre_layout=0` as in Magic's netlist, "
+        "each device is put on one line, and every device gets `pre_layout=0` as in Magic's netlist, "
         "because the kit's models otherwise add their own estimate of the wiring.",
         "",
         "| Cell | Ports in klayout-pex's order | Nets renamed |",

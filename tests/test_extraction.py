@@ -106,7 +106,8 @@ def test_the_rewritten_netlist_reads_back_as_signoff_form(tmp_path):
     path = tmp_path / f"{KPEX}.spice"
     path.write_text(extraction.spice_text(renamed, "test"))
     text = path.read_text()
-    assert "$" not in text
+    assert "\\$" not in text and " $2" not in text
+    assert "X$2 X inner VSS VSS sg13_lv_nmos" in text
     assert text.count("pre_layout=0") == 4
     again = extraction.read_magic(path, KPEX)
     assert again.ports == ("X", "A", "VDD", "VSS")
