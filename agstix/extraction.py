@@ -228,7 +228,8 @@ def schematic_text(circuit, source: str) -> str:
     klayout-pex's LVS deck makes devices only of M lines, and it compares finger by finger without
     combining parallel devices, so each finger of w/ng becomes an M line of its own.
     """
-    lines = [f"* {circuit.name} for klayout-pex's LVS, one M line per finger, written by `python -m agstix.extraction` from {source}",
+    lines = [f"* {circuit.name} for klayout-pex's LVS, one M line per finger, written by "
+             f"`python -m agstix.extraction` from {source}",
              f".subckt {circuit.name} {' '.join(circuit.ports)}"]
     for device in circuit.devices:
         width = device.w // device.fingers
