@@ -44,6 +44,11 @@ def _build(args):
         build.write(build.make(spec, args.rules), args.out, args.writer)
 
 
+def _verilog(args):
+    from . import verilog
+    verilog.write(args.lib, args.out)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="agstix", description="Standard cells for IHP SG13G2 from Hdl21 netlists.")
     parser.add_argument("--library", type=Path, default=DEFAULT_LIBRARY, help="cell table (default: cells/library.yaml)")
@@ -72,6 +77,12 @@ def main(argv=None):
     command.add_argument("--out", type=Path, default=BUILD, help="build folder (default: build)")
     command.add_argument("--writer", choices=("klayout", "gdstk"), default="klayout")
     command.set_defaults(run=_build)
+
+    command = commands.add_parser("verilog", help="write a behavioural Verilog model of every cell of a Liberty")
+    command.add_argument("--lib", type=Path, default=Path("build/lib/agstix_typ_1p20V_25C.lib"),
+                         help="the typical Liberty (default: build/lib/agstix_typ_1p20V_25C.lib)")
+    command.add_argument("--out", type=Path, default=BUILD, help="build folder; models go to its views/verilog (default: build)")
+    command.set_defaults(run=_verilog)
 
     args = parser.parse_args(argv)
     try:

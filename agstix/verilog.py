@@ -1,0 +1,231 @@
+"""Behavioural Verilog models of the characterised cells, one file per cell of the typical Liberty.
+
+A model's ports and logic come from the Liberty's pins and functions, written as gate primitives. Each
+timing arc becomes one specify path whose rise and fall delays are the arc's cell_rise and cell_fall at
+the reference point, the kit's second slew entry and the cell's drive times the kit's unit load.
+"""
+
+import re
+from dataclasses import dataclass
+from decimal import ROUND_HALF_UP, Decimal
+from pathlib import Path
+
+from . import files, liberty
+from .errors import AgstixError
+
+DEFAULT_LIBERTY = Path("build/lib/agstix_typ_1p20V_25C.lib")
+
+# the reference point, in seconds and farads
+REFERENCE_SLEW = 96.6e-12
+UNIT_LOAD = 23.4e-15
+SLEW = "input_net_transition"
+LOAD = "total_output_net_capacitance"
+GRID = (7, 7)
+
+IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+DRIVE = re.compile(r".*_([0-9]+)")
+PRIMITIVES = {"And": "and", "Or": "or", "Xor": "xor"}
+INVERTED = {"And": "nand", "Or": "nor", "Xor": "xnor"}
+OPERATORS = {"And": " & ", "Or": " | ", "Xor": " ^ "}
+
+
+class VerilogError(AgstixError):
+    pass
+
+
+@dataclass(frozen=True)
+class SpecifyPath:
+    related: str
+    output: str
+    condition: str | None
+    rise: int
+    fall: int
+
+
+def drive(cell: liberty.Cell) -> int:
+    match = DRIVE.fullmatch(cell.name)
+    if not match or int(match.group(1)) < 1:
+        raise VerilogError(f"{cell.where}: the name ends in no drive, as agstix_FUNCTION_DRIVE does")
+    return int(match.group(1))
+
+
+def picoseconds(value: float, time_unit: float) -> int:
+    """A Liberty time in whole picoseconds, an exact half rounded up."""
+    exact = Decimal(repr(value)) * Decimal(repr(time_unit)) / Decimal("1e-12")
+    return int(exact.quantize(Decimal(1), rounding=ROUND_HALF_UP))
+
+
+# functions
+
+def expression(text: str, inputs: tuple, where: str, what: str = "function"):
+    """A Liberty function or when as a sympy expression of the cell's inputs."""
+    import sympy
+    from lark.exceptions import LarkError
+    from liberty.boolean_functions import parse_boolean_function
+
+    try:
+        parsed = parse_boolean_function(text)
+    except LarkError as error:
+        first = str(error).strip().splitlines()[0]
+        raise VerilogError(f"{where}: {what} \"{text}\" cannot be turned into Verilog ({first})") from None
+    if parsed in (sympy.true, sympy.false):
+        raise VerilogError(f"{where}: {what} \"{text}\" is constant")
+    unknown = sorted(symbol.name for symbol in parsed.free_symbols if symbol.name not in inputs)
+    if unknown:
+        raise VerilogError(f"{where}: {what} \"{text}\" names {', '.join(unknown)}, which are not inputs of the cell")
+    return parsed
+
+
+def _kind(node) -> str:
+    return type(node).__name__
+
+
+def gates(output: str, function) -> list:
+    """Gate primitives that drive output with function, and the wires between them."""
+    lines, wires = [], []
+
+    def operand(node) -> str:
+        if _kind(node) == "Symbol":
+            return node.name
+        wire = f"node_{len(wires) + 1}"
+        wires.append(wire)
+        drive_net(wire, node)
+        return wire
+
+    def drive_net(net: str, node):
+        kind = _kind(node)
+        if kind == "Symbol":
+            lines.append(f"buf ({net}, {node.name});")
+        elif kind == "Not" and _kind(node.args[0]) in INVERTED:
+            inner = node.args[0]
+            lines.append(f"{INVERTED[_kind(inner)]} ({net}, {', '.join(operand(arg) for arg in inner.args)});")
+        elif kind == "Not":
+            lines.append(f"not ({net}, {operand(node.args[0])});")
+        elif kind in PRIMITIVES:
+            lines.append(f"{PRIMITIVES[kind]} ({net}, {', '.join(operand(arg) for arg in node.args)});")
+        else:
+            raise VerilogError(f"no gate primitive for {kind} in {node}")
+
+    drive_net(output, function)
+    return [f"wire {', '.join(wires)};"] + lines if wires else lines
+
+
+def condition(function) -> str:
+    """A specify path condition in Verilog's operators."""
+    kind = _kind(function)
+    if kind == "Symbol":
+        return function.name
+    if kind == "Not":
+        inner = function.args[0]
+        return f"!{condition(inner)}" if _kind(inner) == "Symbol" else f"!({condition(inner)})"
+    if kind in OPERATORS:
+        return OPERATORS[kind].join(condition(arg) if _kind(arg) in ("Symbol", "Not") else f"({condition(arg)})"
+                                    for arg in function.args)
+    raise VerilogError(f"no Verilog operator for {kind} in {function}")
+
+
+# delays
+
+def specify_paths(library: liberty.Library, cell: liberty.Cell) -> list:
+    """One specify path per timing arc, at the reference point of the cell's drive."""
+    inputs = tuple(pin.name for pin in cell.inputs)
+    entries = {SLEW: REFERENCE_SLEW / library.time_unit, LOAD: drive(cell) * UNIT_LOAD / library.capacitance_unit}
+    found = []
+    for arc in cell.arcs:
+        if arc.kind != "combinational":
+            raise VerilogError(f"{arc.where}: timing_type {arc.kind} is not modelled, only combinational arcs")
+        if arc.related not in inputs:
+            raise VerilogError(f"{arc.where}: {arc.related} is not an input of the cell")
+        delays = []
+        for name in ("cell_rise", "cell_fall"):
+            table = arc.table(name)
+            if table.shape != GRID:
+                shape = " x ".join(str(size) for size in table.shape) or "a scalar"
+                raise VerilogError(f"{table.where}: indices are {shape}, not {GRID[0]} x {GRID[1]}")
+            delay = picoseconds(table.value(**entries), library.time_unit)
+            if delay < 0:
+                raise VerilogError(f"{table.where}: the delay at the reference point is negative ({delay} ps)")
+            delays.append(delay)
+        when = condition(expression(arc.when, inputs, arc.where, "when")) if arc.when else None
+        found.append(SpecifyPath(arc.related, arc.output, when, *delays))
+
+    # an unconditional arc beside conditional ones of the same pins is Verilog's ifnone
+    for path in found:
+        twins = [other for other in found if (other.related, other.output) == (path.related, path.output)]
+        unconditional = [other for other in twins if other.condition is None]
+        if len(unconditional) > 1:
+            raise VerilogError(f"{cell.where}: {len(unconditional)} arcs from {path.related} to {path.output} "
+                               f"have no when, so they cannot all be specify paths")
+    return found
+
+
+def _specify(path: SpecifyPath, conditional: bool) -> str:
+    delays = f"= ({path.rise / 1000:.3f}, {path.fall / 1000:.3f});"
+    if path.condition is not None:
+        prefix = f"if ({path.condition}) "
+    else:
+        prefix = "ifnone " if conditional else ""
+    return f"{prefix}({path.related} => {path.output}) {delays}"
+
+
+# models
+
+def model(library: liberty.Library, cell: liberty.Cell, source: str) -> str:
+    """The Verilog text of one cell."""
+    for name in (cell.name, *(pin.name for pin in cell.pins)):
+        if not IDENTIFIER.fullmatch(name):
+            raise VerilogError(f"{cell.where}: {name} is not a plain Verilog identifier")
+    for pin in cell.pins:
+        if pin.direction not in ("input", "output"):
+            raise VerilogError(f"{cell.where}: pin {pin.name} is {pin.direction or 'without a direction'}; "
+                               f"only inputs and outputs are modelled")
+    if not cell.outputs:
+        raise VerilogError(f"{cell.where}: no output pin")
+    if not cell.arcs:
+        raise VerilogError(f"{cell.where}: no timing arc")
+
+    inputs = tuple(pin.name for pin in cell.inputs)
+    outputs = tuple(pin.name for pin in cell.outputs)
+    logic = []
+    for pin in cell.outputs:
+        if pin.function is None:
+            raise VerilogError(f"{cell.where}: output {pin.name} has no function")
+        logic.append(f"// {pin.name} = {pin.function}")
+        logic.extend(gates(pin.name, expression(pin.function, inputs, f"{cell.where}: pin {pin.name}")))
+    timing = specify_paths(library, cell)
+    conditional = {(path.related, path.output) for path in timing if path.condition is not None}
+
+    slew = f"{REFERENCE_SLEW * 1e12:g} ps"
+    load = f"{drive(cell)} x {UNIT_LOAD * 1e15:g} fF"
+    lines = [
+        f"// {cell.name}: generated by `agstix verilog` from {source}",
+        "`timescale 1ns/1ps",
+        "`celldefine",
+        f"module {cell.name} ({', '.join(outputs + inputs)});",
+        f"    output {', '.join(outputs)};",
+    ]
+    if inputs:
+        lines.append(f"    input {', '.join(inputs)};")
+    lines += ["", *(f"    {line}" for line in logic), "",
+              f"    // cell_rise and cell_fall at {slew} and {load}",
+              "    specify",
+              *(f"        {_specify(path, (path.related, path.output) in conditional)}" for path in timing),
+              "    endspecify",
+              "endmodule",
+              "`endcelldefine",
+              ""]
+    return "\n".join(lines)
+
+
+def output_path(out: Path, name: str) -> Path:
+    return Path(out) / "views" / "verilog" / f"{name}.v"
+
+
+def write(liberty_path=DEFAULT_LIBERTY, out=Path("build")) -> list:
+    """Every cell's model under out/views/verilog, all written or none."""
+    library = liberty.load(liberty_path)
+    if not library.cells:
+        raise VerilogError(f"{liberty_path}: no cells")
+    texts = {output_path(out, cell.name): model(library, cell, str(liberty_path)) for cell in library.cells.values()}
+    return files.write_together({path: (lambda temporary, text=text: temporary.write_text(text, encoding="utf-8"))
+                                 for path, text in texts.items()})
