@@ -12,13 +12,14 @@ VENV := .venv
 # the checkout's own package comes first, so a planted fault in a copy of the project runs as patched
 PYTHON := PYTHONPATH=$(CURDIR) $(VENV)/bin/python
 AGSTIX := $(PYTHON) -m agstix.cli
+TYPICAL_LIB := build/lib/agstix_typ_1p20V_25C.lib
 CELLS := $(shell sed -n 's/^  \(agstix_[a-z0-9_]*\):.*/\1/p' cells/library.yaml)
 
 export PDK_ROOT FLOW_HOME
 
-.PHONY: all setup build rules cells extract views test check-stick unit signoff sweep budget parasitics review clock-row clean
+.PHONY: all setup build rules cells extract verilog views test check-stick unit signoff sweep budget parasitics review clock-row clean
 
-all: build sweep views
+all: build sweep verilog views
 
 # environments
 setup: $(VENV)/.installed
@@ -43,13 +44,21 @@ cells: setup
 extract: cells
 	signoff extract signoff/agstix.toml $(CELLS)
 
+# behavioural models with specify delays from the typical Liberty, which the char target writes
+verilog: setup $(TYPICAL_LIB)
+	$(AGSTIX) verilog --lib $(TYPICAL_LIB) --out build
+
 # committed copies of the built views and reports; run by hand before a commit, never by build or test
 views:
 	@test -n "$$(ls build/views/cdl/*.cdl 2>/dev/null)" || { echo "views: nothing built; run make build first" >&2; exit 1; }
 	@test -f build/reports/sweep.md || { echo "views: no sweep report; run make sweep first" >&2; exit 1; }
-	mkdir -p views/cdl views/lef
+	@test -n "$$(ls build/lib/*.lib 2>/dev/null)" || { echo "views: no Liberty in build/lib; run make char first" >&2; exit 1; }
+	@test -n "$$(ls build/views/verilog/*.v 2>/dev/null)" || { echo "views: no Verilog models; run make verilog first" >&2; exit 1; }
+	mkdir -p views/cdl views/lef views/verilog lib
 	cp build/views/cdl/*.cdl views/cdl/
 	cp build/views/lef/*.lef views/lef/
+	cp build/views/verilog/*.v views/verilog/
+	cp build/lib/*.lib lib/
 	cp build/reports/sweep.md reports/
 
 # tests and sign-off

@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 DEFAULT_RULES = ROOT / "rules" / "sg13g2.yaml"
 DEFAULT_LIBRARY = ROOT / "cells" / "library.yaml"
 BUILD = Path("build")
+TYPICAL_LIBERTY = BUILD / "lib" / "agstix_typ_1p20V_25C.lib"
 
 
 def _rules(args):
@@ -79,7 +80,7 @@ def main(argv=None):
     command.set_defaults(run=_build)
 
     command = commands.add_parser("verilog", help="write a behavioural Verilog model of every cell of a Liberty")
-    command.add_argument("--lib", type=Path, default=Path("build/lib/agstix_typ_1p20V_25C.lib"),
+    command.add_argument("--lib", type=Path, default=TYPICAL_LIBERTY,
                          help="the typical Liberty (default: build/lib/agstix_typ_1p20V_25C.lib)")
     command.add_argument("--out", type=Path, default=BUILD, help="build folder; models go to its views/verilog (default: build)")
     command.set_defaults(run=_verilog)

@@ -6,14 +6,14 @@ the reference point, the kit's second slew entry and the cell's drive times the 
 """
 
 import re
+from collections import Counter
 from dataclasses import dataclass
 from decimal import ROUND_HALF_UP, Decimal
+from itertools import count
 from pathlib import Path
 
 from . import files, liberty
 from .errors import AgstixError
-
-DEFAULT_LIBERTY = Path("build/lib/agstix_typ_1p20V_25C.lib")
 
 # the reference point, in seconds and farads
 REFERENCE_SLEW = 96.6e-12
@@ -45,7 +45,7 @@ class SpecifyPath:
 def drive(cell: liberty.Cell) -> int:
     match = DRIVE.fullmatch(cell.name)
     if not match or int(match.group(1)) < 1:
-        raise VerilogError(f"{cell.where}: the name ends in no drive, as agstix_FUNCTION_DRIVE does")
+        raise VerilogError(f"{cell.where}: the name does not end in a drive of 1 or more, as agstix_FUNCTION_DRIVE does")
     return int(match.group(1))
 
 
@@ -80,14 +80,18 @@ def _kind(node) -> str:
     return type(node).__name__
 
 
-def gates(output: str, function) -> list:
-    """Gate primitives that drive output with function, and the wires between them."""
+def gates(functions: dict, taken=()) -> list:
+    """Gate primitives that drive each output with its function, after the wires between them.
+
+    Wires are named node_1, node_2 and on, skipping any name in taken, such as the cell's pins.
+    """
     lines, wires = [], []
+    names = (name for name in (f"node_{number}" for number in count(1)) if name not in taken)
 
     def operand(node) -> str:
         if _kind(node) == "Symbol":
             return node.name
-        wire = f"node_{len(wires) + 1}"
+        wire = next(names)
         wires.append(wire)
         drive_net(wire, node)
         return wire
@@ -106,7 +110,8 @@ def gates(output: str, function) -> list:
         else:
             raise VerilogError(f"no gate primitive for {kind} in {node}")
 
-    drive_net(output, function)
+    for output, function in functions.items():
+        drive_net(output, function)
     return [f"wire {', '.join(wires)};"] + lines if wires else lines
 
 
@@ -149,17 +154,16 @@ def specify_paths(library: liberty.Library, cell: liberty.Cell) -> list:
         when = condition(expression(arc.when, inputs, arc.where, "when")) if arc.when else None
         found.append(SpecifyPath(arc.related, arc.output, when, *delays))
 
-    # an unconditional arc beside conditional ones of the same pins is Verilog's ifnone
-    for path in found:
-        twins = [other for other in found if (other.related, other.output) == (path.related, path.output)]
-        unconditional = [other for other in twins if other.condition is None]
-        if len(unconditional) > 1:
-            raise VerilogError(f"{cell.where}: {len(unconditional)} arcs from {path.related} to {path.output} "
-                               f"have no when, so they cannot all be specify paths")
+    unconditional = Counter((path.related, path.output) for path in found if path.condition is None)
+    for (related, output), count in unconditional.items():
+        if count > 1:
+            raise VerilogError(f"{cell.where}: {count} arcs from {related} to {output} have no when, "
+                               f"so they cannot all be specify paths")
     return found
 
 
 def _specify(path: SpecifyPath, conditional: bool) -> str:
+    """One specify line; an unconditional arc beside conditional ones of the same pins is Verilog's ifnone."""
     delays = f"= ({path.rise / 1000:.3f}, {path.fall / 1000:.3f});"
     if path.condition is not None:
         prefix = f"if ({path.condition}) "
@@ -186,12 +190,15 @@ def model(library: liberty.Library, cell: liberty.Cell, source: str) -> str:
 
     inputs = tuple(pin.name for pin in cell.inputs)
     outputs = tuple(pin.name for pin in cell.outputs)
-    logic = []
+    functions, labels = {}, []
     for pin in cell.outputs:
         if pin.function is None:
             raise VerilogError(f"{cell.where}: output {pin.name} has no function")
-        logic.append(f"// {pin.name} = {pin.function}")
-        logic.extend(gates(pin.name, expression(pin.function, inputs, f"{cell.where}: pin {pin.name}")))
+        if not cell.arcs_to(pin.name):
+            raise VerilogError(f"{cell.where}: no timing arc to output {pin.name}")
+        functions[pin.name] = expression(pin.function, inputs, f"{cell.where}: pin {pin.name}")
+        labels.append(f"// {pin.name} = {pin.function}")
+    logic = labels + gates(functions, {pin.name for pin in cell.pins})
     timing = specify_paths(library, cell)
     conditional = {(path.related, path.output) for path in timing if path.condition is not None}
 
@@ -221,7 +228,7 @@ def output_path(out: Path, name: str) -> Path:
     return Path(out) / "views" / "verilog" / f"{name}.v"
 
 
-def write(liberty_path=DEFAULT_LIBERTY, out=Path("build")) -> list:
+def write(liberty_path, out) -> list:
     """Every cell's model under out/views/verilog, all written or none."""
     library = liberty.load(liberty_path)
     if not library.cells:

@@ -1,6 +1,6 @@
 /* A test input for tests/test_verilog.py, not a characterised library: two cells in the shape of the
    kit's Liberty, with made-up tables. Each reference entry (the second slew and the second load)
-   lies a hundredth of a picosecond to one side of a half picosecond. */
+   lies a ten-thousandth of a picosecond to one side of a half picosecond. */
 library (agstix_typ_1p20V_25C) {
   delay_model : table_lookup;
   time_unit : "1ns";
