@@ -18,7 +18,7 @@ The sizes are the kit's own ratio times the drive, and a buffer's first stage is
 On a fresh machine of this kind (Debian with the kit under `$PDK_ROOT` and the EDA tools on `PATH`), two commands do all the set-up and the work:
 
 ```
-make all     # creates .venv, builds every cell and the sweep, copies the views into views/ as make views does
+make all     # creates .venv, builds every cell, the sweep and the Verilog models, copies the views into views/ as make views does
 make test    # builds from the committed tables, runs the stick check, the unit tests, signoff run and the sweep
 ```
 
@@ -30,7 +30,8 @@ make test    # builds from the committed tables, runs the stick check, the unit 
 |---|---|
 | `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality and the later model checks |
 | KLayout, Magic, Netgen, ngspice | called by `signoff`; ngspice also runs the netlist tests |
-| Python 3.11 with hdl21 7.0, ihp-hdl21 7.0, klayout, gdstk, numpy, PyYAML, pytest | every agstix command, in `.venv` |
+| Python 3.11 with hdl21 7.0, ihp-hdl21 7.0, klayout, gdstk, numpy, PyYAML, liberty-parser 0.0.29, pytest | every agstix command, in `.venv` |
+| Icarus Verilog (`iverilog`, `vvp`) | the tests of the Verilog models, which compile and simulate them with specify delays |
 | the flow's ihp-sg13g2 platform folder (`$FLOW_HOME/platforms/ihp-sg13g2`) | `agstix rules`, which reads the router's track file `make_tracks.tcl` from it |
 
 Only a run of `signoff run signoff/agstix.toml` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything failing is on the pending list, which is where the library stands today. agstix has no check command of its own. The check that a user would run on a freshly built library is
@@ -54,7 +55,8 @@ Every step writes under `build/`. `make build` runs the steps below for every ce
 | Build | `agstix build inv_1 inv_6 buf_6 clkbuf_8` | `build/gds/CELL.gds`, `build/views/cdl/CELL.cdl`, `build/views/lef/CELL.lef` |
 | Extract | `signoff extract signoff/agstix.toml CELL` | `build/extracted/CELL.spice` |
 | Sweep | `make sweep` | inv and buf at drives 1 to 16 in `build/sweep/`, their drawn checks, `build/reports/sweep.md` |
-| Views | `make views` | copies the built CDL, LEF and sweep report into `views/` and `reports/` |
+| Verilog | `make verilog` | `build/views/verilog/CELL.v` for every cell of `build/lib/agstix_typ_1p20V_25C.lib` |
+| Views | `make views` | copies the built CDL, LEF, Verilog, Liberty and sweep report into `views/`, `lib/` and `reports/` |
 | Parasitics | `make parasitics` | extracts the cells and their kit partners and writes `reports/parasitics.md` (not in CI) |
 | Clock row | `make clock-row` | rise and fall delays and slews of the extracted agstix_clkbuf_8 at typ and slow, printed (not in CI) |
 | Budget | `make budget` | times every CI step on all cores and on two, and writes `reports/budget.md` (not in CI) |
@@ -128,6 +130,21 @@ In a buffer, the first stage's columns come first. Its output, the inner node, h
 
 Signal wiring is on Metal1 only and stays at least half of M1.b from the cell's sides. The input pin is a bar over the gate contacts in the gap between the device rows, centred at y = 1.68 um. The output joins its drains with one bar in each device row (y = 0.94 um to 1.15 um and 2.63 um to 2.84 um) and a strap to the right of the input bar. All output metal keeps twice M1.b from the input bar, because the stage's gain doubles that coupling as seen from the input. `reports/parasitics.md` gives the A to Y coupling of each cell beside its kit partner. Each signal pin has a bar of at least 0.71 um, which holds a Via1 on one of the router's Metal2 tracks (0.42 um apart) wherever the cell is placed. The input bar lies on a tech-LEF track, but the router's Metal1 tracks are 0.48 um apart, so it is on one of them in only one placement in eight. Access is by Via1 from Metal2, which always lands.
 
+## Verilog models
+
+`agstix verilog` writes a behavioural model of every cell in the typical Liberty, `build/lib/agstix_typ_1p20V_25C.lib`, to `build/views/verilog/CELL.v`. `make verilog` runs it once characterisation has written that Liberty, and `--lib` and `--out` name another Liberty and build folder.
+
+| Part of the model | Taken from |
+|---|---|
+| header line | the command and the Liberty it read |
+| module and ports | the cell's name, then its output pins and its input pins in Liberty order, without VDD and VSS |
+| logic | each output's `function`, written as gate primitives (`not`, `nand`, `and`, `xor` and so on) |
+| `specify` paths | one per timing arc, with the arc's `cell_rise` and `cell_fall` at the reference point |
+
+The reference point is the second entry of each index, an input slew of 96.6 ps and a load of the drive times 23.4 fF, where the drive is the number at the end of the cell's name. The entries are looked up by value, so a table that lacks either one is refused rather than read at another entry. Delays are rounded to whole picoseconds, with an exact half rounded up, and written in nanoseconds under `` `timescale 1ns/1ps ``. An arc with a `when` becomes an `if` path, and an arc of the same pins without one then becomes `ifnone`, as in the kit's models.
+
+The functions may use the Liberty operators `!`, `'`, `*`, `&`, `+`, `|`, `^` and parentheses, which is what the inverters, buffers, NAND, NOR and AOI gates need. A missing or unparsable Liberty is refused, and so is a cell without an output pin or a timing arc, a delay table that is not 7 x 7, a table without the reference entries, a function that cannot be turned into gates, and an arc that is not combinational. Each message names the file and the cell, and because the models are written together, a refused cell leaves none of them written. The Liberty is read through liberty-parser in `agstix/liberty.py`, which gives a cell's pins, functions, arcs and table values to any step that needs them.
+
 ## Planted faults
 
 Five planted faults show that the checks catch what they must. Each is a patch under `tests/faults/` with a `[[fault]]` entry in `signoff/agstix.toml`, and signoff's faults check applies it to a copy of the project, never to the project itself.
@@ -149,7 +166,8 @@ signoff runs only lvs on the finger-width fault's copy, so `doc/design_review.rs
 | `agstix/` | the package: command line, rule table, template, netlist, stick, compactor, drawing, LEF, `synth`, and the sweep, parasitics and budget reports |
 | `cells/` | `library.yaml`, the cell table, and the Hdl21 generators |
 | `rules/` | `sg13g2.yaml`, generated by `agstix rules` |
-| `views/` | committed copies of the CDL and LEF views |
+| `views/` | committed copies of the CDL, LEF and Verilog views |
+| `lib/` | committed copies of the Liberty files |
 | `signoff/` | `agstix.toml`, `sweep.toml`, the locked `agstix.limits.toml`, and `pending` |
 | `reports/` | `budget.md`, `sweep.md`, `parasitics.md` |
 | `doc/` | `design_review.rst` |
