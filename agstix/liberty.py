@@ -22,6 +22,14 @@ def _text(value) -> str:
     return str(getattr(value, "value", value)).strip()
 
 
+def _one(group, key: str, where, default=None):
+    """An attribute that a group may hold once; liberty-parser asserts on a second one."""
+    values = group.get_attributes(key)
+    if len(values) > 1:
+        raise LibertyError(f"{where}: {key} is given {len(values)} times")
+    return values[0] if values else default
+
+
 def _numbers(value, where: str, what: str) -> tuple:
     text = _text(value)
     try:
@@ -128,7 +136,7 @@ class Library:
 # units
 
 def _time_unit(group, path: Path) -> float:
-    text = _text(group.get("time_unit", ""))
+    text = _text(_one(group, "time_unit", path, ""))
     match = re.fullmatch(r"(1|10|100)\s*([a-z]+)", text.lower())
     if not match or match.group(2) not in TIME_UNITS:
         raise LibertyError(f"{path}: time_unit is \"{text}\", not a power of ten of a second such as 1ns")
@@ -136,7 +144,7 @@ def _time_unit(group, path: Path) -> float:
 
 
 def _capacitance_unit(group, path: Path) -> float:
-    value = group.get("capacitive_load_unit")
+    value = _one(group, "capacitive_load_unit", path)
     parts = [_text(part).lower() for part in value] if isinstance(value, list) else []
     if len(parts) != 2 or parts[1] not in CAPACITANCE_UNITS:
         raise LibertyError(f"{path}: capacitive_load_unit is {value}, not a number and a unit such as (1,pf)")
@@ -149,11 +157,11 @@ def _capacitance_unit(group, path: Path) -> float:
 
 # tables
 
-def _templates(library) -> dict:
+def _templates(library, path: Path) -> dict:
     templates = {}
     for group in library.get_groups("lu_table_template"):
-        variables = tuple(_text(group.get(f"variable_{number}")) for number in (1, 2, 3)
-                          if group.get(f"variable_{number}") is not None)
+        values = (_one(group, f"variable_{number}", f"{path}: template {_text(group.args[0])}") for number in (1, 2, 3))
+        variables = tuple(_text(value) for value in values if value is not None)
         templates[_text(group.args[0])] = (group, variables)
     return templates
 
@@ -172,14 +180,14 @@ def _table(group, templates: dict, where: str) -> Table:
     indices = []
     for number, variable in enumerate(variables, start=1):
         key = f"index_{number}"
-        value = group.get(key)
+        value = _one(group, key, where)
         if value is None and template is not None:
-            value = template.get(key)
+            value = _one(template, key, where)
         if not isinstance(value, list) or len(value) != 1:
             raise LibertyError(f"{where}: no {key} for {variable}")
         indices.append(_numbers(value[0], where, key))
 
-    rows = group.get("values")
+    rows = _one(group, "values", where)
     if not isinstance(rows, list) or not rows:
         raise LibertyError(f"{where}: no values")
     values = tuple(_numbers(row, where, "a row of values") for row in rows)
@@ -203,21 +211,21 @@ def _cell(group, templates: dict, path: Path) -> Cell:
     pins, arcs = [], []
     for pin_group in group.get_groups("pin"):
         names = [_text(argument) for argument in pin_group.args]
-        direction = _text(pin_group.get("direction", "")).lower()
-        function = pin_group.get("function")
+        direction = _text(_one(pin_group, "direction", where, "")).lower()
+        function = _one(pin_group, "function", where)
         for pin_name in names:
             pins.append(Pin(pin_name, direction, _text(function) if function is not None else None))
             for timing in pin_group.get_groups("timing"):
-                related = _text(timing.get("related_pin", "")).split()
+                related = _text(_one(timing, "related_pin", where, "")).split()
                 if not related:
                     raise LibertyError(f"{where}: a timing group of pin {pin_name} has no related_pin")
-                kind = _text(timing.get("timing_type", "combinational"))
-                sense = timing.get("timing_sense")
-                when = timing.get("when")
+                kind = _text(_one(timing, "timing_type", where, "combinational"))
+                sense = _one(timing, "timing_sense", where)
+                when = _one(timing, "when", where)
                 for related_pin in related:
                     arc_where = f"{where}: arc {related_pin} to {pin_name}"
                     tables = {table.group_name: _table(table, templates, f"{arc_where}: {table.group_name}")
-                              for table in timing.groups if table.get("values") is not None}
+                              for table in timing.groups if table.get_attributes("values")}
                     arcs.append(Arc(pin_name, related_pin, kind, _text(sense) if sense is not None else None,
                                     _text(when) if when is not None else None, tables, arc_where))
     return Cell(name, where, tuple(pins), tuple(arcs))
@@ -242,7 +250,7 @@ def load(path) -> Library:
     if library.group_name != "library":
         raise LibertyError(f"{path}: the top group is {library.group_name}, not library")
 
-    templates = _templates(library)
+    templates = _templates(library, path)
     cells = {}
     for group in library.get_groups("cell"):
         cell = _cell(group, templates, path)

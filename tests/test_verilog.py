@@ -68,6 +68,16 @@ def test_each_cell_gets_a_model_with_its_ports_logic_and_header(tmp_path):
     assert "`timescale 1ns/1ps" in nand
 
 
+def test_supply_pins_stay_out_of_the_ports(tmp_path):
+    text = TYPICAL.read_text()
+    supplies = ('    pg_pin (VDD) {\n      pg_type : primary_power;\n      voltage_name : "VDD";\n    }\n'
+                '    pg_pin (VSS) {\n      pg_type : primary_ground;\n      voltage_name : "VSS";\n    }\n    pin (Y) {')
+    text = change(text, cell_span(text, "agstix_inv_2"), "    pin (Y) {", supplies)
+    assert write_models(variant(tmp_path, text), tmp_path / "out") == 0
+    model = (tmp_path / "out/views/verilog/agstix_inv_2.v").read_text()
+    assert "module agstix_inv_2 (Y, A);" in model and "VDD" not in model and "VSS" not in model
+
+
 def test_delays_are_cell_rise_and_cell_fall_at_the_reference_entries(tmp_path):
     # 151.4999 and 135.5001 ps for the inverter, and the NAND's arcs each have their own
     assert write_models(TYPICAL, tmp_path) == 0
@@ -211,6 +221,7 @@ def test_a_function_that_cannot_be_turned_into_verilog_is_refused(tmp_path, caps
      "cell agstix_nand2_1: arc B to Y: timing_type rising_edge is not modelled"),
     ("    pin (B) {\n      direction : input;", "    pin (B) {\n      direction : inout;",
      "cell agstix_nand2_1: pin B is inout"),
+    ('function : "!(A&B)";', 'function : "!(A&B)";\n      function : "A&B";', "cell agstix_nand2_1: function is given 2 times"),
 ])
 def test_cells_outside_the_writer_are_refused(tmp_path, capsys, old, new, message):
     text = TYPICAL.read_text()
