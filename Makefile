@@ -15,11 +15,12 @@ VENV_PEX ?= .venv-pex
 # the checkout's own package comes first, so a planted fault in a copy of the project runs as patched
 PYTHON := PYTHONPATH=$(CURDIR) $(VENV)/bin/python
 AGSTIX := $(PYTHON) -m agstix.cli
+TYPICAL_LIB := build/lib/agstix_typ_1p20V_25C.lib
 CELLS := $(shell sed -n 's/^  \(agstix_[a-z0-9_]*\):.*/\1/p' cells/library.yaml)
 
 export PDK_ROOT FLOW_HOME
 
-.PHONY: all setup setup-pex build rules cells extract char views test check-stick unit signoff sweep budget parasitics review clock-row extraction clean
+.PHONY: all setup setup-pex build rules cells extract char verilog views test check-stick unit signoff sweep budget parasitics review clock-row extraction clean
 
 all: build sweep views
 
@@ -45,7 +46,7 @@ $(VENV_PEX)/.installed: requirements-pex.txt
 	touch $@
 
 # the library, from the committed cell table and rule table
-build: rules cells extract char
+build: rules cells extract char verilog
 
 rules: setup
 	$(AGSTIX) rules --kit $(KIT) --platform $(PLATFORM) -o build/rules/sg13g2.yaml
@@ -60,13 +61,21 @@ extract: cells
 char: extract
 	$(AGSTIX) char --corners typ,slow $(CELLS)
 
+# behavioural models with specify delays from the typical Liberty
+verilog: char
+	$(AGSTIX) verilog --lib $(TYPICAL_LIB) --out build
+
 # committed copies of the built views and reports; run by hand before a commit, never by build or test
 views:
 	@test -n "$$(ls build/views/cdl/*.cdl 2>/dev/null)" || { echo "views: nothing built; run make build first" >&2; exit 1; }
 	@test -f build/reports/sweep.md || { echo "views: no sweep report; run make sweep first" >&2; exit 1; }
-	mkdir -p views/cdl views/lef
+	@test -n "$$(ls build/lib/*.lib 2>/dev/null)" || { echo "views: no Liberty in build/lib; run make char first" >&2; exit 1; }
+	@test -n "$$(ls build/views/verilog/*.v 2>/dev/null)" || { echo "views: no Verilog models; run make verilog first" >&2; exit 1; }
+	mkdir -p views/cdl views/lef views/verilog lib
 	cp build/views/cdl/*.cdl views/cdl/
 	cp build/views/lef/*.lef views/lef/
+	cp build/views/verilog/*.v views/verilog/
+	cp build/lib/*.lib lib/
 	cp build/reports/sweep.md reports/
 
 # tests and sign-off

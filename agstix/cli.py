@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 DEFAULT_RULES = ROOT / "rules" / "sg13g2.yaml"
 DEFAULT_LIBRARY = ROOT / "cells" / "library.yaml"
 BUILD = Path("build")
+TYPICAL_LIBERTY = BUILD / "lib" / "agstix_typ_1p20V_25C.lib"
 
 
 def _rules(args):
@@ -49,6 +50,11 @@ def _char(args):
     char.run(args)
 
 
+def _verilog(args):
+    from . import verilog
+    verilog.write(args.lib, args.out)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="agstix", description="Standard cells for IHP SG13G2 from Hdl21 netlists.")
     parser.add_argument("--library", type=Path, default=DEFAULT_LIBRARY, help="cell table (default: cells/library.yaml)")
@@ -82,6 +88,12 @@ def main(argv=None):
     from . import char
     char.add_arguments(command)
     command.set_defaults(run=_char)
+
+    command = commands.add_parser("verilog", help="write a behavioural Verilog model of every cell of a Liberty")
+    command.add_argument("--lib", type=Path, default=TYPICAL_LIBERTY,
+                         help="the typical Liberty (default: build/lib/agstix_typ_1p20V_25C.lib)")
+    command.add_argument("--out", type=Path, default=BUILD, help="build folder; models go to its views/verilog (default: build)")
+    command.set_defaults(run=_verilog)
 
     args = parser.parse_args(argv)
     try:
