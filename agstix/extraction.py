@@ -17,7 +17,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import char, netlist, rules
+from . import char, handcheck, liberty, netlist, rules
 from .budget import commit
 from .errors import AgstixError
 from .files import write_text
@@ -25,7 +25,6 @@ from .template import Template
 
 MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 ENGINE = ("--2.5D", "--mode", "CC")
-TIMEOUT = 600
 
 
 class ExtractionError(AgstixError):
@@ -325,7 +324,7 @@ def kpex_version(kpex: str) -> str:
     executable = shutil.which(kpex)
     if executable is None:
         raise ExtractionError(f"klayout-pex ({kpex}) is not there; run make setup-pex")
-    run = subprocess.run([executable, "--version"], capture_output=True, text=True, timeout=60)
+    run = subprocess.run([executable, "--version"], capture_output=True, text=True)
     match = re.fullmatch(r"kpex (\S+)", run.stdout.strip())
     if run.returncode or not match:
         raise ExtractionError(f"{kpex} --version printed {run.stdout.strip() or run.stderr.strip()!r}")
@@ -344,10 +343,7 @@ def run_kpex(kpex: str, gds: Path, circuit, cdl: Path, paths: Paths):
     write_text(paths.schematic, schematic_text(circuit, str(cdl)))
     command = [executable, "extract", "--pdk", "ihp-sg13g2", "--gds", str(gds), "--schematic", str(paths.schematic),
                "--cell", circuit.name, *ENGINE, "--threads", "1", "--out-dir", str(paths.runs)]
-    try:
-        run = subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise ExtractionError(f"klayout-pex on {circuit.name} did not finish within {TIMEOUT} s") from None
+    run = subprocess.run(command, capture_output=True, text=True)
     (paths.folder / "kpex.out").write_text(run.stdout + run.stderr)
     if run.returncode:
         raise ExtractionError(f"klayout-pex failed on {circuit.name} (exit {run.returncode}); see {paths.folder / 'kpex.out'}")
@@ -455,7 +451,7 @@ def _fF(value: float) -> str:
     return f"{value * 1e15:.3f}"
 
 
-def render(results: list, run: dict) -> str:
+def render(results: list, run: dict, hand: str) -> str:
     lines = [
         "# Second extraction",
         "",
@@ -539,8 +535,42 @@ def render(results: list, run: dict) -> str:
     lines += ["", f"The delays of the two extractions differ most for {delay.cell}'s {edge} delay at {delay.corner}, "
                   f"where klayout-pex's netlist gives {delay.change(edge):+.1%} against Magic's."]
 
-    lines += ["", "## Hand checks", "", "This section is filled by the hand-check module, `agstix/handcheck.py`."]
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines) + "\n\n" + hand
+
+
+# hand checks of one cell against its characterised Liberty
+
+HAND_CELL = "agstix_inv_1"
+HAND_CORNER = "typ"
+
+
+def hand_checks(build: Path, run: dict, cell: str = HAND_CELL, corner_name: str = HAND_CORNER) -> str:
+    """The hand-check section: pin capacitance from the built Liberty, and energy at its reference slew and largest load."""
+    corner = char.load_corners()[corner_name]
+    found = liberty.load(build / "lib" / f"{corner.library}.lib").cell(cell)
+    info = char.cell_info(cell, build)
+    capacitance = found.pin(info.input).capacitance
+    missing = [key for key in ("rise_capacitance", "fall_capacitance") if key not in capacitance]
+    if missing:
+        raise ExtractionError(f"{found.where}: pin {info.input} has no {', '.join(missing)}")
+    power = found.power(info.output, info.input)
+    entry = {"input_transition_time": char.SLEWS[char.REFERENCE[0]], "total_output_net_capacitance": max(info.loads)}
+    rise_power = power.table("rise_power").value(**entry)
+    fall_power = power.table("fall_power").value(**entry)
+
+    cdl = build / "views" / "cdl" / f"{cell}.cdl"
+    model = handcheck.load_model(cell, cdl, info.netlist, handcheck.KIT, handcheck.CORNERS[corner_name])
+    load = max(info.loads) * 1e-12
+    checks = [handcheck.capacitance_check(model, capacitance["rise_capacitance"] * 1e-12, capacitance["fall_capacitance"] * 1e-12),
+              handcheck.cycle_check(model, rise_power * 1e-12, fall_power * 1e-12, load),
+              handcheck.edge_check(model, rise_power * 1e-12, fall_power * 1e-12, load)]
+    failed = [check.title for check in checks if not check.passed]
+    if failed:
+        raise ExtractionError(f"{cell} at {corner_name}: the hand check of {', '.join(failed).lower()} fails against {found.where}")
+    source = (f"the characterised figures of {build / 'lib' / (corner.library + '.lib')}, rise and fall capacitance of "
+              f"{info.input} and rise_power and fall_power at {entry['input_transition_time'] * 1e3:g} ps and "
+              f"{entry['total_output_net_capacitance'] * 1e3:g} fF")
+    return handcheck.report_section(model, checks, dict(run, cdl=cdl, against=source))
 
 
 # the command
@@ -592,7 +622,7 @@ def main(argv=None) -> int:
             "command": " ".join(["python -m agstix.extraction", *(argv if argv is not None else sys.argv[1:])]),
             "version": version,
         }
-        write_text(args.output, render(results, run))
+        write_text(args.output, render(results, run, hand_checks(args.build, run)))
     except AgstixError as error:
         print(f"extraction: {error}", file=sys.stderr)
         return 2

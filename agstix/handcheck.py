@@ -17,7 +17,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import netlist, rules
+from . import char, netlist, rules
 from .circuit import NMOS, PMOS
 from .errors import AgstixError
 from .files import write_text
@@ -67,10 +67,8 @@ class Corner:
         return f"{self.name} ({self.section.removeprefix('mos_')}, {self.supply:.2f} V, {self.temperature:g} C)"
 
 
-CORNERS = {
-    "typ": Corner("typ", "mos_tt", 1.20, 25),
-    "slow": Corner("slow", "mos_ss", 1.08, 125),
-}
+CORNERS = {name: Corner(name, f"mos_{corner.process}", corner.vdd, corner.temp)
+           for name, corner in char.load_corners().items()}
 
 
 # expressions of the model files
@@ -713,7 +711,8 @@ def report_section(model: HandModel, checks: list, run: dict) -> str:
     lines = ["## Hand checks", "",
              f"Hand figures for {model.circuit.name} at {model.models.corner.title}, made by `{run['command']}` "
              f"on {run['date']} at commit {run['commit']}. The devices are those of {run['cdl']}, and the junctions "
-             f"and wiring those of {model.extraction.path}.", ""]
+             f"and wiring those of {model.extraction.path}."
+             + (f" They are set beside {run['against']}." if run.get("against") else ""), ""]
     for check in checks:
         lines += _check_section(check)
     failed = [check.title.lower() for check in checks if not check.passed]

@@ -10,6 +10,8 @@ from .errors import AgstixError
 TIME_UNITS = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
 CAPACITANCE_UNITS = {"f": 1.0, "mf": 1e-3, "uf": 1e-6, "nf": 1e-9, "pf": 1e-12, "ff": 1e-15}
 
+CAPACITANCES = ("capacitance", "rise_capacitance", "fall_capacitance")
+
 # an index entry matches a wanted value to this share, since Liberty prints about six digits
 MATCH = 1e-6
 
@@ -88,10 +90,24 @@ class Arc:
 
 
 @dataclass(frozen=True)
+class Power:
+    output: str
+    related: str
+    tables: dict = field(compare=False)
+    where: str = ""
+
+    def table(self, name: str) -> Table:
+        if name not in self.tables:
+            raise LibertyError(f"{self.where}: no {name} table")
+        return self.tables[name]
+
+
+@dataclass(frozen=True)
 class Pin:
     name: str
     direction: str
     function: str | None
+    capacitance: dict = field(default_factory=dict, compare=False)
 
 
 @dataclass(frozen=True)
@@ -100,6 +116,7 @@ class Cell:
     where: str
     pins: tuple
     arcs: tuple
+    powers: tuple = ()
 
     def pin(self, name: str) -> Pin:
         for pin in self.pins:
@@ -117,6 +134,12 @@ class Cell:
 
     def arcs_to(self, output: str) -> tuple:
         return tuple(arc for arc in self.arcs if arc.output == output)
+
+    def power(self, output: str, related: str) -> Power:
+        found = [power for power in self.powers if power.output == output and power.related == related]
+        if len(found) != 1:
+            raise LibertyError(f"{self.where}: {len(found)} internal_power groups of {related} to {output}, not one")
+        return found[0]
 
 
 @dataclass(frozen=True)
@@ -159,7 +182,7 @@ def _capacitance_unit(group, path: Path) -> float:
 
 def _templates(library, path: Path) -> dict:
     templates = {}
-    for group in library.get_groups("lu_table_template"):
+    for group in library.get_groups("lu_table_template") + library.get_groups("power_lut_template"):
         values = (_one(group, f"variable_{number}", f"{path}: template {_text(group.args[0])}") for number in (1, 2, 3))
         variables = tuple(_text(value) for value in values if value is not None)
         templates[_text(group.args[0])] = (group, variables)
@@ -208,13 +231,26 @@ def _cell(group, templates: dict, path: Path) -> Cell:
         if group.get_groups(kind):
             raise LibertyError(f"{where}: {kind} groups are not read")
 
-    pins, arcs = [], []
+    pins, arcs, powers = [], [], []
     for pin_group in group.get_groups("pin"):
         names = [_text(argument) for argument in pin_group.args]
         direction = _text(_one(pin_group, "direction", where, "")).lower()
         function = _one(pin_group, "function", where)
+        capacitance = {}
+        for key in CAPACITANCES:
+            value = _one(pin_group, key, where)
+            if value is not None:
+                capacitance[key], = _numbers(value, where, key)
         for pin_name in names:
-            pins.append(Pin(pin_name, direction, _text(function) if function is not None else None))
+            pins.append(Pin(pin_name, direction, _text(function) if function is not None else None, capacitance))
+            for power in pin_group.get_groups("internal_power"):
+                # a pin's own energy, as on an input, has no related pin
+                related = _text(_one(power, "related_pin", where, "")).split() or [""]
+                for related_pin in related:
+                    power_where = f"{where}: internal_power {related_pin} to {pin_name}"
+                    tables = {table.group_name: _table(table, templates, f"{power_where}: {table.group_name}")
+                              for table in power.groups if table.get_attributes("values")}
+                    powers.append(Power(pin_name, related_pin, tables, power_where))
             for timing in pin_group.get_groups("timing"):
                 related = _text(_one(timing, "related_pin", where, "")).split()
                 if not related:
@@ -228,7 +264,7 @@ def _cell(group, templates: dict, path: Path) -> Cell:
                               for table in timing.groups if table.get_attributes("values")}
                     arcs.append(Arc(pin_name, related_pin, kind, _text(sense) if sense is not None else None,
                                     _text(when) if when is not None else None, tables, arc_where))
-    return Cell(name, where, tuple(pins), tuple(arcs))
+    return Cell(name, where, tuple(pins), tuple(arcs), tuple(powers))
 
 
 def load(path) -> Library:

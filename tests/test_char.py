@@ -344,6 +344,22 @@ def test_liberty_reads_back_with_its_tables_units_and_pins():
     assert pin["max_transition"] == pytest.approx(2.5074)
 
 
+def test_the_liberty_reader_gives_back_pin_capacitance_and_energy(tmp_path):
+    from agstix import liberty
+    path = tmp_path / "typ.lib"
+    path.write_text(char.library_text(TYP, [char.cell_group(INVERTER, fake_rows(INVERTER), {0: 37.0, 1: 55.0})], "c"))
+    cell = liberty.load(path).cell("agstix_inv_1")
+    assert cell.pin("A").capacitance == pytest.approx(
+        {"capacitance": (0.00311 + 0.0029) / 2, "rise_capacitance": 0.00311, "fall_capacitance": 0.0029})
+    power = cell.power("Y", "A")
+    assert power.table("rise_power").value(input_transition_time=0.0966, total_output_net_capacitance=0.3) \
+        == pytest.approx(0.0030 * 62)
+    assert power.table("fall_power").value(input_transition_time=2.5074, total_output_net_capacitance=0.0234) \
+        == pytest.approx(-0.0005 * 17)
+    with pytest.raises(AgstixError, match="0 internal_power groups of B to Y"):
+        cell.power("Y", "B")
+
+
 @pytest.mark.parametrize("leakage, mean", [({0: 30.0, 1: 50.0}, 40.0), ({0: 50.0, 1: 30.0}, 40.0)])
 def test_leakage_states_keep_their_conditions(leakage, mean):
     cell = parse_liberty(char.library_text(TYP, [char.cell_group(INVERTER, fake_rows(INVERTER), leakage)], "c")) \
