@@ -115,7 +115,7 @@ clean:
 	rm -rf build
 
 # klayout-pex's extraction beside signoff's Magic extraction, written to reports/extraction.md (not in CI)
-extraction: extract setup-pex
+extraction: char setup-pex
 	$(PYTHON) -m agstix.extraction --kpex $(VENV_PEX)/bin/kpex -o reports/extraction.md
 
 # drive-row probe of the design review: agstix_inv_6 against sg13g2_inv_8 and sg13g2_inv_4, extracted (not in CI)

@@ -36,6 +36,8 @@ def built_items(root):
             items.add(f"corner:{corner['name']}")
     if list((root / "views" / "verilog").glob("*.v")):
         items.add("view:verilog")
+    if (root / "reports" / "extraction.md").is_file():
+        items.add("figure:extraction")
     if (root / "block").is_dir():
         items.add("block:clock_fanout")
     return items

@@ -2,7 +2,7 @@
 
 agstix turns a transistor netlist, written as an Hdl21 module on ihp-hdl21's `sg13_lv_nmos` and `sg13_lv_pmos`, into a standard cell for IHP SG13G2 in the kit's 3.78 um rows. Each cell is folded into a stick diagram of two device rows, compacted from rule values read out of the kit, drawn with KLayout's Python module, and written as GDS, CDL and LEF. The cells abut the kit's own sg13g2_stdcell cells, tie their own wells as the kit's cells do, and are judged by `signoff` in the kit's DRC and LVS.
 
-The library starts with inverters, buffers and clock buffers that are to be sized for least switching energy at 1.2 V, followed by NAND, NOR and AOI gates. Today it holds four drawn cells at starting sizes, the first release's inverters, buffer and clock buffer. `signoff/pending` lists everything that is still open.
+The library starts with inverters, buffers and clock buffers that are to be sized for least switching energy at 1.2 V, followed by NAND, NOR and AOI gates. Today it holds four drawn cells at starting sizes, the first release's inverters, buffer and clock buffer. Each is characterised on its extracted netlist at typ and slow, and ships with a Liberty file for each corner and a Verilog model. `signoff/pending` lists everything that is still open.
 
 | Cell | Function | Drive | Width | Wp / Wn (um) | Kit partner |
 |---|---|---:|---:|---|---|
@@ -28,8 +28,8 @@ make test    # builds from the committed tables, runs the stick check, the unit 
 
 | Tool | Used for |
 |---|---|
-| `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality and the later model checks |
-| KLayout, Magic, Netgen, ngspice | called by `signoff`; ngspice also runs the netlist tests |
+| `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality, and the logic, Liberty and arcs checks of the models |
+| KLayout, Magic, Netgen, ngspice, OpenSTA, Yosys | called by `signoff`; ngspice also runs the characteriser and the netlist tests |
 | Python 3.11 with hdl21 7.0, ihp-hdl21 7.0, klayout, gdstk, numpy, PyYAML, liberty-parser 0.0.29, pytest | every agstix command, in `.venv` |
 | Python 3.12 with klayout-pex 0.6.12 | the second extraction, in `.venv-pex` |
 | Icarus Verilog (`iverilog`, `vvp`) | the tests of the Verilog models, which compile and simulate them with specify delays |
@@ -41,7 +41,9 @@ Only a run of `signoff run signoff/agstix.toml` whose last line is `SIGNOFF PASS
 signoff run signoff/agstix.toml --only drc,abutment,lvs,lef,original,pex
 ```
 
-The plan names vlsirtools for netlists. vlsirtools 7.0 has no CDL writer, so the CDL view is Hdl21's SPICE export with a `*.PININFO` line added after the port list. matplotlib is not installed yet, because nothing uses it before characterisation. klayout-pex needs Python 3.12, which Debian does not have, so `make setup-pex` installs it from `requirements-pex.txt` into a venv of its own, `.venv-pex`, made with pyenv's build at `/root/.pyenv/versions/3.12.1/bin/python3.12`. Another interpreter is given with `PYTHON312=...`. Neither `make setup` nor `make test` needs it.
+The plan names vlsirtools for netlists. vlsirtools 7.0 has no CDL writer, so the CDL view is Hdl21's SPICE export with a `*.PININFO` line added after the port list. matplotlib is not installed yet, because nothing plots before the datasheets.
+
+Liberty is written and read with liberty-parser, a maintained Liberty parser on PyPI. The characteriser builds each library from its group and attribute objects, and `agstix/liberty.py` reads the built files back for the Verilog models, the hand checks and the tests. The characteriser itself is our own. We read the documentation of CharLib, an open characteriser on PyPI, but did not install it, because it runs ngspice through a modified PySpice that is installed from a Git repository and not from a package registry. Ours runs ngspice as a program with one deck per table row, so that the rows spread over the cores, and signoff's arcs check simulates its tables again. klayout-pex needs Python 3.12, which Debian does not have, so `make setup-pex` installs it from `requirements-pex.txt` into a venv of its own, `.venv-pex`, made with pyenv's build at `/root/.pyenv/versions/3.12.1/bin/python3.12`. Another interpreter is given with `PYTHON312=...`. Neither `make setup` nor `make test` needs it.
 
 ## The flow
 
@@ -55,8 +57,9 @@ Every step writes under `build/`. `make build` runs the steps below for every ce
 | Stick check | `make check-stick` | runs the stick step and its gap check on every cell of the table |
 | Build | `agstix build inv_1 inv_6 buf_6 clkbuf_8` | `build/gds/CELL.gds`, `build/views/cdl/CELL.cdl`, `build/views/lef/CELL.lef` |
 | Extract | `signoff extract signoff/agstix.toml CELL` | `build/extracted/CELL.spice` |
-| Sweep | `make sweep` | inv and buf at drives 1 to 16 in `build/sweep/`, their drawn checks, `build/reports/sweep.md` |
+| Characterise | `agstix char --corners typ,slow` | `build/lib/agstix_typ_1p20V_25C.lib`, `build/lib/agstix_slow_1p08V_125C.lib`, `build/char/timing.json` |
 | Verilog | `make verilog` | `build/views/verilog/CELL.v` for every cell of `build/lib/agstix_typ_1p20V_25C.lib` |
+| Sweep | `make sweep` | inv and buf at drives 1 to 16 in `build/sweep/`, their drawn checks, `build/reports/sweep.md` |
 | Views | `make views` | copies the built CDL, LEF, Verilog, Liberty and sweep report into `views/`, `lib/` and `reports/` |
 | Parasitics | `make parasitics` | extracts the cells and their kit partners and writes `reports/parasitics.md` (not in CI) |
 | Second extraction | `make extraction` | klayout-pex's extraction of every cell in `build/pex/CELL/`, compared with Magic's in wiring capacitance and delay in `reports/extraction.md` (not in CI) |
@@ -133,6 +136,24 @@ In a buffer, the first stage's columns come first. Its output, the inner node, h
 
 Signal wiring is on Metal1 only and stays at least half of M1.b from the cell's sides. The input pin is a bar over the gate contacts in the gap between the device rows, centred at y = 1.68 um. The output joins its drains with one bar in each device row (y = 0.94 um to 1.15 um and 2.63 um to 2.84 um) and a strap to the right of the input bar. All output metal keeps twice M1.b from the input bar, because the stage's gain doubles that coupling as seen from the input. `reports/parasitics.md` gives the A to Y coupling of each cell beside its kit partner. Each signal pin has a bar of at least 0.71 um, which holds a Via1 on one of the router's Metal2 tracks (0.42 um apart) wherever the cell is placed. The input bar lies on a tech-LEF track, but the router's Metal1 tracks are 0.48 um apart, so it is on one of them in only one placement in eight. Access is by Via1 from Metal2, which always lands.
 
+## Characterisation
+
+`agstix char` characterises every cell of the table on the netlist that `signoff extract` wrote, with the kit's models, at the corners of `signoff/agstix.limits.toml`. It writes one Liberty file per corner, which `make views` copies into `lib/`. Units and thresholds are the kit's: ns, pF, pW and pJ, delays from 50 % to 50 % and slews from 20 % to 80 %.
+
+| Figure | How it is measured |
+|---|---|
+| `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition` | 7 x 7 tables over the kit's slew index and a load index that starts at 1 fF and scales the kit's drive-1 loads by the drive; the input is a straight ramp whose 20 % to 80 % time is the slew |
+| `rise_power`, `fall_power` | the energy drawn from VDD over the output edge's window, less leakage over the window, and on a rising output less C_load V^2 |
+| `rise_capacitance`, `fall_capacitance` | the charge that the input source delivers over each input edge, at 96.6 ps and 1 fF, divided by VDD; `capacitance` is their mean |
+| `leakage_power` | the power of all sources in an operating point of each input state, so the input's gate leakage counts; `cell_leakage_power` is their mean |
+| `max_capacitance`, `max_transition` | the last entry of the load index and of the slew index |
+
+One ngspice deck runs one row of a table, an input slew with every load and both edges in a `.control` loop, and one more deck gives the leakage states, so a cell takes eight decks at each corner. Each edge has a window of the whole input ramp, 2 ns and 40 ns per pF of load per unit of drive. The output must be within 1 % of its rail when the window ends, because the energy past the end would be lost, and a run stops where it is not. The time step is a thousandth of the window. Note that an inverter's `fall_power` is slightly negative: the rising input pushes charge through the PMOS gate overlap back into VDD, and VDD delivers it again on the other edge.
+
+The decks run in `build/char/CORNER/CELL/`, one ngspice on one thread each, as many at a time as the cores that the process may use (`--jobs` sets another count), and each finished deck is printed. Decks are written from fixed templates and the tables are put together in a fixed order, so a second run on the same machine gives the same Liberty. A missing extracted netlist or LEF, an ngspice run that fails, a measurement that did not trigger or cannot be read, and an output that has not settled each stop the run with a message, and no Liberty is written. `build/char/timing.json` records the ngspice time of each cell and corner, which `reports/budget.md` reports.
+
+signoff's logic, liberty and arcs checks judge the committed Liberty and Verilog at both corners, and its rebuilt check holds them to the built ones. `reports/extraction.md` sets agstix_inv_1's input capacitance and energy per cycle beside hand figures from the kit's model cards.
+
 ## Verilog models
 
 `agstix verilog` writes a behavioural model of every cell in the typical Liberty, `build/lib/agstix_typ_1p20V_25C.lib`, to `build/views/verilog/CELL.v`. `make verilog` runs it once characterisation has written that Liberty, and `--lib` and `--out` name another Liberty and build folder.
@@ -150,7 +171,7 @@ The functions may use the Liberty operators `!`, `'`, `*`, `&`, `+`, `|`, `^` an
 
 ## Second extraction
 
-signoff extracts each cell with Magic, and that netlist is the one we characterise. `make extraction` extracts every built cell a second time with klayout-pex, using its 2.5D engine in CC mode and the IHP SG13G2 support that klayout-pex ships, and `python -m agstix.extraction` compares the two. klayout-pex's own LVS must match each cell to its CDL, given with one M line per finger, and its cross-reference names the buffers' inner net. The klayout-pex netlist is rewritten with the schematic's ports and names into `build/pex/CELL/CELL.spice`, and the characteriser measures it and Magic's netlist at the reference point, at typ and slow. `reports/extraction.md` gives the wiring capacitance of A, the output and the inner net, and of the whole cell, from each extraction, and the rise and fall delays and output slews of each netlist.
+signoff extracts each cell with Magic, and that netlist is the one we characterise. `make extraction` extracts every built cell a second time with klayout-pex, using its 2.5D engine in CC mode and the IHP SG13G2 support that klayout-pex ships, and `python -m agstix.extraction` compares the two. klayout-pex's own LVS must match each cell to its CDL, given with one M line per finger, and its cross-reference names the buffers' inner net. The klayout-pex netlist is rewritten with the schematic's ports and names into `build/pex/CELL/CELL.spice`, and the characteriser measures it and Magic's netlist at the reference point, at typ and slow. `reports/extraction.md` gives the wiring capacitance of A, the output and the inner net, and of the whole cell, from each extraction, the rise and fall delays and output slews of each netlist, and the hand checks of agstix_inv_1 at typ against the built typical Liberty.
 
 ## Planted faults
 
@@ -170,7 +191,7 @@ signoff runs only lvs on the finger-width fault's copy, so `doc/design_review.rs
 
 | Folder | Holds |
 |---|---|
-| `agstix/` | the package: command line, rule table, template, netlist, stick, compactor, drawing, LEF, `synth`, the sweep, parasitics and budget reports, and the hand checks |
+| `agstix/` | the package: command line, rule table, template, netlist, stick, compactor, drawing, LEF, `synth`, characteriser, Liberty reader, Verilog writer, second extraction, hand checks, and the sweep, parasitics and budget reports |
 | `cells/` | `library.yaml`, the cell table, and the Hdl21 generators |
 | `rules/` | `sg13g2.yaml`, generated by `agstix rules` |
 | `views/` | committed copies of the CDL, LEF and Verilog views |
