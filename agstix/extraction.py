@@ -21,9 +21,9 @@ from . import char, handcheck, liberty, netlist, rules
 from .budget import commit
 from .errors import AgstixError
 from .files import write_text
+from .spice import Capacitor, Device, Extracted, read_netlist
 from .template import Template
 
-MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 ENGINE = ("--2.5D", "--mode", "CC")
 
 
@@ -31,144 +31,9 @@ class ExtractionError(AgstixError):
     pass
 
 
-# numbers
-
-PLAIN = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
-SCALED = re.compile(rf"({PLAIN.pattern})(meg|[tgkmunpfa])?", re.IGNORECASE)
-SCALES = {None: 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
-          "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
-
-
-def spice_number(text: str) -> float | None:
-    """A SPICE number with an optional scale letter, or None."""
-    match = SCALED.fullmatch(text)
-    if not match:
-        return None
-    scale = match.group(2).lower() if match.group(2) else None
-    return float(match.group(1)) * SCALES[scale]
-
-
-def _farads(where: str, text: str, scaled: bool) -> float:
-    value = spice_number(text) if scaled else (float(text) if PLAIN.fullmatch(text) else None)
-    if value is None:
-        raise ExtractionError(f"{where}: capacitance {text!r} is not a number")
-    if not math.isfinite(value) or value <= 0:
-        raise ExtractionError(f"{where}: capacitance {text} is not a finite positive value")
-    return value
-
-
-# one extracted netlist
-
-@dataclass
-class Device:
-    name: str
-    nets: tuple
-    model: str
-    parameters: list
-
-
-@dataclass
-class Capacitor:
-    name: str
-    first: str
-    second: str
-    farads: float
-
-
-@dataclass
-class Extracted:
-    path: Path
-    cell: str
-    ports: tuple
-    devices: list = field(default_factory=list)
-    capacitors: list = field(default_factory=list)
-
-    def nets(self) -> set:
-        found = set(self.ports)
-        for device in self.devices:
-            found.update(device.nets)
-        for capacitor in self.capacitors:
-            found.update((capacitor.first, capacitor.second))
-        return found
-
-    def wiring(self, net: str) -> float:
-        """Every capacitor on the net, to whatever lies at its other end."""
-        values = [capacitor.farads for capacitor in self.capacitors if net in (capacitor.first, capacitor.second)]
-        if not values:
-            raise ExtractionError(f"{self.path}: no capacitor on net {net}")
-        return sum(values)
-
-    def total(self) -> float:
-        return sum(capacitor.farads for capacitor in self.capacitors)
-
-
-def _statements(path: Path) -> list:
-    """(line number, words) of every statement, + continuations joined and comment lines dropped."""
-    if not path.is_file():
-        raise ExtractionError(f"netlist {path} is missing")
-    try:
-        lines = path.read_text(encoding="utf-8").splitlines()
-    except UnicodeDecodeError as error:
-        raise ExtractionError(f"{path} is not UTF-8 text: {error}") from None
-    statements = []
-    for number, line in enumerate(lines, 1):
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].startswith("+"):
-            if not statements:
-                raise ExtractionError(f"{path} line {number}: a continuation line follows no statement")
-            statements[-1][1].extend(line.strip()[1:].split())
-            continue
-        statements.append((number, words))
-    return statements
-
-
-def _device(where: str, words: list, net) -> Device:
-    parameters = [word.split("=", 1) for word in words[6:]]
-    if any(len(pair) != 2 or not pair[0] or spice_number(pair[1]) is None for pair in parameters):
-        raise ExtractionError(f"{where}: device {words[0]} has a parameter that is not name=number: {' '.join(words[6:])}")
-    return Device(words[0], tuple(net(word) for word in words[1:5]), words[5], parameters)
-
-
-def _read(path, cell: str, capacitor_prefix: str, scaled: bool, net) -> Extracted:
-    """One flat subcircuit of MOS devices and two-terminal capacitors; anything else is refused."""
-    path = Path(path)
-    extracted, ended = None, False
-    for number, words in _statements(path):
-        where = f"{path} line {number}"
-        keyword = words[0].lower()
-        if ended:
-            raise ExtractionError(f"{where}: text after .ends")
-        if keyword == ".subckt":
-            if extracted is not None or len(words) < 3 or words[1] != cell:
-                raise ExtractionError(f"{where}: expected one .subckt {cell} with its ports")
-            extracted = Extracted(path, cell, tuple(net(word) for word in words[2:]))
-        elif extracted is None:
-            raise ExtractionError(f"{where}: {words[0]} before .subckt {cell}")
-        elif keyword == ".ends":
-            if words[1:] not in ([], [cell]):
-                raise ExtractionError(f"{where}: .ends names {' '.join(words[1:])}, not {cell}")
-            ended = True
-        elif keyword.startswith("x") and len(words) >= 6 and words[5] in MODELS:
-            extracted.devices.append(_device(where, words, net))
-        elif keyword.startswith(capacitor_prefix.lower()) and len(words) == 4:
-            extracted.capacitors.append(Capacitor(words[0], net(words[1]), net(words[2]), _farads(where, words[3], scaled)))
-        else:
-            raise ExtractionError(f"{where}: cannot read {' '.join(words)!r}")
-
-    if extracted is None or not ended:
-        raise ExtractionError(f"{path}: no complete .subckt {cell} ... .ends")
-    if not extracted.devices:
-        raise ExtractionError(f"{path}: subcircuit {cell} holds no devices")
-    if not extracted.capacitors:
-        raise ExtractionError(f"{path}: subcircuit {cell} holds no capacitor")
-    return extracted
-
-
 def read_magic(path, cell: str) -> Extracted:
     """signoff's extraction: Cw capacitors between nets, in farads without a unit."""
-    return _read(path, cell, "Cw", scaled=False, net=lambda word: word)
+    return read_netlist(path, cell, "Cw", capacitors_needed=True)
 
 
 def _unescape(word: str) -> str:
@@ -178,7 +43,7 @@ def _unescape(word: str) -> str:
 
 def read_kpex(path, cell: str) -> Extracted:
     """klayout-pex's 2.5D netlist: X$N devices over + lines, and Cext_N capacitors with a scale letter."""
-    return _read(path, cell, "Cext_", scaled=True, net=_unescape)
+    return read_netlist(path, cell, "Cext_", scaled=True, net=_unescape, capacitors_needed=True)
 
 
 # the rewrite that ngspice and the report need

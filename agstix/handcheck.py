@@ -21,6 +21,7 @@ from . import char, netlist, rules
 from .circuit import NMOS, PMOS
 from .errors import AgstixError
 from .files import write_text
+from .spice import read_extracted, spice_number
 from .template import Template
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -319,76 +320,40 @@ class Extraction:
     capacitors: list
 
 
-SI = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-SPICE_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([fpnum]?)", re.I)
-
-
 def _si(text: str, where: str) -> float:
-    match = SPICE_NUMBER.fullmatch(text)
-    if not match:
+    value = spice_number(text)
+    if value is None:
         raise HandcheckError(f"{where}: {text!r} is not a number")
-    return float(match[1]) * SI[match[2].lower()]
+    return value
 
 
 GEOMETRY = ("w", "l", "ad", "pd", "as", "ps")
 
 
 def read_extraction(path, cell: str) -> Extraction:
-    """One flat subcircuit of Magic's extraction: devices with their diffusion, and Cw capacitors."""
-    path = Path(path)
-    if not path.is_file():
-        raise HandcheckError(f"extracted netlist {path} is missing; run `signoff extract signoff/agstix.toml {cell}`")
-    lines = path.read_text(encoding="utf-8", errors="replace").splitlines()
-    ports, devices, capacitors, ended = None, [], [], False
-    for number, line in enumerate(lines, 1):
-        words = line.split()
-        where = f"{path} line {number}"
-        if not words or words[0].startswith("*"):
-            continue
-        if ended:
-            raise HandcheckError(f"{where}: text after .ends")
-        keyword = words[0].lower()
-        if keyword == ".subckt" and ports is None and len(words) > 2 and words[1] == cell:
-            ports = tuple(words[2:])
-        elif ports is None:
-            raise HandcheckError(f"{where}: {words[0]} before .subckt {cell}")
-        elif keyword == ".ends":
-            ended = True
-        elif keyword.startswith("x") and len(words) >= 6:
-            parameters = {}
-            for word in words[6:]:
-                key, equals, value = word.partition("=")
-                if not equals:
-                    raise HandcheckError(f"{where}: cannot read {word!r} as a device parameter")
-                parameters[key.lower()] = value
-            if words[5] not in CARDS:
-                raise HandcheckError(f"{where}: {words[0]} uses {words[5]}, which the hand model does not know")
-            for key, wanted in INSTANCE.items():
-                given = _si(parameters[key], where) if key in parameters else KIT_DEFAULTS[key]
-                if given != wanted:
-                    raise HandcheckError(f"{where}: {words[0]} has {key}={given:g}, "
-                                         f"but the hand model evaluates the cards at {key}={wanted:g}")
-            if _si(parameters.get("m", "1"), where) != 1:
-                raise HandcheckError(f"{where}: {words[0]} has m={parameters['m']}; the hand model takes one device a line")
-            missing = [key for key in GEOMETRY if key not in parameters]
-            if missing:
-                raise HandcheckError(f"{where}: {words[0]} gives no {', '.join(missing)}")
-            geometry = [_si(parameters[key], where) for key in GEOMETRY]
-            if not (geometry[0] > 0 and geometry[1] > 0 and min(geometry[2:]) >= 0):
-                raise HandcheckError(f"{where}: {words[0]} has a width, length, area or perimeter below zero or none")
-            devices.append(ExtractedDevice(*words[:6], *geometry))
-        elif keyword.startswith("c") and len(words) == 4:
-            farads = _si(words[3], where)
-            if not farads > 0:
-                raise HandcheckError(f"{where}: capacitance {words[3]} is not positive")
-            capacitors.append((words[1], words[2], farads))
-        else:
-            raise HandcheckError(f"{where}: cannot read {line.strip()!r}")
-    if ports is None or not ended:
-        raise HandcheckError(f"{path}: no complete .subckt {cell} ... .ends")
-    if not devices:
-        raise HandcheckError(f"{path}: subcircuit {cell} holds no devices")
-    return Extraction(path, ports, devices, capacitors)
+    """Magic's extraction of the cell: devices with their diffusion, and Cw capacitors."""
+    netlist = read_extracted(path, cell, ports=())
+    devices = []
+    for device in netlist.devices:
+        where = f"{path}: device {device.name}"
+        parameters = {key.lower(): value for key, value in device.parameters}
+        if device.model not in CARDS:
+            raise HandcheckError(f"{where} uses {device.model}, which the hand model does not know")
+        for key, wanted in INSTANCE.items():
+            given = _si(parameters[key], where) if key in parameters else KIT_DEFAULTS[key]
+            if given != wanted:
+                raise HandcheckError(f"{where} has {key}={given:g}, but the hand model evaluates the cards at {key}={wanted:g}")
+        if _si(parameters.get("m", "1"), where) != 1:
+            raise HandcheckError(f"{where} has m={parameters['m']}; the hand model takes one device a line")
+        missing = [key for key in GEOMETRY if key not in parameters]
+        if missing:
+            raise HandcheckError(f"{where} gives no {', '.join(missing)}")
+        geometry = [_si(parameters[key], where) for key in GEOMETRY]
+        if not (geometry[0] > 0 and geometry[1] > 0 and min(geometry[2:]) >= 0):
+            raise HandcheckError(f"{where} has a width, length, area or perimeter below zero or none")
+        devices.append(ExtractedDevice(device.name, *device.nets, device.model, *geometry))
+    capacitors = [(capacitor.first, capacitor.second, capacitor.farads) for capacitor in netlist.capacitors]
+    return Extraction(netlist.path, netlist.ports, devices, capacitors)
 
 
 # how each net swings against another

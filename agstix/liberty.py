@@ -84,9 +84,7 @@ class Arc:
     where: str = ""
 
     def table(self, name: str) -> Table:
-        if name not in self.tables:
-            raise LibertyError(f"{self.where}: no {name} table")
-        return self.tables[name]
+        return _named_table(self, name)
 
 
 @dataclass(frozen=True)
@@ -97,9 +95,13 @@ class Power:
     where: str = ""
 
     def table(self, name: str) -> Table:
-        if name not in self.tables:
-            raise LibertyError(f"{self.where}: no {name} table")
-        return self.tables[name]
+        return _named_table(self, name)
+
+
+def _named_table(group, name: str) -> Table:
+    if name not in group.tables:
+        raise LibertyError(f"{group.where}: no {name} table")
+    return group.tables[name]
 
 
 @dataclass(frozen=True)

@@ -5,7 +5,7 @@ import os
 import re
 import shutil
 import subprocess
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from .errors import AgstixError
@@ -23,79 +23,156 @@ class SpiceError(AgstixError):
 
 # extracted netlists
 
+# the kit's low-voltage devices, the only ones that an extracted cell may hold
+DEVICE_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+
+SCALED = re.compile(rf"({NUMBER.pattern})(meg|[tgkmunpfa])?", re.IGNORECASE)
+SCALES = {None: 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
+          "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+
+
+def spice_number(text: str) -> float | None:
+    """A SPICE number with an optional scale letter, or None."""
+    match = SCALED.fullmatch(text)
+    if not match:
+        return None
+    scale = match.group(2).lower() if match.group(2) else None
+    return float(match.group(1)) * SCALES[scale]
+
+
+@dataclass
+class Device:
+    name: str
+    nets: tuple
+    model: str
+    parameters: list
+
+
+@dataclass
+class Capacitor:
+    name: str
+    first: str
+    second: str
+    farads: float
+
+
 @dataclass
 class Extracted:
     path: Path
     cell: str
     ports: tuple
-    devices: int
-    capacitors: list
+    devices: list = field(default_factory=list)
+    capacitors: list = field(default_factory=list)
+
+    def nets(self) -> set:
+        found = set(self.ports)
+        for device in self.devices:
+            found.update(device.nets)
+        for capacitor in self.capacitors:
+            found.update((capacitor.first, capacitor.second))
+        return found
 
     def coupling(self, first: str, second: str) -> float:
-        values = [farads for _, one, other, farads in self.capacitors if {one, other} == {first, second}]
+        values = [capacitor.farads for capacitor in self.capacitors if {capacitor.first, capacitor.second} == {first, second}]
         if not values:
             raise SpiceError(f"{self.path}: no coupling entry between {first} and {second}")
         return sum(values)
 
     def wiring(self, net: str) -> float:
-        values = [farads for _, one, other, farads in self.capacitors if net in (one, other)]
+        """Every capacitor on the net, to whatever lies at its other end."""
+        values = [capacitor.farads for capacitor in self.capacitors if net in (capacitor.first, capacitor.second)]
         if not values:
             raise SpiceError(f"{self.path}: no wiring capacitance on {net}")
         return sum(values)
 
-
-def _farads(path, number, text):
-    if not NUMBER.fullmatch(text):
-        raise SpiceError(f"{path} line {number}: capacitance {text!r} is not a number")
-    value = float(text)
-    if not math.isfinite(value) or value <= 0:
-        raise SpiceError(f"{path} line {number}: capacitance {text} is not a finite positive value")
-    return value
+    def total(self) -> float:
+        return sum(capacitor.farads for capacitor in self.capacitors)
 
 
-def read_extracted(path, cell: str, ports=("A", "Y", "VDD", "VSS")) -> Extracted:
-    """One flat subcircuit as signoff extracts it: devices and Cw capacitors, nothing else."""
-    path = Path(path)
+def _statements(path: Path, cell: str) -> list:
+    """(line number, words) of every statement, + continuations joined and comment lines dropped."""
     if not path.is_file():
         raise SpiceError(f"extracted netlist {path} is missing; run `signoff extract signoff/agstix.toml {cell}`")
     try:
         lines = path.read_text(encoding="utf-8").splitlines()
     except UnicodeDecodeError as error:
         raise SpiceError(f"{path} is not UTF-8 text: {error}") from None
-
-    found, devices, capacitors, ended = None, 0, [], False
+    statements = []
     for number, line in enumerate(lines, 1):
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
-        if ended:
-            raise SpiceError(f"{path} line {number}: text after .ends")
+        if words[0].startswith("+"):
+            if not statements:
+                raise SpiceError(f"{path} line {number}: a continuation line follows no statement")
+            statements[-1][1].extend(line.strip()[1:].split())
+            continue
+        statements.append((number, words))
+    return statements
+
+
+def _farads(where: str, text: str, scaled: bool) -> float:
+    value = spice_number(text) if scaled else (float(text) if NUMBER.fullmatch(text) else None)
+    if value is None:
+        raise SpiceError(f"{where}: capacitance {text!r} is not a number")
+    if not math.isfinite(value) or value <= 0:
+        raise SpiceError(f"{where}: capacitance {text} is not a finite positive value")
+    return value
+
+
+def _device(where: str, words: list, net) -> Device:
+    parameters = [word.split("=", 1) for word in words[6:]]
+    if any(len(pair) != 2 or not pair[0] or spice_number(pair[1]) is None for pair in parameters):
+        raise SpiceError(f"{where}: device {words[0]} has a parameter that is not name=number: {' '.join(words[6:])}")
+    return Device(words[0], tuple(net(word) for word in words[1:5]), words[5], parameters)
+
+
+def read_netlist(path, cell: str, capacitor_prefix: str = "C", scaled: bool = False, net=str,
+                 ports=(), capacitors_needed: bool = False) -> Extracted:
+    """One flat subcircuit of the kit's MOS devices and two-terminal capacitors; anything else is refused.
+
+    Magic's form, which signoff extract writes, has capacitances in farads without a scale letter;
+    `scaled` accepts one, and `net` maps each net name as it is read.
+    """
+    path = Path(path)
+    extracted, ended = None, False
+    for number, words in _statements(path, cell):
+        where = f"{path} line {number}"
         keyword = words[0].lower()
+        if ended:
+            raise SpiceError(f"{where}: text after .ends")
         if keyword == ".subckt":
-            if found is not None or len(words) < 3 or words[1] != cell:
-                raise SpiceError(f"{path} line {number}: expected one .subckt {cell} with its ports")
-            found = tuple(words[2:])
-        elif found is None:
-            raise SpiceError(f"{path} line {number}: {words[0]} before .subckt {cell}")
+            if extracted is not None or len(words) < 3 or words[1] != cell:
+                raise SpiceError(f"{where}: expected one .subckt {cell} with its ports")
+            extracted = Extracted(path, cell, tuple(net(word) for word in words[2:]))
+        elif extracted is None:
+            raise SpiceError(f"{where}: {words[0]} before .subckt {cell}")
         elif keyword == ".ends":
             if words[1:] not in ([], [cell]):
-                raise SpiceError(f"{path} line {number}: .ends names {' '.join(words[1:])}, not {cell}")
+                raise SpiceError(f"{where}: .ends names {' '.join(words[1:])}, not {cell}")
             ended = True
-        elif keyword.startswith("x") and len(words) >= 6 and all("=" in word for word in words[6:]):
-            devices += 1
-        elif keyword.startswith("c") and len(words) == 4:
-            capacitors.append((words[0], words[1], words[2], _farads(path, number, words[3])))
+        elif keyword.startswith("x") and len(words) >= 6 and words[5] in DEVICE_MODELS:
+            extracted.devices.append(_device(where, words, net))
+        elif keyword.startswith(capacitor_prefix.lower()) and len(words) == 4:
+            extracted.capacitors.append(Capacitor(words[0], net(words[1]), net(words[2]), _farads(where, words[3], scaled)))
         else:
-            raise SpiceError(f"{path} line {number}: cannot read {line.strip()!r}")
+            raise SpiceError(f"{where}: cannot read {' '.join(words)!r}")
 
-    if found is None or not ended:
+    if extracted is None or not ended:
         raise SpiceError(f"{path}: no complete .subckt {cell} ... .ends")
-    missing = [port for port in ports if port not in found]
+    missing = [port for port in ports if port not in extracted.ports]
     if missing:
         raise SpiceError(f"{path}: subcircuit {cell} lacks ports {', '.join(missing)}")
-    if not devices:
+    if not extracted.devices:
         raise SpiceError(f"{path}: subcircuit {cell} holds no devices")
-    return Extracted(path, cell, found, devices, capacitors)
+    if capacitors_needed and not extracted.capacitors:
+        raise SpiceError(f"{path}: subcircuit {cell} holds no capacitor")
+    return extracted
+
+
+def read_extracted(path, cell: str, ports=("A", "Y", "VDD", "VSS")) -> Extracted:
+    """signoff's extraction of one cell, with the ports that the caller needs."""
+    return read_netlist(path, cell, ports=ports)
 
 
 # ngspice

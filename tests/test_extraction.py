@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from agstix import char, extraction, netlist, rules
+from agstix import char, extraction, netlist, rules, spice
 from agstix.circuit import Circuit, Device
 from agstix.errors import AgstixError
 from agstix.extraction import CellResult, Delay, ExtractionError, Wiring
@@ -33,7 +33,7 @@ def test_magic_wiring_sums_every_capacitor_on_a_net():
 
 def test_a_net_without_capacitors_is_refused():
     magic = extraction.read_magic(CASES / "magic.spice", MAGIC)
-    with pytest.raises(ExtractionError, match="no capacitor on net inner"):
+    with pytest.raises(AgstixError, match="no wiring capacitance on inner"):
         magic.wiring("inner")
 
 
@@ -51,11 +51,11 @@ def test_kpex_netlist_is_read_over_continuations_with_scaled_values():
 
 
 def test_spice_numbers_take_a_scale_letter():
-    assert extraction.spice_number("0.0759071f") == pytest.approx(7.59071e-17)
-    assert extraction.spice_number("150a") == pytest.approx(1.5e-16)
-    assert extraction.spice_number("2MEG") == pytest.approx(2e6)
-    assert extraction.spice_number("0.5ff") is None
-    assert extraction.spice_number("f") is None
+    assert spice.spice_number("0.0759071f") == pytest.approx(7.59071e-17)
+    assert spice.spice_number("150a") == pytest.approx(1.5e-16)
+    assert spice.spice_number("2MEG") == pytest.approx(2e6)
+    assert spice.spice_number("0.5ff") is None
+    assert spice.spice_number("f") is None
 
 
 # refusals
@@ -78,7 +78,7 @@ def test_a_netlist_that_cannot_be_read_is_refused(reader, case, cell, message):
 def test_magic_values_carry_no_unit(tmp_path):
     path = tmp_path / "magic.spice"
     path.write_text((CASES / "magic.spice").read_text().replace("Cw2 A Y 5e-17", "Cw2 A Y 0.05f"))
-    with pytest.raises(ExtractionError, match="capacitance '0.05f' is not a number"):
+    with pytest.raises(AgstixError, match="capacitance '0.05f' is not a number"):
         extraction.read_magic(path, MAGIC)
 
 

@@ -291,12 +291,12 @@ def test_extraction_without_the_input_net(tmp_path):
 def test_garbled_extraction(tmp_path):
     extracted = tmp_path / "agstix_case_1.spice"
     extracted.write_text((CASES / "agstix_case_1.spice").read_text().replace("Cw4 VDD Y 1e-16", "Cw4 VDD Y"))
-    with pytest.raises(HandcheckError, match="cannot read"):
+    with pytest.raises(AgstixError, match="cannot read"):
         model(extracted=extracted)
 
 
 def test_missing_extraction(tmp_path):
-    with pytest.raises(HandcheckError, match="is missing"):
+    with pytest.raises(AgstixError, match="is missing"):
         model(extracted=tmp_path / "agstix_case_1.spice")
 
 

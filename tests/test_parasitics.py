@@ -160,7 +160,7 @@ def test_a_run_writes_a_report_that_marks_the_miss(tmp_path):
     (None, f"{CELL}.spice is missing"),
     ("garbled_value.spice", "is not a number"),
     ("no_coupling.spice", "no coupling entry between A and Y"),
-    ("unknown_model.spice", "ngspice failed"),
+    ("unknown_model.spice", "cannot read 'X0 Y A VDD VDD nokit_pmos"),
 ])
 def test_a_failed_input_stops_the_run_and_writes_no_report(tmp_path, capsys, case, message):
     folder = extracted_folder(tmp_path)
