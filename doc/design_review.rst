@@ -30,8 +30,8 @@ Serious findings
    * - R3
      - Built views overwrote the committed ones, so the rebuilt check compared a file with itself.
      - serious
-     - Every step writes under ``build/``. ``make views`` copies the built CDL and LEF into ``views/`` by hand before a commit, and ``[[rebuilt]]`` pairs ``views/cdl`` and ``views/lef`` with their built copies. Neither ``make build`` nor ``make test`` copies views (S1). The Verilog that takes its delays from the Liberty comes with characterisation.
-     - signoff rebuilt in CI, where every committed CDL and LEF equals its built copy, and the planted fault ``stale_views``, which signoff's faults check catches with rebuilt.
+     - Every step writes under ``build/``. ``make views`` copies the built CDL and LEF into ``views/`` by hand before a commit, and ``[[rebuilt]]`` pairs ``views/cdl``, ``views/lef``, ``views/verilog`` and ``lib`` with their built copies. Neither ``make build`` nor ``make test`` copies views (S1). ``agstix verilog`` runs after ``agstix char`` and reads the built typical Liberty.
+     - signoff rebuilt in CI, where every committed CDL, LEF and Verilog model equals its built copy and each Liberty figure is within 1 % of the built one, and the planted fault ``stale_views``, which signoff's faults check catches with rebuilt.
    * - R4
      - CI ran the unit tests and ``signoff run`` without building what signoff judges.
      - serious
@@ -45,12 +45,12 @@ Serious findings
    * - R6
      - Pending rows for cells that were not in the configuration, or for checks that do not exist, turned the run into FAIL or ERROR.
      - serious
-     - ``agstix:`` rows name only items that fail now (routed, liberty, arcs and the logic runs, because there is no block or Liberty yet). Everything not built yet is a ``brief:`` row.
+     - ``agstix:`` rows name only items that fail now, which since characterisation is the routed check alone, because there is no block yet. Everything not built yet is a ``brief:`` row.
      - CI's ``signoff run`` (SIGNOFF OPEN, no row without a failing item), and ``tests/test_pending.py``, which fails on a ``brief:`` row for a cell, fault, corner, Verilog view or block that is built.
    * - R7
      - The first release's 2-core budget came to 56 minutes with nothing measured.
      - serious
-     - Each step and each check of ``signoff run`` is timed by ``make budget`` into ``reports/budget.md``, with the core count, date and commit. The sizing study is outside CI.
+     - Each step and each check of ``signoff run`` is timed by ``make budget`` into ``reports/budget.md``, with the core count, date and commit, and so is the characteriser's ngspice time for each cell and corner. One ngspice process runs a whole table row, and the rows of all cells and corners share the cores. The sizing study is outside CI.
      - ``reports/budget.md``, measured on the 8 cores this machine has and on two of them under ``taskset``, with the time that the planted faults add.
    * - R8
      - buf_6's 5.625 um in six fingers is off the 5 nm grid, and a planted 60 nm shrink stayed inside LVS's 1 % tolerance.
@@ -218,6 +218,40 @@ These findings came from trying the first two cells as a new user would, and fro
      - A schematic with one ``ng=6`` device and ``pre_layout=0`` gave inv_6 12.1 fF of input capacitance against 17.65 fF extracted, because extraction writes one ``ng=1`` device per finger and the kit's fringe term is divided by ``ng``.
      - Rule for the study: its estimate models each finger as its own ``ng=1`` device, as extraction writes it, adds the template's wiring estimate, and compares its chosen point with the extracted one.
      - The study (``brief:figure:sizing_study``).
+
+Findings of characterisation
+----------------------------
+
+These came up while ``agstix char`` was written and first run on the four cells. The probes named here were run on the extracted agstix_inv_1 in ngspice, outside the product, while the deck was chosen.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 34 28
+
+   * - Finding
+     - Case
+     - Fix
+     - Covered by
+   * - D1
+     - ngspice's transient step limit defaults to the print step, so a 1 ps step over a 64 ns run took 19 s for one row of agstix_inv_1 at slow. A fixed 10 ps limit took about a tenth of that, but at typ, 18.6 ps and 1 fF it gave an output slew of 10.4 ps against 8.9 ps with a 0.2 ps limit, and an energy 7 % low.
+     - Each load has a window of the whole input ramp, 2 ns and 40 ns per pF per unit of drive, and the step limit is a thousandth of it, so a fast edge at a small load gets a fine step and a slow one a coarse step. The output must be within 1 % of its rail at the end of each window, or the run stops.
+     - signoff arcs in CI, which simulates each table at a grid point and at its bends and finds every delay and slew within 5 % or 2 ps. ``tests/test_char.py`` fails a row whose output is 1.1 % from its rail and passes one at 0.9 %.
+   * - D2
+     - The first leakage figures counted VDD alone. signoff counts every source, and agstix_buf_6 at A = 1 gave 310.8 pW against signoff's 344.3 pW, because the input source feeds the gate leakage.
+     - Leakage is the power of every source in the operating point of each input state.
+     - signoff arcs, whose leakage items now agree (344.3 pW for that state at typ).
+   * - D3
+     - An inverter's ``fall_power`` is slightly negative (about -0.2 fJ for agstix_inv_1 at typ), because the rising input pushes charge through the PMOS gate overlap back into VDD, and VDD gives it back on the other edge.
+     - None. The figure follows the definition that signoff's arcs check uses, energy from the supplies less leakage and less C_load V^2 where the edge charges the load, and the two edges add up to what VDD delivers per cycle.
+     - signoff arcs, on rise plus fall energy, and the hand check of agstix_inv_1 in ``reports/extraction.md``, which sets each edge and the whole cycle at 300 fF beside C_load V^2.
+   * - D4
+     - The hand model of input capacitance counts the channel below threshold and the overlap at full value, so it comes out about a fifth above the characterised figure (0.81 for agstix_inv_1). The edge check catches C_load V^2 taken on the wrong edge, but not a swap of two correctly computed internal energies, which differ by about 1 % of C_load V^2.
+     - The tolerance of the capacitance check is 0.7 to 1.3, so a factor of 2 either way fails. The swap of internal energies is left to signoff's arcs check, which compares rise plus fall only, so it is a known gap of both.
+     - ``tests/test_extraction.py`` fails the report on twice or half the capacitance, on C_load V^2 added to the cycle, and on C_load V^2 taken on the falling edge.
+   * - D5
+     - klayout-pex finds 73 % to 97 % of Magic's wiring capacitance on the signal nets. The cause has not been looked into.
+     - None yet. The delays at the reference point on the two netlists differ by 1.1 % at most, because the wiring is a small part of each node.
+     - ``reports/extraction.md`` from ``make extraction``, which is not in CI.
 
 The finger-width fault in drc
 -----------------------------
