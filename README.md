@@ -138,7 +138,7 @@ Signal wiring is on Metal1 only and stays at least half of M1.b from the cell's 
 
 ## Characterisation
 
-`agstix char` characterises every cell of the table on the netlist that `signoff extract` wrote, with the kit's models, at the corners of `signoff/agstix.limits.toml`. It writes one Liberty file per corner, which `make views` copies into `lib/`. Units and thresholds are the kit's: ns, pF, pW and pJ, delays from 50 % to 50 % and slews from 20 % to 80 %.
+`agstix char` characterises every cell of the table on the netlist that `signoff extract` wrote, with the kit's models, at the corners of `signoff/agstix.limits.toml`. It writes one Liberty file per corner, which `make views` copies into `lib/`. The slow corner's `res` and `cap` settings choose the kit's resistor and MIM models, which the cells do not use, so the extracted wiring capacitance is the same at both corners. Units and thresholds are the kit's: ns, pF, pW and pJ, delays from 50 % to 50 % and slews from 20 % to 80 %.
 
 | Figure | How it is measured |
 |---|---|
