@@ -4,20 +4,21 @@
 
 Each column is one run of every step, once and in order, on the cores that the run was given (the narrower run under `taskset`). The apt packages that `.ci/run` installs are not timed here.
 
-- 8 cores: 2026-12-20, commit 5e6eb70d5bc5, signoff verdict OPEN
-- 2 cores: 2026-12-20, commit 5e6eb70d5bc5, signoff verdict OPEN
+- 8 cores: 2026-12-20, commit db45b5f6523a, signoff verdict OPEN
+- 2 cores: 2026-12-20, commit db45b5f6523a, signoff verdict OPEN
 
 | Step | Command | 8 cores (s) | 2 cores (s) |
 |---|---|---:|---:|
-| setup (.venv from the pinned requirements, no cache) | `make setup` | 28.9 | 29.0 |
-| rule table from the kit | `agstix rules` | 0.6 | 0.4 |
-| netlist, stick, compaction, drawing and LEF of 4 cells | `agstix build` | 2.0 | 2.1 |
-| extraction of 4 cells | `signoff extract` | 1.6 | 1.8 |
-| stick step and its gap check on every cell | `make check-stick` | 7.2 | 7.0 |
-| unit tests | `pytest` | 24.4 | 22.5 |
-| sign-off | `signoff run` | 41.7 | 75.3 |
-| inverter and buffer sweep, drives 1 to 16, drawn checks | `make sweep` | 45.9 | 59.1 |
-| total | | 152.3 | 197.2 |
+| setup (.venv from the pinned requirements, no cache) | `make setup` | 30.6 | 34.9 |
+| rule table from the kit | `agstix rules` | 1.1 | 1.1 |
+| netlist, stick, compaction, drawing and LEF of 4 cells | `agstix build` | 2.3 | 2.8 |
+| extraction of 4 cells | `signoff extract` | 1.2 | 1.7 |
+| characterisation of 4 cells at typ and slow | `agstix char` | 22.3 | 78.1 |
+| stick step and its gap check on every cell | `make check-stick` | 8.7 | 8.3 |
+| unit tests | `pytest` | 27.5 | 29.1 |
+| sign-off | `signoff run` | 59.1 | 94.8 |
+| inverter and buffer sweep, drives 1 to 16, drawn checks | `make sweep` | 45.5 | 55.5 |
+| total | | 198.3 | 306.3 |
 
 ## signoff run and its faults
 
@@ -25,9 +26,9 @@ Each fault plants a bug in a copy of the project and runs a check there. The run
 
 | signoff run | 8 cores (s) | 2 cores (s) |
 |---|---:|---:|
-| with the faults | 41.7 | 75.3 |
-| without them | 14.8 | 27.6 |
-| added by the 5 faults | 26.9 | 47.7 |
+| with the faults | 59.1 | 94.8 |
+| without them | 11.7 | 27.2 |
+| added by the 5 faults | 47.4 | 67.6 |
 
 ## signoff run by check
 
@@ -35,21 +36,36 @@ Times are signoff's own, from its report.json. signoff runs its checks side by s
 
 | Check | Status | 8 cores (s) | 2 cores (s) |
 |---|---|---:|---:|
-| faults | pass | 30.1 | 43.2 |
-| abutment | pass | 10.6 | 31.3 |
-| drc | pass | 8.1 | 20.8 |
-| lvs | pass | 0.8 | 2.3 |
-| pex | pass | 0.8 | 2.3 |
-| lef | pass | 0.2 | 0.2 |
-| logic | open | 0.2 | 0.2 |
-| liberty | open | 0.2 | 0.1 |
-| lock | pass | 0.1 | 0.0 |
-| original | pass | 0.1 | 0.2 |
-| arcs | open | 0.1 | 0.1 |
-| rebuilt | pass | 0.1 | 0.1 |
+| faults | pass | 48.2 | 65.4 |
+| abutment | pass | 9.9 | 25.3 |
+| drc | pass | 8.0 | 14.4 |
+| arcs | pass | 6.1 | 28.3 |
+| logic | pass | 5.3 | 24.4 |
+| lvs | pass | 0.8 | 2.4 |
+| pex | pass | 0.8 | 2.4 |
+| liberty | pass | 0.4 | 0.6 |
+| lef | pass | 0.2 | 0.3 |
+| original | pass | 0.2 | 0.1 |
+| rebuilt | pass | 0.2 | 0.2 |
+| lock | pass | 0.0 | 0.0 |
 | routed | open | 0.0 | 0.0 |
 | spec | n/a | 0.0 | 0.0 |
 | goals | n/a | 0.0 | 0.0 |
+
+## Characterisation by cell and corner
+
+Each figure is the ngspice time of one cell at one corner, summed over its decks (one for each of the seven input slews and one for the leakage states), each on one core. The decks ran 8 at a time in the 8-core run, 2 at a time in the 2-core run.
+
+| Cell | Corner | 8 cores (s) | 2 cores (s) |
+|---|---|---:|---:|
+| agstix_buf_6 | slow | 25.9 | 28.5 |
+| agstix_clkbuf_8 | slow | 34.1 | 31.3 |
+| agstix_inv_1 | slow | 5.0 | 5.7 |
+| agstix_inv_6 | slow | 17.4 | 18.5 |
+| agstix_buf_6 | typ | 22.0 | 20.4 |
+| agstix_clkbuf_8 | typ | 26.0 | 26.9 |
+| agstix_inv_1 | typ | 5.5 | 5.4 |
+| agstix_inv_6 | typ | 21.8 | 16.6 |
 
 ## Cell widths
 
