@@ -78,6 +78,8 @@ def measure(cells: list) -> dict:
     steps.append((f"characterisation of {len(cells)} cells at typ and slow", "agstix char",
                   timed([*agstix, "char", "--corners", "typ,slow", *cells])))
     char = read_char(ROOT / "build" / "char" / "timing.json")
+    steps.append(("Verilog models from the typical Liberty", "agstix verilog",
+                  timed([*agstix, "verilog", "--lib", "build/lib/agstix_typ_1p20V_25C.lib", "--out", "build"])))
     steps.append(("stick step and its gap check on every cell", "make check-stick", timed(["make", "--no-print-directory", "check-stick"])))
     steps.append(("unit tests", "pytest", timed([python, "-m", "pytest", "tests"])))
     steps.append(("sign-off", "signoff run", timed(["signoff", "run", "signoff/agstix.toml"])))
@@ -189,7 +191,9 @@ def report_text(runs: list, cells: list) -> str:
         lines.append(f"| {name} | {runs[0]['checks'][name]['status']} | "
                      + " | ".join(f"{run['checks'][name]['seconds']:.1f}" for run in runs) + " |")
 
-    corners = list(runs[0]["char"]["seconds"])
+    from . import char
+    listed = list(char.load_corners())
+    corners = sorted(runs[0]["char"]["seconds"], key=lambda name: (listed.index(name) if name in listed else len(listed), name))
     for run in runs:
         if {corner: set(cells) for corner, cells in run["char"]["seconds"].items()} != \
                 {corner: set(cells) for corner, cells in runs[0]["char"]["seconds"].items()}:

@@ -12,12 +12,12 @@ from decimal import ROUND_HALF_UP, Decimal
 from itertools import count
 from pathlib import Path
 
-from . import files, liberty
+from . import char, files, liberty
 from .errors import AgstixError
 
-# the reference point, in seconds and farads
-REFERENCE_SLEW = 96.6e-12
-UNIT_LOAD = 23.4e-15
+# the characteriser's reference point, in seconds and farads
+REFERENCE_SLEW = char.SLEWS[char.REFERENCE[0]] * 1e-9
+UNIT_LOAD = char.UNIT_LOADS[char.REFERENCE[1] - 1] * 1e-12
 SLEW = "input_net_transition"
 LOAD = "total_output_net_capacitance"
 GRID = (7, 7)

@@ -101,3 +101,12 @@ def test_runs_of_different_characterised_cells_fail(tmp_path, monkeypatch):
 def test_a_missing_characterisation_record_fails(tmp_path):
     with pytest.raises(AgstixError, match="cannot be read"):
         budget.read_char(tmp_path / "timing.json")
+
+
+@pytest.mark.parametrize("order", [("typ", "slow"), ("slow", "typ")])
+def test_characterisation_rows_follow_the_corners_of_the_limits(tmp_path, monkeypatch, order):
+    monkeypatch.setattr(budget, "kit_widths", lambda names: {})
+    measured = run(8, 10.0)
+    measured["char"]["seconds"] = {corner: {"agstix_inv_1": 1.0} for corner in order}
+    text = budget.report_text(budget._runs([write(tmp_path, "a.json", measured)]), [])
+    assert text.index("| agstix_inv_1 | typ |") < text.index("| agstix_inv_1 | slow |")
