@@ -4,21 +4,22 @@
 
 Each column is one run of every step, once and in order, on the cores that the run was given (the narrower run under `taskset`). The apt packages that `.ci/run` installs are not timed here.
 
-- 8 cores: 2026-12-20, commit db45b5f6523a, signoff verdict OPEN
-- 2 cores: 2026-12-20, commit db45b5f6523a, signoff verdict OPEN
+- 8 cores: 2026-12-20, commit e4c68011c563, signoff verdict OPEN
+- 2 cores: 2026-12-20, commit e4c68011c563, signoff verdict OPEN
 
 | Step | Command | 8 cores (s) | 2 cores (s) |
 |---|---|---:|---:|
-| setup (.venv from the pinned requirements, no cache) | `make setup` | 30.6 | 34.9 |
-| rule table from the kit | `agstix rules` | 1.1 | 1.1 |
-| netlist, stick, compaction, drawing and LEF of 4 cells | `agstix build` | 2.3 | 2.8 |
-| extraction of 4 cells | `signoff extract` | 1.2 | 1.7 |
-| characterisation of 4 cells at typ and slow | `agstix char` | 22.3 | 78.1 |
-| stick step and its gap check on every cell | `make check-stick` | 8.7 | 8.3 |
-| unit tests | `pytest` | 27.5 | 29.1 |
-| sign-off | `signoff run` | 59.1 | 94.8 |
-| inverter and buffer sweep, drives 1 to 16, drawn checks | `make sweep` | 45.5 | 55.5 |
-| total | | 198.3 | 306.3 |
+| setup (.venv from the pinned requirements, no cache) | `make setup` | 37.2 | 35.4 |
+| rule table from the kit | `agstix rules` | 1.4 | 1.3 |
+| netlist, stick, compaction, drawing and LEF of 4 cells | `agstix build` | 3.1 | 2.3 |
+| extraction of 4 cells | `signoff extract` | 1.4 | 1.9 |
+| characterisation of 4 cells at typ and slow | `agstix char` | 32.5 | 79.0 |
+| Verilog models from the typical Liberty | `agstix verilog` | 1.3 | 1.1 |
+| stick step and its gap check on every cell | `make check-stick` | 11.3 | 7.2 |
+| unit tests | `pytest` | 30.8 | 27.6 |
+| sign-off | `signoff run` | 59.2 | 86.8 |
+| inverter and buffer sweep, drives 1 to 16, drawn checks | `make sweep` | 49.0 | 61.0 |
+| total | | 227.2 | 303.6 |
 
 ## signoff run and its faults
 
@@ -26,9 +27,9 @@ Each fault plants a bug in a copy of the project and runs a check there. The run
 
 | signoff run | 8 cores (s) | 2 cores (s) |
 |---|---:|---:|
-| with the faults | 59.1 | 94.8 |
-| without them | 11.7 | 27.2 |
-| added by the 5 faults | 47.4 | 67.6 |
+| with the faults | 59.2 | 86.8 |
+| without them | 13.4 | 24.6 |
+| added by the 5 faults | 45.8 | 62.2 |
 
 ## signoff run by check
 
@@ -36,16 +37,16 @@ Times are signoff's own, from its report.json. signoff runs its checks side by s
 
 | Check | Status | 8 cores (s) | 2 cores (s) |
 |---|---|---:|---:|
-| faults | pass | 48.2 | 65.4 |
-| abutment | pass | 9.9 | 25.3 |
-| drc | pass | 8.0 | 14.4 |
-| arcs | pass | 6.1 | 28.3 |
-| logic | pass | 5.3 | 24.4 |
-| lvs | pass | 0.8 | 2.4 |
-| pex | pass | 0.8 | 2.4 |
-| liberty | pass | 0.4 | 0.6 |
-| lef | pass | 0.2 | 0.3 |
-| original | pass | 0.2 | 0.1 |
+| faults | pass | 47.5 | 62.2 |
+| abutment | pass | 11.0 | 18.5 |
+| drc | pass | 8.6 | 12.6 |
+| arcs | pass | 6.4 | 23.8 |
+| logic | pass | 5.4 | 19.8 |
+| lvs | pass | 0.7 | 1.9 |
+| pex | pass | 0.7 | 1.9 |
+| liberty | pass | 0.6 | 0.7 |
+| lef | pass | 0.2 | 0.2 |
+| original | pass | 0.2 | 0.2 |
 | rebuilt | pass | 0.2 | 0.2 |
 | lock | pass | 0.0 | 0.0 |
 | routed | open | 0.0 | 0.0 |
@@ -58,14 +59,14 @@ Each figure is the ngspice time of one cell at one corner, summed over its decks
 
 | Cell | Corner | 8 cores (s) | 2 cores (s) |
 |---|---|---:|---:|
-| agstix_buf_6 | slow | 25.9 | 28.5 |
-| agstix_clkbuf_8 | slow | 34.1 | 31.3 |
-| agstix_inv_1 | slow | 5.0 | 5.7 |
-| agstix_inv_6 | slow | 17.4 | 18.5 |
-| agstix_buf_6 | typ | 22.0 | 20.4 |
-| agstix_clkbuf_8 | typ | 26.0 | 26.9 |
-| agstix_inv_1 | typ | 5.5 | 5.4 |
-| agstix_inv_6 | typ | 21.8 | 16.6 |
+| agstix_buf_6 | typ | 36.1 | 25.9 |
+| agstix_clkbuf_8 | typ | 43.1 | 27.0 |
+| agstix_inv_1 | typ | 7.6 | 7.1 |
+| agstix_inv_6 | typ | 26.6 | 20.9 |
+| agstix_buf_6 | slow | 36.6 | 23.6 |
+| agstix_clkbuf_8 | slow | 48.3 | 26.8 |
+| agstix_inv_1 | slow | 7.4 | 6.5 |
+| agstix_inv_6 | slow | 29.2 | 15.8 |
 
 ## Cell widths
 
