@@ -40,10 +40,8 @@ def kit_widths(names: set) -> dict:
 
 
 def lef_width(path: Path) -> float:
-    match = re.search(r"SIZE ([\d.]+) BY", path.read_text())
-    if not match:
-        raise AgstixError(f"{path} has no SIZE")
-    return float(match[1])
+    from .char import lef_size
+    return lef_size(path)[0]
 
 
 def commit() -> str:

@@ -142,7 +142,8 @@ def load_index(drive: int) -> tuple:
 SIZE = re.compile(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", re.M)
 
 
-def lef_area(path: Path) -> float:
+def lef_size(path: Path) -> tuple:
+    """Width and height of a built LEF abstract, in um."""
     try:
         text = path.read_text(encoding="utf-8")
     except FileNotFoundError:
@@ -153,6 +154,11 @@ def lef_area(path: Path) -> float:
     width, height = (float(value) for value in found[0])
     if not width > 0 or not height > 0:
         raise CharError(f"{path}: SIZE {width} BY {height} is not a positive area")
+    return width, height
+
+
+def lef_area(path: Path) -> float:
+    width, height = lef_size(path)
     return width * height
 
 
