@@ -17,6 +17,7 @@ PYTHON := PYTHONPATH=$(CURDIR) $(VENV)/bin/python
 AGSTIX := $(PYTHON) -m agstix.cli
 TYPICAL_LIB := build/lib/agstix_typ_1p20V_25C.lib
 CELLS := $(shell sed -n 's/^  \(agstix_[a-z0-9_]*\):.*/\1/p' cells/library.yaml)
+PARTNERS := $(shell sed -n 's/^ *\(lower_\)\{0,1\}partner: *\(sg13g2_[a-z0-9_]*\).*/\2/p' cells/library.yaml | sort -u)
 
 export PDK_ROOT FLOW_HOME
 
@@ -114,9 +115,12 @@ parasitics: cells
 clean:
 	rm -rf build
 
-# klayout-pex's extraction beside signoff's Magic extraction, written to reports/extraction.md (not in CI)
+# klayout-pex's extraction beside signoff's Magic extraction, and Magic's with wire resistance of the cells and
+# their partners, written to reports/extraction.md (not in CI)
 extraction: char setup-pex
-	$(PYTHON) -m agstix.extraction --kpex $(VENV_PEX)/bin/kpex -o reports/extraction.md
+	signoff extract signoff/agstix.toml $(PARTNERS)
+	signoff extract signoff/resistance.toml --to build/resistance $(CELLS) $(PARTNERS)
+	$(PYTHON) -m agstix.extraction --kpex $(VENV_PEX)/bin/kpex --resistance build/resistance -o reports/extraction.md
 
 # drive-row probe of the design review: agstix_inv_6 against sg13g2_inv_8 and sg13g2_inv_4, extracted (not in CI)
 review: build

@@ -17,7 +17,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import char, handcheck, liberty, netlist, rules
+from . import char, handcheck, liberty, netlist, resistance, rules
 from .budget import commit
 from .errors import AgstixError
 from .files import write_text
@@ -316,7 +316,7 @@ def _fF(value: float) -> str:
     return f"{value * 1e15:.3f}"
 
 
-def render(results: list, run: dict, hand: str) -> str:
+def render(results: list, run: dict, sections: str) -> str:
     lines = [
         "# Second extraction",
         "",
@@ -400,7 +400,7 @@ def render(results: list, run: dict, hand: str) -> str:
     lines += ["", f"The delays of the two extractions differ most for {delay.cell}'s {edge} delay at {delay.corner}, "
                   f"where klayout-pex's netlist gives {delay.change(edge):+.1%} against Magic's."]
 
-    return "\n".join(lines) + "\n\n" + hand
+    return "\n".join(lines) + "\n\n" + sections
 
 
 # hand checks of one cell against its characterised Liberty
@@ -468,6 +468,8 @@ def main(argv=None) -> int:
     parser.add_argument("--kpex", default=".venv-pex/bin/kpex", help="klayout-pex's command (default: .venv-pex/bin/kpex)")
     parser.add_argument("--build", type=Path, default=Path("build"))
     parser.add_argument("--library", type=Path, default=netlist.DEFAULT_LIBRARY)
+    parser.add_argument("--resistance", type=Path, default=Path("build/resistance"),
+                        help=f"the extraction of {resistance.CONFIGURATION} (default: build/resistance)")
     parser.add_argument("--rules", type=Path, default=netlist.DEFAULT_RULES)
     parser.add_argument("--corners", default="typ,slow", help="corners of the delays (default: typ,slow)")
     parser.add_argument("-o", "--output", type=Path, required=True)
@@ -479,15 +481,20 @@ def main(argv=None) -> int:
         corners = char.pick_corners(args.corners, char.load_corners())
         version = kpex_version(args.kpex)
         results = collect(cells, args.library, args.kpex, version, args.build, Template(rules.load(args.rules)), corners)
+        chosen = {cell: library[cell] for cell in cells}
+        partners = resistance.kit_partners(chosen)
+        rows = resistance.collect(chosen, args.build, args.resistance, corners, args.build / "resistance_runs")
         run = {
             "make": "make extraction",
             "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
             "commit": commit(),
-            "extract": f"signoff extract signoff/agstix.toml {' '.join(cells)}",
+            "extract": f"signoff extract signoff/agstix.toml {' '.join(cells + partners)}",
             "command": " ".join(["python -m agstix.extraction", *(argv if argv is not None else sys.argv[1:])]),
             "version": version,
         }
-        write_text(args.output, render(results, run, hand_checks(args.build, run)))
+        wired = resistance.render(rows, f"signoff extract {resistance.CONFIGURATION} --to {args.resistance} "
+                                        f"{' '.join(cells + partners)}")
+        write_text(args.output, render(results, run, wired + "\n" + hand_checks(args.build, run)))
     except AgstixError as error:
         print(f"extraction: {error}", file=sys.stderr)
         return 2

@@ -57,12 +57,21 @@ class Capacitor:
 
 
 @dataclass
+class Resistor:
+    name: str
+    first: str
+    second: str
+    ohms: float
+
+
+@dataclass
 class Extracted:
     path: Path
     cell: str
     ports: tuple
     devices: list = field(default_factory=list)
     capacitors: list = field(default_factory=list)
+    resistors: list = field(default_factory=list)
 
     def nets(self) -> set:
         found = set(self.ports)
@@ -120,6 +129,13 @@ def _farads(where: str, text: str, scaled: bool) -> float:
     return value
 
 
+def _ohms(where: str, text: str) -> float:
+    value = spice_number(text)
+    if value is None or not math.isfinite(value) or value <= 0:
+        raise SpiceError(f"{where}: resistance {text!r} is not a finite positive number")
+    return value
+
+
 def _device(where: str, words: list, net) -> Device:
     parameters = [word.split("=", 1) for word in words[6:]]
     if any(len(pair) != 2 or not pair[0] or spice_number(pair[1]) is None for pair in parameters):
@@ -128,11 +144,12 @@ def _device(where: str, words: list, net) -> Device:
 
 
 def read_netlist(path, cell: str, capacitor_prefix: str = "C", scaled: bool = False, net=str,
-                 ports=(), capacitors_needed: bool = False) -> Extracted:
+                 ports=(), capacitors_needed: bool = False, resistor_prefix: str | None = None) -> Extracted:
     """One flat subcircuit of the kit's MOS devices and two-terminal capacitors; anything else is refused.
 
     Magic's form, which signoff extract writes, has capacitances in farads without a scale letter;
-    `scaled` accepts one, and `net` maps each net name as it is read.
+    `scaled` accepts one, and `net` maps each net name as it is read. Resistors are read only where
+    `resistor_prefix` names them, as in an extraction with parasitics = "rc".
     """
     path = Path(path)
     extracted, ended = None, False
@@ -155,6 +172,8 @@ def read_netlist(path, cell: str, capacitor_prefix: str = "C", scaled: bool = Fa
             extracted.devices.append(_device(where, words, net))
         elif keyword.startswith(capacitor_prefix.lower()) and len(words) == 4:
             extracted.capacitors.append(Capacitor(words[0], net(words[1]), net(words[2]), _farads(where, words[3], scaled)))
+        elif resistor_prefix and keyword.startswith(resistor_prefix.lower()) and len(words) == 4:
+            extracted.resistors.append(Resistor(words[0], net(words[1]), net(words[2]), _ohms(where, words[3])))
         else:
             raise SpiceError(f"{where}: cannot read {' '.join(words)!r}")
 

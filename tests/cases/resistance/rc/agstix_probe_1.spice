@@ -1,0 +1,13 @@
+* agstix_probe_1 with parasitics = "rc", in the form of signoff's extraction, written for the resistance tests
+* The gates meet at A__gate, and 10 kohm of wire stands between them and the pin A.
+.subckt agstix_probe_1 Y A VDD VSS
+X0 Y A__gate VDD VDD sg13_lv_pmos ad=0.3808p pd=2.92u as=0.3808p ps=2.92u w=1.12u l=0.13u pre_layout=0
+X1 Y A__gate VSS VSS sg13_lv_nmos ad=0.2516p pd=2.16u as=0.2516p ps=2.16u w=0.74u l=0.13u pre_layout=0
+Cw0 A__gate VDD 1e-16
+Cw1 A__gate VSS 1.5e-16
+Cw2 A__gate Y 9e-17
+Cw3 VDD VSS 1.2e-16
+Cw4 VDD Y 1.5e-16
+Cw5 VSS Y 2e-16
+Rw0 A A__gate 10k
+.ends agstix_probe_1
