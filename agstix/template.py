@@ -126,21 +126,33 @@ class Template:
         return 2 * self.rules.nm("M1.b")
 
     # output bars in the device rows
-    def output_bar(self, row: str) -> Band:
-        """One output bar per row, as far from the input bar as leaves one source contact beside the rail."""
+    def source_contacts(self, row: str) -> int:
+        """Contacts in a supply column of the row's widest finger, with the output bar beside the input bar."""
         r = self.rules
-        source = r.nm("Cnt.c") + r.nm("Cnt.a") + r.nm("M1.c1") + r.nm("M1.b")
+        if row == "n":
+            room = self.bar(INPUT_TRACK).low - self.input_clearance - self.bar_height - self.n_row.low
+        else:
+            room = self.p_row.high - self.bar(INPUT_TRACK).high - self.input_clearance - self.bar_height
+        room -= r.nm("Cnt.c") + r.nm("M1.c1") + r.nm("M1.b")
+        return max(0, (room + r.nm("Cnt.b")) // (r.nm("Cnt.a") + r.nm("Cnt.b")))
+
+    def output_bar(self, row: str) -> Band:
+        """One output bar per row, as far from the input bar as leaves the supply columns all the contacts they can hold.
+
+        The bar blocks the source straps that come in from the rail, so it stands just past their last
+        contact. Further in would add no contact, only A to output coupling.
+        """
+        r = self.rules
+        contacts = self.source_contacts(row)
+        if contacts < 1:
+            raise AgstixError(f"the {row.upper()} output bar leaves no room for a source contact beside the rail")
+        source = (r.nm("Cnt.c") + contacts * r.nm("Cnt.a") + (contacts - 1) * r.nm("Cnt.b")
+                  + r.nm("M1.c1") + r.nm("M1.b"))
         if row == "n":
             low = self.n_row.low + source
-            band = Band(low, low + self.bar_height)
-            room = self.bar(INPUT_TRACK).low - band.high
-        else:
-            high = self.p_row.high - source
-            band = Band(high - self.bar_height, high)
-            room = band.low - self.bar(INPUT_TRACK).high
-        if room < self.input_clearance:
-            raise AgstixError(f"the {row.upper()} output bar comes within {room} nm of the input bar")
-        return band
+            return Band(low, low + self.bar_height)
+        high = self.p_row.high - source
+        return Band(high - self.bar_height, high)
 
     # source straps stop this far short of the output bars
     @cached_property

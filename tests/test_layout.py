@@ -163,8 +163,47 @@ def test_output_bars_keep_double_space_from_the_input_bar_at_the_limit_and_not_p
     template = _table_with(tmp_path, "Cnt.a", 0.225)
     assert template.bar(INPUT_TRACK).low - template.output_bar("n").high == template.input_clearance
     template = _table_with(tmp_path, "Cnt.a", 0.23)
-    with pytest.raises(AgstixError, match="N output bar comes within"):
+    with pytest.raises(AgstixError, match="N output bar leaves no room for a source contact"):
         template.output_bar("n")
+
+
+def test_the_p_bar_stands_just_past_the_second_source_contact():
+    contact, space = TABLE.nm("Cnt.a"), TABLE.nm("Cnt.b")
+    assert (TEMPLATE.source_contacts("n"), TEMPLATE.source_contacts("p")) == (1, 2)
+    last = TEMPLATE.p_row.high - TABLE.nm("Cnt.c") - 2 * contact - space
+    assert TEMPLATE.output_bar("p").high == last - TABLE.nm("M1.c1") - TABLE.nm("M1.b")
+    assert TEMPLATE.output_bar("p").low - TEMPLATE.bar(INPUT_TRACK).high >= TEMPLATE.input_clearance
+
+
+def test_two_p_source_contacts_fit_at_the_limit_and_one_past_it(tmp_path):
+    # a wider contact space leaves room for two P source contacts up to 0.325 um, with the bar at double M1.b
+    template = _table_with(tmp_path, "Cnt.b", 0.325)
+    assert template.source_contacts("p") == 2
+    assert template.output_bar("p").low - template.bar(INPUT_TRACK).high == template.input_clearance
+    template = _table_with(tmp_path, "Cnt.b", 0.33)
+    assert template.source_contacts("p") == 1
+    assert template.output_bar("p").low - template.bar(INPUT_TRACK).high > template.input_clearance
+
+
+@pytest.mark.parametrize("cell, expected", [
+    (inverter(1), {("p", "VDD"): {2}, ("p", "Y"): {3}, ("n", "VSS"): {1}, ("n", "Y"): {2}}),
+    (inverter(6), {("p", "VDD"): {2}, ("p", "Y"): {3}, ("n", "VSS"): {1}, ("n", "Y"): {2}}),
+    (chain(2, 6), {("p", "VDD"): {2}, ("p", "X"): {3}, ("p", "Y"): {3}, ("n", "VSS"): {1}, ("n", "X"): {2}, ("n", "Y"): {2}}),
+], ids=["inv_1", "inv_6", "chain_2_6"])
+def test_every_diffusion_column_holds_the_contacts_of_the_kit(cell, expected):
+    # sg13g2_inv_1 puts two contacts in its 1.12 um P source and three in its drain, one and two in the N row
+    circuit, diagram = cell
+    drawing = draw.draw(compact.place(diagram, circuit, TEMPLATE), circuit, TEMPLATE)
+    columns = {}
+    for box in drawing.boxes:
+        if box.layer != "Cont":
+            continue
+        row = "p" if TEMPLATE.p_row.low <= box.y0 and box.y1 <= TEMPLATE.p_row.high else None
+        row = "n" if TEMPLATE.n_row.low <= box.y0 and box.y1 <= TEMPLATE.n_row.high else row
+        if row:
+            columns.setdefault((row, box.net), {}).setdefault(box.x0, 0)
+            columns[(row, box.net)][box.x0] += 1
+    assert {key: set(counts.values()) for key, counts in columns.items()} == expected
 
 
 def test_first_gate_carries_a_contact_under_the_input_bar():

@@ -62,7 +62,7 @@ Every step writes under `build/`. `make build` runs the steps below for every ce
 | Sweep | `make sweep` | inv and buf at drives 1 to 16 in `build/sweep/`, their drawn checks, `build/reports/sweep.md` |
 | Views | `make views` | copies the built CDL, LEF, Verilog, Liberty and sweep report into `views/`, `lib/` and `reports/` |
 | Parasitics | `make parasitics` | extracts the cells and their kit partners and writes `reports/parasitics.md` (not in CI) |
-| Second extraction | `make extraction` | klayout-pex's extraction of every cell in `build/pex/CELL/`, compared with Magic's in wiring capacitance and delay in `reports/extraction.md` (not in CI) |
+| Second extraction | `make extraction` | klayout-pex's extraction of every cell in `build/pex/CELL/`, compared with Magic's in wiring capacitance and delay, and Magic's extraction with wire resistance of the cells and their partners in `build/resistance/`, all in `reports/extraction.md` (not in CI) |
 | Clock row | `make clock-row` | rise and fall delays and slews of the extracted agstix_clkbuf_8 at typ and slow, printed (not in CI) |
 | Hand check | `python -m agstix.handcheck --cell inv_1 --corner typ --capacitance RISE FALL --energy RISE FALL --load CL` | prints a `## Hand checks` section that sets hand figures for input capacitance and switching energy beside characterised numbers given in Liberty units, and exits non-zero where one fails (not in CI) |
 | Budget | `make budget` | times every CI step on all cores and on two, and writes `reports/budget.md` (not in CI) |
@@ -134,7 +134,9 @@ The row template in `agstix/template.py` places the rails, ties, NWell and pSD w
 
 In a buffer, the first stage's columns come first. Its output, the inner node, has a bar in each device row and a strap that lands on a poly contact at the left end of the output stage's poly bar. Fingers of unequal width can share one diffusion strip. The Activ then steps up to the wider finger no closer than Gat.d to the narrower finger's gate, because that gate's poly runs on past its own Activ, and contacts between two such fingers sit in the narrower one's Activ.
 
-Signal wiring is on Metal1 only and stays at least half of M1.b from the cell's sides. The input pin is a bar over the gate contacts in the gap between the device rows, centred at y = 1.68 um. The output joins its drains with one bar in each device row (y = 0.94 um to 1.15 um and 2.63 um to 2.84 um) and a strap to the right of the input bar. All output metal keeps twice M1.b from the input bar, because the stage's gain doubles that coupling as seen from the input. `reports/parasitics.md` gives the A to Y coupling of each cell beside its kit partner. Each signal pin has a bar of at least 0.71 um, which holds a Via1 on one of the router's Metal2 tracks (0.42 um apart) wherever the cell is placed. The input bar lies on a tech-LEF track, but the router's Metal1 tracks are 0.48 um apart, so it is on one of them in only one placement in eight. Access is by Via1 from Metal2, which always lands.
+Signal wiring is on Metal1 only and stays at least half of M1.b from the cell's sides. The input pin is a bar over the gate contacts in the gap between the device rows, centred at y = 1.68 um. The output joins its drains with one bar in each device row (y = 0.94 um to 1.15 um and 2.29 um to 2.50 um) and a strap to the right of the input bar. All output metal keeps twice M1.b from the input bar, because the stage's gain doubles that coupling as seen from the input. `reports/parasitics.md` gives the A to Y coupling of each cell beside its kit partner. Each signal pin has a bar of at least 0.71 um, which holds a Via1 on one of the router's Metal2 tracks (0.42 um apart) wherever the cell is placed. The input bar lies on a tech-LEF track, but the router's Metal1 tracks are 0.48 um apart, so it is on one of them in only one placement in eight. Access is by Via1 from Metal2, which always lands.
+
+Every diffusion column holds as many contacts as Cnt.a, Cnt.b and the wiring allow, as the kit's cells do. The output bars block the supply straps that come in from the rails, so each bar stands just past the last contact that its row's supply columns can hold while the bar keeps twice M1.b from the input bar. A 1.12 um P finger then has two contacts in its supply column and three in its drain, and a 0.74 um N finger one and two, which are the counts of sg13g2_inv_1. signoff's extraction holds no resistance, so `make extraction` also extracts every cell and its partners with Magic's wire resistance and gives their delays in `reports/extraction.md`.
 
 ## Characterisation
 
@@ -173,6 +175,8 @@ The functions may use the Liberty operators `!`, `'`, `*`, `&`, `+`, `|`, `^` an
 
 signoff extracts each cell with Magic, and that netlist is the one we characterise. `make extraction` extracts every built cell a second time with klayout-pex, using its 2.5D engine in CC mode and the IHP SG13G2 support that klayout-pex ships, and `python -m agstix.extraction` compares the two. klayout-pex's own LVS must match each cell to its CDL, given with one M line per finger, and its cross-reference names the buffers' inner net. The klayout-pex netlist is rewritten with the schematic's ports and names into `build/pex/CELL/CELL.spice`, and the characteriser measures it and Magic's netlist at the reference point, at typ and slow. `reports/extraction.md` gives the wiring capacitance of A, the output and the inner net, and of the whole cell, from each extraction, the rise and fall delays and output slews of each netlist, and the hand checks of agstix_inv_1 at typ against the built typical Liberty.
 
+The same target extracts every cell and its kit partners once more with Magic, through `signoff/resistance.toml`, which sets `parasitics = "rc"`. `signoff extract signoff/resistance.toml --to build/resistance` writes these netlists apart from signoff's own, because the characteriser and the sign-off checks use the netlists without resistance. Its part of the report, written by `agstix/resistance.py`, sets each cell's rise and fall delay at its reference point, with and without resistance, beside its partners' at the same load.
+
 ## Planted faults
 
 Five planted faults show that the checks catch what they must. Each is a patch under `tests/faults/` with a `[[fault]]` entry in `signoff/agstix.toml`, and signoff's faults check applies it to a copy of the project, never to the project itself.
@@ -196,7 +200,7 @@ signoff runs only lvs on the finger-width fault's copy, so `doc/design_review.rs
 | `rules/` | `sg13g2.yaml`, generated by `agstix rules` |
 | `views/` | committed copies of the CDL, LEF and Verilog views |
 | `lib/` | committed copies of the Liberty files |
-| `signoff/` | `agstix.toml`, `sweep.toml`, the locked `agstix.limits.toml`, and `pending` |
+| `signoff/` | `agstix.toml`, `sweep.toml`, `resistance.toml`, the locked `agstix.limits.toml`, and `pending` |
 | `reports/` | `budget.md`, `sweep.md`, `parasitics.md`, `extraction.md` |
 | `doc/` | `design_review.rst` |
 | `tests/` | unit tests, `cases/` (our own inputs), `fixtures/`, `faults/` |
