@@ -126,6 +126,7 @@ review: build
 	cd build/review && PDK=ihp-sg13g2 ngspice -b ../../tests/cases/review/drive_row.sp | tee drive_row.out
 
 # clock-row probe: agstix_clkbuf_8's delays and output slews at 8 x C1, typ and slow, on the extracted cell or with CLOCK_ROW_VIEW=schematic on its CDL (not in CI)
+# The kit's models are subcircuits, so the CDL's M lines are called as X lines; an extracted netlist has none.
 CLOCK_ROW_VIEW ?= extracted
 
 clock-row: cells
@@ -138,6 +139,6 @@ clock-row: cells
 	  run=build/review/clock_row_$(CLOCK_ROW_VIEW)_$$corner; \
 	  rm -rf $$run; mkdir -p $$run; \
 	  cp $(KIT)/libs.tech/ngspice/.spiceinit $$run/; \
-	  cp $$netlist $$run/agstix_clkbuf_8.spice; \
+	  sed 's/^M/XM/' $$netlist > $$run/agstix_clkbuf_8.spice; \
 	  (cd $$run && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/tests/cases/review/clock_row_$$corner.sp | tee clock_row.out); \
 	done

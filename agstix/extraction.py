@@ -100,7 +100,7 @@ def schematic_text(circuit, source: str) -> str:
         if width * device.fingers != device.w:
             raise ExtractionError(f"{source}: {device.name} has w={device.w} nm, which {device.fingers} fingers do not divide")
         for finger in range(1, device.fingers + 1):
-            lines.append(f"M{device.name.removeprefix('x')}_{finger} {device.drain} {device.gate} {device.source} {device.bulk} "
+            lines.append(f"M{device.name[1:]}_{finger} {device.drain} {device.gate} {device.source} {device.bulk} "
                          f"{device.model} w={width}n l={device.l}n")
     lines.append(".ends")
     return "\n".join(lines) + "\n"

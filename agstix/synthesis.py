@@ -1,7 +1,7 @@
 """From an Hdl21 module to a drawn cell, the one path that every command takes.
 
 The module's devices are read and their widths scaled by the drive. The stick step folds them into
-fingers, the CDL is exported from the folded devices and read back, and the cell that this CDL
+fingers, the CDL is written from the folded devices and read back, and the cell that this CDL
 describes is ordered, compacted and drawn. The GDS and LEF are written only on request.
 """
 
@@ -151,33 +151,11 @@ def read_module(cell_module, scale: Fraction, name: str) -> Circuit:
         length = _nanometres(f"{where} l", params.l)
         if length.denominator != 1:
             raise AgstixError(f"{where}: l = {float(length)} nm is not a whole number of nanometres")
-        devices.append(Device(name=f"x{instance_name}", model=model, drain=nets["d"], gate=nets["g"],
+        devices.append(Device(name=f"M{instance_name}", model=model, drain=nets["d"], gate=nets["g"],
                               source=nets["s"], bulk=nets["b"], w=_whole_nanometres(width), l=int(length)))
     if not devices:
         raise AgstixError(f"{name}: the module has no devices")
     return Circuit(name=name, ports=tuple(ports), directions=directions, devices=tuple(devices))
-
-
-def folded_module(circuit: Circuit):
-    """An Hdl21 module of the folded circuit, for the CDL export."""
-    import hdl21 as h
-    from ihp_hdl21.pdk_data import IhpMosParams
-    from ihp_hdl21.primitives.primitives import LV_NMOS, LV_PMOS
-
-    made = h.Module(name=circuit.name)
-    kinds = {"I": h.Input, "O": h.Output, "B": h.Inout}
-    for port in circuit.ports:
-        setattr(made, port, kinds[circuit.directions[port]]())
-    for device in circuit.devices:
-        for net in (device.drain, device.gate, device.source, device.bulk):
-            if getattr(made, net, None) is None:
-                setattr(made, net, h.Signal())
-    for device in circuit.devices:
-        primitive = LV_PMOS if device.model == PMOS else LV_NMOS
-        params = IhpMosParams(w=device.w * h.prefix.n, l=device.l * h.prefix.n, ng=device.fingers)
-        connections = {"d": device.drain, "g": device.gate, "s": device.source, "b": device.bulk}
-        setattr(made, device.name.removeprefix("x"), primitive(params)(**{key: getattr(made, net) for key, net in connections.items()}))
-    return made
 
 
 # the path
@@ -189,12 +167,12 @@ def synthesise(cell_module, scale: Fraction, name: str, counts: dict | None = No
 
     unfolded = read_module(cell_module, Fraction(scale), name)
     folded = stick.fold(unfolded, template, counts)
-    text = netlist.cdl_text(folded_module(folded), source or f"the Hdl21 module {cell_module.name}")
+    text = netlist.cdl_text(folded, source or f"the Hdl21 module {cell_module.name}", template.grid)
 
     # draw what the CDL says, so that layout and schematic cannot part
     circuit = netlist.read_cdl(text, name, template)
-    if sorted(circuit.devices, key=lambda device: device.name) != sorted(folded.devices, key=lambda device: device.name):
-        raise AgstixError(f"{name}: the exported CDL does not read back to the folded devices")
+    if (circuit.ports, circuit.directions, circuit.devices) != (folded.ports, folded.directions, folded.devices):
+        raise AgstixError(f"{name}: the written CDL does not read back to the folded devices")
 
     diagram = stick.build_stick(circuit, template)
     placement = compact.place(diagram, circuit, template)

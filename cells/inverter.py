@@ -40,7 +40,7 @@ def inverter(name: str, stage: Stage) -> h.Module:
     """
     cell = cell_module(name, "Y")
 
-    # The SPICE netlister prefixes instance names with x, so these are xp and xn in the CDL.
+    # Mp and Mn in the CDL view
     cell.p = LV_PMOS(mos_params(stage.wp, stage.l))(d=cell.Y, g=cell.A, s=cell.VDD, b=cell.VDD)
     cell.n = LV_NMOS(mos_params(stage.wn, stage.l))(d=cell.Y, g=cell.A, s=cell.VSS, b=cell.VSS)
     return cell

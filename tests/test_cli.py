@@ -66,7 +66,7 @@ def test_any_drive_of_a_function_can_be_built(tmp_path, monkeypatch):
     cdl = (tmp_path / "build" / "views" / "cdl" / "agstix_inv_7.cdl").read_text()
     assert "agstix_inv_6 scaled to drive 7" in cdl
     # 6.72 um times 7/6 in eight fingers of 0.98 um
-    assert "w='7840n'" in cdl and "ng='8'" in cdl
+    assert "Mp Y A VDD VDD sg13_lv_pmos m=1 w=7.84u l=130.00n ng=8" in cdl
 
 
 def test_stick_shows_a_drive_the_table_does_not_list(capsys):

@@ -6,7 +6,7 @@ import pytest
 from agstix import build, netlist, sweep
 from agstix.errors import AgstixError
 
-REFUSAL = "agstix_buf_1: xp_first (280 nm in 1 fingers): a finger of 280 nm is narrower than the 300 nm that holds a contact"
+REFUSAL = "agstix_buf_1: Mp_first (280 nm in 1 fingers): a finger of 280 nm is narrower than the 300 nm that holds a contact"
 
 
 def swept(refused=("agstix_buf_1",)):

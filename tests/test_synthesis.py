@@ -43,8 +43,9 @@ def test_synth_scales_folds_and_draws(tmp_path):
     assert cell.width == pytest.approx(3.84)
     assert cell.stick().startswith("agstix_inv_6: 6 columns, 0 diffusion breaks")
     cdl = cell.cdl()
-    assert "w='6720n' l='130n' ng='6' m='1'" in cdl and "w='4440n' l='130n' ng='6' m='1'" in cdl
-    assert "*.PININFO Y:O A:I VDD:B VSS:B" in cdl
+    assert "Mp Y A VDD VDD sg13_lv_pmos m=1 w=6.72u l=130.00n ng=6" in cdl
+    assert "Mn Y A VSS VSS sg13_lv_nmos m=1 w=4.44u l=130.00n ng=6" in cdl
+    assert "*.PININFO A:I Y:O VDD:B VSS:B" in cdl
     lef = cell.lef()
     assert "MACRO agstix_inv_6" in lef and "SIZE 3.84 BY 3.78 ;" in lef
     gds = cell.write_gds(tmp_path / "cell.gds")
@@ -60,7 +61,7 @@ def test_synth_draws_what_the_table_builds():
 
 def test_synth_takes_a_finger_count():
     cell = agstix.synth(unit_inverter(), drive=6, fingers={"A": 8})
-    assert "ng='8'" in cell.cdl() and cell.stick().startswith("probe_inv: 8 columns")
+    assert "w=6.72u l=130.00n ng=8" in cell.cdl() and cell.stick().startswith("probe_inv: 8 columns")
 
 
 @pytest.mark.parametrize("drive", [1, 2, 3, 9, 16])
@@ -121,7 +122,7 @@ def test_a_finger_under_act_a_is_refused(wn, drive, message):
     # one P finger at every drive here, so that the N device is folded into one finger too
     cell = unit_inverter(wp=0.4, wn=wn)
     if message is None:
-        assert agstix.synth(cell, drive=drive).circuit.device("xn").w == 300
+        assert agstix.synth(cell, drive=drive).circuit.device("Mn").w == 300
     else:
         with pytest.raises(AgstixError, match=message):
             agstix.synth(cell, drive=drive)

@@ -1,4 +1,4 @@
-* agstix_probe_2, a buffer in the form of agstix's CDL view, written for the extraction tests
+* agstix_probe_2, a buffer in the form of Hdl21's SPICE export, written for the extraction tests
 
 .SUBCKT agstix_probe_2
 + X A VDD VSS 
