@@ -1,5 +1,6 @@
 import shutil
 import subprocess
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -126,6 +127,15 @@ def test_every_finger_becomes_an_m_line():
     assert "Mp_first_2 inner A VDD VDD sg13_lv_pmos w=840n l=130n" in lines
     assert "Mn_output_1 X inner VSS VSS sg13_lv_nmos w=740n l=130n" in lines
     assert ".subckt agstix_probe_2 X A VDD VSS" in text
+
+
+def test_the_cdl_view_gives_the_same_finger_lines(tmp_path):
+    template = Template(rules.load(netlist.DEFAULT_RULES))
+    probe = buffer()
+    kit_form = replace(probe, devices=tuple(replace(device, name="M" + device.name[1:]) for device in probe.devices))
+    view = netlist.read_cdl(netlist.cdl_text(kit_form, "the test", template.grid), KPEX, template)
+    assert [device.name for device in view.devices] == ["Mp_first", "Mn_first", "Mp_output", "Mn_output"]
+    assert extraction.schematic_text(view, "probe") == extraction.schematic_text(probe, "probe")
 
 
 def test_a_width_that_its_fingers_do_not_divide_is_refused():

@@ -1,12 +1,14 @@
 import math
 import shutil
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
-from agstix import handcheck
+from agstix import handcheck, netlist, rules
 from agstix.errors import AgstixError
 from agstix.handcheck import CAPACITANCE_BAND, CORNERS, CYCLE_BAND, EDGE_SHARE, HandcheckError
+from agstix.template import Template
 
 CASES = Path(__file__).resolve().parent / "cases" / "handcheck"
 KIT = CASES / "kit"
@@ -74,6 +76,19 @@ def test_output_capacitance_and_edge_energies_of_the_case_inverter():
     assert energies.output.total == pytest.approx(expected, rel=1e-9)
     assert energies.rise == pytest.approx((LOAD + expected) * SUPPLY ** 2, rel=1e-9)
     assert energies.fall == 0
+
+
+def test_the_cdl_view_form_gives_the_same_figures(tmp_path):
+    template = Template(rules.load(netlist.DEFAULT_RULES))
+    circuit = netlist.read_cdl(CASES / "agstix_case_1.cdl", "agstix_case_1", template)
+    kit_form = replace(circuit, devices=tuple(replace(device, name="M" + device.name[1:]) for device in circuit.devices))
+    cdl = tmp_path / "agstix_case_1.cdl"
+    cdl.write_text(netlist.cdl_text(kit_form, "the test", template.grid))
+    assert cdl.read_text().count("\nM") == 2
+
+    written, case = handcheck.hand_energies(model(cdl=cdl), LOAD), handcheck.hand_energies(model(), LOAD)
+    assert model(cdl=cdl).capacitance("A").total == model().capacitance("A").total
+    assert (written.output.total, written.rise, written.fall) == (case.output.total, case.rise, case.fall)
 
 
 def test_buffer_inner_node_is_drawn_on_the_falling_output():
