@@ -18,10 +18,10 @@ from pathlib import Path
 
 from liberty.types import Attribute, EscapedString, Group
 
-from . import netlist
+from . import liberty, netlist
 from .errors import AgstixError
 from .files import write_together
-from .spice import MODELS, NUMBER, read_extracted, run_ngspice, tail
+from .spice import KIT, MODELS, NUMBER, read_extracted, run_ngspice, tail
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "agstix.limits.toml"
@@ -57,12 +57,21 @@ MISSING = 1e30
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 
-# logic of each function of the cell table: Liberty function and timing sense of its one arc
+# Liberty function, timing sense of the one arc, and footprint of each function of the cell table.
+# Inverters and buffers take the kit's footprints, so that a resizer can swap them with the kit's cells.
+# The clock buffer has a footprint of its own, because a resizer must never put a data buffer, whose
+# rising and falling delays are not held within 5 % of each other, in a clock buffer's place.
 LOGIC = {
-    "inv": ("!A", "negative_unate"),
-    "buf": ("A", "positive_unate"),
-    "clkbuf": ("A", "positive_unate"),
+    "inv": ("!A", "negative_unate", "inv"),
+    "buf": ("A", "positive_unate", "buf"),
+    "clkbuf": ("A", "positive_unate", "clkbuf"),
 }
+
+# library defaults that flows read, taken from the kit's Liberty at the corner's process, voltage and temperature
+KIT_LIBERTY = KIT / "libs.ref" / "sg13g2_stdcell" / "lib"
+KIT_PROCESSES = {"tt": "typ", "ss": "slow", "ff": "fast"}
+KIT_DEFAULTS = ("default_max_fanout", "default_max_transition", "default_max_capacitance", "default_fanout_load")
+SWAP_MODE = "match_footprint"
 
 
 class CharError(AgstixError):
@@ -123,6 +132,7 @@ class CellInfo:
     drive: int
     function: str
     sense: str
+    footprint: str
     output: str
     input: str
     ports: tuple
@@ -166,7 +176,7 @@ def cell_info(name: str, build: Path, library=netlist.DEFAULT_LIBRARY) -> CellIn
     spec = netlist.resolve(name, library)
     if spec.function not in LOGIC:
         raise CharError(f"{spec.name}: no logic is known for function {spec.function}")
-    function, sense = LOGIC[spec.function]
+    function, sense, footprint = LOGIC[spec.function]
     inputs = [net for net in netlist.FUNCTIONS[spec.function] if net in function]
     if len(inputs) != 1:
         raise CharError(f"{spec.name}: characterisation covers cells with one input, and {spec.function} has {len(inputs)}")
@@ -176,7 +186,37 @@ def cell_info(name: str, build: Path, library=netlist.DEFAULT_LIBRARY) -> CellIn
     if output in ("A", "VDD", "VSS"):
         raise CharError(f"{path}: the first port of {spec.name} is {output}, not its output")
     area = lef_area(build / "views" / "lef" / f"{spec.name}.lef")
-    return CellInfo(spec.name, spec.drive, function, sense, output, inputs[0], extracted.ports, area, path)
+    return CellInfo(spec.name, spec.drive, function, sense, footprint, output, inputs[0], extracted.ports, area, path)
+
+
+# the kit's library defaults
+
+def kit_liberty(corner: Corner, folder: Path = KIT_LIBERTY) -> Path:
+    """The kit's Liberty of the corner's process, voltage and temperature, such as sg13g2_stdcell_typ_1p20V_25C.lib."""
+    if corner.process not in KIT_PROCESSES:
+        raise CharError(f"corner {corner.name}: the kit has no Liberty at process {corner.process}")
+    voltage = f"{corner.vdd:.2f}".replace(".", "p")
+    temperature = f"{corner.temp:g}".replace("-", "m")
+    return Path(folder) / f"sg13g2_stdcell_{KIT_PROCESSES[corner.process]}_{voltage}V_{temperature}C.lib"
+
+
+def kit_defaults(corner: Corner, folder: Path = KIT_LIBERTY) -> dict:
+    """The kit's library defaults at the corner, by name; every one must be there as a positive number."""
+    path = kit_liberty(corner, folder)
+    if not path.is_file():
+        raise CharError(f"corner {corner.name}: the kit's Liberty {path} is missing")
+    found = liberty.attributes(path, ("nom_voltage", "nom_temperature") + KIT_DEFAULTS)
+    for name, value in found.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise CharError(f"{path}: {name} is {value!r}, not a number")
+    if not math.isclose(found["nom_voltage"], corner.vdd) or not math.isclose(found["nom_temperature"], corner.temp):
+        raise CharError(f"{path}: nominal {found['nom_voltage']:g} V and {found['nom_temperature']:g} C "
+                        f"are not corner {corner.name}'s {corner.vdd:g} V and {corner.temp:g} C")
+    defaults = {name: float(found[name]) for name in KIT_DEFAULTS}
+    for name, value in defaults.items():
+        if not value > 0:
+            raise CharError(f"{path}: {name} is {value:g}, not above zero")
+    return defaults
 
 
 # decks
@@ -530,11 +570,16 @@ def cell_group(cell: CellInfo, rows: list, leakage: dict) -> Group:
               for level in (0, 1)]
     return Group("cell", [cell.name], [
         Attribute("area", _value(cell.area)),
+        Attribute("cell_footprint", EscapedString(cell.footprint)),
         Attribute("cell_leakage_power", _value(sum(leakage.values()) / len(leakage))),
     ], states + [output, input_pin])
 
 
-def library_text(corner: Corner, cells: list, command: str) -> str:
+def library_text(corner: Corner, cells: list, command: str, defaults: dict) -> str:
+    """The library at a corner; defaults holds a value for each of KIT_DEFAULTS, as kit_defaults reads them."""
+    missing = [name for name in KIT_DEFAULTS if name not in defaults]
+    if missing:
+        raise CharError(f"library {corner.library}: no value for {', '.join(missing)}")
     percent = lambda share: _value(share * 100)
     attributes = [
         ("delay_model", "table_lookup"),
@@ -544,6 +589,8 @@ def library_text(corner: Corner, cells: list, command: str) -> str:
         ("pulling_resistance_unit", EscapedString("1kohm")),
         ("leakage_power_unit", EscapedString("1pW")),
         ("capacitive_load_unit", ["1", "pf"]),
+        *((name, _value(defaults[name])) for name in KIT_DEFAULTS),
+        ("in_place_swap_mode", SWAP_MODE),
         ("nom_process", "1"),
         ("nom_voltage", _value(corner.vdd)),
         ("nom_temperature", _value(corner.temp)),
@@ -572,7 +619,8 @@ def library_text(corner: Corner, cells: list, command: str) -> str:
     ]
     library = Group("library", [corner.library], [Attribute(key, value) for key, value in attributes], groups + cells)
     header = (f"/* {corner.library}: agstix cells at {corner.name} ({corner.process}, {corner.vdd:g} V, {corner.temp:g} C),\n"
-              f"   generated by `{command}` from the extracted netlists in build/extracted/. */\n")
+              f"   generated by `{command}` from the extracted netlists in build/extracted/,\n"
+              f"   with the library defaults of the kit's {kit_liberty(corner).name}. */\n")
     return header + str(library) + "\n"
 
 
@@ -582,6 +630,7 @@ def characterise(names: list, corners: list, build: Path, workers: int, command:
                  ngspice: str = "ngspice", report=print, library=netlist.DEFAULT_LIBRARY) -> dict:
     """Liberty text per corner, and the seconds of ngspice per corner and cell; nothing is written here."""
     cells = [cell_info(name, build, library) for name in names]
+    defaults = {corner: kit_defaults(corner) for corner in corners}
     jobs = jobs_for(cells, corners, build / "char")
     report(f"char: {len(jobs)} decks for {len(cells)} cells at {', '.join(corner.name for corner in corners)}, "
            f"{workers} at a time")
@@ -601,7 +650,7 @@ def characterise(names: list, corners: list, build: Path, workers: int, command:
     texts = {}
     for corner in corners:
         groups = [cell_group(cell, rows[(corner.name, cell.name)], leakage[(corner.name, cell.name)]) for cell in cells]
-        texts[corner] = library_text(corner, groups, command)
+        texts[corner] = library_text(corner, groups, command, defaults[corner])
     return {"liberty": texts, "seconds": seconds, "decks": len(jobs)}
 
 

@@ -269,12 +269,10 @@ def _cell(group, templates: dict, path: Path) -> Cell:
     return Cell(name, where, tuple(pins), tuple(arcs), tuple(powers))
 
 
-def load(path) -> Library:
-    """Every cell of a Liberty file, with its pins, arcs and tables read and their shapes checked."""
+def _parse(path: Path):
     from liberty.parser import parse_liberty
     from liberty.tokenized import ParserError
 
-    path = Path(path)
     try:
         text = path.read_text(encoding="utf-8")
     except FileNotFoundError:
@@ -287,7 +285,37 @@ def load(path) -> Library:
         raise LibertyError(f"{path}: not parsable as Liberty ({error})") from None
     if library.group_name != "library":
         raise LibertyError(f"{path}: the top group is {library.group_name}, not library")
+    return library
 
+
+def attributes(path, names) -> dict:
+    """Library-level attributes by name, each of which the file must give exactly once."""
+    path = Path(path)
+    library = _parse(path)
+    found = {}
+    for name in names:
+        value = _one(library, name, path)
+        if value is None:
+            raise LibertyError(f"{path}: no {name}")
+        found[name] = getattr(value, "value", value)
+    return found
+
+
+def footprints(path) -> dict:
+    """Each cell's cell_footprint, or None where a cell has none."""
+    path = Path(path)
+    found = {}
+    for group in _parse(path).get_groups("cell"):
+        name = _text(group.args[0]) if group.args else ""
+        footprint = _one(group, "cell_footprint", f"{path}: cell {name}")
+        found[name] = _text(footprint) if footprint is not None else None
+    return found
+
+
+def load(path) -> Library:
+    """Every cell of a Liberty file, with its pins, arcs and tables read and their shapes checked."""
+    path = Path(path)
+    library = _parse(path)
     templates = _templates(library, path)
     cells = {}
     for group in library.get_groups("cell"):

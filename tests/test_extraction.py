@@ -14,6 +14,8 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases" / "extraction"
 MAGIC, KPEX = "agstix_probe_1", "agstix_probe_2"
 NAMES = {"VDD": "VDD", "X": "X", "A": "A", "VSS": "VSS", "$2": "inner"}
+DEFAULTS = {"default_max_fanout": 8, "default_max_transition": 2.5074, "default_max_capacitance": 0.3,
+            "default_fanout_load": 1}
 
 
 def buffer():
@@ -196,7 +198,7 @@ def test_no_delays_are_refused():
 
 
 def info(tmp_path):
-    return char.CellInfo("agstix_probe_1", 1, "!A", "negative_unate", "Y", "A", ("Y", "A", "VDD", "VSS"), 1.0,
+    return char.CellInfo("agstix_probe_1", 1, "!A", "negative_unate", "inv", "Y", "A", ("Y", "A", "VDD", "VSS"), 1.0,
                          tmp_path / "magic" / "agstix_probe_1.spice")
 
 
@@ -278,7 +280,7 @@ def hand_build(tmp_path, capacitance, rise_power, fall_power):
     corner = char.load_corners()["typ"]
     (tmp_path / "lib").mkdir()
     (tmp_path / "lib" / f"{corner.library}.lib").write_text(
-        char.library_text(corner, [char.cell_group(cell, rows, {0: 40.0, 1: 50.0})], "case"))
+        char.library_text(corner, [char.cell_group(cell, rows, {0: 40.0, 1: 50.0})], "case", DEFAULTS))
     return tmp_path
 
 
