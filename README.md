@@ -29,7 +29,7 @@ make test    # builds from the committed tables, runs the stick check, the unit 
 | Tool | Used for |
 |---|---|
 | `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality, and the logic, Liberty and arcs checks of the models |
-| KLayout, Magic, Netgen, ngspice, OpenSTA, Yosys | called by `signoff`; ngspice also runs the characteriser and the netlist tests |
+| KLayout, Magic, Netgen, ngspice, OpenSTA, Yosys | called by `signoff`; ngspice also runs the characteriser and the netlist tests, and OpenSTA the fanout tests |
 | Python 3.11 with hdl21 7.0, ihp-hdl21 7.0, klayout, gdstk, numpy, PyYAML, liberty-parser 0.0.29, pytest | every agstix command, in `.venv` |
 | Python 3.12 with klayout-pex 0.6.12 | the second extraction, in `.venv-pex` |
 | Icarus Verilog (`iverilog`, `vvp`) | the tests of the Verilog models, which compile and simulate them with specify delays |
@@ -151,6 +151,8 @@ Signal wiring is on Metal1 only and stays at least half of M1.b from the cell's 
 One ngspice deck runs one row of a table, an input slew with every load and both edges in a `.control` loop, and one more deck gives the leakage states, so a cell takes eight decks at each corner. Each edge has a window of the whole input ramp, 2 ns and 40 ns per pF of load per unit of drive. The output must be within 1 % of its rail when the window ends, because the energy past the end would be lost, and a run stops where it is not. The time step is a thousandth of the window. Note that an inverter's `fall_power` is slightly negative: the rising input pushes charge through the PMOS gate overlap back into VDD, and VDD delivers it again on the other edge.
 
 The decks run in `build/char/CORNER/CELL/`, one ngspice on one thread each, as many at a time as the cores that the process may use (`--jobs` sets another count), and each finished deck is printed. Decks are written from fixed templates and the tables are put together in a fixed order, so a second run on the same machine gives the same Liberty. A missing extracted netlist or LEF, an ngspice run that fails, a measurement that did not trigger or cannot be read, and an output that has not settled each stop the run with a message, and no Liberty is written. `build/char/timing.json` records the ngspice time of each cell and corner, which `reports/budget.md` reports.
+
+Each library also sets the defaults that flows read where a pin gives no limit of its own: `default_max_fanout`, `default_max_transition`, `default_max_capacitance` and `default_fanout_load`. `agstix char` reads them at run time from the kit's Liberty of the same process, voltage and temperature, `sg13g2_stdcell_typ_1p20V_25C.lib` for typ and `sg13g2_stdcell_slow_1p08V_125C.lib` for slow, and stops with a message where that file or any of the four is missing. The fanout limit matters beyond the fanout check, because OpenROAD's clock tree synthesis clusters no more sinks on a sink buffer than that buffer's fanout limit. Every cell also has a `cell_footprint`, and the library sets `in_place_swap_mode : match_footprint`. Inverters get the kit's `inv` and buffers the kit's `buf`, so that a resizer can swap our cells with the kit's of the same function. The clock buffer gets `clkbuf`, which no kit cell has, because a resizer that swaps by footprint must never put a data buffer in its place, and a data buffer does not hold its rising and falling delays together as the clock buffer must. `LOGIC` in `agstix/char.py` gives the footprint of each function.
 
 signoff's logic, liberty and arcs checks judge the committed Liberty and Verilog at both corners, and its rebuilt check holds them to the built ones. `reports/extraction.md` sets agstix_inv_1's input capacitance and energy per cycle beside hand figures from the kit's model cards.
 
