@@ -544,7 +544,7 @@ def test_a_run_writes_the_kits_defaults_of_each_corner(tmp_path, monkeypatch):
 def test_the_built_liberty_has_the_kits_defaults_and_footprints(corner):
     path = BUILT / f"{corner.library}.lib"
     if not path.is_file():
-        pytest.skip(f"{path} is not built; make char writes it")
+        pytest.fail(f"{path} is not built; run make char first")
     assert written_defaults(path.read_text()) == kit_values(corner)
     footprints = liberty.footprints(path)
     table = netlist.load_library()

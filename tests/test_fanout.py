@@ -49,7 +49,7 @@ def typical(request, generated):
     if request.param == "generated":
         return generated
     if not BUILT.is_file():
-        pytest.skip(f"{BUILT} is not built; make char writes it")
+        pytest.fail(f"{BUILT} is not built; run make char first")
     return BUILT
 
 
