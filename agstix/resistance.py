@@ -64,16 +64,16 @@ def read(path: Path, cell: str):
     return read_netlist(path, cell, "Cw", resistor_prefix="Rw", ports=("A", "VDD", "VSS"), capacitors_needed=True)
 
 
-def kit_info(name: str, function: str, netlist: Path) -> char.CellInfo:
+def kit_info(name: str, function: str, netlist: Path, lef: Path = KIT_LEF) -> char.CellInfo:
     """What the characteriser's deck needs of a kit cell of one of our functions."""
     if function not in char.LOGIC:
         raise ResistanceError(f"{name}: no logic is known for function {function}")
-    logic, sense = char.LOGIC[function]
+    logic, sense, footprint = char.LOGIC[function]
     extracted = read(netlist, name)
     output = extracted.ports[0]
     if output in ("A", "VDD", "VSS"):
         raise ResistanceError(f"{netlist}: the first port of {name} is {output}, not its output")
-    return char.CellInfo(name, kit_drive(name), logic, sense, output, "A", extracted.ports, kit_area(name), netlist)
+    return char.CellInfo(name, kit_drive(name), logic, sense, footprint, output, "A", extracted.ports, kit_area(name, lef), netlist)
 
 
 def netlists(found: char.CellInfo, resistance: Path) -> tuple:

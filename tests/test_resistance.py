@@ -12,7 +12,7 @@ CELL = "agstix_probe_1"
 
 
 def probe(path):
-    return char.CellInfo(CELL, 1, "!A", "negative_unate", "Y", "A", ("Y", "A", "VDD", "VSS"), 1.44 * 3.78, path)
+    return char.CellInfo(CELL, 1, "!A", "negative_unate", "inv", "Y", "A", ("Y", "A", "VDD", "VSS"), 1.44 * 3.78, path)
 
 
 def point(rise, fall):
@@ -129,3 +129,11 @@ def test_a_series_resistor_on_the_input_adds_its_time_constant(tmp_path):
     for edge in ("rise", "fall"):
         added = (wired.delay[edge] - plain.delay[edge]) * 1e-9
         assert 0.8 <= added / constant <= 1.25, (edge, added, constant)
+
+
+def test_a_kit_cell_is_characterised_as_the_function_of_the_cell_it_stands_beside():
+    found = resistance.kit_info("sg13g2_probe_8", "inv", CASES / "sg13g2_probe_8.spice", CASES / "kit.lef")
+    assert (found.drive, found.function, found.sense, found.output, found.input) == (8, "!A", "negative_unate", "Y", "A")
+    assert found.area == pytest.approx(3.84 * 3.78)
+    with pytest.raises(ResistanceError, match="no logic is known for function xor"):
+        resistance.kit_info("sg13g2_probe_8", "xor", CASES / "sg13g2_probe_8.spice", CASES / "kit.lef")
