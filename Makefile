@@ -20,7 +20,7 @@ CELLS := $(shell sed -n 's/^  \(agstix_[a-z0-9_]*\):.*/\1/p' cells/library.yaml)
 
 export PDK_ROOT FLOW_HOME
 
-.PHONY: all setup setup-pex build rules cells extract char verilog views test check-stick unit signoff sweep budget parasitics review clock-row extraction clean
+.PHONY: all setup setup-pex build rules cells extract char verilog views test check-stick check-pins unit signoff sweep budget parasitics review clock-row extraction clean
 
 all: build sweep views
 
@@ -79,7 +79,7 @@ views:
 	cp build/reports/sweep.md reports/
 
 # tests and sign-off
-test: build check-stick unit signoff sweep
+test: build check-stick check-pins unit signoff sweep
 
 # the stick step with its own gap check, on every cell of the table
 check-stick: setup
@@ -87,6 +87,11 @@ check-stick: setup
 	  name=$${cell#agstix_}; \
 	  $(AGSTIX) stick $${name%_*} --drive $${name##*_}; \
 	done
+
+# room for a Via1 on a router Metal2 track on every signal pin of the built LEFs, judged from the platform's files
+check-pins: setup
+	$(PYTHON) -m agstix.access --tech-lef $(PLATFORM)/lef/sg13g2_tech.lef --tracks $(PLATFORM)/make_tracks.tcl \
+	  --sites $(KIT)/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef $(CELLS:%=build/views/lef/%.lef)
 
 unit: setup
 	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m pytest tests
