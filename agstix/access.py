@@ -94,6 +94,8 @@ def _statements(text: str, where: str) -> list:
             words = piece.split()
             last = index == len(pieces) - 1
             if pending is not None:
+                if words[:1] and words[0].upper() == "END":
+                    raise AccessError(f"{where} line {pending[0]}: {pending[1][0]} is not closed by a semicolon")
                 pending[1].extend(words)
                 if not last:
                     statements.append((*pending, True))
@@ -326,7 +328,7 @@ def read_tracks(path: Path, layer: str = "Metal2") -> Tracks:
 
 def read_site(path: Path, name: str) -> int:
     where = str(path)
-    sites = [block for block in parse_lef(_read(path, "cell LEF"), where).children("SITE") if block.words[:1] == [name]]
+    sites = [block for block in parse_lef(_read(path, "site LEF"), where).children("SITE") if block.words[:1] == [name]]
     if len(sites) != 1:
         raise AccessError(f"{where}: expected one SITE {name}, found {len(sites)}")
     sizes = [words for line, words in sites[0].statements if words[0].upper() == "SIZE"]
@@ -517,7 +519,7 @@ def check_macro(macro: Macro, technology: Technology, tracks: Tracks, site: int)
                 if not pin.metal:
                     reason = "the pin has no Metal1"
                 elif reach(placed, pin, offset, tracks.pitch, technology, spaced=False) is None:
-                    reason = "no Via1 pad of the tech LEF fits inside the pin's Metal1 there"
+                    reason = "no Via1 pad of the tech LEF fits inside the pin's Metal1 on these tracks"
                 else:
                     reason = f"every pad that fits comes within the Metal1 spacing of {technology.spacing} nm of other metal"
                 failures.append(Failure(macro.name, pin.name, orientation, offset, reason))

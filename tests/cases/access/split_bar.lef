@@ -1,0 +1,37 @@
+# exact_fit drawn as two abutting rectangles, which the pad straddles
+VERSION 5.7 ;
+
+MACRO split_bar
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  SIZE 1.44 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.1 1.575 0.45 1.785 ;
+        RECT 0.45 1.575 0.805 1.785 ;
+    END
+  END A
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 1.44 4 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 1.44 0.22 ;
+    END
+  END VSS
+END split_bar
+
+END LIBRARY
