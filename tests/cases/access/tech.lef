@@ -1,4 +1,4 @@
-# A small tech LEF of our own for the Via1 access tests: the platform's Metal1 spacing table and two of its Via1 pads.
+# A small tech LEF of our own for the Via1 access tests, with the platform's Metal1 spacing table and two of its Via1 pads.
 VERSION 5.7 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;

@@ -19,7 +19,7 @@ On a fresh machine of this kind (Debian with the kit under `$PDK_ROOT` and the E
 
 ```
 make all     # creates .venv, builds every cell, the sweep and the Verilog models, copies the views into views/ as make views does
-make test    # builds from the committed tables, runs the stick check, the unit tests, signoff run and the sweep
+make test    # builds from the committed tables, runs the stick and pin checks, the unit tests, signoff run and the sweep
 ```
 
 `make setup` alone creates `.venv` from `requirements.txt` with Debian's `/usr/bin/python3.11` (packages `python3.11` and `python3.11-venv`); every target that needs the environment depends on it. `.ci/run` is what CI calls: it installs those apt packages, runs `make test` and prints `signoff/pending`.
@@ -33,7 +33,7 @@ make test    # builds from the committed tables, runs the stick check, the unit 
 | Python 3.11 with hdl21 7.0, ihp-hdl21 7.0, klayout, gdstk, numpy, PyYAML, liberty-parser 0.0.29, pytest | every agstix command, in `.venv` |
 | Python 3.12 with klayout-pex 0.6.12 | the second extraction, in `.venv-pex` |
 | Icarus Verilog (`iverilog`, `vvp`) | the tests of the Verilog models, which compile and simulate them with specify delays |
-| the flow's ihp-sg13g2 platform folder (`$FLOW_HOME/platforms/ihp-sg13g2`) | `agstix rules`, which reads the router's track file `make_tracks.tcl` from it |
+| the flow's ihp-sg13g2 platform folder (`$FLOW_HOME/platforms/ihp-sg13g2`) | `agstix rules`, which reads the router's track file `make_tracks.tcl` from it, and `make check-pins`, which reads that file and the tech LEF `lef/sg13g2_tech.lef` |
 
 Only a run of `signoff run signoff/agstix.toml` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything failing is on the pending list, which is where the library stands today. agstix has no check command of its own. The check that a user would run on a freshly built library is
 
@@ -55,6 +55,7 @@ Every step writes under `build/`. `make build` runs the steps below for every ce
 | Netlist | `agstix netlist inv_6` | `build/views/cdl/agstix_inv_6.cdl` |
 | Stick | `agstix stick buf --drive 6 --show` | prints the stick diagram |
 | Stick check | `make check-stick` | runs the stick step and its gap check on every cell of the table |
+| Pin check | `make check-pins` | checks that every signal pin of the built LEFs holds a Via1 on a router Metal2 track (see "Layout"), and prints each pin and track offset where none fits |
 | Build | `agstix build inv_1 inv_6 buf_6 clkbuf_8` | `build/gds/CELL.gds`, `build/views/cdl/CELL.cdl`, `build/views/lef/CELL.lef` |
 | Extract | `signoff extract signoff/agstix.toml CELL` | `build/extracted/CELL.spice` |
 | Characterise | `agstix char --corners typ,slow` | `build/lib/agstix_typ_1p20V_25C.lib`, `build/lib/agstix_slow_1p08V_125C.lib`, `build/char/timing.json` |
@@ -134,7 +135,7 @@ The row template in `agstix/template.py` places the rails, ties, NWell and pSD w
 
 In a buffer, the first stage's columns come first. Its output, the inner node, has a bar in each device row and a strap that lands on a poly contact at the left end of the output stage's poly bar. Fingers of unequal width can share one diffusion strip. The Activ then steps up to the wider finger no closer than Gat.d to the narrower finger's gate, because that gate's poly runs on past its own Activ, and contacts between two such fingers sit in the narrower one's Activ.
 
-Signal wiring is on Metal1 only and stays at least half of M1.b from the cell's sides. The input pin is a bar over the gate contacts in the gap between the device rows, centred at y = 1.68 um. The output joins its drains with one bar in each device row (y = 0.94 um to 1.15 um and 2.63 um to 2.84 um) and a strap to the right of the input bar. All output metal keeps twice M1.b from the input bar, because the stage's gain doubles that coupling as seen from the input. `reports/parasitics.md` gives the A to Y coupling of each cell beside its kit partner. Each signal pin has a bar of at least 0.71 um, which holds a Via1 on one of the router's Metal2 tracks (0.42 um apart) wherever the cell is placed. The input bar lies on a tech-LEF track, but the router's Metal1 tracks are 0.48 um apart, so it is on one of them in only one placement in eight. Access is by Via1 from Metal2, which always lands.
+Signal wiring is on Metal1 only and stays at least half of M1.b from the cell's sides. The input pin is a bar over the gate contacts in the gap between the device rows, centred at y = 1.68 um. The output joins its drains with one bar in each device row (y = 0.94 um to 1.15 um and 2.63 um to 2.84 um) and a strap to the right of the input bar. All output metal keeps twice M1.b from the input bar, because the stage's gain doubles that coupling as seen from the input. `reports/parasitics.md` gives the A to Y coupling of each cell beside its kit partner. The input bar lies on a tech-LEF track, but the router's Metal1 tracks are 0.48 um apart, so it is on one of them in only one placement in eight, and the router reaches the pins by a Via1 from Metal2 instead. Each signal pin therefore has a bar as tall as the Metal1 pad of the platform's Via1, 0.21 um by 0.29 um, and at least one Metal2 pitch (0.42 um) longer than the pad, 0.71 um in all. A cell placed on the 0.48 um sites sees the vertical Metal2 tracks at seven offsets, 0.06 um apart, and at every offset, mirrored or not, one track crosses the bar where a whole pad fits. `make check-pins` (`agstix/access.py`) checks this on the built LEFs that the router reads. It takes the Via1 pads and the Metal1 spacing from the platform's tech LEF, the tracks from the platform's `make_tracks.tcl` and the site from the kit's cell LEF, and never from our rule table, so that a rule value lowered in the table does not lower the check as well. A pad must lie inside the pin's Metal1, centred on a track at some y on the manufacturing grid, and keep the Metal1 spacing of 0.18 um, measured on the diagonal at corners, from all other Metal1 of the cell. The check also runs on the cell mirrored about its vertical axis, because detailed placement mirrors cells and our LEFs allow it.
 
 ## Characterisation
 
@@ -175,7 +176,7 @@ signoff extracts each cell with Magic, and that netlist is the one we characteri
 
 ## Planted faults
 
-Five planted faults show that the checks catch what they must. Each is a patch under `tests/faults/` with a `[[fault]]` entry in `signoff/agstix.toml`, and signoff's faults check applies it to a copy of the project, never to the project itself.
+Eight planted faults show that the checks catch what they must. Each is a patch under `tests/faults/` with a `[[fault]]` entry in `signoff/agstix.toml`, and signoff's faults check applies it to a copy of the project, never to the project itself.
 
 | Fault | What the patch does | Caught by |
 |---|---|---|
@@ -184,6 +185,11 @@ Five planted faults show that the checks catch what they must. Each is a patch u
 | `buf_inner_cut` | stops agstix_buf_6's inner strap short of the P-row drains in the drawing step | lvs of agstix_buf_6 |
 | `finger_width` | narrows one inner finger of agstix_buf_6's output PMOS by 70 nm after the stick step's check | lvs of agstix_buf_6 |
 | `stick_gap` | stops the ordering from turning the follower row's fingers | the stick step's own gap check, through `make check-stick` |
+| `via_enclosure` | lowers V1.c by 5 nm in the committed rule table, which makes every signal bar 0.20 um tall | `make check-pins`, on every signal pin |
+| `via_endcap` | lowers V1.c1 by 5 nm, which makes the pin bars 0.70 um long | `make check-pins`, on the input bars of agstix_inv_6 and agstix_clkbuf_8 |
+| `via_width` | lowers V1.a by 10 nm, which makes every signal bar 0.20 um tall and the pin bars 0.70 um long | `make check-pins`, on every signal pin |
+
+The cells hold no Via1, so none of the drawn checks can see the three Via1 faults. A bar 0.70 um long has room for a pad centred anywhere along the Metal2 pitch except in a 10 nm window, so it fails only where one of the seven offsets puts a track in that window. `via_endcap` is caught because the input bars of agstix_inv_6 and agstix_clkbuf_8 lie that way, and a change that moves those bars in x can leave it uncaught, which the faults check then reports.
 
 signoff runs only lvs on the finger-width fault's copy, so `doc/design_review.rst` records a run of drc on such a copy as well, where the narrowed finger stays clean. `reports/budget.md` gives the time that the faults add to `signoff run`.
 
@@ -191,7 +197,7 @@ signoff runs only lvs on the finger-width fault's copy, so `doc/design_review.rs
 
 | Folder | Holds |
 |---|---|
-| `agstix/` | the package: command line, rule table, template, netlist, stick, compactor, drawing, LEF, `synth`, characteriser, Liberty reader, Verilog writer, second extraction, hand checks, and the sweep, parasitics and budget reports |
+| `agstix/` | the package: command line, rule table, template, netlist, stick, compactor, drawing, LEF, Via1 access check, `synth`, characteriser, Liberty reader, Verilog writer, second extraction, hand checks, and the sweep, parasitics and budget reports |
 | `cells/` | `library.yaml`, the cell table, and the Hdl21 generators |
 | `rules/` | `sg13g2.yaml`, generated by `agstix rules` |
 | `views/` | committed copies of the CDL, LEF and Verilog views |
