@@ -21,12 +21,12 @@ MACRO agstix_buf_6
         RECT 3.85 0.55 4.01 1.15 ;
         RECT 1.78 0.94 1.94 2.27 ;
         RECT 1.94 0.94 3.85 1.15 ;
-        RECT 1.78 2.27 1.97 2.63 ;
-        RECT 2.83 2.27 2.99 2.63 ;
+        RECT 1.78 2.27 1.97 2.29 ;
+        RECT 2.83 2.27 2.99 2.29 ;
         RECT 3.85 2.27 4.01 3.21 ;
-        RECT 1.78 2.63 3.85 2.84 ;
-        RECT 1.81 2.84 1.97 3.21 ;
-        RECT 2.83 2.84 2.99 3.21 ;
+        RECT 1.78 2.29 3.85 2.5 ;
+        RECT 1.81 2.5 1.97 3.21 ;
+        RECT 2.83 2.5 2.99 3.21 ;
     END
   END X
   PIN A
@@ -44,11 +44,11 @@ MACRO agstix_buf_6
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.28 3.02 0.44 3.56 ;
-        RECT 1.3 3.02 1.46 3.56 ;
-        RECT 2.32 3.02 2.48 3.56 ;
-        RECT 3.34 3.02 3.5 3.56 ;
-        RECT 4.36 3.02 4.52 3.56 ;
+        RECT 0.28 2.68 0.44 3.56 ;
+        RECT 1.3 2.68 1.46 3.56 ;
+        RECT 2.32 2.68 2.48 3.56 ;
+        RECT 3.34 2.68 3.5 3.56 ;
+        RECT 4.36 2.68 4.52 3.56 ;
         RECT 0 3.56 4.8 4 ;
     END
   END VDD
@@ -70,10 +70,9 @@ MACRO agstix_buf_6
     LAYER Metal1 ;
       RECT 0.79 0.625 0.95 1.15 ;
       RECT 0.95 0.94 1.6 1.15 ;
-      RECT 1.44 1.15 1.6 2.63 ;
-      RECT 0.79 2.58 0.95 2.63 ;
-      RECT 0.79 2.63 0.95 3.18 ;
-      RECT 0.95 2.63 1.6 2.84 ;
+      RECT 1.44 1.15 1.6 2.5 ;
+      RECT 0.79 2.29 1.44 2.5 ;
+      RECT 0.79 2.5 0.95 3.18 ;
   END
 END agstix_buf_6
 

@@ -22,14 +22,14 @@ MACRO agstix_clkbuf_8
         RECT 4.84 0.55 5 1.15 ;
         RECT 1.75 0.94 1.91 2.27 ;
         RECT 1.91 0.94 4.84 1.15 ;
-        RECT 1.75 2.27 1.94 2.63 ;
-        RECT 2.8 2.27 2.96 2.63 ;
-        RECT 3.82 2.27 3.98 2.63 ;
+        RECT 1.75 2.27 1.94 2.29 ;
+        RECT 2.8 2.27 2.96 2.29 ;
+        RECT 3.82 2.27 3.98 2.29 ;
         RECT 4.84 2.27 5 3.21 ;
-        RECT 1.75 2.63 4.84 2.84 ;
-        RECT 1.78 2.84 1.94 3.21 ;
-        RECT 2.8 2.84 2.96 3.21 ;
-        RECT 3.82 2.84 3.98 3.21 ;
+        RECT 1.75 2.29 4.84 2.5 ;
+        RECT 1.78 2.5 1.94 3.21 ;
+        RECT 2.8 2.5 2.96 3.21 ;
+        RECT 3.82 2.5 3.98 3.21 ;
     END
   END X
   PIN A
@@ -47,12 +47,12 @@ MACRO agstix_clkbuf_8
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.25 3.02 0.41 3.56 ;
-        RECT 1.27 3.02 1.43 3.56 ;
-        RECT 2.29 3.02 2.45 3.56 ;
-        RECT 3.31 3.02 3.47 3.56 ;
-        RECT 4.33 3.02 4.49 3.56 ;
-        RECT 5.35 3.02 5.51 3.56 ;
+        RECT 0.25 2.68 0.41 3.56 ;
+        RECT 1.27 2.68 1.43 3.56 ;
+        RECT 2.29 2.68 2.45 3.56 ;
+        RECT 3.31 2.68 3.47 3.56 ;
+        RECT 4.33 2.68 4.49 3.56 ;
+        RECT 5.35 2.68 5.51 3.56 ;
         RECT 0 3.56 5.76 4 ;
     END
   END VDD
@@ -75,10 +75,10 @@ MACRO agstix_clkbuf_8
     LAYER Metal1 ;
       RECT 0.76 0.55 0.92 1.15 ;
       RECT 0.92 0.94 1.57 1.15 ;
-      RECT 1.41 1.15 1.57 2.63 ;
-      RECT 0.76 2.27 0.92 2.63 ;
-      RECT 0.76 2.63 0.92 3.21 ;
-      RECT 0.92 2.63 1.57 2.84 ;
+      RECT 1.41 1.15 1.57 2.5 ;
+      RECT 0.76 2.27 0.92 2.29 ;
+      RECT 0.76 2.29 1.41 2.5 ;
+      RECT 0.76 2.5 0.92 3.21 ;
   END
 END agstix_clkbuf_8
 

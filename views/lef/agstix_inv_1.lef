@@ -18,10 +18,10 @@ MACRO agstix_inv_1
       LAYER Metal1 ;
         RECT 0.705 0.55 0.865 0.94 ;
         RECT 0.625 0.94 1.335 1.15 ;
-        RECT 1.175 1.15 1.335 2.63 ;
-        RECT 0.705 2.27 0.865 2.63 ;
-        RECT 0.625 2.63 1.335 2.84 ;
-        RECT 0.705 2.84 0.865 3.21 ;
+        RECT 1.175 1.15 1.335 2.29 ;
+        RECT 0.705 2.27 0.865 2.29 ;
+        RECT 0.625 2.29 1.335 2.5 ;
+        RECT 0.705 2.5 0.865 3.21 ;
     END
   END Y
   PIN A
@@ -39,7 +39,7 @@ MACRO agstix_inv_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.195 3.02 0.355 3.56 ;
+        RECT 0.195 2.68 0.355 3.56 ;
         RECT 0 3.56 1.44 4 ;
     END
   END VDD

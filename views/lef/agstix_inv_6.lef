@@ -20,13 +20,13 @@ MACRO agstix_inv_6
         RECT 1.84 0.55 2 0.94 ;
         RECT 2.86 0.55 3.02 1.15 ;
         RECT 0.82 0.94 2.86 1.15 ;
-        RECT 1.29 1.15 1.45 2.63 ;
-        RECT 0.82 2.27 0.98 2.63 ;
-        RECT 1.84 2.27 2 2.63 ;
+        RECT 1.29 1.15 1.45 2.29 ;
+        RECT 0.82 2.27 0.98 2.29 ;
+        RECT 1.84 2.27 2 2.29 ;
         RECT 2.86 2.27 3.02 3.21 ;
-        RECT 0.82 2.63 2.86 2.84 ;
-        RECT 0.82 2.84 0.98 3.21 ;
-        RECT 1.84 2.84 2 3.21 ;
+        RECT 0.82 2.29 2.86 2.5 ;
+        RECT 0.82 2.5 0.98 3.21 ;
+        RECT 1.84 2.5 2 3.21 ;
     END
   END Y
   PIN A
@@ -44,10 +44,10 @@ MACRO agstix_inv_6
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.31 3.02 0.47 3.56 ;
-        RECT 1.33 3.02 1.49 3.56 ;
-        RECT 2.35 3.02 2.51 3.56 ;
-        RECT 3.37 3.02 3.53 3.56 ;
+        RECT 0.31 2.68 0.47 3.56 ;
+        RECT 1.33 2.68 1.49 3.56 ;
+        RECT 2.35 2.68 2.51 3.56 ;
+        RECT 3.37 2.68 3.53 3.56 ;
         RECT 0 3.56 3.84 4 ;
     END
   END VDD
