@@ -208,12 +208,12 @@ These findings came from trying the first two cells as a new user would, and fro
      - ``tests/test_rules.py``, with cases just inside and just past each limit, and a scan of the package's source that holds the layout list equal to the rules it reads. ``tests/test_cli.py`` runs a build on each damaged table.
    * - C4
      - On signoff's extraction at typ, agstix_inv_1 coupled A to Y with 0.213 fF against 0.072 fF in sg13g2_inv_1, because the Y bars ran on both sides of the A bar. The Miller effect doubled it, so the input capacitance was 3.34 fF against 3.10 fF at equal sizes.
-     - The output has one bar in each device row and a strap right of the input bar, and all output metal keeps twice M1.b from the input bar. Note that the P row's sources now carry one contact each, because the bar takes the room of the second.
+     - The output has one bar in each device row and a strap right of the input bar, and all output metal keeps twice M1.b from the input bar. The P row's sources then carried one contact each, because the bar took the room of the second. E4 moved the bar and gave them two again.
      - ``reports/parasitics.md`` from ``make parasitics``, which holds the inverters only: 0.061 fF for agstix_inv_1 against 0.072 fF, and 0.042 fF per unit of drive for agstix_inv_6 against 0.084 fF for sg13g2_inv_8. ``tests/test_layout.py`` holds the double space in single stages and in two-stage chains. ``tests/test_parasitics.py`` covers the report's parser and measurement.
    * - C5
      - A draw of ten rule values lowered by 5 nm (seed 20261220) had six caught and four without effect on the layout. A sweep of all fifteen rules that move the layout left three uncaught. V1.c and V1.c1 shorten or thin the signal bars, whose Via1 enclosure only a routed block can show, because the cells hold no Via1. pSD.c has slack where it is used, so the layout stays correct.
-     - None for pSD.c. V1.c and V1.c1 wait for the block.
-     - Open as ``brief:fault:V1.c`` and ``brief:fault:V1.c1`` until the routed check of the clock fan-out block covers them.
+     - None for pSD.c. V1.c and V1.c1 are caught by the pin check of E5.
+     - The planted faults ``via_enclosure`` and ``via_endcap`` (E5).
    * - C6
      - A schematic with one ``ng=6`` device and ``pre_layout=0`` gave inv_6 12.1 fF of input capacitance against 17.65 fF extracted, because extraction writes one ``ng=1`` device per finger and the kit's fringe term is divided by ``ng``.
      - Rule for the study: its estimate models each finger as its own ``ng=1`` device, as extraction writes it, adds the template's wiring estimate, and compares its chosen point with the extracted one.
@@ -252,6 +252,36 @@ These came up while ``agstix char`` was written and first run on the four cells.
      - klayout-pex finds 73 % to 97 % of Magic's wiring capacitance on the signal nets. The cause has not been looked into.
      - None yet. The delays at the reference point on the two netlists differ by 1.1 % at most, because the wiring is a small part of each node.
      - ``reports/extraction.md`` from ``make extraction``, which is not in CI.
+
+Findings of the second review
+-----------------------------
+
+These came from probes of the four first cells in OpenROAD blocks, beside the kit's cells, and from a draw of rule values. Each row gives the case that failed, what agstix now does, and the test or run that covers it. Commits are named by their first twelve digits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 34 28
+
+   * - Finding
+     - Case
+     - Fix
+     - Covered by
+   * - E1
+     - Our Liberty set no library defaults and no footprints, where the kit's sets ``default_max_fanout : 8``, ``default_max_transition``, ``default_max_capacitance``, ``default_fanout_load``, ``in_place_swap_mode : match_footprint`` and a ``cell_footprint`` on every cell. OpenROAD's clock tree synthesis takes its sink cluster size from the buffer's fanout limit, so it clustered 15 sinks per agstix_clkbuf_8 where the kit's limit gives 8, and no fanout check fired on our cells. With the old typical Liberty, OpenSTA's ``report_check_types -max_fanout`` printed nothing for agstix_clkbuf_8 driving nine agstix_inv_1 inputs.
+     - ``agstix char`` reads the four defaults from the kit Liberty of the corner's process, voltage and temperature, stops where one is missing or garbled, and writes them with ``in_place_swap_mode : match_footprint``. The footprints follow the function in ``LOGIC`` of ``agstix/char.py``: ``inv`` and ``buf`` as in the kit, and ``clkbuf`` for the clock buffer, so that a resizer never puts a data buffer in its place.
+     - ``tests/test_fanout.py``: on a Liberty written by ``library_text`` and on the built typical Liberty, OpenSTA 3.1.0 reports ``driver/X 8 9 (VIOLATED)`` at nine loads, nothing under ``-violators`` at eight and ``8 8 0 (MET)`` in the full report, and nothing at all without the defaults. ``tests/test_char.py`` holds each default to the kit's value and refuses a kit Liberty with one missing, repeated, garbled or at another corner. signoff liberty, arcs and logic pass on the rebuilt Liberty in CI.
+   * - E2
+     - Our CDL wrote each transistor as a subcircuit call (``xp_first ... sg13_lv_pmos w='1680n' ...``) under Hdl21's banner lines. The kit's KLayout LVS deck reads such lines as calls of undefined subcircuits, so a block that includes our CDL fails LVS. The kit's ``run_lvs.py`` on each built GDS with the old CDL reported "Netlists don't match" for all four cells.
+     - ``netlist.cdl_text`` writes the view from the folded devices in the kit's form: a header line naming agstix and the cell table, ``.SUBCKT`` with the kit's port order, ``*.PININFO`` with inputs, outputs and then supplies as the kit lists them, and one M line per device with ``m``, ``w`` in um, ``l`` and ``ng``. ``read_cdl`` still reads X lines as well.
+     - ``tests/test_netlist.py``: the device lines follow the token pattern and parameter order of the kit's sg13g2_buf_8, read from ``$PDK_ROOT``, the subcircuit and PININFO lines those of each cell's partner, every table cell reads back to its folded devices, and a device off the grid or without a parameter is refused. The kit's ``run_lvs.py`` reported "Netlists match" for all four cells with the new CDL at e64580dabaf8. signoff lvs and rebuilt pass in CI, and the faults ``stale_views`` and ``finger_width`` are still caught.
+   * - E4
+     - The kit's cells put two or three contacts in each source and drain column of a 1.12 um finger, and ours put one in each P-row source column, because the P output bar took the room of the second. signoff's extraction holds no resistance, so the cost showed in no Liberty.
+     - Each output bar stands just past the last contact that its row's supply columns can hold while it keeps twice M1.b from the input bar (``Template.source_contacts`` and ``output_bar``). The P bar moved from 2.63 um to 2.29 um, and a 1.12 um P finger now has two contacts in its supply column and three in its drain, a 0.74 um N finger one and two, as in sg13g2_inv_1. The N bar had no room to move. A to Y coupling rose from 0.85 to 0.87 of sg13g2_inv_1's for agstix_inv_1 and stayed at 0.50 of sg13g2_inv_8's per unit of drive for agstix_inv_6 (``reports/parasitics.md``).
+     - ``tests/test_layout.py`` counts the contacts of every column in inv_1, inv_6 and a two-stage chain, and moves Cnt.a and Cnt.b to just inside and just past the limits of one and two supply contacts. The delays below are from Magic's extraction with ``parasitics = "rc"`` (``signoff/resistance.toml``) at the reference point, 96.6 ps and 140.4 fF, measured by ``agstix/resistance.py`` at 83b521e63764 on the layouts of 92ecc86df7af (before) and at 1897f1f3100d (after). At typ agstix_inv_6 went from 115.3 to 114.8 ps rising and stayed at 103.2 ps falling, and agstix_buf_6 from 165.3 to 164.7 ps rising and from 165.1 to 164.8 ps falling. At slow agstix_inv_6 went from 158.4 to 157.9 ps and 143.1 to 143.2 ps, and agstix_buf_6 from 238.3 to 237.6 ps and 239.4 to 239.0 ps. Resistance now adds 0.8 % and 1.4 % to agstix_inv_6 at typ, against 0.6 % and 0.9 % for sg13g2_inv_8 at the same load, and 1.0 % and 1.1 % to agstix_buf_6, against 1.1 % and 1.2 % for sg13g2_buf_8. What remains of agstix_inv_6's falling share was not traced. ``reports/extraction.md`` gives the figures of the current cells from ``make extraction``.
+   * - E5
+     - Signal bars shorter or thinner than the platform's Via1 pad, 0.21 um by 0.29 um, passed every cell check, because the cells hold no Via1. In a draw of rule values (seed 20261221), V1.c lowered by 5 nm left every bar 0.20 um tall, and V1.a lowered by 10 nm also passed every drawn check. A via on such a bar would sit 175 nm from the supply straps, under M1.b.
+     - ``make check-pins`` (``agstix/access.py``), part of ``make test``, reads the Via1 pads and the Metal1 spacing from the platform's technology LEF, the Metal2 tracks from its ``make_tracks.tcl`` and the site from the kit's cell LEF, never from our rule table. For every signal pin of every built LEF, at each of the seven offsets of the 0.42 um track grid against the 0.48 um sites, and mirrored, a whole pad must lie inside the pin on a track and keep the Metal1 spacing from all other metal.
+     - ``tests/test_access.py``: an exact fit passes, a bar 5 nm short fails at its worst offset and its mirror, a pad within the spacing of a supply strap fails, distances are measured on the diagonal at corners, there are seven offsets, and a missing or garbled LEF, track or site file fails. Each of the three patches changes Metal1 in all four cells, compared layer by layer with KLayout's XOR against an unpatched build at 549b08be5baa. The faults ``via_enclosure`` (V1.c), ``via_endcap`` (V1.c1) and ``via_width`` (V1.a) are caught by ``make check-pins`` in signoff's faults check. ``via_endcap`` is caught only at one offset of agstix_inv_6's and agstix_clkbuf_8's input bars, because a bar 10 nm short misses a track at one offset in seven only where it starts at 0.04 um modulo 0.06 um. A change that moves those bars in x can lose the catch, and the faults check would then fail.
 
 The finger-width fault in drc
 -----------------------------
