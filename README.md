@@ -56,6 +56,8 @@ matplotlib is not installed yet, because nothing plots before the datasheets.
 
 Liberty is written and read with liberty-parser, a maintained Liberty parser on PyPI. The characteriser builds each library from its group and attribute objects, and `agstix/liberty.py` reads the built files back for the Verilog models, the hand checks and the tests. The characteriser itself is our own. We read the documentation of CharLib, an open characteriser on PyPI, but did not install it, because it runs ngspice through a modified PySpice that is installed from a Git repository and not from a package registry. Ours runs ngspice as a program with one deck per table row, so that the rows spread over the cores, and signoff's arcs check simulates its tables again. klayout-pex needs Python 3.12, which Debian does not have, so `make setup-pex` installs it from `requirements-pex.txt` into a venv of its own, `.venv-pex`, made with pyenv's build at `/root/.pyenv/versions/3.12.1/bin/python3.12`. Another interpreter is given with `PYTHON312=...`. Neither `make setup` nor `make test` needs it.
 
+The pin check reads the platform's technology LEF and our cell LEFs with a small reader of its own in `agstix/access.py`. We also tried KLayout's LEF reader, since agstix already uses KLayout. It turns the pins into shapes and labels on one layer, but it keeps neither each pin's USE, which tells signal pins from supplies, nor the technology LEF's VIA definitions when no DEF places them, and the check needs both.
+
 ## The flow
 
 Every step writes under `build/`. `make build` runs the steps below for every cell in `cells/library.yaml`.
