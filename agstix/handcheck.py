@@ -51,6 +51,13 @@ CAPACITANCE_BAND = (0.7, 1.3)
 CYCLE_BAND = (0.9, 1.1)
 EDGE_SHARE = 0.1
 
+# The edge difference leaves out the charge that a PMOS gate draws from VDD through its source side as it
+# turns on and gives back as it turns off, which raises an inverter's difference by about a half, and the
+# share of the Miller charge that the other rail supplies, which lowers it. The band is set above 1 for that
+# reason and spans less than a factor of 2, so a doubled or halved pair of energies cannot pass where the
+# right pair does, and a swap of the two reverses the sign.
+DIFFERENCE_BAND = (0.9, 1.5)
+
 
 class HandcheckError(AgstixError):
     pass
@@ -648,6 +655,47 @@ def edge_check(model: HandModel, rise_power: float, fall_power: float, load: flo
     ]
     return Check("Energy per output edge", "fJ", 1e15, "Difference over C_load V^2", f"within {EDGE_SHARE:g}",
                  rows, notes)
+
+
+def hand_difference(model: HandModel, load: float) -> float:
+    """rise_power less fall_power by hand, in joules: (C_output + C_with - C_against) V^2, where the load cancels."""
+    energies = hand_energies(model, load)
+    return energies.rise - energies.load_energy - energies.fall
+
+
+def difference_row(hand: float, rise_power: float, fall_power: float) -> Row:
+    """The difference taken the way round in which the hand figure is positive, and its ratio against the band."""
+    characterised = rise_power - fall_power
+    if hand < 0:
+        hand, characterised, edges = -hand, -characterised, "fall_power - rise_power"
+    else:
+        edges = "rise_power - fall_power"
+    ratio = _ratio(characterised, hand)
+    return Row(edges, hand, characterised, ratio, _within(ratio, DIFFERENCE_BAND))
+
+
+DIFFERENCE_NOTES = [
+    "At the reference point the crowbar current of the two output edges is much the same, so it largely cancels "
+    "in the difference of rise_power and fall_power, while the charge of each node stays. On an inverter the rising "
+    "output draws the output node's own C V^2 beyond the load and the falling output draws nothing, so rise_power - "
+    "fall_power is C_output V^2 by hand. On a buffer the falling output draws the inner node's charge, which carries "
+    "the output stage's gates, and the rising output draws the output node's, so fall_power - rise_power is "
+    "(C_inner - C_output) V^2. Each difference is taken the way round in which its hand figure is positive.",
+    "The hand figure leaves out the charge that a PMOS gate draws from VDD through its source side as it turns on "
+    "and gives back as it turns off. On an inverter's input this raises the difference, and on a buffer's output "
+    "stage, whose gates are on the inner node, it lowers it. The hand figure also leaves out the share of the Miller "
+    "charge that the other rail supplies.",
+    f"The ratio is characterised over hand, and the check passes from {_band(DIFFERENCE_BAND)}. The band spans less "
+    "than a factor of 2, so a doubled or halved pair of energies cannot pass where the right pair does, and a swap "
+    "of rise_power and fall_power reverses the sign.",
+]
+
+
+def difference_check(model: HandModel, rise_power: float, fall_power: float, load: float) -> Check:
+    """rise_power and fall_power in joules at the reference point, whose load is given in farads, as a difference."""
+    row = difference_row(hand_difference(model, load), rise_power, fall_power)
+    return Check("Edge difference at the reference point", "fJ", 1e15, "Ratio", _band(DIFFERENCE_BAND), [row],
+                 DIFFERENCE_NOTES)
 
 
 # report

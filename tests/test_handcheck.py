@@ -6,7 +6,7 @@ import pytest
 
 from agstix import handcheck
 from agstix.errors import AgstixError
-from agstix.handcheck import CAPACITANCE_BAND, CORNERS, CYCLE_BAND, EDGE_SHARE, HandcheckError
+from agstix.handcheck import CAPACITANCE_BAND, CORNERS, CYCLE_BAND, DIFFERENCE_BAND, EDGE_SHARE, HandcheckError
 
 CASES = Path(__file__).resolve().parent / "cases" / "handcheck"
 KIT = CASES / "kit"
@@ -14,6 +14,7 @@ MODELS = Path("libs.tech") / "ngspice" / "models"
 EPSILON_0 = 8.8541878128e-12
 SUPPLY = 1.2
 LOAD = 0.3e-12
+REFERENCE_LOAD = 0.0234e-12
 
 # junction charge over a 1.2 V swing per farad of zero-bias capacitance, for vbir = 1 V and p = 0.5
 JUNCTION = (math.sqrt(1 + SUPPLY) - 1) / (0.5 * SUPPLY)
@@ -192,6 +193,76 @@ def test_swapped_edges_fail_where_the_cycle_passes(cell):
     assert handcheck.cycle_check(hand_model, swapped_rise, swapped_fall, LOAD).passed
     rows = handcheck.edge_check(hand_model, swapped_rise, swapped_fall, LOAD).rows
     assert [row.passed for row in rows] == [False, False]
+
+
+# edge difference at the reference point
+
+def test_inverter_difference_is_the_output_node():
+    hand_model = model()
+    expected = hand_model.capacitance("Y").total * SUPPLY ** 2
+    assert handcheck.hand_difference(hand_model, REFERENCE_LOAD) == pytest.approx(expected, rel=1e-12)
+    row, = handcheck.difference_check(hand_model, expected, 0.0, REFERENCE_LOAD).rows
+    assert (row.label, row.measure, row.passed) == ("rise_power - fall_power", pytest.approx(1.0), True)
+
+
+def test_buffer_difference_is_the_inner_node_less_the_output():
+    hand_model = model("agstix_case_2")
+    expected = (hand_model.capacitance("inner").total - hand_model.capacitance("X").total) * SUPPLY ** 2
+    assert expected > 0
+    assert handcheck.hand_difference(hand_model, REFERENCE_LOAD) == pytest.approx(-expected, rel=1e-12)
+    row, = handcheck.difference_check(hand_model, 0.0, expected, REFERENCE_LOAD).rows
+    assert (row.label, row.measure, row.passed) == ("fall_power - rise_power", pytest.approx(1.0), True)
+
+
+@pytest.mark.parametrize("cell", ["agstix_case_1", "agstix_case_2"])
+def test_difference_does_not_depend_on_the_load(cell):
+    hand_model = model(cell)
+    assert handcheck.hand_difference(hand_model, LOAD) == pytest.approx(handcheck.hand_difference(hand_model, REFERENCE_LOAD),
+                                                                        rel=1e-9)
+
+
+def energy_pair(hand_model, ratio):
+    """rise_power and fall_power whose difference is ratio times the hand figure, on a fall_power of a third of it."""
+    hand = handcheck.hand_difference(hand_model, REFERENCE_LOAD)
+    fall = abs(hand) / 3
+    return fall + ratio * hand, fall
+
+
+def difference_passes(hand_model, rise_power, fall_power):
+    return handcheck.difference_check(hand_model, rise_power, fall_power, REFERENCE_LOAD).passed
+
+
+@pytest.mark.parametrize("cell", ["agstix_case_1", "agstix_case_2"])
+@pytest.mark.parametrize("ratio, passed", [
+    (DIFFERENCE_BAND[0] * 0.999, False), (DIFFERENCE_BAND[0] * 1.001, True),
+    (DIFFERENCE_BAND[1] * 0.999, True), (DIFFERENCE_BAND[1] * 1.001, False),
+])
+def test_difference_band_edges(cell, ratio, passed):
+    hand_model = model(cell)
+    assert difference_passes(hand_model, *energy_pair(hand_model, ratio)) is passed
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+@pytest.mark.parametrize("cell", ["agstix_case_1", "agstix_case_2"])
+def test_difference_fails_a_swap_and_a_factor_of_two(cell, corner):
+    hand_model = model(cell, corner)
+    rise_power, fall_power = energy_pair(hand_model, 1.2)
+    assert difference_passes(hand_model, rise_power, fall_power)
+
+    swapped, = handcheck.difference_check(hand_model, fall_power, rise_power, REFERENCE_LOAD).rows
+    assert swapped.measure == pytest.approx(-1.2) and not swapped.passed
+    assert not difference_passes(hand_model, 2 * rise_power, 2 * fall_power)
+    assert not difference_passes(hand_model, rise_power / 2, fall_power / 2)
+
+
+def test_band_is_narrower_than_a_factor_of_two():
+    assert 0 < DIFFERENCE_BAND[0] < DIFFERENCE_BAND[1] < 2 * DIFFERENCE_BAND[0]
+
+
+def test_difference_without_a_hand_figure_or_a_number_fails():
+    assert not handcheck.difference_row(0.0, 1e-15, 0.0).passed
+    assert not handcheck.difference_row(1e-15, math.nan, 0.0).passed
+    assert not handcheck.difference_row(-1e-15, 0.0, math.inf).passed
 
 
 def test_load_must_be_positive():
