@@ -20,7 +20,7 @@ CELLS := $(shell sed -n 's/^  \(agstix_[a-z0-9_]*\):.*/\1/p' cells/library.yaml)
 
 export PDK_ROOT FLOW_HOME
 
-.PHONY: all setup setup-pex build rules cells extract char verilog views test check-stick unit signoff sweep budget parasitics review clock-row extraction clean
+.PHONY: all setup setup-pex build rules cells extract char verilog views test check-stick check-edges unit signoff sweep budget parasitics review clock-row extraction clean
 
 all: build sweep views
 
@@ -79,7 +79,7 @@ views:
 	cp build/reports/sweep.md reports/
 
 # tests and sign-off
-test: build check-stick unit signoff sweep
+test: build check-stick check-edges unit signoff sweep
 
 # the stick step with its own gap check, on every cell of the table
 check-stick: setup
@@ -87,6 +87,12 @@ check-stick: setup
 	  name=$${cell#agstix_}; \
 	  $(AGSTIX) stick $${name%_*} --drive $${name##*_}; \
 	done
+
+# rise_power less fall_power of every cell at its reference point, at typ and slow, against the hand figure
+EDGES_BUILD ?= build
+
+check-edges: setup
+	$(PYTHON) -m agstix.edges --build $(EDGES_BUILD) --kit $(KIT) --corners typ,slow $(CELLS)
 
 unit: setup
 	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m pytest tests
