@@ -17,7 +17,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import char, handcheck, liberty, netlist, rules
+from . import char, edges, handcheck, liberty, netlist, rules
 from .budget import commit
 from .errors import AgstixError
 from .files import write_text
@@ -409,10 +409,13 @@ HAND_CELL = "agstix_inv_1"
 HAND_CORNER = "typ"
 
 
-def hand_checks(build: Path, run: dict, cell: str = HAND_CELL, corner_name: str = HAND_CORNER) -> str:
-    """The hand-check section: pin capacitance from the built Liberty, and energy at its reference slew and largest load."""
+def hand_checks(build: Path, run: dict, cells: list, corners: list, cell: str = HAND_CELL,
+                corner_name: str = HAND_CORNER) -> str:
+    """The hand-check section: one cell's pin capacitance and energies from the built Liberty, then the edge
+    difference of every cell at every corner."""
     corner = char.load_corners()[corner_name]
-    found = liberty.load(build / "lib" / f"{corner.library}.lib").cell(cell)
+    library = liberty.load(build / "lib" / f"{corner.library}.lib")
+    found = library.cell(cell)
     info = char.cell_info(cell, build)
     capacitance = found.pin(info.input).capacitance
     missing = [key for key in ("rise_capacitance", "fall_capacitance") if key not in capacitance]
@@ -422,20 +425,27 @@ def hand_checks(build: Path, run: dict, cell: str = HAND_CELL, corner_name: str 
     entry = {"input_transition_time": char.SLEWS[char.REFERENCE[0]], "total_output_net_capacitance": max(info.loads)}
     rise_power = power.table("rise_power").value(**entry)
     fall_power = power.table("fall_power").value(**entry)
+    reference_rise, reference_fall, reference_load = edges.reference_energies(library, cell, info.output, info.input)
 
     cdl = build / "views" / "cdl" / f"{cell}.cdl"
     model = handcheck.load_model(cell, cdl, info.netlist, handcheck.KIT, handcheck.CORNERS[corner_name])
     load = max(info.loads) * 1e-12
     checks = [handcheck.capacitance_check(model, capacitance["rise_capacitance"] * 1e-12, capacitance["fall_capacitance"] * 1e-12),
               handcheck.cycle_check(model, rise_power * 1e-12, fall_power * 1e-12, load),
-              handcheck.edge_check(model, rise_power * 1e-12, fall_power * 1e-12, load)]
+              handcheck.edge_check(model, rise_power * 1e-12, fall_power * 1e-12, load),
+              handcheck.difference_check(model, reference_rise, reference_fall, reference_load)]
     failed = [check.title for check in checks if not check.passed]
     if failed:
         raise ExtractionError(f"{cell} at {corner_name}: the hand check of {', '.join(failed).lower()} fails against {found.where}")
+
+    # Every cell's difference is listed with its verdict rather than stopping the report, because make
+    # check-edges is what fails on it in CI.
+    every = edges.report_check(edges.run(cells, corners, build, handcheck.KIT))
     source = (f"the characterised figures of {build / 'lib' / (corner.library + '.lib')}, rise and fall capacitance of "
-              f"{info.input} and rise_power and fall_power at {entry['input_transition_time'] * 1e3:g} ps and "
-              f"{entry['total_output_net_capacitance'] * 1e3:g} fF")
-    return handcheck.report_section(model, checks, dict(run, cdl=cdl, against=source))
+              f"{info.input}, rise_power and fall_power at {entry['input_transition_time'] * 1e3:g} ps and "
+              f"{entry['total_output_net_capacitance'] * 1e3:g} fF, and their difference at the reference point, "
+              f"{entry['input_transition_time'] * 1e3:g} ps and {reference_load * 1e15:g} fF")
+    return handcheck.report_section(model, checks + [every], dict(run, cdl=cdl, against=source))
 
 
 # the command
@@ -487,7 +497,7 @@ def main(argv=None) -> int:
             "command": " ".join(["python -m agstix.extraction", *(argv if argv is not None else sys.argv[1:])]),
             "version": version,
         }
-        write_text(args.output, render(results, run, hand_checks(args.build, run)))
+        write_text(args.output, render(results, run, hand_checks(args.build, run, cells, corners)))
     except AgstixError as error:
         print(f"extraction: {error}", file=sys.stderr)
         return 2

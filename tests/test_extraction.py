@@ -264,31 +264,42 @@ CHAR_CASES = Path(__file__).parent / "cases" / "char"
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def hand_build(tmp_path, capacitance, rise_power, fall_power):
-    """A build folder of agstix_inv_1 whose typical Liberty holds the given figures at every grid entry."""
+def hand_build(tmp_path, capacitance, rise_power, fall_power, slow=None):
+    """A build folder of agstix_inv_1 whose typical Liberty holds the given figures at every grid entry, and
+    whose slow Liberty holds the rise_power and fall_power of slow, or the typical ones."""
     for folder, name, source in (("extracted", "agstix_inv_1.spice", CHAR_CASES / "agstix_inv_1.spice"),
                                  ("views/lef", "agstix_inv_1.lef", CHAR_CASES / "agstix_inv_1.lef"),
                                  ("views/cdl", "agstix_inv_1.cdl", ROOT / "views" / "cdl" / "agstix_inv_1.cdl")):
         (tmp_path / folder).mkdir(parents=True, exist_ok=True)
         shutil.copy(source, tmp_path / folder / name)
     cell = char.cell_info("agstix_inv_1", tmp_path)
-    point = char.Point(0.0, {"rise": 0.1, "fall": 0.1}, {"rise": 0.1, "fall": 0.1},
-                       {"rise": rise_power, "fall": fall_power}, {"rise": capacitance, "fall": capacitance})
-    rows = [[point] * len(cell.loads) for _ in char.SLEWS]
-    corner = char.load_corners()["typ"]
     (tmp_path / "lib").mkdir()
-    (tmp_path / "lib" / f"{corner.library}.lib").write_text(
-        char.library_text(corner, [char.cell_group(cell, rows, {0: 40.0, 1: 50.0})], "case"))
+    for name, energies in (("typ", (rise_power, fall_power)), ("slow", slow or (rise_power, fall_power))):
+        point = char.Point(0.0, {"rise": 0.1, "fall": 0.1}, {"rise": 0.1, "fall": 0.1},
+                           {"rise": energies[0], "fall": energies[1]}, {"rise": capacitance, "fall": capacitance})
+        rows = [[point] * len(cell.loads) for _ in char.SLEWS]
+        corner = char.load_corners()[name]
+        (tmp_path / "lib" / f"{corner.library}.lib").write_text(
+            char.library_text(corner, [char.cell_group(cell, rows, {0: 40.0, 1: 50.0})], "case"))
     return tmp_path
 
 
 RUN = {"command": "COMMAND", "date": "DATE", "commit": "COMMIT"}
+HAND_CORNERS = [char.load_corners()[name] for name in ("typ", "slow")]
+
+
+def hand_checks(build):
+    return extraction.hand_checks(build, RUN, ["agstix_inv_1"], HAND_CORNERS)
 
 
 def test_hand_checks_read_the_built_liberty_and_pass_on_plausible_figures(tmp_path):
-    text = extraction.hand_checks(hand_build(tmp_path, 0.0030, 0.0038, -0.0002), RUN)
+    text = hand_checks(hand_build(tmp_path, 0.0030, 0.0038, -0.0002))
     assert text.startswith("## Hand checks")
     assert "rise_power and fall_power at 96.6 ps and 300 fF" in text
+    assert "their difference at the reference point, 96.6 ps and 23.4 fF" in text
+    for title in ("### Edge difference at the reference point", "### Edge difference of every cell"):
+        assert title in text
+    assert "| agstix_inv_1 at slow, rise_power - fall_power |" in text
     assert "Every hand check passes." in text
 
 
@@ -297,10 +308,25 @@ def test_hand_checks_read_the_built_liberty_and_pass_on_plausible_figures(tmp_pa
     (0.0015, 0.0038, -0.0002, "input capacitance"),
     (0.0030, 0.0038 + 0.432, -0.0002, "energy"),
     (0.0030, -0.432, 0.432, "edge"),
+    (0.0030, -0.0002, 0.0038, "edge difference at the reference point"),
+    (0.0030, 0.0076, -0.0004, "edge difference at the reference point"),
 ])
 def test_hand_checks_stop_the_report_on_a_factor_of_two_or_a_swapped_edge(tmp_path, capacitance, rise_power, fall_power, failed):
     with pytest.raises(AgstixError, match=f"hand check of .*{failed}"):
-        extraction.hand_checks(hand_build(tmp_path, capacitance, rise_power, fall_power), RUN)
+        hand_checks(hand_build(tmp_path, capacitance, rise_power, fall_power))
+
+
+def test_a_swap_passes_every_hand_check_but_the_edge_difference(tmp_path):
+    with pytest.raises(AgstixError, match=r"hand check of edge difference at the reference point fails"):
+        hand_checks(hand_build(tmp_path, 0.0030, -0.0002, 0.0038))
+
+
+def test_every_cell_lists_a_failing_corner_without_stopping_the_report(tmp_path):
+    text = hand_checks(hand_build(tmp_path, 0.0030, 0.0038, -0.0002, slow=(-0.0002, 0.0038)))
+    rows = [line for line in text.splitlines() if line.startswith("| agstix_inv_1 at ")]
+    assert [row.endswith("| pass |") for row in rows] == [True, False]
+    assert rows[1].startswith("| agstix_inv_1 at slow, rise_power - fall_power |") and rows[1].endswith("| **fail** |")
+    assert text.rstrip().endswith("Failed: edge difference of every cell.")
 
 
 def test_hand_checks_need_the_built_liberty(tmp_path):
@@ -308,4 +334,11 @@ def test_hand_checks_need_the_built_liberty(tmp_path):
     for path in (build / "lib").iterdir():
         path.unlink()
     with pytest.raises(AgstixError, match="agstix_typ_1p20V_25C.lib"):
-        extraction.hand_checks(build, RUN)
+        hand_checks(build)
+
+
+def test_every_cell_needs_the_liberty_of_each_corner(tmp_path):
+    build = hand_build(tmp_path, 0.0030, 0.0038, -0.0002)
+    (build / "lib" / "agstix_slow_1p08V_125C.lib").unlink()
+    with pytest.raises(AgstixError, match="agstix_slow_1p08V_125C.lib: no such Liberty file"):
+        hand_checks(build)
