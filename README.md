@@ -19,7 +19,7 @@ On a fresh machine of this kind (Debian with the kit under `$PDK_ROOT` and the E
 
 ```
 make all     # creates .venv, builds every cell, the sweep and the Verilog models, copies the views into views/ as make views does
-make test    # builds from the committed tables, runs the stick check, the unit tests, signoff run and the sweep
+make test    # builds from the committed tables, runs the stick and edge checks, the unit tests, signoff run and the sweep
 ```
 
 `make setup` alone creates `.venv` from `requirements.txt` with Debian's `/usr/bin/python3.11` (packages `python3.11` and `python3.11-venv`); every target that needs the environment depends on it. `.ci/run` is what CI calls: it installs those apt packages, runs `make test` and prints `signoff/pending`.
@@ -64,7 +64,7 @@ Every step writes under `build/`. `make build` runs the steps below for every ce
 | Parasitics | `make parasitics` | extracts the cells and their kit partners and writes `reports/parasitics.md` (not in CI) |
 | Second extraction | `make extraction` | klayout-pex's extraction of every cell in `build/pex/CELL/`, compared with Magic's in wiring capacitance and delay in `reports/extraction.md` (not in CI) |
 | Clock row | `make clock-row` | rise and fall delays and slews of the extracted agstix_clkbuf_8 at typ and slow, printed (not in CI) |
-| Hand check | `python -m agstix.handcheck --cell inv_1 --corner typ --capacitance RISE FALL --energy RISE FALL --load CL` | prints a `## Hand checks` section that sets hand figures for input capacitance and switching energy beside characterised numbers given in Liberty units, and exits non-zero where one fails (not in CI) |
+| Hand check | `python -m agstix.handcheck --cell inv_1 --corner typ --capacitance RISE FALL --energy RISE FALL --load CL`, and `make check-edges` | The first prints a `## Hand checks` section that sets hand figures for input capacitance and switching energy beside characterised numbers given in Liberty units, and exits non-zero where one fails (not in CI). `make check-edges` sets every cell's `rise_power` less its `fall_power` at the reference point in `build/lib` beside its hand figure at typ and slow, prints each ratio and fails with a line for each cell outside the band (in CI, as part of `make test`) |
 | Budget | `make budget` | times every CI step on all cores and on two, and writes `reports/budget.md` (not in CI) |
 
 `agstix rules` takes the platform folder from `--platform`, or from `$FLOW_HOME` when that is set. `agstix build` and `agstix netlist` take `--out` for another build folder. Every name on a command line is checked before any cell is built, and a cell's GDS, CDL and LEF are written together, so a failure leaves none of them half-written.
@@ -152,7 +152,7 @@ One ngspice deck runs one row of a table, an input slew with every load and both
 
 The decks run in `build/char/CORNER/CELL/`, one ngspice on one thread each, as many at a time as the cores that the process may use (`--jobs` sets another count), and each finished deck is printed. Decks are written from fixed templates and the tables are put together in a fixed order, so a second run on the same machine gives the same Liberty. A missing extracted netlist or LEF, an ngspice run that fails, a measurement that did not trigger or cannot be read, and an output that has not settled each stop the run with a message, and no Liberty is written. `build/char/timing.json` records the ngspice time of each cell and corner, which `reports/budget.md` reports.
 
-signoff's logic, liberty and arcs checks judge the committed Liberty and Verilog at both corners, and its rebuilt check holds them to the built ones. `reports/extraction.md` sets agstix_inv_1's input capacitance and energy per cycle beside hand figures from the kit's model cards.
+signoff's logic, liberty and arcs checks judge the committed Liberty and Verilog at both corners, and its rebuilt check holds them to the built ones. The arcs check compares the sum of the two edges' internal energy, which a swap of `rise_power` and `fall_power` leaves as it is, so `make check-edges` also checks their difference for every cell at typ and slow. At the reference point the crowbar share of the two edges largely cancels, and the difference is close to the output node's own C V^2 on an inverter, and to the inner node's less the output node's on a buffer, with each node's capacitance from the hand model of `agstix/handcheck.py`. The check passes where the ratio of characterised over hand lies from 0.9 to 1.5, so a swap, which reverses the sign, and a factor of 2 on both energies fail. The inverters pass at both corners. The buffers fail at about 0.4, because the hand figure leaves out the gate charge that the output stage's PMOS gives back to VDD as the inner node rises and draws again as it falls, and they stay listed as failing until the hand figure takes it in. `reports/extraction.md` sets agstix_inv_1's input capacitance, energy per cycle and edge difference beside hand figures from the kit's model cards, and lists the edge difference of every cell.
 
 ## Verilog models
 
@@ -171,7 +171,7 @@ The functions may use the Liberty operators `!`, `'`, `*`, `&`, `+`, `|`, `^` an
 
 ## Second extraction
 
-signoff extracts each cell with Magic, and that netlist is the one we characterise. `make extraction` extracts every built cell a second time with klayout-pex, using its 2.5D engine in CC mode and the IHP SG13G2 support that klayout-pex ships, and `python -m agstix.extraction` compares the two. klayout-pex's own LVS must match each cell to its CDL, given with one M line per finger, and its cross-reference names the buffers' inner net. The klayout-pex netlist is rewritten with the schematic's ports and names into `build/pex/CELL/CELL.spice`, and the characteriser measures it and Magic's netlist at the reference point, at typ and slow. `reports/extraction.md` gives the wiring capacitance of A, the output and the inner net, and of the whole cell, from each extraction, the rise and fall delays and output slews of each netlist, and the hand checks of agstix_inv_1 at typ against the built typical Liberty.
+signoff extracts each cell with Magic, and that netlist is the one we characterise. `make extraction` extracts every built cell a second time with klayout-pex, using its 2.5D engine in CC mode and the IHP SG13G2 support that klayout-pex ships, and `python -m agstix.extraction` compares the two. klayout-pex's own LVS must match each cell to its CDL, given with one M line per finger, and its cross-reference names the buffers' inner net. The klayout-pex netlist is rewritten with the schematic's ports and names into `build/pex/CELL/CELL.spice`, and the characteriser measures it and Magic's netlist at the reference point, at typ and slow. `reports/extraction.md` gives the wiring capacitance of A, the output and the inner net, and of the whole cell, from each extraction, the rise and fall delays and output slews of each netlist, the hand checks of agstix_inv_1 at typ against the built typical Liberty, and the edge difference of every cell at typ and slow.
 
 ## Planted faults
 
