@@ -53,6 +53,7 @@ def run(cells: list, corners: list, build: Path, kit: Path) -> list:
         path = Path(build) / "lib" / f"{corner.library}.lib"
         library = liberty.load(path)
         for cell in cells:
+            # a cell missing from the Liberty stops the check before its netlists are read
             library.cell(cell)
             model = handcheck.load_model(cell, Path(build) / "views" / "cdl" / f"{cell}.cdl",
                                          Path(build) / "extracted" / f"{cell}.spice", kit, handcheck.CORNERS[corner.name])
