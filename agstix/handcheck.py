@@ -22,6 +22,7 @@ from .circuit import NMOS, PMOS
 from .errors import AgstixError
 from .files import write_text
 from .spice import read_extracted, spice_number
+from .synthesis import SUPPLIES
 from .template import Template
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -33,6 +34,9 @@ UNIT = 1e-6
 
 # the kit's sg13_lv_nmos and sg13_lv_pmos subcircuits instantiate these cards when rfmode=0, their default
 CARDS = {NMOS: "sg13g2_lv_nmos_psp", PMOS: "sg13g2_lv_pmos_psp"}
+
+# the rail that the energy of an edge is drawn from, which is also the PMOS bulk
+SUPPLY_NET = SUPPLIES[PMOS]
 
 # Magic's extraction gives every finger as a device of its own with pre_layout=0, and the characteriser
 # simulates that netlist, so the cards' expressions in ng and pre_layout are evaluated as it sees them.
@@ -397,10 +401,23 @@ def factor(own: int, other: int) -> int:
     return 1 - own * other
 
 
-# capacitance of one net
+# capacitances of the cell, each with its far terminal
 
 KINDS = ("gate channel", "gate overlap", "gate fringe", "gate to bulk overlap",
          "junctions", "drain overlap", "drain fringe", "wiring")
+
+# a gate's overlap and fringe as seen from the diffusion beside it
+SEEN_FROM_DIFFUSION = {"gate overlap": "drain overlap", "gate fringe": "drain fringe"}
+
+
+@dataclass(frozen=True)
+class Part:
+    """One terminal of a capacitance: the net it sits on and the net at its far end."""
+
+    kind: str
+    net: str
+    far: str
+    farads: float
 
 
 @dataclass
@@ -408,15 +425,16 @@ class NetCapacitance:
     net: str
     parts: dict = field(default_factory=dict)
 
-    def add(self, kind: str, multiplier: int, farads: float):
-        self.parts[(kind, multiplier)] = self.parts.get((kind, multiplier), 0.0) + farads
+    def add(self, kind: str, far: str, multiplier: int, farads: float):
+        key = (kind, far, multiplier)
+        self.parts[key] = self.parts.get(key, 0.0) + farads
 
     @property
     def total(self) -> float:
-        return sum(multiplier * farads for (_, multiplier), farads in self.parts.items())
+        return sum(multiplier * farads for (_, _, multiplier), farads in self.parts.items())
 
     def rows(self) -> list:
-        return sorted(self.parts.items(), key=lambda item: (KINDS.index(item[0][0]), -item[0][1]))
+        return sorted(self.parts.items(), key=lambda item: (KINDS.index(item[0][0]), item[0][1], -item[0][2]))
 
 
 class HandModel:
@@ -436,14 +454,25 @@ class HandModel:
         if set(extraction.ports) != set(circuit.ports):
             raise HandcheckError(f"{extraction.path}: ports {' '.join(extraction.ports)} are not those of the CDL's "
                                  f"{circuit.name}, {' '.join(circuit.ports)}")
+        if circuit.directions.get(SUPPLY_NET) != "B":
+            raise HandcheckError(f"{circuit.name}: the supply {SUPPLY_NET} is not a B pin of the CDL's PININFO")
         self.sign = swings(circuit, self.input)
         if self.output not in self.sign:
             raise HandcheckError(f"{circuit.name}: the output {self.output} is not driven from the input {self.input}")
-        for net in {*(net for one, other, _ in extraction.capacitors for net in (one, other)),
-                    *(net for device in extraction.devices for net in (device.drain, device.gate, device.source))}:
-            if net not in self.sign:
-                raise HandcheckError(f"{extraction.path}: net {net} is not a net of the CDL's {circuit.name} "
-                                     "driven from its input")
+        for source, devices in ((circuit.name, circuit.devices), (extraction.path, extraction.devices)):
+            for device in devices:
+                if device.bulk != SUPPLIES[device.model]:
+                    raise HandcheckError(f"{source}: device {device.name} has its bulk on {device.bulk}, not on "
+                                         f"{SUPPLIES[device.model]}")
+        for source, nets in ((circuit.name, {net for device in circuit.devices
+                                              for net in (device.drain, device.gate, device.source)}),
+                             (extraction.path, {*(net for one, other, _ in extraction.capacitors for net in (one, other)),
+                                                *(net for device in extraction.devices
+                                                  for net in (device.drain, device.gate, device.source))})):
+            for net in sorted(nets):
+                if net not in self.sign:
+                    raise HandcheckError(f"{source}: net {net} is not a net of the CDL's {circuit.name} "
+                                         "driven from its input")
         if self.input not in {net for one, other, _ in extraction.capacitors for net in (one, other)}:
             raise HandcheckError(f"{extraction.path}: no wiring capacitance on the input net {self.input}")
 
@@ -454,35 +483,40 @@ class HandModel:
     def internal(self) -> list:
         return sorted(net for net in self.sign if net not in self.circuit.ports)
 
-    def capacitance(self, net: str) -> NetCapacitance:
-        own = self.sign[net]
-        result = NetCapacitance(net)
+    def parts(self) -> list:
+        """Every capacitance of the cell once from each of its terminals, the load excluded."""
+        found = []
 
-        # gates on the net, and gates whose diffusion is on it, from the CDL
+        # A capacitance from a net to itself carries no charge and is left out.
+        def add(kind, net, far, farads):
+            if net != far:
+                found.extend([Part(kind, net, far, farads), Part(SEEN_FROM_DIFFUSION.get(kind, kind), far, net, farads)])
+
+        # Gates, from the CDL. The channel ends on the bulk, which is also the source in an inverting stage.
         for device in self.circuit.devices:
-            card = self.models.card(device.model)
-            one = finger(card, device.w / device.fingers * 1e-9, device.l * 1e-9)
-            if device.gate == net:
-                result.add("gate channel", 1, device.fingers * one.channel)
-                result.add("gate to bulk overlap", 1, device.fingers * one.bulk_overlap)
-                for side in (device.drain, device.source):
-                    result.add("gate overlap", factor(own, self.sign[side]), device.fingers * one.overlap)
-                    result.add("gate fringe", factor(own, self.sign[side]), device.fingers * one.fringe)
+            one = finger(self.models.card(device.model), device.w / device.fingers * 1e-9, device.l * 1e-9)
+            add("gate channel", device.gate, device.bulk, device.fingers * one.channel)
+            add("gate to bulk overlap", device.gate, device.bulk, device.fingers * one.bulk_overlap)
             for side in (device.drain, device.source):
-                if side == net and device.gate != net:
-                    result.add("drain overlap", factor(own, self.sign[device.gate]), device.fingers * one.overlap)
-                    result.add("drain fringe", factor(own, self.sign[device.gate]), device.fingers * one.fringe)
+                add("gate overlap", device.gate, side, device.fingers * one.overlap)
+                add("gate fringe", device.gate, side, device.fingers * one.fringe)
 
         # diffusion and wiring, from the extraction
         for device in self.extraction.devices:
             card = self.models.card(device.model)
             for side, area, perimeter in ((device.drain, device.drain_area, device.drain_perimeter),
                                           (device.source, device.source_area, device.source_perimeter)):
-                if side == net:
-                    result.add("junctions", 1, junction(card, area, perimeter, device.width, device.length, self.supply))
+                add("junctions", side, device.bulk, junction(card, area, perimeter, device.width, device.length, self.supply))
         for one, other, farads in self.extraction.capacitors:
-            if net in (one, other) and one != other:
-                result.add("wiring", factor(own, self.sign[other if one == net else one]), farads)
+            add("wiring", one, other, farads)
+        return found
+
+    def capacitance(self, net: str) -> NetCapacitance:
+        own = self.sign[net]
+        result = NetCapacitance(net)
+        for part in self.parts():
+            if part.net == net:
+                result.add(part.kind, part.far, factor(own, self.sign[part.far]), part.farads)
         return result
 
 
@@ -532,10 +566,11 @@ def _band(band: tuple) -> str:
 
 
 def _parts_table(capacitance: NetCapacitance) -> list:
-    lines = [f"| Part of {capacitance.net} | Capacitance (fF) | Factor | Counted (fF) |", "|---|---:|---:|---:|"]
-    for (kind, multiplier), farads in capacitance.rows():
-        lines.append(f"| {kind} | {farads * 1e15:.4f} | x{multiplier} | {multiplier * farads * 1e15:.4f} |")
-    lines.append(f"| sum | | | {capacitance.total * 1e15:.4f} |")
+    lines = [f"| Part of {capacitance.net} | Far terminal | Capacitance (fF) | Factor | Counted (fF) |",
+             "|---|---|---:|---:|---:|"]
+    for (kind, far, multiplier), farads in capacitance.rows():
+        lines.append(f"| {kind} | {far} | {farads * 1e15:.4f} | x{multiplier} | {multiplier * farads * 1e15:.4f} |")
+    lines.append(f"| sum | | | | {capacitance.total * 1e15:.4f} |")
     return lines
 
 

@@ -20,6 +20,11 @@ REFERENCE_LOAD = 0.0234e-12
 JUNCTION = (math.sqrt(1 + SUPPLY) - 1) / (0.5 * SUPPLY)
 
 
+def close(value, rel=1e-9):
+    """pytest.approx without its absolute tolerance of 1e-12, which would pass any two capacitances or energies."""
+    return pytest.approx(value, rel=rel, abs=0)
+
+
 def model(cell="agstix_case_1", corner="typ", kit=KIT, cdl=None, extracted=None):
     return handcheck.load_model(cell, cdl or CASES / f"{cell}.cdl", extracted or CASES / f"{cell}.spice",
                                 kit, CORNERS[corner])
@@ -62,7 +67,7 @@ def test_input_capacitance_of_the_case_inverter():
     expected = (n_channel + 3 * (n_overlap + n_fringe)
                 + 2 * (p_channel + 3 * (p_overlap + p_fringe) + p_bulk)
                 + 1e-16 + 1e-16 + 2 * 5e-17)
-    assert model().capacitance("A").total == pytest.approx(expected, rel=1e-9)
+    assert model().capacitance("A").total == close(expected)
 
 
 def test_output_capacitance_and_edge_energies_of_the_case_inverter():
@@ -72,9 +77,25 @@ def test_output_capacitance_and_edge_energies_of_the_case_inverter():
     expected = junctions + 2 * (n_overlap + n_fringe) + 4 * (p_overlap + p_fringe) + 2e-16 + 1e-16 + 2 * 5e-17
 
     energies = handcheck.hand_energies(model(), LOAD)
-    assert energies.output.total == pytest.approx(expected, rel=1e-9)
-    assert energies.rise == pytest.approx((LOAD + expected) * SUPPLY ** 2, rel=1e-9)
+    assert energies.output.total == close(expected)
+    assert energies.rise == close((LOAD + expected) * SUPPLY ** 2)
     assert energies.fall == 0
+
+
+def test_each_part_has_its_far_terminal():
+    hand = model()
+    assert {(kind, far, multiplier) for kind, far, multiplier in hand.capacitance("A").parts} == {
+        ("gate channel", "VDD", 1), ("gate channel", "VSS", 1), ("gate to bulk overlap", "VDD", 1),
+        ("gate to bulk overlap", "VSS", 1), ("gate overlap", "Y", 2), ("gate overlap", "VDD", 1),
+        ("gate overlap", "VSS", 1), ("gate fringe", "Y", 2), ("gate fringe", "VDD", 1), ("gate fringe", "VSS", 1),
+        ("wiring", "VDD", 1), ("wiring", "VSS", 1), ("wiring", "Y", 2)}
+    assert {(kind, far, multiplier) for kind, far, multiplier in hand.capacitance("Y").parts} == {
+        ("junctions", "VDD", 1), ("junctions", "VSS", 1), ("drain overlap", "A", 2), ("drain fringe", "A", 2),
+        ("wiring", "VSS", 1), ("wiring", "VDD", 1), ("wiring", "A", 2)}
+
+    # every capacitance is seen from both of its terminals, with one value
+    parts = hand.parts()
+    assert sorted((part.net, part.far, part.farads) for part in parts) == sorted((part.far, part.net, part.farads) for part in parts)
 
 
 def test_buffer_inner_node_is_drawn_on_the_falling_output():
@@ -82,21 +103,21 @@ def test_buffer_inner_node_is_drawn_on_the_falling_output():
     assert hand.sign == {"A": 1, "inner": -1, "X": 1, "VDD": 0, "VSS": 0}
 
     # A and X swing together, so their coupling adds nothing to the input
-    wiring = {multiplier: farads for (kind, multiplier), farads in hand.capacitance("A").parts.items() if kind == "wiring"}
-    assert wiring == {1: pytest.approx(1e-16), 2: pytest.approx(5e-17), 0: pytest.approx(1e-18)}
+    wiring = {multiplier: farads for (kind, _, multiplier), farads in hand.capacitance("A").parts.items() if kind == "wiring"}
+    assert wiring == {1: close(1e-16), 2: close(5e-17), 0: close(1e-18)}
 
     energies = handcheck.hand_energies(hand, LOAD)
     inner = hand.capacitance("inner").total
-    assert energies.fall == pytest.approx(inner * SUPPLY ** 2, rel=1e-12)
-    assert energies.rise == pytest.approx((LOAD + energies.output.total) * SUPPLY ** 2, rel=1e-12)
+    assert energies.fall == close(inner * SUPPLY ** 2, rel=1e-12)
+    assert energies.rise == close((LOAD + energies.output.total) * SUPPLY ** 2, rel=1e-12)
 
 
 def test_slow_corner_takes_its_section_and_supply():
     slow = model(corner="slow")
     nmos = slow.models.card("sg13_lv_nmos")
-    assert nmos["toxo"] == pytest.approx(2.2e-9)
-    assert nmos["cjorbot"] == pytest.approx(1.2e-3)
-    assert nmos["lov"] == pytest.approx(20e-9)
+    assert nmos["toxo"] == close(2.2e-9)
+    assert nmos["cjorbot"] == close(1.2e-3)
+    assert nmos["lov"] == close(20e-9)
     assert slow.supply == 1.08
 
 
@@ -200,7 +221,7 @@ def test_swapped_edges_fail_where_the_cycle_passes(cell):
 def test_inverter_difference_is_the_output_node():
     hand_model = model()
     expected = hand_model.capacitance("Y").total * SUPPLY ** 2
-    assert handcheck.hand_difference(hand_model, REFERENCE_LOAD) == pytest.approx(expected, rel=1e-12)
+    assert handcheck.hand_difference(hand_model, REFERENCE_LOAD) == close(expected, rel=1e-12)
     row, = handcheck.difference_check(hand_model, expected, 0.0, REFERENCE_LOAD).rows
     assert (row.label, row.measure, row.passed) == ("rise_power - fall_power", pytest.approx(1.0), True)
 
@@ -209,7 +230,7 @@ def test_buffer_difference_is_the_inner_node_less_the_output():
     hand_model = model("agstix_case_2")
     expected = (hand_model.capacitance("inner").total - hand_model.capacitance("X").total) * SUPPLY ** 2
     assert expected > 0
-    assert handcheck.hand_difference(hand_model, REFERENCE_LOAD) == pytest.approx(-expected, rel=1e-12)
+    assert handcheck.hand_difference(hand_model, REFERENCE_LOAD) == close(-expected, rel=1e-12)
     row, = handcheck.difference_check(hand_model, 0.0, expected, REFERENCE_LOAD).rows
     assert (row.label, row.measure, row.passed) == ("fall_power - rise_power", pytest.approx(1.0), True)
 
@@ -351,6 +372,33 @@ def test_input_that_gates_no_device(tmp_path):
         model(cdl=cdl)
 
 
+@pytest.mark.parametrize("netlist, old, new", [
+    ("agstix_case_1.cdl", "+ Y A VSS VSS", "+ Y A VSS VDD"),
+    ("agstix_case_1.spice", "X1 VDD A Y VDD sg13_lv_pmos", "X1 VDD A Y VSS sg13_lv_pmos"),
+])
+def test_bulk_off_its_rail(tmp_path, netlist, old, new):
+    path = tmp_path / netlist
+    edit(shutil.copy(CASES / netlist, path), old, new)
+    with pytest.raises(HandcheckError, match="has its bulk on V.., not on V"):
+        model(**{"cdl" if netlist.endswith(".cdl") else "extracted": path})
+
+
+def test_supply_that_is_not_a_pin(tmp_path):
+    cdl, extracted = tmp_path / "agstix_case_1.cdl", tmp_path / "agstix_case_1.spice"
+    for path in (cdl, extracted):
+        path.write_text((CASES / path.name).read_text().replace("VDD", "VCC"))
+    with pytest.raises(HandcheckError, match="the supply VDD is not a B pin"):
+        model(cdl=cdl, extracted=extracted)
+
+
+def test_cdl_device_off_the_input_chain(tmp_path):
+    cdl = tmp_path / "agstix_case_1.cdl"
+    text = (CASES / "agstix_case_1.cdl").read_text()
+    cdl.write_text(text.replace(".ENDS", "xq\n+ spare B VDD VDD\n+ sg13_lv_pmos\n+ w='1000n' l='130n' ng='1' m='1'\n\n.ENDS"))
+    with pytest.raises(HandcheckError, match="net B is not a net of the CDL's agstix_case_1 driven from its input"):
+        model(cdl=cdl)
+
+
 def test_extraction_without_the_input_net(tmp_path):
     extracted = tmp_path / "agstix_case_1.spice"
     text = (CASES / "agstix_case_1.spice").read_text()
@@ -419,6 +467,7 @@ def test_command_passes_and_prints_the_section(capsys):
         assert title in output.out
     assert "**fail**" not in output.out
     assert "Every hand check passes." in output.out
+    assert "| Part of Y | Far terminal | Capacitance (fF) | Factor | Counted (fF) |" in output.out
 
 
 def test_command_fails_on_a_swapped_edge(capsys):
