@@ -57,8 +57,8 @@ def run(cells: list, corners: list, build: Path, kit: Path) -> list:
             library.cell(cell)
             model = handcheck.load_model(cell, Path(build) / "views" / "cdl" / f"{cell}.cdl",
                                          Path(build) / "extracted" / f"{cell}.spice", kit, handcheck.CORNERS[corner.name])
-            rise_power, fall_power, load = reference_energies(library, cell, model.output, model.input)
-            row = handcheck.difference_row(handcheck.hand_difference(model, load), rise_power, fall_power)
+            rise_power, fall_power, _ = reference_energies(library, cell, model.output, model.input)
+            row = handcheck.difference_row(handcheck.hand_difference(model), rise_power, fall_power)
             results.append(Result(cell, corner.name, path, row))
     return results
 

@@ -433,7 +433,7 @@ def hand_checks(build: Path, run: dict, cells: list, corners: list, cell: str = 
     checks = [handcheck.capacitance_check(model, capacitance["rise_capacitance"] * 1e-12, capacitance["fall_capacitance"] * 1e-12),
               handcheck.cycle_check(model, rise_power * 1e-12, fall_power * 1e-12, load),
               handcheck.edge_check(model, rise_power * 1e-12, fall_power * 1e-12, load),
-              handcheck.difference_check(model, reference_rise, reference_fall, reference_load)]
+              handcheck.difference_check(model, reference_rise, reference_fall)]
     failed = [check.title for check in checks if not check.passed]
     if failed:
         raise ExtractionError(f"{cell} at {corner_name}: the hand check of {', '.join(failed).lower()} fails against {found.where}")

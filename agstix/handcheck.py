@@ -55,12 +55,9 @@ CAPACITANCE_BAND = (0.7, 1.3)
 CYCLE_BAND = (0.9, 1.1)
 EDGE_SHARE = 0.1
 
-# The edge difference leaves out the charge that a PMOS gate draws from VDD through its source side as it
-# turns on and gives back as it turns off, which raises an inverter's difference by about a half, and the
-# share of the Miller charge that the other rail supplies, which lowers it. The band is set above 1 for that
-# reason and spans less than a factor of 2, so a doubled or halved pair of energies cannot pass where the
-# right pair does, and a swap of the two reverses the sign.
-DIFFERENCE_BAND = (0.9, 1.5)
+# The edge difference has the capacitance check's band for the same reason. Gate charge is counted at its
+# full value, and the crowbar residue that the two edges leave in their difference is not counted at all.
+DIFFERENCE_BAND = (0.7, 1.3)
 
 
 class HandcheckError(AgstixError):
@@ -616,36 +613,86 @@ def capacitance_check(model: HandModel, rise: float, fall: float) -> Check:
                  [_parts_table(capacitance), _parameter_table(model)])
 
 
+# energy drawn from VDD on each output edge
+
+@dataclass(frozen=True)
+class Plate:
+    """One terminal of a capacitance with the charge that VDD delivers into it on each output edge, in coulombs."""
+
+    part: Part
+    rise: float
+    fall: float
+
+
+def _charge(model: HandModel, part: Part, change: dict) -> float:
+    """Charge that VDD delivers into one terminal while every net moves by its change in volts.
+
+    A terminal on VDD takes C times the change of VDD less that of its far net. A terminal on a rising net,
+    which a PMOS pulls up from VDD, takes C times its rise less the change of its far net. A falling net is
+    pulled down to VSS and the input is driven from outside, so a terminal on either takes nothing from VDD.
+    """
+    if part.net == SUPPLY_NET:
+        return -part.farads * change[part.far]
+    if part.net != model.input and change[part.net] > 0:
+        return part.farads * (change[part.net] - change[part.far])
+    return 0.0
+
+
+def plates(model: HandModel) -> list:
+    """Every terminal of every capacitance of the cell with its charge from VDD on the rising and the falling output."""
+    rising = {net: sign * model.sign[model.output] * model.supply for net, sign in model.sign.items()}
+    falling = {net: -change for net, change in rising.items()}
+    return [Plate(part, _charge(model, part, rising), _charge(model, part, falling)) for part in model.parts()]
+
+
 @dataclass
 class Energies:
     load: float
     supply: float
     output: NetCapacitance
     internal: list
-    rise: float
-    fall: float
+    plates: list
 
     @property
     def load_energy(self) -> float:
         return self.load * self.supply ** 2
 
+    @property
+    def rise(self) -> float:
+        return self.load_energy + self.supply * sum(plate.rise for plate in self.plates)
+
+    @property
+    def fall(self) -> float:
+        return self.supply * sum(plate.fall for plate in self.plates)
+
 
 def hand_energies(model: HandModel, load: float) -> Energies:
-    """Energy drawn from VDD on the rising and the falling output edge, each net charged on the edge where it rises."""
+    """Energy drawn from VDD on the rising and the falling output edge, with the load's C V^2 on the rising one."""
     if not math.isfinite(load) or load <= 0:
         raise HandcheckError(f"the load must be a positive capacitance, not {load!r}")
-    supply = model.supply
-    output = model.capacitance(model.output)
-    internal = [model.capacitance(net) for net in model.internal()]
-    with_output = sum(net.total for net in internal if model.sign[net.net] == model.sign[model.output])
-    against_output = sum(net.total for net in internal if model.sign[net.net] == -model.sign[model.output])
-    return Energies(load, supply, output, internal,
-                    rise=(load + output.total + with_output) * supply ** 2, fall=against_output * supply ** 2)
+    return Energies(load, model.supply, model.capacitance(model.output),
+                    [model.capacitance(net) for net in model.internal()], plates(model))
 
 
 def _energy_tables(energies: Energies) -> list:
     tables = [_parts_table(energies.output)]
     return tables + [_parts_table(net) for net in energies.internal]
+
+
+def _plates_table(supply: float, found: list) -> list:
+    """Energy from VDD on each edge by terminal, kind and far net, without the terminals that take none."""
+    rows = {}
+    for plate in found:
+        key = (plate.part.net, plate.part.kind, plate.part.far)
+        rise, fall = rows.get(key, (0.0, 0.0))
+        rows[key] = (rise + plate.rise * supply, fall + plate.fall * supply)
+    lines = ["| Terminal on | Part | Far terminal | Rising output (fJ) | Falling output (fJ) |", "|---|---|---|---:|---:|"]
+    for (net, kind, far), (rise, fall) in sorted(rows.items(), key=lambda item: (item[0][0], KINDS.index(item[0][1]), item[0][2])):
+        if rise or fall:
+            lines.append(f"| {net} | {kind} | {far} | {rise * 1e15:.4f} | {fall * 1e15:.4f} |")
+    total_rise, total_fall = (sum(energy) for energy in zip(*rows.values()))
+    lines.append(f"| sum | | | {total_rise * 1e15:.4f} | {total_fall * 1e15:.4f} |")
+    return lines
 
 
 def cycle_check(model: HandModel, rise_power: float, fall_power: float, load: float) -> Check:
@@ -657,11 +704,13 @@ def cycle_check(model: HandModel, rise_power: float, fall_power: float, load: fl
     notes = [
         f"C_load is {load * 1e12:.4g} pF and V is {energies.supply:.2f} V, so C_load V^2 is "
         f"{energies.load_energy * 1e15:.4g} fJ. The characterised figure is rise_power + fall_power + C_load V^2, "
-        f"and the hand figure is (C_load + C_{model.output} + C_internal) V^2.",
+        "and the hand figure is the sum of the two edges of the next check, which comes to "
+        f"(C_load + C_{model.output} + C_internal) V^2.",
         "A net's own capacitance is its junctions, the overlap and fringe of the gates that drive it and its wiring, "
         "with the Miller factor towards nets that swing against it, and for an internal node also the gates that it "
-        "drives. The hand figure leaves out the short-circuit current, the charge that the input's gates return to "
-        "VDD and the temperature dependence of the junctions.",
+        "drives. A capacitance between the input and VDD gives back on one edge what it draws on the other, so it adds "
+        "nothing over the cycle. The hand figure leaves out the short-circuit current and the temperature dependence "
+        "of the junctions.",
         f"The ratio is characterised over hand, and the check passes from {_band(CYCLE_BAND)}, because what the hand "
         "figure leaves out stays within a few percent of C_load V^2 at the largest load, while a lost or doubled "
         "C_load V^2 moves the cycle by a factor of 2.",
@@ -681,21 +730,25 @@ def edge_check(model: HandModel, rise_power: float, fall_power: float, load: flo
         rows.append(Row(label, hand, characterised, share, math.isfinite(share) and abs(share) <= EDGE_SHARE))
     notes = [
         "The characterised rising output draws rise_power + C_load V^2 from VDD and the falling output draws "
-        "fall_power. In the hand figures the rising output draws (C_load + C_"
-        f"{model.output}) V^2 and the charge of every internal node that rises with it, and the falling output draws "
-        "only the charge of the internal nodes that rise against it.",
+        "fall_power. The hand figure of an edge is V times the charge that VDD delivers into the terminals of every "
+        "capacitance of the cell on that edge, and on the rising output also C_load V^2.",
+        "A terminal on VDD takes C times the change of VDD less that of its far terminal, so it gives charge back to "
+        "VDD when the far net rises and draws charge when it falls. A terminal on a rising net, which a PMOS pulls up "
+        "from VDD, takes C times its rise less the change of its far terminal, which is 2 C V towards a net that falls. "
+        "A terminal on a falling net, on VSS or on the input takes nothing from VDD. A gate's channel and its overlap "
+        "to the bulk end on the device's bulk, its overlap and fringe on the diffusion beside them, a junction on the "
+        "bulk and a wiring capacitance on its other net, as the tables of the cycle check list them.",
         f"Each edge passes when it lies within {EDGE_SHARE:g} C_load V^2 of its hand figure, because a swapped edge, "
         "where C_load V^2 is taken from the falling output, moves both edges by the whole of C_load V^2, while what the "
         "hand figures leave out stays within a few percent of it.",
     ]
     return Check("Energy per output edge", "fJ", 1e15, "Difference over C_load V^2", f"within {EDGE_SHARE:g}",
-                 rows, notes)
+                 rows, notes, [_plates_table(energies.supply, energies.plates)])
 
 
-def hand_difference(model: HandModel, load: float) -> float:
-    """rise_power less fall_power by hand, in joules: (C_output + C_with - C_against) V^2, where the load cancels."""
-    energies = hand_energies(model, load)
-    return energies.rise - energies.load_energy - energies.fall
+def hand_difference(model: HandModel) -> float:
+    """rise_power less fall_power by hand, in joules, from the same edge energies as the edge check without the load."""
+    return model.supply * sum(plate.rise - plate.fall for plate in plates(model))
 
 
 def difference_row(hand: float, rise_power: float, fall_power: float) -> Row:
@@ -710,25 +763,24 @@ def difference_row(hand: float, rise_power: float, fall_power: float) -> Row:
 
 
 DIFFERENCE_NOTES = [
-    "At the reference point the crowbar current of the two output edges is much the same, so it largely cancels "
-    "in the difference of rise_power and fall_power, while the charge of each node stays. On an inverter the rising "
-    "output draws the output node's own C V^2 beyond the load and the falling output draws nothing, so rise_power - "
-    "fall_power is C_output V^2 by hand. On a buffer the falling output draws the inner node's charge, which carries "
-    "the output stage's gates, and the rising output draws the output node's, so fall_power - rise_power is "
-    "(C_inner - C_output) V^2. Each difference is taken the way round in which its hand figure is positive.",
-    "The hand figure leaves out the charge that a PMOS gate draws from VDD through its source side as it turns on "
-    "and gives back as it turns off. On an inverter's input this raises the difference, and on a buffer's output "
-    "stage, whose gates are on the inner node, it lowers it. The hand figure also leaves out the share of the Miller "
-    "charge that the other rail supplies.",
-    f"The ratio is characterised over hand, and the check passes from {_band(DIFFERENCE_BAND)}. The band spans less "
-    "than a factor of 2, so a doubled or halved pair of energies cannot pass where the right pair does, and a swap "
-    "of rise_power and fall_power reverses the sign.",
+    "At the reference point the crowbar current of the two output edges is much the same, so it largely cancels in "
+    "the difference of rise_power and fall_power, while the charge of each capacitance stays. The hand figure is the "
+    "difference of the two edges' hand figures of the energy per output edge, in which C_load V^2 cancels, and it is "
+    "taken the way round in which it is positive.",
+    "Every part that ends on VDD moves charge between the edges. A PMOS drain junction draws from VDD as the drain "
+    "falls and not as it rises, the input's PMOS gates draw on the rising output of an inverter and give the charge "
+    "back on the falling one, and a buffer's output PMOS gives its gate charge back to VDD as the inner node rises "
+    "and draws it again as the inner node falls.",
+    f"The ratio is characterised over hand, and the check passes from {_band(DIFFERENCE_BAND)}. This is the band of the "
+    "input capacitance, and for the same reason, because the hand figure counts gate charge at its full value and "
+    "leaves out the crowbar residue of the two edges. The band spans less than a factor of 2, so a doubled or halved "
+    "pair of energies cannot pass where the right pair does, and a swap of rise_power and fall_power reverses the sign.",
 ]
 
 
-def difference_check(model: HandModel, rise_power: float, fall_power: float, load: float) -> Check:
-    """rise_power and fall_power in joules at the reference point, whose load is given in farads, as a difference."""
-    row = difference_row(hand_difference(model, load), rise_power, fall_power)
+def difference_check(model: HandModel, rise_power: float, fall_power: float) -> Check:
+    """rise_power and fall_power in joules at the reference point, as a difference against the hand figure."""
+    row = difference_row(hand_difference(model), rise_power, fall_power)
     return Check("Edge difference at the reference point", "fJ", 1e15, "Ratio", _band(DIFFERENCE_BAND), [row],
                  DIFFERENCE_NOTES)
 

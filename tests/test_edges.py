@@ -17,9 +17,15 @@ CORNERS = [char.load_corners()[name] for name in ("typ", "slow")]
 TYPICAL = "agstix_typ_1p20V_25C.lib"
 SLOW = "agstix_slow_1p08V_125C.lib"
 
-# rise_power less fall_power at each reference entry of the case Liberty files, in fJ
-CASE_DIFFERENCES = {("agstix_case_1", "typ"): 5.8, ("agstix_case_2", "typ"): 6.4,
-                    ("agstix_case_1", "slow"): 4.8, ("agstix_case_2", "slow"): 5.1}
+# rise_power less fall_power at each reference entry of the case Liberty files, in fJ, the way round in
+# which the hand figure is positive
+CASE_DIFFERENCES = {("agstix_case_1", "typ"): 11.973, ("agstix_case_2", "typ"): 6.176,
+                    ("agstix_case_1", "slow"): 9.723, ("agstix_case_2", "slow"): 4.908}
+
+
+def close(value, rel=1e-9):
+    """pytest.approx without its absolute tolerance of 1e-12, which would pass any two capacitances or energies."""
+    return pytest.approx(value, rel=rel, abs=0)
 
 
 def case_build(tmp_path):
@@ -68,7 +74,7 @@ def test_case_library_in_the_characterisers_form_passes_at_both_corners(tmp_path
     assert sorted(rows) == sorted(CASE_DIFFERENCES)
     for key, difference in CASE_DIFFERENCES.items():
         assert rows[key].characterised * 1e15 == pytest.approx(difference)
-        assert 1.15 < rows[key].measure < 1.25 and rows[key].passed
+        assert rows[key].measure == pytest.approx(1.1, rel=1e-3) and rows[key].passed
     assert rows[("agstix_case_1", "typ")].label == "rise_power - fall_power"
     assert rows[("agstix_case_2", "typ")].label == "fall_power - rise_power"
 
@@ -76,7 +82,25 @@ def test_case_library_in_the_characterisers_form_passes_at_both_corners(tmp_path
 def test_the_reference_entry_is_read_by_value():
     library = liberty.load(CASES / TYPICAL)
     rise_power, fall_power, load = edges.reference_energies(library, "agstix_case_2", "X", "A")
-    assert (rise_power, fall_power, load) == (pytest.approx(0.0036e-12), pytest.approx(0.01e-12), pytest.approx(0.0468e-12))
+    assert (rise_power, fall_power, load) == (close(0.004034e-12), close(0.01021e-12), close(0.0468e-12))
+
+
+@pytest.mark.parametrize("corner", CORNERS, ids=lambda corner: corner.name)
+@pytest.mark.parametrize("cell", CASE_CELLS)
+def test_case_library_is_inside_the_band_only_at_the_reference_entry(cell, corner):
+    library = liberty.load(CASES / f"{corner.library}.lib")
+    found = library.cell(cell)
+    output, = found.outputs
+    power = found.power(output.name, "A")
+    rise, fall = power.table("rise_power"), power.table("fall_power")
+    assert rise.indices == fall.indices and rise.shape == (2, 2)
+    hand_model = handcheck.load_model(cell, CASES / f"{cell}.cdl", CASES / f"{cell}.spice", KIT,
+                                      handcheck.CORNERS[corner.name])
+    hand = handcheck.hand_difference(hand_model)
+    inside = {(slew, load) for slew in rise.indices[0] for load in rise.indices[1]
+              if handcheck.difference_row(hand, rise.value(**{edges.SLEW: slew, edges.LOAD: load}) * 1e-12,
+                                          fall.value(**{edges.SLEW: slew, edges.LOAD: load}) * 1e-12).passed}
+    assert inside == {(char.SLEWS[char.REFERENCE[0]], rise.indices[1][1])}
 
 
 @pytest.mark.parametrize("cell", CASE_CELLS)
@@ -152,8 +176,8 @@ def test_a_table_without_the_reference_entry_stops_the_check(tmp_path):
         edges.run(CASE_CELLS, CORNERS, build, KIT)
 
 
-@pytest.mark.parametrize("old, new", [('"0.009, 0.0056"', '"0.009, 0.00x56"'), ('"0.009, 0.0056"', '"0.009, nan"'),
-                                      ('"0.009, 0.0056"', '"0.009"')])
+@pytest.mark.parametrize("old, new", [('"0.01844, 0.00864"', '"0.01844, 0.00x864"'), ('"0.01844, 0.00864"', '"0.01844, nan"'),
+                                      ('"0.01844, 0.00864"', '"0.01844"')])
 def test_a_garbled_value_stops_the_check(tmp_path, old, new):
     build = case_build(tmp_path)
     path = build / "lib" / TYPICAL
@@ -183,8 +207,8 @@ def test_command_prints_every_ratio_and_passes(tmp_path, capsys):
     assert output.err == ""
     lines = output.out.splitlines()
     assert len(lines) == 4 and all(line.endswith(", pass") for line in lines)
-    assert lines[0] == ("agstix_case_1 at typ: rise_power - fall_power is 5.8000 fJ against 4.8245 fJ by hand, "
-                        "ratio 1.202, pass")
+    assert lines[0] == ("agstix_case_1 at typ: rise_power - fall_power is 11.9730 fJ against 10.8846 fJ by hand, "
+                        "ratio 1.100, pass")
 
 
 def test_command_gives_one_line_per_failing_cell(tmp_path, capsys):
@@ -196,7 +220,7 @@ def test_command_gives_one_line_per_failing_cell(tmp_path, capsys):
     failed = output.err.splitlines()
     assert [line.split(":")[1] for line in failed] == [" agstix_case_1 at typ", " agstix_case_2 at typ",
                                                        " agstix_case_2 at slow"]
-    assert all(line.startswith("edges: ") and line.endswith("outside 0.9 to 1.5") for line in failed)
+    assert all(line.startswith("edges: ") and line.endswith("outside 0.7 to 1.3") for line in failed)
 
 
 def test_command_stops_on_a_missing_liberty(tmp_path, capsys):
@@ -219,17 +243,14 @@ def test_make_target_passes_and_fails_per_cell(tmp_path):
     run = make_check_edges(build)
     assert run.returncode != 0
     assert [line for line in run.stderr.splitlines() if line.startswith("edges: ")] == [
-        "edges: agstix_case_1 at slow: rise_power - fall_power is -4.8000 fJ against 3.9682 fJ by hand, "
-        "ratio -1.210, outside 0.9 to 1.5"]
+        "edges: agstix_case_1 at slow: rise_power - fall_power is -9.7230 fJ against 8.8389 fJ by hand, "
+        "ratio -1.100, outside 0.7 to 1.3"]
 
 
 # the built library, which needs make build
 
 BUILD = ROOT / "build"
 BUILT_CELLS = list(netlist.load_library(netlist.DEFAULT_LIBRARY))
-
-BUFFER_SHORTFALL = pytest.mark.xfail(strict=True, reason="a buffer's difference is about 0.4 of its hand figure, "
-                                     "which leaves out the output PMOS's gate charge returned to VDD")
 
 
 def built_copy(tmp_path):
@@ -248,8 +269,7 @@ def built_copy(tmp_path):
 
 
 @pytest.mark.parametrize("corner", ["typ", "slow"])
-@pytest.mark.parametrize("cell", [pytest.param(cell, marks=BUFFER_SHORTFALL) if "buf" in cell else cell
-                                  for cell in BUILT_CELLS])
+@pytest.mark.parametrize("cell", BUILT_CELLS)
 def test_built_cell_passes(tmp_path, cell, corner):
     build = built_copy(tmp_path)
     result, = edges.run([cell], [char.load_corners()[corner]], build, handcheck.KIT)
@@ -276,3 +296,18 @@ def test_built_library_doubled_or_halved_fails_every_cell(tmp_path, factor):
     for key, row in scaled.items():
         assert row.measure == pytest.approx(factor * right[key].measure, rel=1e-4)
         assert not row.passed, key
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+@pytest.mark.parametrize("cell", BUILT_CELLS)
+def test_built_cell_edges_add_up_to_the_cycle(tmp_path, cell, corner):
+    build = built_copy(tmp_path)
+    model = handcheck.load_model(cell, build / "views" / "cdl" / f"{cell}.cdl", build / "extracted" / f"{cell}.spice",
+                                 handcheck.KIT, handcheck.CORNERS[corner])
+    load = max(char.load_index(int(cell.rsplit("_", 1)[1]))) * 1e-12
+    energies = handcheck.hand_energies(model, load)
+
+    # (C_load + C_output + C_internal) V^2, the cycle figure before the hand model took each edge apart
+    nets = [model.output, *model.internal()]
+    cycle = (load + sum(model.capacitance(net).total for net in nets)) * model.supply ** 2
+    assert energies.rise + energies.fall == close(cycle, rel=1e-12)

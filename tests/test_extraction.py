@@ -293,7 +293,7 @@ def hand_checks(build):
 
 
 def test_hand_checks_read_the_built_liberty_and_pass_on_plausible_figures(tmp_path):
-    text = hand_checks(hand_build(tmp_path, 0.0030, 0.0038, -0.0002))
+    text = hand_checks(hand_build(tmp_path, 0.0030, 0.0042, -0.0004))
     assert text.startswith("## Hand checks")
     assert "rise_power and fall_power at 96.6 ps and 300 fF" in text
     assert "their difference at the reference point, 96.6 ps and 23.4 fF" in text
@@ -304,12 +304,13 @@ def test_hand_checks_read_the_built_liberty_and_pass_on_plausible_figures(tmp_pa
 
 
 @pytest.mark.parametrize("capacitance, rise_power, fall_power, failed", [
-    (0.0060, 0.0038, -0.0002, "input capacitance"),
-    (0.0015, 0.0038, -0.0002, "input capacitance"),
-    (0.0030, 0.0038 + 0.432, -0.0002, "energy"),
+    (0.0060, 0.0042, -0.0004, "input capacitance"),
+    (0.0015, 0.0042, -0.0004, "input capacitance"),
+    (0.0030, 0.0042 + 0.432, -0.0004, "energy"),
     (0.0030, -0.432, 0.432, "edge"),
-    (0.0030, -0.0002, 0.0038, "edge difference at the reference point"),
-    (0.0030, 0.0076, -0.0004, "edge difference at the reference point"),
+    (0.0030, -0.0004, 0.0042, "edge difference at the reference point"),
+    (0.0030, 0.0084, -0.0008, "edge difference at the reference point"),
+    (0.0030, 0.0021, -0.0002, "edge difference at the reference point"),
 ])
 def test_hand_checks_stop_the_report_on_a_factor_of_two_or_a_swapped_edge(tmp_path, capacitance, rise_power, fall_power, failed):
     with pytest.raises(AgstixError, match=f"hand check of .*{failed}"):
@@ -318,11 +319,11 @@ def test_hand_checks_stop_the_report_on_a_factor_of_two_or_a_swapped_edge(tmp_pa
 
 def test_a_swap_passes_every_hand_check_but_the_edge_difference(tmp_path):
     with pytest.raises(AgstixError, match=r"hand check of edge difference at the reference point fails"):
-        hand_checks(hand_build(tmp_path, 0.0030, -0.0002, 0.0038))
+        hand_checks(hand_build(tmp_path, 0.0030, -0.0004, 0.0042))
 
 
 def test_every_cell_lists_a_failing_corner_without_stopping_the_report(tmp_path):
-    text = hand_checks(hand_build(tmp_path, 0.0030, 0.0038, -0.0002, slow=(-0.0002, 0.0038)))
+    text = hand_checks(hand_build(tmp_path, 0.0030, 0.0042, -0.0004, slow=(-0.0004, 0.0042)))
     rows = [line for line in text.splitlines() if line.startswith("| agstix_inv_1 at ")]
     assert [row.endswith("| pass |") for row in rows] == [True, False]
     assert rows[1].startswith("| agstix_inv_1 at slow, rise_power - fall_power |") and rows[1].endswith("| **fail** |")
@@ -330,7 +331,7 @@ def test_every_cell_lists_a_failing_corner_without_stopping_the_report(tmp_path)
 
 
 def test_hand_checks_need_the_built_liberty(tmp_path):
-    build = hand_build(tmp_path, 0.0030, 0.0038, -0.0002)
+    build = hand_build(tmp_path, 0.0030, 0.0042, -0.0004)
     for path in (build / "lib").iterdir():
         path.unlink()
     with pytest.raises(AgstixError, match="agstix_typ_1p20V_25C.lib"):
@@ -338,7 +339,7 @@ def test_hand_checks_need_the_built_liberty(tmp_path):
 
 
 def test_every_cell_needs_the_liberty_of_each_corner(tmp_path):
-    build = hand_build(tmp_path, 0.0030, 0.0038, -0.0002)
+    build = hand_build(tmp_path, 0.0030, 0.0042, -0.0004)
     (build / "lib" / "agstix_slow_1p08V_125C.lib").unlink()
     with pytest.raises(AgstixError, match="agstix_slow_1p08V_125C.lib: no such Liberty file"):
         hand_checks(build)

@@ -70,16 +70,27 @@ def test_input_capacitance_of_the_case_inverter():
     assert model().capacitance("A").total == close(expected)
 
 
-def test_output_capacitance_and_edge_energies_of_the_case_inverter():
+def case_inverter_parts():
+    """Y's own capacitance, and the parts of Y and of A that end on VDD, of the case inverter by hand."""
     _, n_overlap, n_fringe, _ = nmos_finger()
-    _, p_overlap, p_fringe, _ = pmos_finger()
-    junctions = JUNCTION * (1e-3 * 0.2e-12 + 2e-3 * 0.5e-12 + 1e-10 * (3e-6 - 0.99e-6))
-    expected = junctions + 2 * (n_overlap + n_fringe) + 4 * (p_overlap + p_fringe) + 2e-16 + 1e-16 + 2 * 5e-17
+    p_channel, p_overlap, p_fringe, p_bulk = pmos_finger()
+    n_junction = JUNCTION * 1e-3 * 0.2e-12
+    p_junction = JUNCTION * (2e-3 * 0.5e-12 + 1e-10 * (3e-6 - 0.99e-6))
+    output = n_junction + p_junction + 2 * (n_overlap + n_fringe) + 4 * (p_overlap + p_fringe) + 2e-16 + 1e-16 + 2 * 5e-17
+    output_to_supply = p_junction + 1e-16
+    input_to_supply = 2 * (p_channel + p_bulk + p_overlap + p_fringe) + 1e-16
+    return output, output_to_supply, input_to_supply
 
+
+def test_output_capacitance_and_edge_energies_of_the_case_inverter():
+    output, output_to_supply, input_to_supply = case_inverter_parts()
     energies = handcheck.hand_energies(model(), LOAD)
-    assert energies.output.total == close(expected)
-    assert energies.rise == close((LOAD + expected) * SUPPLY ** 2)
-    assert energies.fall == 0
+    assert energies.output.total == close(output)
+
+    # the PMOS drain junction and Y's wiring to VDD draw as Y falls; A's PMOS gates give back as A rises
+    assert energies.rise == close((LOAD + output - output_to_supply + input_to_supply) * SUPPLY ** 2)
+    assert energies.fall == close((output_to_supply - input_to_supply) * SUPPLY ** 2)
+    assert energies.fall < 0
 
 
 def test_each_part_has_its_far_terminal():
@@ -98,7 +109,7 @@ def test_each_part_has_its_far_terminal():
     assert sorted((part.net, part.far, part.farads) for part in parts) == sorted((part.far, part.net, part.farads) for part in parts)
 
 
-def test_buffer_inner_node_is_drawn_on_the_falling_output():
+def test_buffer_edges_with_the_parts_that_end_on_vdd():
     hand = model("agstix_case_2")
     assert hand.sign == {"A": 1, "inner": -1, "X": 1, "VDD": 0, "VSS": 0}
 
@@ -107,9 +118,34 @@ def test_buffer_inner_node_is_drawn_on_the_falling_output():
     assert wiring == {1: close(1e-16), 2: close(5e-17), 0: close(1e-18)}
 
     energies = handcheck.hand_energies(hand, LOAD)
-    inner = hand.capacitance("inner").total
-    assert energies.fall == close(inner * SUPPLY ** 2, rel=1e-12)
-    assert energies.rise == close((LOAD + energies.output.total) * SUPPLY ** 2, rel=1e-12)
+    inner, output = hand.capacitance("inner").total, energies.output.total
+    to_supply = {net: sum(farads for (_, far, _), farads in hand.capacitance(net).parts.items() if far == "VDD")
+                 for net in ("A", "inner", "X")}
+    assert min(to_supply.values()) > 0
+
+    # the output PMOS's gate gives its charge back to VDD as inner rises, and draws it as inner falls
+    assert energies.rise == close((LOAD + output - to_supply["X"] + to_supply["inner"] - to_supply["A"]) * SUPPLY ** 2,
+                                  rel=1e-12)
+    assert energies.fall == close((inner + to_supply["X"] - to_supply["inner"] + to_supply["A"]) * SUPPLY ** 2, rel=1e-12)
+
+
+def cycle_by_nets(hand_model, load):
+    """(C_load + C_output + C_internal) V^2, the cycle figure that the hand model gave before it took each edge apart."""
+    nets = [hand_model.output, *hand_model.internal()]
+    return (load + sum(hand_model.capacitance(net).total for net in nets)) * hand_model.supply ** 2
+
+
+# the cycle figures of the case cells at LOAD, from the node sums that the hand model used before
+CASE_CYCLES = {("agstix_case_1", "typ"): 4.3682452831570283e-13, ("agstix_case_1", "slow"): 3.538881812284349e-13,
+               ("agstix_case_2", "typ"): 4.449465743545686e-13, ("agstix_case_2", "slow"): 3.6044285388355573e-13}
+
+
+@pytest.mark.parametrize("cell, corner", sorted(CASE_CYCLES))
+def test_the_two_edges_add_up_to_the_cycle(cell, corner):
+    hand_model = model(cell, corner)
+    energies = handcheck.hand_energies(hand_model, LOAD)
+    assert energies.rise + energies.fall == close(CASE_CYCLES[(cell, corner)], rel=1e-12)
+    assert energies.rise + energies.fall == close(cycle_by_nets(hand_model, LOAD), rel=1e-12)
 
 
 def test_slow_corner_takes_its_section_and_supply():
@@ -218,39 +254,44 @@ def test_swapped_edges_fail_where_the_cycle_passes(cell):
 
 # edge difference at the reference point
 
-def test_inverter_difference_is_the_output_node():
+def test_inverter_difference():
+    output, output_to_supply, input_to_supply = case_inverter_parts()
+    expected = (output - 2 * output_to_supply + 2 * input_to_supply) * SUPPLY ** 2
     hand_model = model()
-    expected = hand_model.capacitance("Y").total * SUPPLY ** 2
-    assert handcheck.hand_difference(hand_model, REFERENCE_LOAD) == close(expected, rel=1e-12)
-    row, = handcheck.difference_check(hand_model, expected, 0.0, REFERENCE_LOAD).rows
+    assert handcheck.hand_difference(hand_model) == close(expected)
+    row, = handcheck.difference_check(hand_model, expected, 0.0).rows
     assert (row.label, row.measure, row.passed) == ("rise_power - fall_power", pytest.approx(1.0), True)
 
 
-def test_buffer_difference_is_the_inner_node_less_the_output():
+def test_buffer_difference():
     hand_model = model("agstix_case_2")
-    expected = (hand_model.capacitance("inner").total - hand_model.capacitance("X").total) * SUPPLY ** 2
+    to_supply = {net: sum(farads for (_, far, _), farads in hand_model.capacitance(net).parts.items() if far == "VDD")
+                 for net in ("A", "inner", "X")}
+    expected = (hand_model.capacitance("inner").total - hand_model.capacitance("X").total
+                + 2 * (to_supply["X"] - to_supply["inner"] + to_supply["A"])) * SUPPLY ** 2
     assert expected > 0
-    assert handcheck.hand_difference(hand_model, REFERENCE_LOAD) == close(-expected, rel=1e-12)
-    row, = handcheck.difference_check(hand_model, 0.0, expected, REFERENCE_LOAD).rows
+    assert handcheck.hand_difference(hand_model) == close(-expected, rel=1e-12)
+    row, = handcheck.difference_check(hand_model, 0.0, expected).rows
     assert (row.label, row.measure, row.passed) == ("fall_power - rise_power", pytest.approx(1.0), True)
 
 
 @pytest.mark.parametrize("cell", ["agstix_case_1", "agstix_case_2"])
-def test_difference_does_not_depend_on_the_load(cell):
+@pytest.mark.parametrize("load", [LOAD, REFERENCE_LOAD])
+def test_difference_is_that_of_the_edge_energies(cell, load):
     hand_model = model(cell)
-    assert handcheck.hand_difference(hand_model, LOAD) == pytest.approx(handcheck.hand_difference(hand_model, REFERENCE_LOAD),
-                                                                        rel=1e-9)
+    energies = handcheck.hand_energies(hand_model, load)
+    assert handcheck.hand_difference(hand_model) == close(energies.rise - energies.load_energy - energies.fall)
 
 
 def energy_pair(hand_model, ratio):
     """rise_power and fall_power whose difference is ratio times the hand figure, on a fall_power of a third of it."""
-    hand = handcheck.hand_difference(hand_model, REFERENCE_LOAD)
+    hand = handcheck.hand_difference(hand_model)
     fall = abs(hand) / 3
     return fall + ratio * hand, fall
 
 
 def difference_passes(hand_model, rise_power, fall_power):
-    return handcheck.difference_check(hand_model, rise_power, fall_power, REFERENCE_LOAD).passed
+    return handcheck.difference_check(hand_model, rise_power, fall_power).passed
 
 
 @pytest.mark.parametrize("cell", ["agstix_case_1", "agstix_case_2"])
@@ -267,16 +308,17 @@ def test_difference_band_edges(cell, ratio, passed):
 @pytest.mark.parametrize("cell", ["agstix_case_1", "agstix_case_2"])
 def test_difference_fails_a_swap_and_a_factor_of_two(cell, corner):
     hand_model = model(cell, corner)
-    rise_power, fall_power = energy_pair(hand_model, 1.2)
+    rise_power, fall_power = energy_pair(hand_model, 1.1)
     assert difference_passes(hand_model, rise_power, fall_power)
 
-    swapped, = handcheck.difference_check(hand_model, fall_power, rise_power, REFERENCE_LOAD).rows
-    assert swapped.measure == pytest.approx(-1.2) and not swapped.passed
+    swapped, = handcheck.difference_check(hand_model, fall_power, rise_power).rows
+    assert swapped.measure == pytest.approx(-1.1) and not swapped.passed
     assert not difference_passes(hand_model, 2 * rise_power, 2 * fall_power)
     assert not difference_passes(hand_model, rise_power / 2, fall_power / 2)
 
 
-def test_band_is_narrower_than_a_factor_of_two():
+def test_band_is_that_of_the_input_capacitance_and_narrower_than_a_factor_of_two():
+    assert DIFFERENCE_BAND == CAPACITANCE_BAND == (0.7, 1.3)
     assert 0 < DIFFERENCE_BAND[0] < DIFFERENCE_BAND[1] < 2 * DIFFERENCE_BAND[0]
 
 
@@ -467,7 +509,12 @@ def test_command_passes_and_prints_the_section(capsys):
         assert title in output.out
     assert "**fail**" not in output.out
     assert "Every hand check passes." in output.out
+
+    # each part with its far terminal, and the VDD energy of each terminal on each edge
     assert "| Part of Y | Far terminal | Capacitance (fF) | Factor | Counted (fF) |" in output.out
+    assert "| Terminal on | Part | Far terminal | Rising output (fJ) | Falling output (fJ) |" in output.out
+    junction = [line for line in output.out.splitlines() if line.startswith("| VDD | junctions | Y |")]
+    assert len(junction) == 1 and float(junction[0].split("|")[4]) == -float(junction[0].split("|")[5]) < 0
 
 
 def test_command_fails_on_a_swapped_edge(capsys):

@@ -1,6 +1,7 @@
-/* agstix_slow_1p08V_125C: the hand-check case cells at slow (ss, 1.08 V, 125 C), a test input for the edge difference
-   in the form of agstix char's Liberty, with 2 x 2 energy tables. The reference entry sets each
-   difference about a fifth above its hand figure, and the other entries set one outside the band. */
+/* agstix_slow_1p08V_125C: the hand-check case cells at slow (ss, 1.08 V, 125 C), a test input for the edge
+   difference in the form of agstix char's Liberty with 2 x 2 energy tables. The reference entry holds
+   1.1 times the hand energy of each edge and every other entry a difference of 2 times the hand figure.
+   Written by PYTHONPATH=. .venv/bin/python tests/cases/handcheck/write_liberty.py */
 library (agstix_slow_1p08V_125C) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -44,8 +45,8 @@ library (agstix_slow_1p08V_125C) {
             "0.001, 0.0234" \
           );
           values ( \
-            "0.008, 0.008", \
-            "0.008, 0.0046" \
+            "0.015, 0.015", \
+            "0.015, 0.007044" \
           );
         }
         fall_power (energy_template_2x2) {
@@ -56,8 +57,8 @@ library (agstix_slow_1p08V_125C) {
             "0.001, 0.0234" \
           );
           values ( \
-            "0.0001, 0.0001", \
-            "0.0001, -0.0002" \
+            "-0.002679, -0.002679", \
+            "-0.002679, -0.002679" \
           );
         }
       }
@@ -85,8 +86,8 @@ library (agstix_slow_1p08V_125C) {
             "0.001, 0.0468" \
           );
           values ( \
-            "0.0035, 0.0035", \
-            "0.0035, 0.0031" \
+            "-0.0006821, -0.0006821", \
+            "-0.0006821, 0.003334" \
           );
         }
         fall_power (energy_template_2x2) {
@@ -97,8 +98,8 @@ library (agstix_slow_1p08V_125C) {
             "0.001, 0.0468" \
           );
           values ( \
-            "0.004, 0.004", \
-            "0.004, 0.0082" \
+            "0.008242, 0.008242", \
+            "0.008242, 0.008242" \
           );
         }
       }

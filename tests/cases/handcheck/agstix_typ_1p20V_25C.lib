@@ -1,6 +1,7 @@
-/* agstix_typ_1p20V_25C: the hand-check case cells at typ (tt, 1.2 V, 25 C), a test input for the edge difference
-   in the form of agstix char's Liberty, with 2 x 2 energy tables. The reference entry sets each
-   difference about a fifth above its hand figure, and the other entries set one outside the band. */
+/* agstix_typ_1p20V_25C: the hand-check case cells at typ (tt, 1.20 V, 25 C), a test input for the edge
+   difference in the form of agstix char's Liberty with 2 x 2 energy tables. The reference entry holds
+   1.1 times the hand energy of each edge and every other entry a difference of 2 times the hand figure.
+   Written by PYTHONPATH=. .venv/bin/python tests/cases/handcheck/write_liberty.py */
 library (agstix_typ_1p20V_25C) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -44,8 +45,8 @@ library (agstix_typ_1p20V_25C) {
             "0.001, 0.0234" \
           );
           values ( \
-            "0.009, 0.009", \
-            "0.009, 0.0056" \
+            "0.01844, 0.01844", \
+            "0.01844, 0.00864" \
           );
         }
         fall_power (energy_template_2x2) {
@@ -56,8 +57,8 @@ library (agstix_typ_1p20V_25C) {
             "0.001, 0.0234" \
           );
           values ( \
-            "0.0001, 0.0001", \
-            "0.0001, -0.0002" \
+            "-0.003333, -0.003333", \
+            "-0.003333, -0.003333" \
           );
         }
       }
@@ -85,8 +86,8 @@ library (agstix_typ_1p20V_25C) {
             "0.001, 0.0468" \
           );
           values ( \
-            "0.004, 0.004", \
-            "0.004, 0.0036" \
+            "-0.001018, -0.001018", \
+            "-0.001018, 0.004034" \
           );
         }
         fall_power (energy_template_2x2) {
@@ -97,8 +98,8 @@ library (agstix_typ_1p20V_25C) {
             "0.001, 0.0468" \
           );
           values ( \
-            "0.005, 0.005", \
-            "0.005, 0.01" \
+            "0.01021, 0.01021", \
+            "0.01021, 0.01021" \
           );
         }
       }
