@@ -772,9 +772,9 @@ DIFFERENCE_NOTES = [
     "back on the falling one, and a buffer's output PMOS gives its gate charge back to VDD as the inner node rises "
     "and draws it again as the inner node falls.",
     f"The ratio is characterised over hand, and the check passes from {_band(DIFFERENCE_BAND)}. This is the band of the "
-    "input capacitance, and for the same reason, because the hand figure counts gate charge at its full value and "
-    "leaves out the crowbar residue of the two edges. The band spans less than a factor of 2, so a doubled or halved "
-    "pair of energies cannot pass where the right pair does, and a swap of rise_power and fall_power reverses the sign.",
+    "input capacitance, chosen for the same reason. The hand figure counts gate charge at its full value and leaves "
+    "out the crowbar residue of the two edges. The band spans less than a factor of 2, so a doubled or halved pair of "
+    "energies cannot pass where the right pair does, and a swap of rise_power and fall_power reverses the sign.",
 ]
 
 
