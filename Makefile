@@ -21,7 +21,7 @@ PARTNERS := $(shell sed -n 's/^ *\(lower_\)\{0,1\}partner: *\(sg13g2_[a-z0-9_]*\
 
 export PDK_ROOT FLOW_HOME
 
-.PHONY: all setup setup-pex build rules cells extract char verilog views test check-stick check-pins unit signoff sweep budget parasitics review clock-row extraction clean
+.PHONY: all setup setup-pex build rules cells extract char verilog views test check-stick check-pins check-edges unit signoff sweep budget parasitics review clock-row extraction clean
 
 all: build sweep views
 
@@ -80,7 +80,7 @@ views:
 	cp build/reports/sweep.md reports/
 
 # tests and sign-off
-test: build check-stick check-pins unit signoff sweep
+test: build check-stick check-pins check-edges unit signoff sweep
 
 # the stick step with its own gap check, on every cell of the table
 check-stick: setup
@@ -93,6 +93,12 @@ check-stick: setup
 check-pins: setup
 	$(PYTHON) -m agstix.access --tech-lef $(PLATFORM)/lef/sg13g2_tech.lef --tracks $(PLATFORM)/make_tracks.tcl \
 	  --sites $(KIT)/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef $(CELLS:%=build/views/lef/%.lef)
+
+# rise_power less fall_power of every cell at its reference point, at typ and slow, against the hand figure
+EDGES_BUILD ?= build
+
+check-edges: setup
+	$(PYTHON) -m agstix.edges --build $(EDGES_BUILD) --kit $(KIT) --corners typ,slow $(CELLS)
 
 unit: setup
 	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m pytest tests

@@ -7,7 +7,7 @@ import pytest
 
 from agstix import handcheck, netlist, rules
 from agstix.errors import AgstixError
-from agstix.handcheck import CAPACITANCE_BAND, CORNERS, CYCLE_BAND, EDGE_SHARE, HandcheckError
+from agstix.handcheck import CAPACITANCE_BAND, CORNERS, CYCLE_BAND, DIFFERENCE_BAND, EDGE_SHARE, HandcheckError
 from agstix.template import Template
 
 CASES = Path(__file__).resolve().parent / "cases" / "handcheck"
@@ -16,9 +16,15 @@ MODELS = Path("libs.tech") / "ngspice" / "models"
 EPSILON_0 = 8.8541878128e-12
 SUPPLY = 1.2
 LOAD = 0.3e-12
+REFERENCE_LOAD = 0.0234e-12
 
 # junction charge over a 1.2 V swing per farad of zero-bias capacitance, for vbir = 1 V and p = 0.5
 JUNCTION = (math.sqrt(1 + SUPPLY) - 1) / (0.5 * SUPPLY)
+
+
+def close(value, rel=1e-9):
+    """pytest.approx without its absolute tolerance of 1e-12, which would pass any two capacitances or energies."""
+    return pytest.approx(value, rel=rel, abs=0)
 
 
 def model(cell="agstix_case_1", corner="typ", kit=KIT, cdl=None, extracted=None):
@@ -63,19 +69,30 @@ def test_input_capacitance_of_the_case_inverter():
     expected = (n_channel + 3 * (n_overlap + n_fringe)
                 + 2 * (p_channel + 3 * (p_overlap + p_fringe) + p_bulk)
                 + 1e-16 + 1e-16 + 2 * 5e-17)
-    assert model().capacitance("A").total == pytest.approx(expected, rel=1e-9)
+    assert model().capacitance("A").total == close(expected)
+
+
+def case_inverter_parts():
+    """Y's own capacitance, and the parts of Y and of A that end on VDD, of the case inverter by hand."""
+    _, n_overlap, n_fringe, _ = nmos_finger()
+    p_channel, p_overlap, p_fringe, p_bulk = pmos_finger()
+    n_junction = JUNCTION * 1e-3 * 0.2e-12
+    p_junction = JUNCTION * (2e-3 * 0.5e-12 + 1e-10 * (3e-6 - 0.99e-6))
+    output = n_junction + p_junction + 2 * (n_overlap + n_fringe) + 4 * (p_overlap + p_fringe) + 2e-16 + 1e-16 + 2 * 5e-17
+    output_to_supply = p_junction + 1e-16
+    input_to_supply = 2 * (p_channel + p_bulk + p_overlap + p_fringe) + 1e-16
+    return output, output_to_supply, input_to_supply
 
 
 def test_output_capacitance_and_edge_energies_of_the_case_inverter():
-    _, n_overlap, n_fringe, _ = nmos_finger()
-    _, p_overlap, p_fringe, _ = pmos_finger()
-    junctions = JUNCTION * (1e-3 * 0.2e-12 + 2e-3 * 0.5e-12 + 1e-10 * (3e-6 - 0.99e-6))
-    expected = junctions + 2 * (n_overlap + n_fringe) + 4 * (p_overlap + p_fringe) + 2e-16 + 1e-16 + 2 * 5e-17
-
+    output, output_to_supply, input_to_supply = case_inverter_parts()
     energies = handcheck.hand_energies(model(), LOAD)
-    assert energies.output.total == pytest.approx(expected, rel=1e-9)
-    assert energies.rise == pytest.approx((LOAD + expected) * SUPPLY ** 2, rel=1e-9)
-    assert energies.fall == 0
+    assert energies.output.total == close(output)
+
+    # the PMOS drain junction and Y's wiring to VDD draw as Y falls; A's PMOS gates give back as A rises
+    assert energies.rise == close((LOAD + output - output_to_supply + input_to_supply) * SUPPLY ** 2)
+    assert energies.fall == close((output_to_supply - input_to_supply) * SUPPLY ** 2)
+    assert energies.fall < 0
 
 
 def test_the_cdl_view_form_gives_the_same_figures(tmp_path):
@@ -91,26 +108,67 @@ def test_the_cdl_view_form_gives_the_same_figures(tmp_path):
     assert (written.output.total, written.rise, written.fall) == (case.output.total, case.rise, case.fall)
 
 
-def test_buffer_inner_node_is_drawn_on_the_falling_output():
+def test_each_part_has_its_far_terminal():
+    hand = model()
+    assert {(kind, far, multiplier) for kind, far, multiplier in hand.capacitance("A").parts} == {
+        ("gate channel", "VDD", 1), ("gate channel", "VSS", 1), ("gate to bulk overlap", "VDD", 1),
+        ("gate to bulk overlap", "VSS", 1), ("gate overlap", "Y", 2), ("gate overlap", "VDD", 1),
+        ("gate overlap", "VSS", 1), ("gate fringe", "Y", 2), ("gate fringe", "VDD", 1), ("gate fringe", "VSS", 1),
+        ("wiring", "VDD", 1), ("wiring", "VSS", 1), ("wiring", "Y", 2)}
+    assert {(kind, far, multiplier) for kind, far, multiplier in hand.capacitance("Y").parts} == {
+        ("junctions", "VDD", 1), ("junctions", "VSS", 1), ("drain overlap", "A", 2), ("drain fringe", "A", 2),
+        ("wiring", "VSS", 1), ("wiring", "VDD", 1), ("wiring", "A", 2)}
+
+    # every capacitance is seen from both of its terminals, with one value
+    parts = hand.parts()
+    assert sorted((part.net, part.far, part.farads) for part in parts) == sorted((part.far, part.net, part.farads) for part in parts)
+
+
+def test_buffer_edges_with_the_parts_that_end_on_vdd():
     hand = model("agstix_case_2")
     assert hand.sign == {"A": 1, "inner": -1, "X": 1, "VDD": 0, "VSS": 0}
 
     # A and X swing together, so their coupling adds nothing to the input
-    wiring = {multiplier: farads for (kind, multiplier), farads in hand.capacitance("A").parts.items() if kind == "wiring"}
-    assert wiring == {1: pytest.approx(1e-16), 2: pytest.approx(5e-17), 0: pytest.approx(1e-18)}
+    wiring = {multiplier: farads for (kind, _, multiplier), farads in hand.capacitance("A").parts.items() if kind == "wiring"}
+    assert wiring == {1: close(1e-16), 2: close(5e-17), 0: close(1e-18)}
 
     energies = handcheck.hand_energies(hand, LOAD)
-    inner = hand.capacitance("inner").total
-    assert energies.fall == pytest.approx(inner * SUPPLY ** 2, rel=1e-12)
-    assert energies.rise == pytest.approx((LOAD + energies.output.total) * SUPPLY ** 2, rel=1e-12)
+    inner, output = hand.capacitance("inner").total, energies.output.total
+    to_supply = {net: sum(farads for (_, far, _), farads in hand.capacitance(net).parts.items() if far == "VDD")
+                 for net in ("A", "inner", "X")}
+    assert min(to_supply.values()) > 0
+
+    # the output PMOS's gate gives its charge back to VDD as inner rises, and draws it as inner falls
+    assert energies.rise == close((LOAD + output - to_supply["X"] + to_supply["inner"] - to_supply["A"]) * SUPPLY ** 2,
+                                  rel=1e-12)
+    assert energies.fall == close((inner + to_supply["X"] - to_supply["inner"] + to_supply["A"]) * SUPPLY ** 2, rel=1e-12)
+
+
+def cycle_by_nets(hand_model, load):
+    """(C_load + C_output + C_internal) V^2, the cycle figure that the hand model gave before it took each edge apart."""
+    nets = [hand_model.output, *hand_model.internal()]
+    return (load + sum(hand_model.capacitance(net).total for net in nets)) * hand_model.supply ** 2
+
+
+# the cycle figures of the case cells at LOAD, from the node sums that the hand model used before
+CASE_CYCLES = {("agstix_case_1", "typ"): 4.3682452831570283e-13, ("agstix_case_1", "slow"): 3.538881812284349e-13,
+               ("agstix_case_2", "typ"): 4.449465743545686e-13, ("agstix_case_2", "slow"): 3.6044285388355573e-13}
+
+
+@pytest.mark.parametrize("cell, corner", sorted(CASE_CYCLES))
+def test_the_two_edges_add_up_to_the_cycle(cell, corner):
+    hand_model = model(cell, corner)
+    energies = handcheck.hand_energies(hand_model, LOAD)
+    assert energies.rise + energies.fall == close(CASE_CYCLES[(cell, corner)], rel=1e-12)
+    assert energies.rise + energies.fall == close(cycle_by_nets(hand_model, LOAD), rel=1e-12)
 
 
 def test_slow_corner_takes_its_section_and_supply():
     slow = model(corner="slow")
     nmos = slow.models.card("sg13_lv_nmos")
-    assert nmos["toxo"] == pytest.approx(2.2e-9)
-    assert nmos["cjorbot"] == pytest.approx(1.2e-3)
-    assert nmos["lov"] == pytest.approx(20e-9)
+    assert nmos["toxo"] == close(2.2e-9)
+    assert nmos["cjorbot"] == close(1.2e-3)
+    assert nmos["lov"] == close(20e-9)
     assert slow.supply == 1.08
 
 
@@ -209,6 +267,82 @@ def test_swapped_edges_fail_where_the_cycle_passes(cell):
     assert [row.passed for row in rows] == [False, False]
 
 
+# edge difference at the reference point
+
+def test_inverter_difference():
+    output, output_to_supply, input_to_supply = case_inverter_parts()
+    expected = (output - 2 * output_to_supply + 2 * input_to_supply) * SUPPLY ** 2
+    hand_model = model()
+    assert handcheck.hand_difference(hand_model) == close(expected)
+    row, = handcheck.difference_check(hand_model, expected, 0.0).rows
+    assert (row.label, row.measure, row.passed) == ("rise_power - fall_power", pytest.approx(1.0), True)
+
+
+def test_buffer_difference():
+    hand_model = model("agstix_case_2")
+    to_supply = {net: sum(farads for (_, far, _), farads in hand_model.capacitance(net).parts.items() if far == "VDD")
+                 for net in ("A", "inner", "X")}
+    expected = (hand_model.capacitance("inner").total - hand_model.capacitance("X").total
+                + 2 * (to_supply["X"] - to_supply["inner"] + to_supply["A"])) * SUPPLY ** 2
+    assert expected > 0
+    assert handcheck.hand_difference(hand_model) == close(-expected, rel=1e-12)
+    row, = handcheck.difference_check(hand_model, 0.0, expected).rows
+    assert (row.label, row.measure, row.passed) == ("fall_power - rise_power", pytest.approx(1.0), True)
+
+
+@pytest.mark.parametrize("cell", ["agstix_case_1", "agstix_case_2"])
+@pytest.mark.parametrize("load", [LOAD, REFERENCE_LOAD])
+def test_difference_is_that_of_the_edge_energies(cell, load):
+    hand_model = model(cell)
+    energies = handcheck.hand_energies(hand_model, load)
+    assert handcheck.hand_difference(hand_model) == close(energies.rise - energies.load_energy - energies.fall)
+
+
+def energy_pair(hand_model, ratio):
+    """rise_power and fall_power whose difference is ratio times the hand figure, on a fall_power of a third of it."""
+    hand = handcheck.hand_difference(hand_model)
+    fall = abs(hand) / 3
+    return fall + ratio * hand, fall
+
+
+def difference_passes(hand_model, rise_power, fall_power):
+    return handcheck.difference_check(hand_model, rise_power, fall_power).passed
+
+
+@pytest.mark.parametrize("cell", ["agstix_case_1", "agstix_case_2"])
+@pytest.mark.parametrize("ratio, passed", [
+    (DIFFERENCE_BAND[0] * 0.999, False), (DIFFERENCE_BAND[0] * 1.001, True),
+    (DIFFERENCE_BAND[1] * 0.999, True), (DIFFERENCE_BAND[1] * 1.001, False),
+])
+def test_difference_band_edges(cell, ratio, passed):
+    hand_model = model(cell)
+    assert difference_passes(hand_model, *energy_pair(hand_model, ratio)) is passed
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+@pytest.mark.parametrize("cell", ["agstix_case_1", "agstix_case_2"])
+def test_difference_fails_a_swap_and_a_factor_of_two(cell, corner):
+    hand_model = model(cell, corner)
+    rise_power, fall_power = energy_pair(hand_model, 1.1)
+    assert difference_passes(hand_model, rise_power, fall_power)
+
+    swapped, = handcheck.difference_check(hand_model, fall_power, rise_power).rows
+    assert swapped.measure == pytest.approx(-1.1) and not swapped.passed
+    assert not difference_passes(hand_model, 2 * rise_power, 2 * fall_power)
+    assert not difference_passes(hand_model, rise_power / 2, fall_power / 2)
+
+
+def test_band_is_that_of_the_input_capacitance_and_narrower_than_a_factor_of_two():
+    assert DIFFERENCE_BAND == CAPACITANCE_BAND == (0.7, 1.3)
+    assert 0 < DIFFERENCE_BAND[0] < DIFFERENCE_BAND[1] < 2 * DIFFERENCE_BAND[0]
+
+
+def test_difference_without_a_hand_figure_or_a_number_fails():
+    assert not handcheck.difference_row(0.0, 1e-15, 0.0).passed
+    assert not handcheck.difference_row(1e-15, math.nan, 0.0).passed
+    assert not handcheck.difference_row(-1e-15, 0.0, math.inf).passed
+
+
 def test_load_must_be_positive():
     with pytest.raises(HandcheckError, match="positive"):
         handcheck.hand_energies(model(), 0.0)
@@ -295,6 +429,33 @@ def test_input_that_gates_no_device(tmp_path):
         model(cdl=cdl)
 
 
+@pytest.mark.parametrize("netlist, old, new", [
+    ("agstix_case_1.cdl", "+ Y A VSS VSS", "+ Y A VSS VDD"),
+    ("agstix_case_1.spice", "X1 VDD A Y VDD sg13_lv_pmos", "X1 VDD A Y VSS sg13_lv_pmos"),
+])
+def test_bulk_off_its_rail(tmp_path, netlist, old, new):
+    path = tmp_path / netlist
+    edit(shutil.copy(CASES / netlist, path), old, new)
+    with pytest.raises(HandcheckError, match="has its bulk on V.., not on V"):
+        model(**{"cdl" if netlist.endswith(".cdl") else "extracted": path})
+
+
+def test_supply_that_is_not_a_pin(tmp_path):
+    cdl, extracted = tmp_path / "agstix_case_1.cdl", tmp_path / "agstix_case_1.spice"
+    for path in (cdl, extracted):
+        path.write_text((CASES / path.name).read_text().replace("VDD", "VCC"))
+    with pytest.raises(HandcheckError, match="the supply VDD is not a B pin"):
+        model(cdl=cdl, extracted=extracted)
+
+
+def test_cdl_device_off_the_input_chain(tmp_path):
+    cdl = tmp_path / "agstix_case_1.cdl"
+    text = (CASES / "agstix_case_1.cdl").read_text()
+    cdl.write_text(text.replace(".ENDS", "xq\n+ spare B VDD VDD\n+ sg13_lv_pmos\n+ w='1000n' l='130n' ng='1' m='1'\n\n.ENDS"))
+    with pytest.raises(HandcheckError, match="net B is not a net of the CDL's agstix_case_1 driven from its input"):
+        model(cdl=cdl)
+
+
 def test_extraction_without_the_input_net(tmp_path):
     extracted = tmp_path / "agstix_case_1.spice"
     text = (CASES / "agstix_case_1.spice").read_text()
@@ -363,6 +524,12 @@ def test_command_passes_and_prints_the_section(capsys):
         assert title in output.out
     assert "**fail**" not in output.out
     assert "Every hand check passes." in output.out
+
+    # each part with its far terminal, and the VDD energy of each terminal on each edge
+    assert "| Part of Y | Far terminal | Capacitance (fF) | Factor | Counted (fF) |" in output.out
+    assert "| Terminal on | Part | Far terminal | Rising output (fJ) | Falling output (fJ) |" in output.out
+    junction = [line for line in output.out.splitlines() if line.startswith("| VDD | junctions | Y |")]
+    assert len(junction) == 1 and float(junction[0].split("|")[4]) == -float(junction[0].split("|")[5]) < 0
 
 
 def test_command_fails_on_a_swapped_edge(capsys):

@@ -19,7 +19,7 @@ On a fresh machine of this kind (Debian with the kit under `$PDK_ROOT` and the E
 
 ```
 make all     # creates .venv, builds every cell, the sweep and the Verilog models, copies the views into views/ as make views does
-make test    # builds from the committed tables, runs the stick and pin checks, the unit tests, signoff run and the sweep
+make test    # builds from the committed tables, runs the stick, pin and edge checks, the unit tests, signoff run and the sweep
 ```
 
 `make setup` alone creates `.venv` from `requirements.txt` with Debian's `/usr/bin/python3.11` (packages `python3.11` and `python3.11-venv`); every target that needs the environment depends on it. `.ci/run` is what CI calls: it installs those apt packages, runs `make test` and prints `signoff/pending`.
@@ -78,7 +78,7 @@ Every step writes under `build/`. `make build` runs the steps below for every ce
 | Parasitics | `make parasitics` | extracts the cells and their kit partners and writes `reports/parasitics.md` (not in CI) |
 | Second extraction | `make extraction` | klayout-pex's extraction of every cell in `build/pex/CELL/`, compared with Magic's in wiring capacitance and delay, and Magic's extraction with wire resistance of the cells and their partners in `build/resistance/`, all in `reports/extraction.md` (not in CI) |
 | Clock row | `make clock-row` | rise and fall delays and slews of the extracted agstix_clkbuf_8 at typ and slow, printed (not in CI) |
-| Hand check | `python -m agstix.handcheck --cell inv_1 --corner typ --capacitance RISE FALL --energy RISE FALL --load CL` | prints a `## Hand checks` section that sets hand figures for input capacitance and switching energy beside characterised numbers given in Liberty units, and exits non-zero where one fails (not in CI) |
+| Hand check | `python -m agstix.handcheck --cell inv_1 --corner typ --capacitance RISE FALL --energy RISE FALL --load CL`, and `make check-edges` | The first prints a `## Hand checks` section that sets hand figures for input capacitance and switching energy beside characterised numbers given in Liberty units, and exits non-zero where one fails (not in CI). `make check-edges` sets every cell's `rise_power` less its `fall_power` at the reference point in `build/lib` beside its hand figure at typ and slow, prints each ratio and fails with a line for each cell outside the band (in CI, as part of `make test`) |
 | Budget | `make budget` | times every CI step on all cores and on two, and writes `reports/budget.md` (not in CI) |
 
 `agstix rules` takes the platform folder from `--platform`, or from `$FLOW_HOME` when that is set. `agstix build` and `agstix netlist` take `--out` for another build folder. Every name on a command line is checked before any cell is built, and a cell's GDS, CDL and LEF are written together, so a failure leaves none of them half-written.
@@ -170,7 +170,7 @@ The decks run in `build/char/CORNER/CELL/`, one ngspice on one thread each, as m
 
 Each library also sets the defaults that flows read where a pin gives no limit of its own: `default_max_fanout`, `default_max_transition`, `default_max_capacitance` and `default_fanout_load`. `agstix char` reads them at run time from the kit's Liberty of the same process, voltage and temperature, `sg13g2_stdcell_typ_1p20V_25C.lib` for typ and `sg13g2_stdcell_slow_1p08V_125C.lib` for slow, and stops with a message where that file or any of the four is missing. The fanout limit matters beyond the fanout check, because OpenROAD's clock tree synthesis clusters no more sinks on a sink buffer than that buffer's fanout limit. Every cell also has a `cell_footprint`, and the library sets `in_place_swap_mode : match_footprint`. Inverters get the kit's `inv` and buffers the kit's `buf`, so that a resizer can swap our cells with the kit's of the same function. The clock buffer gets `clkbuf`, which no kit cell has, because a resizer that swaps by footprint must never put a data buffer in its place, and a data buffer does not hold its rising and falling delays together as the clock buffer must. `LOGIC` in `agstix/char.py` gives the footprint of each function.
 
-signoff's logic, liberty and arcs checks judge the committed Liberty and Verilog at both corners, and its rebuilt check holds them to the built ones. `reports/extraction.md` sets agstix_inv_1's input capacitance and energy per cycle beside hand figures from the kit's model cards.
+signoff's logic, liberty and arcs checks judge the committed Liberty and Verilog at both corners, and its rebuilt check holds them to the built ones. The arcs check compares the sum of the two edges' internal energy, which a swap of `rise_power` and `fall_power` leaves as it is, so `make check-edges` also checks their difference for every cell at typ and slow. The hand model of `agstix/handcheck.py` counts every capacitance of the cell at both of its terminals, each with the net at its far end, and gives each output edge the charge that VDD delivers into those terminals. A terminal on VDD gives charge back as its far net rises and draws as it falls, a terminal on a rising node takes its own rise less that of the far net, and a terminal on a falling node, on VSS or on the input takes nothing from VDD. A PMOS drain junction therefore draws on the falling edge of its drain, and a buffer's output PMOS gives its gate charge back to VDD as the inner node rises and draws it again as the inner node falls. Over a whole cycle the two edges add up to the sum of each node's own capacitance, which the cycle check uses. At the reference point the crowbar share of the two edges largely cancels, so the characterised difference is set beside the difference of the two hand figures. The check passes where the ratio of characterised over hand lies from 0.7 to 1.3, the band of the input capacitance, because here too the hand model counts gate charge at its full value and it leaves out the crowbar residue. The band spans less than a factor of 2, so a swap, which reverses the sign, and a factor of 2 on both energies fail. All four cells pass at both corners, with ratios from 0.77 to 0.87 (`make check-edges` at commit 5028ffe). `reports/extraction.md` sets agstix_inv_1's input capacitance, energy per cycle and edge difference beside hand figures from the kit's model cards, and lists the edge difference of every cell.
 
 ## Verilog models
 
@@ -189,7 +189,7 @@ The functions may use the Liberty operators `!`, `'`, `*`, `&`, `+`, `|`, `^` an
 
 ## Second extraction
 
-signoff extracts each cell with Magic, and that netlist is the one we characterise. `make extraction` extracts every built cell a second time with klayout-pex, using its 2.5D engine in CC mode and the IHP SG13G2 support that klayout-pex ships, and `python -m agstix.extraction` compares the two. klayout-pex's own LVS must match each cell to its CDL, given with one M line per finger, and its cross-reference names the buffers' inner net. The klayout-pex netlist is rewritten with the schematic's ports and names into `build/pex/CELL/CELL.spice`, and the characteriser measures it and Magic's netlist at the reference point, at typ and slow. `reports/extraction.md` gives the wiring capacitance of A, the output and the inner net, and of the whole cell, from each extraction, the rise and fall delays and output slews of each netlist, and the hand checks of agstix_inv_1 at typ against the built typical Liberty.
+signoff extracts each cell with Magic, and that netlist is the one we characterise. `make extraction` extracts every built cell a second time with klayout-pex, using its 2.5D engine in CC mode and the IHP SG13G2 support that klayout-pex ships, and `python -m agstix.extraction` compares the two. klayout-pex's own LVS must match each cell to its CDL, given with one M line per finger, and its cross-reference names the buffers' inner net. The klayout-pex netlist is rewritten with the schematic's ports and names into `build/pex/CELL/CELL.spice`, and the characteriser measures it and Magic's netlist at the reference point, at typ and slow. `reports/extraction.md` gives the wiring capacitance of A, the output and the inner net, and of the whole cell, from each extraction, the rise and fall delays and output slews of each netlist, the hand checks of agstix_inv_1 at typ against the built typical Liberty, and the edge difference of every cell at typ and slow.
 
 The same target extracts every cell and its kit partners once more with Magic, through `signoff/resistance.toml`, which sets `parasitics = "rc"`. `signoff extract signoff/resistance.toml --to build/resistance` writes these netlists apart from signoff's own, because the characteriser and the sign-off checks use the netlists without resistance. Its part of the report, written by `agstix/resistance.py`, sets each cell's rise and fall delay at its reference point, with and without resistance, beside its partners' at the same load.
 
