@@ -29,9 +29,9 @@ def test_magic_wiring_sums_every_capacitor_on_a_net():
     magic = extraction.read_magic(CASES / "magic.spice", MAGIC)
     assert magic.ports == ("Y", "A", "VDD", "VSS")
     assert len(magic.devices) == 2
-    assert magic.wiring("A") == pytest.approx(1e-16 + 1.5e-16 + 5e-17)
-    assert magic.wiring("Y") == pytest.approx(5e-17 + 1.2e-16 + 2.4e-16)
-    assert magic.total() == pytest.approx(7.6e-16)
+    assert magic.wiring("A") == pytest.approx(1e-16 + 1.5e-16 + 5e-17, rel=1e-6, abs=0)
+    assert magic.wiring("Y") == pytest.approx(5e-17 + 1.2e-16 + 2.4e-16, rel=1e-6, abs=0)
+    assert magic.total() == pytest.approx(7.6e-16, rel=1e-6, abs=0)
 
 
 def test_a_net_without_capacitors_is_refused():
@@ -47,15 +47,15 @@ def test_kpex_netlist_is_read_over_continuations_with_scaled_values():
     assert kpex.ports == ("VDD", "X", "A", "VSS")
     assert [device.nets for device in kpex.devices][0] == ("$2", "A", "VSS", "VSS")
     assert dict(kpex.devices[0].parameters)["pd"] == "9.35e-07"
-    assert kpex.wiring("$2") == pytest.approx(1.1e-15)
-    assert kpex.wiring("A") == pytest.approx(2e-16 + 1e-16 + 1.5e-16)
-    assert kpex.wiring("X") == pytest.approx(5e-16 + 3e-16)
-    assert kpex.total() == pytest.approx(1.9e-15)
+    assert kpex.wiring("$2") == pytest.approx(1.1e-15, rel=1e-6, abs=0)
+    assert kpex.wiring("A") == pytest.approx(2e-16 + 1e-16 + 1.5e-16, rel=1e-6, abs=0)
+    assert kpex.wiring("X") == pytest.approx(5e-16 + 3e-16, rel=1e-6, abs=0)
+    assert kpex.total() == pytest.approx(1.9e-15, rel=1e-6, abs=0)
 
 
 def test_spice_numbers_take_a_scale_letter():
-    assert spice.spice_number("0.0759071f") == pytest.approx(7.59071e-17)
-    assert spice.spice_number("150a") == pytest.approx(1.5e-16)
+    assert spice.spice_number("0.0759071f") == pytest.approx(7.59071e-17, rel=1e-6, abs=0)
+    assert spice.spice_number("150a") == pytest.approx(1.5e-16, rel=1e-6, abs=0)
     assert spice.spice_number("2MEG") == pytest.approx(2e6)
     assert spice.spice_number("0.5ff") is None
     assert spice.spice_number("f") is None
@@ -91,7 +91,7 @@ def test_rename_takes_the_schematic_names_and_port_order():
     renamed = extraction.rename(extraction.read_kpex(CASES / "kpex.spice", KPEX), NAMES, ("X", "A", "VDD", "VSS"))
     assert renamed.ports == ("X", "A", "VDD", "VSS")
     assert renamed.devices[1].nets == ("X", "inner", "VSS", "VSS")
-    assert renamed.wiring("inner") == pytest.approx(1.1e-15)
+    assert renamed.wiring("inner") == pytest.approx(1.1e-15, rel=1e-6, abs=0)
 
 
 def test_an_unnamed_net_is_refused():
@@ -116,8 +116,8 @@ def test_the_rewritten_netlist_reads_back_as_signoff_form(tmp_path):
     again = extraction.read_magic(path, KPEX)
     assert again.ports == ("X", "A", "VDD", "VSS")
     for net in ("A", "X", "inner"):
-        assert again.wiring(net) == pytest.approx(renamed.wiring(net))
-    assert again.total() == pytest.approx(renamed.total())
+        assert again.wiring(net) == pytest.approx(renamed.wiring(net), rel=1e-6, abs=0)
+    assert again.total() == pytest.approx(renamed.total(), rel=1e-6, abs=0)
 
 
 # klayout-pex's schematic

@@ -34,9 +34,9 @@ def run_main(tmp_path, folder):
 
 def test_coupling_and_wiring_sum_every_entry_in_either_order():
     netlist = parasitics.read_extracted(CASES / "split_coupling.spice", CELL)
-    assert netlist.coupling("A", "Y") == pytest.approx(9e-17)
-    assert netlist.coupling("Y", "A") == pytest.approx(9e-17)
-    assert netlist.wiring("Y") == pytest.approx(5e-17 + 1.5e-16 + 2e-16 + 4e-17)
+    assert netlist.coupling("A", "Y") == pytest.approx(9e-17, rel=1e-6, abs=0)
+    assert netlist.coupling("Y", "A") == pytest.approx(9e-17, rel=1e-6, abs=0)
+    assert netlist.wiring("Y") == pytest.approx(5e-17 + 1.5e-16 + 2e-16 + 4e-17, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("case, message", [
@@ -75,8 +75,8 @@ def transient_line(after_rise=1e-6, after_fall=SUPPLY, rise=-3.6e-15, fall=3.6e-
 
 def test_edge_capacitance_is_the_delivered_charge_per_volt():
     rising, falling = parasitics.edge_capacitance(transient_line(rise=-3.6e-15, fall=3.0e-15), "probe")
-    assert rising == pytest.approx(3.0e-15)
-    assert falling == pytest.approx(2.5e-15)
+    assert rising == pytest.approx(3.0e-15, rel=1e-6, abs=0)
+    assert falling == pytest.approx(2.5e-15, rel=1e-6, abs=0)
 
 
 def test_no_transient_measurement_is_refused():
@@ -105,7 +105,7 @@ def ac_lines(steps=parasitics.AC_STEPS, capacitance=3e-15):
 
 
 def test_sweep_integrates_over_the_bias():
-    assert parasitics.sweep_capacitance(ac_lines(capacitance=3e-15), "probe") == pytest.approx(3e-15)
+    assert parasitics.sweep_capacitance(ac_lines(capacitance=3e-15), "probe") == pytest.approx(3e-15, rel=1e-6, abs=0)
 
 
 def test_a_short_or_unreadable_sweep_is_refused():
