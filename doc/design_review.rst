@@ -246,8 +246,8 @@ These came up while ``agstix char`` was written and first run on the four cells.
      - signoff arcs, on rise plus fall energy, and the hand check of agstix_inv_1 in ``reports/extraction.md``, which sets each edge and the whole cycle at 300 fF beside C_load V^2.
    * - D4
      - The hand model of input capacitance counts the channel below threshold and the overlap at full value, so it comes out about a fifth above the characterised figure (0.81 for agstix_inv_1). The edge check catches C_load V^2 taken on the wrong edge, but not a swap of two correctly computed internal energies, which differ by about 1 % of C_load V^2.
-     - The tolerance of the capacitance check is 0.7 to 1.3, so a factor of 2 either way fails. The swap of internal energies is left to signoff's arcs check, which compares rise plus fall only, so it is a known gap of both.
-     - ``tests/test_extraction.py`` fails the report on twice or half the capacitance, on C_load V^2 added to the cycle, and on C_load V^2 taken on the falling edge.
+     - The tolerance of the capacitance check is 0.7 to 1.3, so a factor of 2 either way fails. The swap of internal energies is caught by the edge difference of E3.
+     - ``tests/test_extraction.py`` fails the report on twice or half the capacitance, on C_load V^2 added to the cycle, on C_load V^2 taken on the falling edge, and on swapped, doubled or halved edge energies. The swap is covered by ``make check-edges`` (E3).
    * - D5
      - klayout-pex finds 73 % to 97 % of Magic's wiring capacitance on the signal nets. The cause has not been looked into.
      - None yet. The delays at the reference point on the two netlists differ by 1.1 % at most, because the wiring is a small part of each node.
@@ -274,6 +274,10 @@ These came from probes of the four first cells in OpenROAD blocks, beside the ki
      - Our CDL wrote each transistor as a subcircuit call (``xp_first ... sg13_lv_pmos w='1680n' ...``) under Hdl21's banner lines. The kit's KLayout LVS deck reads such lines as calls of undefined subcircuits, so a block that includes our CDL fails LVS. The kit's ``run_lvs.py`` on each built GDS with the old CDL reported "Netlists don't match" for all four cells.
      - ``netlist.cdl_text`` writes the view from the folded devices in the kit's form: a header line naming agstix and the cell table, ``.SUBCKT`` with the kit's port order, ``*.PININFO`` with inputs, outputs and then supplies as the kit lists them, and one M line per device with ``m``, ``w`` in um, ``l`` and ``ng``. ``read_cdl`` still reads X lines as well.
      - ``tests/test_netlist.py``: the device lines follow the token pattern and parameter order of the kit's sg13g2_buf_8, read from ``$PDK_ROOT``, the subcircuit and PININFO lines those of each cell's partner, every table cell reads back to its folded devices, and a device off the grid or without a parameter is refused. The kit's ``run_lvs.py`` reported "Netlists match" for all four cells with the new CDL at e64580dabaf8. signoff lvs and rebuilt pass in CI, and the faults ``stale_views`` and ``finger_width`` are still caught.
+   * - E3
+     - signoff's arcs check compares the sum of ``rise_power`` and ``fall_power``, and the hand checks at 300 fF could not tell the two apart, so a swap passed every check. agstix_inv_1's energies swapped at typ (rise -0.0002 pJ, fall 0.0038 pJ) passed the capacitance, cycle and edge checks. A first hand figure for the difference of the edges took every capacitance as if it ended on ground, and put agstix_buf_6 at 0.40 of it at typ (6.91 fJ against 17.26 fJ) and agstix_clkbuf_8 at 0.39, at a8b73417545a, because it left out the output PMOS's gate charge, which goes back to VDD as the inner node rises.
+     - The hand model counts every capacitance at both of its terminals, each with the net at its far end, and each output edge takes the charge that VDD delivers into those terminals. The two edges still add up to the cycle figure. ``make check-edges`` (``agstix/edges.py``), part of ``make test``, sets each cell's ``rise_power`` less ``fall_power`` at 96.6 ps and N x 23.4 fF, where the crowbar shares of the two edges largely cancel, against the hand figure at typ and slow. It passes from 0.7 to 1.3 of the hand figure, the band of the capacitance check, so a factor of 2 either way fails, and a swap fails because it reverses the sign.
+     - At 5028ffe4111f the ratios are 0.792, 0.784, 0.873 and 0.867 at typ and 0.783, 0.774, 0.858 and 0.849 at slow, for agstix_inv_1, agstix_inv_6, agstix_buf_6 and agstix_clkbuf_8. ``tests/test_edges.py`` plants a swap, a doubling and a halving on copies of the built Liberty and of case Liberty files, and each fails every cell at both corners; it also holds the band ends, the reference entry and the refusals of a missing or garbled Liberty, table or extraction. ``tests/test_handcheck.py`` holds each part's far terminal, the edges of a case inverter and buffer by hand, and the sum of the edges to the cycle figure.
    * - E4
      - The kit's cells put two or three contacts in each source and drain column of a 1.12 um finger, and ours put one in each P-row source column, because the P output bar took the room of the second. signoff's extraction holds no resistance, so the cost showed in no Liberty.
      - Each output bar stands just past the last contact that its row's supply columns can hold while it keeps twice M1.b from the input bar (``Template.source_contacts`` and ``output_bar``). The P bar moved from 2.63 um to 2.29 um, and a 1.12 um P finger now has two contacts in its supply column and three in its drain, a 0.74 um N finger one and two, as in sg13g2_inv_1. The N bar had no room to move. A to Y coupling rose from 0.85 to 0.87 of sg13g2_inv_1's for agstix_inv_1 and stayed at 0.50 of sg13g2_inv_8's per unit of drive for agstix_inv_6 (``reports/parasitics.md``).
