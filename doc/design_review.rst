@@ -277,7 +277,7 @@ These came from probes of the four first cells in OpenROAD blocks, beside the ki
    * - E3
      - signoff's arcs check compares the sum of ``rise_power`` and ``fall_power``, and the hand checks at 300 fF could not tell the two apart, so a swap passed every check. agstix_inv_1's energies swapped at typ (rise -0.0002 pJ, fall 0.0038 pJ) passed the capacitance, cycle and edge checks. A first hand figure for the difference of the edges took every capacitance as if it ended on ground, and put agstix_buf_6 at 0.40 of it at typ (6.91 fJ against 17.26 fJ) and agstix_clkbuf_8 at 0.39, at a8b73417545a, because it left out the output PMOS's gate charge, which goes back to VDD as the inner node rises.
      - The hand model counts every capacitance at both of its terminals, each with the net at its far end, and each output edge takes the charge that VDD delivers into those terminals. The two edges still add up to the cycle figure. ``make check-edges`` (``agstix/edges.py``), part of ``make test``, sets each cell's ``rise_power`` less ``fall_power`` at 96.6 ps and N x 23.4 fF, where the crowbar shares of the two edges largely cancel, against the hand figure at typ and slow. It passes from 0.7 to 1.3 of the hand figure, the band of the capacitance check, so a factor of 2 either way fails, and a swap fails because it reverses the sign.
-     - At 5028ffe4111f the ratios are 0.792, 0.784, 0.873 and 0.867 at typ and 0.783, 0.774, 0.858 and 0.849 at slow, for agstix_inv_1, agstix_inv_6, agstix_buf_6 and agstix_clkbuf_8. ``tests/test_edges.py`` plants a swap, a doubling and a halving on copies of the built Liberty and of case Liberty files, and each fails every cell at both corners; it also holds the band ends, the reference entry and the refusals of a missing or garbled Liberty, table or extraction. ``tests/test_handcheck.py`` holds each part's far terminal, the edges of a case inverter and buffer by hand, and the sum of the edges to the cycle figure.
+     - ``make check-edges`` at 5de564f8f59b gives ratios of 0.791, 0.782, 0.876 and 0.870 at typ and 0.782, 0.773, 0.861 and 0.852 at slow, for agstix_inv_1, agstix_inv_6, agstix_buf_6 and agstix_clkbuf_8. ``tests/test_edges.py`` plants a swap, a doubling and a halving on copies of the built Liberty and of case Liberty files, and each fails every cell at both corners; it also holds the band ends, the reference entry and the refusals of a missing or garbled Liberty, table or extraction. ``tests/test_handcheck.py`` holds each part's far terminal, the edges of a case inverter and buffer by hand, and the sum of the edges to the cycle figure.
    * - E4
      - The kit's cells put two or three contacts in each source and drain column of a 1.12 um finger, and ours put one in each P-row source column, because the P output bar took the room of the second. signoff's extraction holds no resistance, so the cost showed in no Liberty.
      - Each output bar stands just past the last contact that its row's supply columns can hold while it keeps twice M1.b from the input bar (``Template.source_contacts`` and ``output_bar``). The P bar moved from 2.63 um to 2.29 um, and a 1.12 um P finger now has two contacts in its supply column and three in its drain, a 0.74 um N finger one and two, as in sg13g2_inv_1. The N bar had no room to move. A to Y coupling rose from 0.85 to 0.87 of sg13g2_inv_1's for agstix_inv_1 and stayed at 0.50 of sg13g2_inv_8's per unit of drive for agstix_inv_6 (``reports/parasitics.md``).
