@@ -473,6 +473,14 @@ def measure(cell: CellInfo, corner: Corner, slew: float, loads: tuple, folder: P
     return read_row(output, cell, corner, slew, tuple(loads), str(folder))
 
 
+def measure_point(cell: CellInfo, corner: Corner, load: float, folder: Path, ngspice: str = "ngspice") -> Point:
+    """The one point at the reference slew and a load, for reports that set two netlists side by side."""
+    points = measure(cell, corner, SLEWS[REFERENCE[0]], (load,), folder, ngspice)
+    if len(points) != 1:
+        raise CharError(f"{cell.name}: {len(points)} points at {corner.name}, not one")
+    return points[0]
+
+
 def jobs_for(cells: list, corners: list, runs: Path) -> list:
     jobs = []
     for corner in corners:

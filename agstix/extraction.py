@@ -286,16 +286,13 @@ def reference_point(drive: int) -> tuple:
 
 def measure_delays(info: char.CellInfo, rewritten: Path, corners: list, runs: Path) -> list:
     """Both netlists at the reference point, at every corner, each ngspice run in a folder of its own."""
-    slew, load = reference_point(info.drive)
+    load = reference_point(info.drive)[1]
     second = dataclasses.replace(info, netlist=rewritten)
     delays = []
     for corner in corners:
         points = {}
         for name, cell in (("magic", info), ("kpex", second)):
-            found = char.measure(cell, corner, slew, (load,), runs / corner.name / name)
-            if len(found) != 1:
-                raise ExtractionError(f"{info.name}: the characteriser gave {len(found)} points at {corner.name}, not one")
-            points[name] = found[0]
+            points[name] = char.measure_point(cell, corner, load, runs / corner.name / name)
         delays.append(Delay(info.name, corner.name, points["magic"], points["kpex"]))
     return delays
 

@@ -103,14 +103,6 @@ class Row:
         return self.resistance.delay[edge] / self.capacitance.delay[edge] - 1
 
 
-def reference_delay(found: char.CellInfo, corner, load: float, folder: Path) -> char.Point:
-    slew = char.SLEWS[char.REFERENCE[0]]
-    points = char.measure(found, corner, slew, (load,), folder)
-    if len(points) != 1:
-        raise ResistanceError(f"{found.name}: the characteriser gave {len(points)} points at {corner.name}, not one")
-    return points[0]
-
-
 def collect(library: dict, build: Path, resistance: Path, corners: list, runs: Path) -> list:
     """A row for each cell and each of its partners at the cell's reference load, at every corner."""
     rows = []
@@ -126,8 +118,8 @@ def collect(library: dict, build: Path, resistance: Path, corners: list, runs: P
             for corner in corners:
                 folder = runs / cell / name / corner.name
                 rows.append(Row(cell, name, corner.name, load,
-                                reference_delay(plain, corner, load, folder / "c"),
-                                reference_delay(wired, corner, load, folder / "rc")))
+                                char.measure_point(plain, corner, load, folder / "c"),
+                                char.measure_point(wired, corner, load, folder / "rc")))
     return rows
 
 

@@ -500,14 +500,15 @@ def test_a_failing_deck_writes_no_liberty(tmp_path, monkeypatch):
     assert not (build / "lib").exists()
 
 
+def both_corners_ngspice(deck, *rest, **options):
+    """Rows and leakage states of inv_1 at the supply of the deck's corner."""
+    vdd = 1.08 if "mos_ss" in deck else 1.2
+    return states_output(low=(37e-12, vdd)) if "leakage" in deck else row_output(char.load_index(1), vdd=vdd)
+
+
 def test_two_runs_give_the_same_liberty(tmp_path, monkeypatch):
     build = build_folder(tmp_path)
-    loads = char.load_index(1)
-    def fake_ngspice(deck, *rest, **options):
-        vdd = 1.08 if "mos_ss" in deck else 1.2
-        return states_output(low=(37e-12, vdd)) if "leakage" in deck else row_output(loads, vdd=vdd)
-
-    monkeypatch.setattr(char, "run_ngspice", fake_ngspice)
+    monkeypatch.setattr(char, "run_ngspice", both_corners_ngspice)
     monkeypatch.setattr(char, "kit_defaults", lambda corner: DEFAULTS)
     first = char.characterise(["inv_1"], [TYP, SLOW], build, 3, "c", report=lambda text: None)
     second = char.characterise(["inv_1"], [TYP, SLOW], build, 1, "c", report=lambda text: None)
@@ -528,12 +529,7 @@ def kit_values(corner):
 
 def test_a_run_writes_the_kits_defaults_of_each_corner(tmp_path, monkeypatch):
     build = build_folder(tmp_path)
-    loads = char.load_index(1)
-    def fake_ngspice(deck, *rest, **options):
-        vdd = 1.08 if "mos_ss" in deck else 1.2
-        return states_output(low=(37e-12, vdd)) if "leakage" in deck else row_output(loads, vdd=vdd)
-
-    monkeypatch.setattr(char, "run_ngspice", fake_ngspice)
+    monkeypatch.setattr(char, "run_ngspice", both_corners_ngspice)
     result = char.characterise(["inv_1"], [TYP, SLOW], build, 2, "c", report=lambda text: None)
     for corner, text in result["liberty"].items():
         assert written_defaults(text) == kit_values(corner), corner.name

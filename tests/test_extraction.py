@@ -215,7 +215,7 @@ def info(tmp_path):
 def test_each_extraction_is_measured_on_its_own_netlist(tmp_path, monkeypatch):
     measured = []
 
-    def measure(cell, corner, slew, loads, folder):
+    def measure(cell, corner, slew, loads, folder, ngspice="ngspice"):
         measured.append((cell.netlist, corner.name, slew, loads, folder))
         return [point(0.1, 0.1)]
 
@@ -231,7 +231,7 @@ def test_each_extraction_is_measured_on_its_own_netlist(tmp_path, monkeypatch):
 
 def test_a_run_that_gives_other_than_one_point_is_refused(tmp_path, monkeypatch):
     monkeypatch.setattr(char, "measure", lambda *args: [point(0.1, 0.1)] * 2)
-    with pytest.raises(ExtractionError, match="gave 2 points at typ, not one"):
+    with pytest.raises(char.CharError, match="agstix_probe_1: 2 points at typ, not one"):
         extraction.measure_delays(info(tmp_path), tmp_path / "kpex.spice", [char.Corner("typ", "tt", 1.2, 25, "typ")],
                                   tmp_path / "runs")
 

@@ -122,8 +122,8 @@ def test_a_series_resistor_on_the_input_adds_its_time_constant(tmp_path):
     """
     corner = char.load_corners()["typ"]
     load = 0.0234
-    plain = resistance.reference_delay(probe(CASES / f"{CELL}.spice"), corner, load, tmp_path / "c")
-    wired = resistance.reference_delay(probe(CASES / "rc" / f"{CELL}.spice"), corner, load, tmp_path / "rc")
+    plain = char.measure_point(probe(CASES / f"{CELL}.spice"), corner, load, tmp_path / "c")
+    wired = char.measure_point(probe(CASES / "rc" / f"{CELL}.spice"), corner, load, tmp_path / "rc")
     capacitance = (plain.capacitance["rise"] + plain.capacitance["fall"]) / 2 * 1e-12
     constant = 10e3 * capacitance
     for edge in ("rise", "fall"):
