@@ -80,6 +80,7 @@ def measure(cells: list) -> dict:
                   timed([*agstix, "verilog", "--lib", "build/lib/agstix_typ_1p20V_25C.lib", "--out", "build"])))
     steps.append(("stick step and its gap check on every cell", "make check-stick", timed(["make", "--no-print-directory", "check-stick"])))
     steps.append(("Via1 room on every signal pin", "make check-pins", timed(["make", "--no-print-directory", "check-pins"])))
+    steps.append(("edge difference of every cell at typ and slow", "make check-edges", timed(["make", "--no-print-directory", "check-edges"])))
     steps.append(("unit tests", "pytest", timed([python, "-m", "pytest", "tests"])))
     steps.append(("sign-off", "signoff run", timed(["signoff", "run", "signoff/agstix.toml"])))
     report = json.loads((ROOT / "build" / "signoff" / "agstix" / "report.json").read_text())
