@@ -4,22 +4,24 @@
 
 Each column is one run of every step, once and in order, on the cores that the run was given (the narrower run under `taskset`). The apt packages that `.ci/run` installs are not timed here.
 
-- 8 cores: 2026-12-20, commit e4c68011c563, signoff verdict OPEN
-- 2 cores: 2026-12-20, commit e4c68011c563, signoff verdict OPEN
+- 8 cores: 2026-12-20, commit 248b1e0071e5, signoff verdict OPEN
+- 2 cores: 2026-12-20, commit 248b1e0071e5, signoff verdict OPEN
 
 | Step | Command | 8 cores (s) | 2 cores (s) |
 |---|---|---:|---:|
-| setup (.venv from the pinned requirements, no cache) | `make setup` | 37.2 | 35.4 |
-| rule table from the kit | `agstix rules` | 1.4 | 1.3 |
-| netlist, stick, compaction, drawing and LEF of 4 cells | `agstix build` | 3.1 | 2.3 |
-| extraction of 4 cells | `signoff extract` | 1.4 | 1.9 |
-| characterisation of 4 cells at typ and slow | `agstix char` | 32.5 | 79.0 |
-| Verilog models from the typical Liberty | `agstix verilog` | 1.3 | 1.1 |
-| stick step and its gap check on every cell | `make check-stick` | 11.3 | 7.2 |
-| unit tests | `pytest` | 30.8 | 27.6 |
-| sign-off | `signoff run` | 59.2 | 86.8 |
-| inverter and buffer sweep, drives 1 to 16, drawn checks | `make sweep` | 49.0 | 61.0 |
-| total | | 227.2 | 303.6 |
+| setup (.venv from the pinned requirements, no cache) | `make setup` | 53.2 | 48.2 |
+| rule table from the kit | `agstix rules` | 1.8 | 1.4 |
+| netlist, stick, compaction, drawing and LEF of 4 cells | `agstix build` | 3.8 | 2.9 |
+| extraction of 4 cells | `signoff extract` | 2.2 | 2.3 |
+| characterisation of 4 cells at typ and slow | `agstix char` | 42.4 | 127.5 |
+| Verilog models from the typical Liberty | `agstix verilog` | 1.2 | 1.3 |
+| stick step and its gap check on every cell | `make check-stick` | 10.7 | 11.7 |
+| Via1 room on every signal pin | `make check-pins` | 0.6 | 0.6 |
+| edge difference of every cell at typ and slow | `make check-edges` | 1.9 | 1.5 |
+| unit tests | `pytest` | 65.0 | 63.3 |
+| sign-off | `signoff run` | 76.8 | 126.1 |
+| inverter and buffer sweep, drives 1 to 16, drawn checks | `make sweep` | 59.4 | 74.1 |
+| total | | 319.0 | 460.9 |
 
 ## signoff run and its faults
 
@@ -27,9 +29,9 @@ Each fault plants a bug in a copy of the project and runs a check there. The run
 
 | signoff run | 8 cores (s) | 2 cores (s) |
 |---|---:|---:|
-| with the faults | 59.2 | 86.8 |
-| without them | 13.4 | 24.6 |
-| added by the 5 faults | 45.8 | 62.2 |
+| with the faults | 76.8 | 126.1 |
+| without them | 18.4 | 48.6 |
+| added by the 8 faults | 58.4 | 77.5 |
 
 ## signoff run by check
 
@@ -37,17 +39,17 @@ Times are signoff's own, from its report.json. signoff runs its checks side by s
 
 | Check | Status | 8 cores (s) | 2 cores (s) |
 |---|---|---:|---:|
-| faults | pass | 47.5 | 62.2 |
-| abutment | pass | 11.0 | 18.5 |
-| drc | pass | 8.6 | 12.6 |
-| arcs | pass | 6.4 | 23.8 |
-| logic | pass | 5.4 | 19.8 |
-| lvs | pass | 0.7 | 1.9 |
-| pex | pass | 0.7 | 1.9 |
-| liberty | pass | 0.6 | 0.7 |
-| lef | pass | 0.2 | 0.2 |
-| original | pass | 0.2 | 0.2 |
-| rebuilt | pass | 0.2 | 0.2 |
+| faults | pass | 60.4 | 91.2 |
+| abutment | pass | 15.2 | 30.2 |
+| drc | pass | 12.0 | 23.9 |
+| arcs | pass | 8.0 | 33.5 |
+| logic | pass | 5.6 | 30.0 |
+| lvs | pass | 1.2 | 3.4 |
+| pex | pass | 1.2 | 3.4 |
+| liberty | pass | 0.7 | 1.2 |
+| lef | pass | 0.2 | 0.4 |
+| original | pass | 0.2 | 0.4 |
+| rebuilt | pass | 0.1 | 0.2 |
 | lock | pass | 0.0 | 0.0 |
 | routed | open | 0.0 | 0.0 |
 | spec | n/a | 0.0 | 0.0 |
@@ -59,14 +61,14 @@ Each figure is the ngspice time of one cell at one corner, summed over its decks
 
 | Cell | Corner | 8 cores (s) | 2 cores (s) |
 |---|---|---:|---:|
-| agstix_buf_6 | typ | 36.1 | 25.9 |
-| agstix_clkbuf_8 | typ | 43.1 | 27.0 |
-| agstix_inv_1 | typ | 7.6 | 7.1 |
-| agstix_inv_6 | typ | 26.6 | 20.9 |
-| agstix_buf_6 | slow | 36.6 | 23.6 |
-| agstix_clkbuf_8 | slow | 48.3 | 26.8 |
-| agstix_inv_1 | slow | 7.4 | 6.5 |
-| agstix_inv_6 | slow | 29.2 | 15.8 |
+| agstix_buf_6 | typ | 43.2 | 39.0 |
+| agstix_clkbuf_8 | typ | 50.9 | 42.6 |
+| agstix_inv_1 | typ | 9.8 | 7.6 |
+| agstix_inv_6 | typ | 34.8 | 30.9 |
+| agstix_buf_6 | slow | 41.1 | 37.0 |
+| agstix_clkbuf_8 | slow | 50.1 | 43.3 |
+| agstix_inv_1 | slow | 8.6 | 8.5 |
+| agstix_inv_6 | slow | 31.0 | 31.7 |
 
 ## Cell widths
 
