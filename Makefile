@@ -21,7 +21,7 @@ PARTNERS := $(shell sed -n 's/^ *\(lower_\)\{0,1\}partner: *\(sg13g2_[a-z0-9_]*\
 
 export PDK_ROOT FLOW_HOME
 
-.PHONY: all setup setup-pex build rules cells extract char verilog views test check-stick check-pins check-edges unit signoff sweep budget parasitics review clock-row extraction clean
+.PHONY: all setup setup-pex build rules cells extract char verilog views test check-stick check-pins check-edges unit signoff sweep study budget parasitics review clock-row extraction clean
 
 all: build sweep views
 
@@ -111,6 +111,13 @@ sweep: setup
 	$(PYTHON) -m agstix.sweep draw --out build/sweep
 	status=0; signoff run signoff/sweep.toml --only drc,lvs,abutment || status=$$?; \
 	$(PYTHON) -m agstix.sweep report --out build/sweep -o build/reports/sweep.md && exit $$status
+
+# The sizing study (not in CI) rewrites the stages of cells/library.yaml and reports/sizing/; rebuild and run
+# make views after it. It needs the kit partners' extractions, which make extract writes.
+STUDY_JOBS ?= 4
+
+study: extract
+	$(PYTHON) -m agstix.study --jobs $(STUDY_JOBS)
 
 # every CI step timed on all cores and on two, which is what nproc reports under taskset -c 0,1
 budget: setup
