@@ -50,6 +50,11 @@ def _char(args):
     char.run(args)
 
 
+def _compare(args):
+    from . import compare
+    compare.main_command(args)
+
+
 def _verilog(args):
     from . import verilog
     verilog.write(args.lib, args.out)
@@ -94,6 +99,11 @@ def main(argv=None):
                          help="the typical Liberty (default: build/lib/agstix_typ_1p20V_25C.lib)")
     command.add_argument("--out", type=Path, default=BUILD, help="build folder; models go to its views/verilog (default: build)")
     command.set_defaults(run=_verilog)
+
+    command = commands.add_parser("compare", help="set a cell beside its kit partner at the reference point")
+    from . import compare
+    compare.add_arguments(command)
+    command.set_defaults(run=_compare)
 
     args = parser.parse_args(argv)
     try:

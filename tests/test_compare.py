@@ -1,0 +1,263 @@
+import dataclasses
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from agstix import char, compare, handcheck, spice
+from agstix.cli import main
+from agstix.compare import CompareError, Comparison, Figures
+from agstix.errors import AgstixError
+from test_char import row_output, states_output
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build"
+CASES = Path(__file__).parent / "cases" / "compare"
+TYP = char.Corner("typ", "tt", 1.2, 25.0, "agstix_typ_1p20V_25C")
+FIGURE_LINE = re.compile(r"[a-zA-Z_]+ = [-+]?\d+(\.\d+)?(e[-+]?\d+)?")
+
+
+def built(path: Path) -> Path:
+    if not path.is_file():
+        pytest.fail(f"{path} is not built; run make build first")
+    return path
+
+
+def sample(name="agstix_inv_6", drive=6, energy=0.12, rise=0.11, fall=0.10, slew=0.1, capacitance=0.0175):
+    """Figures in the characteriser's units: ns, pF and pJ."""
+    return Figures(name, drive, "typ", 1.2, 0.1404, {"rise": rise, "fall": fall}, {"rise": slew, "fall": slew * 0.9},
+                   capacitance, energy, 300.0)
+
+
+def found(rows, name):
+    return next(row for row in rows if row.name == name)
+
+
+# the rows and the win
+
+def test_a_kit_cell_compared_with_itself_does_not_win(tmp_path):
+    built(BUILD / "extracted" / "sg13g2_inv_1.spice")
+    kit = compare.kit_cell("sg13g2_inv_1", "inv", BUILD)
+    first = compare.measure(kit, TYP, tmp_path / "first")
+    second = compare.measure(kit, TYP, tmp_path / "second")
+    assert first == second
+    energy = found(compare.rows(first, second, clock=False), "energy")
+    assert energy.value == 1.0 and not energy.met
+    assert found(compare.rows(first, second, clock=False), "delay").met
+    assert not compare.wins(first, second)
+
+
+def test_lower_energy_wins_in_either_order():
+    lower, higher = sample(energy=0.119), sample(name="sg13g2_inv_6", energy=0.12)
+    assert compare.wins(lower, higher)
+    assert not compare.wins(higher, lower)
+
+
+def test_energy_is_compared_per_unit_of_drive():
+    cell, partner = sample(drive=6, energy=0.12), sample(name="sg13g2_inv_8", drive=8, energy=0.159)
+    assert found(compare.rows(cell, partner, clock=False), "energy").value == pytest.approx(0.12 / 6 / (0.159 / 8))
+    assert not compare.wins(cell, partner)
+    assert compare.wins(cell, dataclasses.replace(partner, energy=0.161))
+
+
+@pytest.mark.parametrize("figure", ["delay", "slew"])
+def test_the_slower_edge_decides_in_either_order(figure):
+    early_fall = {"delay": {"rise": 0.12, "fall": 0.10}, "slew": {"rise": 0.12, "fall": 0.10}}[figure]
+    even = {"rise": 0.11, "fall": 0.11}
+    one = dataclasses.replace(sample(), **{figure: early_fall})
+    other = dataclasses.replace(sample(name="sg13g2_inv_6"), **{figure: even})
+    assert found(compare.rows(one, other, clock=False), figure).value == pytest.approx(0.12 / 0.11)
+    assert not found(compare.rows(one, other, clock=False), figure).met
+    assert found(compare.rows(other, one, clock=False), figure).met
+
+
+def test_a_delay_just_past_the_partners_loses():
+    partner = sample(name="sg13g2_inv_6", energy=0.13)
+    assert compare.wins(sample(rise=0.11), partner)
+    assert not compare.wins(sample(rise=0.11 * (1 + 1e-9)), partner)
+
+
+def test_the_clock_row_holds_the_spread_to_five_percent():
+    partner = sample(name="sg13g2_buf_6")
+    assert found(compare.rows(sample(rise=0.105, fall=0.1), partner, clock=True), "clock").met
+    assert not found(compare.rows(sample(rise=0.10501, fall=0.1), partner, clock=True), "clock").met
+    assert not found(compare.rows(sample(rise=0.1, fall=0.10501), partner, clock=True), "clock").met
+
+
+def test_the_equal_load_rows_compare_energy_as_it_is():
+    cell, partner = sample(drive=6, energy=0.12), sample(name="sg13g2_inv_8", drive=8, energy=0.125)
+    comparison = Comparison(cell, partner, partner, None, clock=False)
+    assert found(comparison.equal_rows(), "energy").value == pytest.approx(0.12 / 0.125)
+
+
+# energy per transition against the hand model
+
+def test_energy_per_transition_at_the_largest_load_is_near_the_hand_figure(tmp_path):
+    """The hand figure is half of C_load V^2, of the output's and inner nodes' own capacitance times V^2 and of
+    C_in V^2 for the input's driver, each capacitance as agstix.handcheck counts it. It leaves out the crowbar
+    current, which stays within a few percent of C_load V^2 here."""
+    extracted = built(BUILD / "extracted" / "agstix_inv_1.spice")
+    cdl = built(BUILD / "views" / "cdl" / "agstix_inv_1.cdl")
+    load = max(char.load_index(1))
+    measured = compare.measure(compare.netlist_info("agstix_inv_1", extracted), TYP, tmp_path, load=load)
+
+    model = handcheck.load_model("agstix_inv_1", cdl, extracted, handcheck.KIT, handcheck.CORNERS["typ"])
+    energies = handcheck.hand_energies(model, load * 1e-12)
+    input_energy = model.capacitance(model.input).total * model.supply ** 2
+    hand = (energies.rise + energies.fall + input_energy) / 2
+    assert measured.energy * 1e-12 == pytest.approx(hand, rel=0.1)
+
+    # C_load V^2 / 2 is nearly all of it at this load, so the cell's own share is also held to the band of the
+    # hand check of input capacitance, where a lost C_in V^2 or a lost internal share falls outside
+    share = (measured.energy * 1e-12 - energies.load_energy / 2) / (hand - energies.load_energy / 2)
+    assert handcheck.CAPACITANCE_BAND[0] <= share <= handcheck.CAPACITANCE_BAND[1], share
+
+
+# refused inputs
+
+def build_folder(tmp_path, cell="extracted/agstix_inv_1.spice", partner="extracted/sg13g2_inv_1.spice"):
+    folder = tmp_path / "build" / "extracted"
+    folder.mkdir(parents=True)
+    for case, name in ((cell, "agstix_inv_1"), (partner, "sg13g2_inv_1")):
+        if case:
+            shutil.copy(CASES / case, folder / f"{name}.spice")
+    return tmp_path / "build"
+
+
+def one_error_line(capsys) -> str:
+    error = capsys.readouterr().err
+    assert error.startswith("agstix: error: ") and error.count("\n") == 1 and "Traceback" not in error, error
+    return error
+
+
+def test_a_missing_netlist_stops_the_comparison(tmp_path, capsys):
+    build = build_folder(tmp_path, cell=None)
+    with pytest.raises(spice.SpiceError, match="agstix_inv_1.spice is missing; run `signoff extract"):
+        compare.subjects("inv_1", build)
+    assert main(["compare", "inv_1", "--build", str(build)]) == 2
+    assert "is missing" in one_error_line(capsys)
+
+
+def test_a_garbled_netlist_stops_the_comparison(tmp_path, capsys):
+    build = build_folder(tmp_path, cell="garbled/agstix_inv_1.spice")
+    with pytest.raises(spice.SpiceError, match="cannot read"):
+        compare.subjects("inv_1", build)
+    assert main(["compare", "inv_1", "--build", str(build)]) == 2
+    assert "cannot read" in one_error_line(capsys)
+
+
+def test_a_kit_cell_of_another_function_is_refused(tmp_path):
+    with pytest.raises(CompareError, match="not a kit inv cell"):
+        compare.kit_cell("sg13g2_buf_8", "inv", tmp_path)
+    with pytest.raises(CompareError, match="not a kit buf cell"):
+        compare.kit_cell("sg13g2_ebufn_2", "clkbuf", tmp_path)
+    with pytest.raises(AgstixError, match="has no MACRO sg13g2_inv_99"):
+        compare.kit_cell("sg13g2_inv_99", "inv", tmp_path)
+
+
+def fake_ngspice(monkeypatch, output):
+    """ngspice replaced in both modules that run it, with the point and state lines of the characteriser's tests."""
+    decks = []
+
+    def run(deck, folder, netlist, ngspice="ngspice"):
+        decks.append(deck)
+        return output(deck)
+
+    monkeypatch.setattr(char, "run_ngspice", run)
+    monkeypatch.setattr(compare, "run_ngspice", run)
+    return decks
+
+
+def good_output(deck):
+    return states_output() if "leakage" in deck else row_output([0.0234])
+
+
+@pytest.mark.parametrize("output, message", [
+    (lambda deck: states_output() if "leakage" in deck else "agstix point 0.0234e-12 one two\n", "expected a load and 12 figures"),
+    (lambda deck: states_output() if "leakage" in deck else "ngspice chatter\n", "printed 0 of the 1 points"),
+    (lambda deck: "agstix state 0 3.7E-11 1.2\n" if "leakage" in deck else row_output([0.0234]), "printed 1 of the 2 input states"),
+], ids=["garbled point", "no point", "one state"])
+def test_garbled_or_incomplete_ngspice_output_stops_the_comparison(tmp_path, monkeypatch, capsys, output, message):
+    build = build_folder(tmp_path)
+    fake_ngspice(monkeypatch, output)
+    found = compare.subjects("inv_1", build)
+    with pytest.raises(char.CharError, match=message):
+        compare.run([compare.plan(found.cell, found.kit, found.lower, TYP, tmp_path / "runs")], 1)
+    assert main(["compare", "inv_1", "--build", str(build), "--corners", "typ", "--jobs", "1"]) == 2
+    assert message in one_error_line(capsys)
+
+
+def test_the_command_prints_the_rows_and_the_win(tmp_path, monkeypatch, capsys):
+    fake_ngspice(monkeypatch, good_output)
+    assert main(["compare", "inv_1", "--build", str(build_folder(tmp_path)), "--corners", "typ", "--jobs", "1"]) == 0
+    printed = capsys.readouterr().out
+    assert re.search(r"energy per drive +< 1 +1\.000 unmet", printed), printed
+    assert "agstix_inv_1 does not win over sg13g2_inv_1 at typ" in printed
+
+
+# bench mode
+
+def bench_environment(monkeypatch, tmp_path, netlist=CASES / "extracted" / "agstix_inv_1.spice"):
+    header = tmp_path / "header.spice"
+    header.write_text(f"* typ\n.lib {spice.MODELS} mos_tt\n.temp 25\n.param vdd=1.2\n")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    values = {"SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": netlist, "SIGNOFF_DIR": folder, "SIGNOFF_CORNER": "typ",
+              "SIGNOFF_PROCESS": "tt", "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "25"}
+    for name, value in values.items():
+        monkeypatch.setenv(name, str(value))
+    return header
+
+
+def test_a_bench_deck_takes_signoffs_header_for_its_models():
+    deck = char.row_deck(compare.netlist_info("agstix_inv_1", CASES / "extracted" / "agstix_inv_1.spice"), TYP, 0.0966, (0.0234,))
+    changed = compare.with_header(deck, Path("/run/header.spice"))
+    assert ".include /run/header.spice" in changed.splitlines()
+    assert not re.search(r"^\.(lib|temp) ", changed, re.M)
+    with pytest.raises(CompareError, match="0 .lib and 0 .temp lines"):
+        compare.with_header(changed, Path("/run/header.spice"))
+
+
+def test_the_bench_prints_the_figures_of_the_spec_rows(tmp_path, monkeypatch, capsys):
+    header = bench_environment(monkeypatch, tmp_path)
+    decks = fake_ngspice(monkeypatch, good_output)
+    assert main(["compare", "agstix_inv_1", "--bench", "--build", str(build_folder(tmp_path))]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert all(FIGURE_LINE.fullmatch(line) for line in lines), lines
+    figures = dict(line.split(" = ") for line in lines)
+    assert {"delay_ratio", "slew_ratio", "capacitance_ratio", "energy_ratio", "energy_lower"} <= set(figures)
+    assert figures["energy_lower"] == "0" and "spread_pct" not in figures
+    assert len(decks) == 4 and all(f".include {header}" in deck for deck in decks)
+
+
+@pytest.mark.parametrize("variable", compare.BENCH_VARIABLES)
+def test_a_bench_without_a_signoff_variable_fails(tmp_path, monkeypatch, capsys, variable):
+    bench_environment(monkeypatch, tmp_path)
+    monkeypatch.delenv(variable)
+    assert main(["compare", "agstix_inv_1", "--bench", "--build", str(build_folder(tmp_path))]) == 2
+    assert variable in one_error_line(capsys)
+
+
+def test_a_bench_without_the_partners_netlist_fails(tmp_path, monkeypatch, capsys):
+    bench_environment(monkeypatch, tmp_path)
+    assert main(["compare", "agstix_inv_1", "--bench", "--build", str(build_folder(tmp_path, partner=None))]) == 2
+    assert "sg13g2_inv_1.spice is missing" in one_error_line(capsys)
+
+
+# the proof table
+
+def test_the_proof_table_counts_the_winners():
+    partner = sample(name="sg13g2_inv_8", drive=8, energy=0.164)
+    winner = Comparison(sample(energy=0.12), partner, None, None, clock=False)
+    loser = Comparison(sample(energy=0.125), partner, None, None, clock=False)
+    results = [{"typ": winner}, {"typ": loser}]
+    text = compare.render(results, {"make": "make compare", "date": "d", "commit": "c", "command": "python -m agstix.compare"})
+    assert "1 of the 2 cells win at typ." in text
+    verdicts = [line.rsplit("|", 2)[1].strip() for line in text.splitlines() if line.endswith(("| yes |", "| no |"))]
+    assert verdicts == ["yes", "no"]
+
+
+def test_the_run_says_whether_the_tree_was_clean():
+    assert compare.tree("e8d5e03d0f2e") == "e8d5e03d0f2e, with no uncommitted changes"
+    assert compare.tree("e8d5e03d0f2e with uncommitted changes") == "e8d5e03d0f2e, with uncommitted changes"
