@@ -21,7 +21,7 @@ PARTNERS := $(shell sed -n 's/^ *\(lower_\)\{0,1\}partner: *\(sg13g2_[a-z0-9_]*\
 
 export PDK_ROOT FLOW_HOME
 
-.PHONY: all setup setup-pex build rules cells extract char verilog views test check-stick check-pins check-edges unit signoff sweep budget parasitics review clock-row extraction clean
+.PHONY: all setup setup-pex build rules cells extract char verilog views test check-stick check-pins check-edges unit signoff sweep budget parasitics review clock-row extraction compare clean
 
 all: build sweep views
 
@@ -55,8 +55,9 @@ rules: setup
 cells: setup
 	$(AGSTIX) build $(CELLS)
 
+# the kit partners too, which agstix compare and the spec rows' benches simulate beside the cells
 extract: cells
-	signoff extract signoff/agstix.toml $(CELLS)
+	signoff extract signoff/agstix.toml $(CELLS) $(PARTNERS)
 
 # Liberty at typ and slow from the extracted netlists, on every core that make may use
 char: extract
@@ -123,13 +124,16 @@ parasitics: cells
 	names=$$(PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m agstix.parasitics --names) && signoff extract signoff/agstix.toml $$names
 	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m agstix.parasitics -o reports/parasitics.md
 
+# every cell of the table beside its kit partners at the reference point, at typ and slow (not in CI)
+compare: extract
+	$(PYTHON) -m agstix.compare -o reports/compare.md
+
 clean:
 	rm -rf build
 
 # klayout-pex's extraction beside signoff's Magic extraction, and Magic's with wire resistance of the cells and
 # their partners, written to reports/extraction.md (not in CI)
 extraction: char setup-pex
-	signoff extract signoff/agstix.toml $(PARTNERS)
 	signoff extract signoff/resistance.toml --to build/resistance $(CELLS) $(PARTNERS)
 	$(PYTHON) -m agstix.extraction --kpex $(VENV_PEX)/bin/kpex --resistance build/resistance -o reports/extraction.md
 
