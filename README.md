@@ -29,13 +29,13 @@ make test    # builds from the committed tables, runs the stick, pin and edge ch
 | Tool | Used for |
 |---|---|
 | `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality, and the logic, Liberty and arcs checks of the models |
-| KLayout, Magic, Netgen, ngspice, OpenSTA, Yosys | called by `signoff`; ngspice also runs the characteriser and the netlist tests, and OpenSTA the fanout tests |
+| KLayout, Magic, Netgen, ngspice, OpenSTA, Yosys | called by `signoff`; ngspice also runs the characteriser, the comparison and the netlist tests, and OpenSTA the fanout tests |
 | Python 3.11 with hdl21 7.0, ihp-hdl21 7.0, klayout, gdstk, numpy, PyYAML, liberty-parser 0.0.29, pytest | every agstix command, in `.venv` |
 | Python 3.12 with klayout-pex 0.6.12 | the second extraction, in `.venv-pex` |
 | Icarus Verilog (`iverilog`, `vvp`) | the tests of the Verilog models, which compile and simulate them with specify delays |
 | the flow's ihp-sg13g2 platform folder (`$FLOW_HOME/platforms/ihp-sg13g2`) | `agstix rules`, which reads the router's track file `make_tracks.tcl` from it, and `make check-pins`, which reads that file and the tech LEF `lef/sg13g2_tech.lef` |
 
-Only a run of `signoff run signoff/agstix.toml` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything failing is on the pending list, which is where the library stands today. agstix has no check command of its own. The check that a user would run on a freshly built library is
+Only a run of `signoff run signoff/agstix.toml` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything failing is on the pending list. Today the run ends in `SIGNOFF FAIL`, because the drive and slew rows of agstix_buf_6 and agstix_clkbuf_8 fail at the starting sizes and are not on the list (see "Comparison with the kit"). agstix has no check command of its own. The check that a user would run on a freshly built library is
 
 ```
 signoff run signoff/agstix.toml --only drc,abutment,lvs,lef,original,pex
@@ -70,9 +70,10 @@ Every step writes under `build/`. `make build` runs the steps below for every ce
 | Stick check | `make check-stick` | runs the stick step and its gap check on every cell of the table |
 | Pin check | `make check-pins` | checks that every signal pin of the built LEFs holds a Via1 on a router Metal2 track (see "Layout"), and prints each pin and track offset where none fits |
 | Build | `agstix build inv_1 inv_6 buf_6 clkbuf_8` | `build/gds/CELL.gds`, `build/views/cdl/CELL.cdl`, `build/views/lef/CELL.lef` |
-| Extract | `signoff extract signoff/agstix.toml CELL` | `build/extracted/CELL.spice` |
+| Extract | `signoff extract signoff/agstix.toml CELL` | `build/extracted/CELL.spice`, and through `make extract` also that of every kit partner of the table |
 | Characterise | `agstix char --corners typ,slow` | `build/lib/agstix_typ_1p20V_25C.lib`, `build/lib/agstix_slow_1p08V_125C.lib`, `build/char/timing.json` |
 | Verilog | `make verilog` | `build/views/verilog/CELL.v` for every cell of `build/lib/agstix_typ_1p20V_25C.lib` |
+| Compare | `agstix compare inv_6 [--kit sg13g2_inv_4] [--corners typ,slow]` | prints the cell beside its kit partners at the reference point (see "Comparison with the kit"), and `make compare` writes `reports/compare.md` (not in CI) |
 | Sweep | `make sweep` | inv and buf at drives 1 to 16 in `build/sweep/`, their drawn checks, `build/reports/sweep.md` |
 | Views | `make views` | copies the built CDL, LEF, Verilog, Liberty and sweep report into `views/`, `lib/` and `reports/` |
 | Parasitics | `make parasitics` | extracts the cells and their kit partners and writes `reports/parasitics.md` (not in CI) |
@@ -193,6 +194,24 @@ signoff extracts each cell with Magic, and that netlist is the one we characteri
 
 The same target extracts every cell and its kit partners once more with Magic, through `signoff/resistance.toml`, which sets `parasitics = "rc"`. `signoff extract signoff/resistance.toml --to build/resistance` writes these netlists apart from signoff's own, because the characteriser and the sign-off checks use the netlists without resistance. Its part of the report, written by `agstix/resistance.py`, sets each cell's rise and fall delay at its reference point, with and without resistance, beside its partners' at the same load.
 
+## Comparison with the kit
+
+Each cell must use less energy than the kit cell that it replaces, at no worse delay. `agstix compare CELL` simulates the cell and its kit partner in the characteriser's deck at the reference point, an input slew of 96.6 ps and each cell at its own reference load of N x 23.4 fF. Both run on signoff's extraction in `build/extracted/`, and `make extract` extracts the partners and lower partners of the table there as well. No kit figure is taken from the kit's Liberty. The energy per output transition is half of one output cycle, which is the energy drawn from VDD less leakage, plus C_in V^2 for the driver of the input pin. `agstix/compare.py` holds the figures, the rows and the win, and the command, the spec rows and `make compare` all use them.
+
+| Row | Figure, cell over partner | Limit | Corners |
+|---|---|---|---|
+| Drive | slower of the rising and falling delay | at most 1 | typ and slow |
+| Slew | slower output slew | at most 1 | typ and slow |
+| Capacitance | input capacitance per unit of drive | at most 1 | typ and slow |
+| Energy | energy per transition per unit of drive | below 1 | typ |
+| Clock (agstix_clkbuf_8) | rising against falling delay of the cell itself, as a share of the faster | at most 5 % | typ and slow |
+
+A cell wins where, at typ, its energy per unit of drive is strictly below its partner's and its delay is no higher, so a cell equal to its partner does not win. A drive between the kit's, such as 6, is held to the partner at the partner's own load (sg13g2_inv_8 at 8 x 23.4 fF), because a cell of drive 6 cannot be as fast as one of drive 8 at the same load, while per unit of drive the two can be held to the same standard. The command therefore also prints the next lower kit drive as a second column, and the partner at the cell's own load, where capacitance and energy are compared as they are. `--kit` names any kit cell of the same function instead, and a clock buffer is compared with the kit's buffers. The kit cell is then printed at its own reference load and at the cell's. `--corners` takes the corners of `signoff/agstix.limits.toml` (typ and slow by default), and `--jobs` the number of ngspice runs at a time. A bad name, a missing or garbled netlist and a failed or unreadable simulation each stop the command with one line on stderr.
+
+signoff judges the same rows through one `[[bench]]` per cell in `signoff/agstix.toml`, named `compare_inv_6` and so on, and the `[[spec]]` rows `inv_6_drive`, `inv_6_slew`, `inv_6_capacitance`, `inv_6_energy` and `clkbuf_8_clock`. The bench's command is `agstix compare agstix_inv_6 --bench`, which signoff runs once per corner. It simulates the cell on the netlist in `$SIGNOFF_NETLIST` and the partner on `build/extracted/PARTNER.spice`, both under `$SIGNOFF_HEADER` in place of the decks' own model library and temperature, and runs in `$SIGNOFF_DIR`. It prints `delay_ratio`, `slew_ratio`, `capacitance_ratio`, `energy_ratio`, `energy_lower` (1 where the energy is strictly lower), `spread_pct` for a clock cell, and the raw figures of both cells in ps, fF, fJ and pW as `name = number` lines. A missing `SIGNOFF_` variable, a missing partner netlist or a failed simulation makes it exit non-zero. `signoff sim signoff/agstix.toml compare_inv_6` runs one bench by hand. The energy row is stated at typ alone, where the cells are sized for least energy at 1.2 V.
+
+`make compare` writes `reports/compare.md`, the proof table. It gives each cell against its partner, its lower partner and the partner at the cell's own load, with the win, the rows at both corners and the raw figures, and names the commit that it ran at. At the starting sizes agstix_inv_1 and agstix_inv_6 meet every row and win. agstix_buf_6 and agstix_clkbuf_8 use 2.6 % and 2.9 % less energy per unit of drive than sg13g2_buf_8, but they are 8.8 % and 8.2 % slower at typ and 10.1 % and 9.5 % at slow, and their output slews are up to 1.7 % slower. Their drive and slew rows are the 4 of 17 spec rows that fail (`signoff run signoff/agstix.toml --only spec` at commit 0405a13), until the sizing study replaces the sizes.
+
 ## Planted faults
 
 Eight planted faults show that the checks catch what they must. Each is a patch under `tests/faults/` with a `[[fault]]` entry in `signoff/agstix.toml`, and signoff's faults check applies it to a copy of the project, never to the project itself.
@@ -216,12 +235,12 @@ signoff runs only lvs on the finger-width fault's copy, so `doc/design_review.rs
 
 | Folder | Holds |
 |---|---|
-| `agstix/` | the package: command line, rule table, template, netlist, stick, compactor, drawing, LEF, Via1 access check, `synth`, characteriser, Liberty reader, Verilog writer, second extraction, hand checks, and the sweep, parasitics and budget reports |
+| `agstix/` | the package: command line, rule table, template, netlist, stick, compactor, drawing, LEF, Via1 access check, `synth`, characteriser, comparison with the kit, Liberty reader, Verilog writer, second extraction, hand checks, and the sweep, parasitics and budget reports |
 | `cells/` | `library.yaml`, the cell table, and the Hdl21 generators |
 | `rules/` | `sg13g2.yaml`, generated by `agstix rules` |
 | `views/` | committed copies of the CDL, LEF and Verilog views |
 | `lib/` | committed copies of the Liberty files |
 | `signoff/` | `agstix.toml`, `sweep.toml`, `resistance.toml`, the locked `agstix.limits.toml`, and `pending` |
-| `reports/` | `budget.md`, `sweep.md`, `parasitics.md`, `extraction.md` |
+| `reports/` | `budget.md`, `sweep.md`, `parasitics.md`, `extraction.md`, `compare.md` |
 | `doc/` | `design_review.rst` |
 | `tests/` | unit tests, `cases/` (our own inputs), `fixtures/`, `faults/` |
