@@ -55,6 +55,11 @@ def _verilog(args):
     verilog.write(args.lib, args.out)
 
 
+def _datasheet(args):
+    from . import datasheet
+    datasheet.run(args)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="agstix", description="Standard cells for IHP SG13G2 from Hdl21 netlists.")
     parser.add_argument("--library", type=Path, default=DEFAULT_LIBRARY, help="cell table (default: cells/library.yaml)")
@@ -94,6 +99,11 @@ def main(argv=None):
                          help="the typical Liberty (default: build/lib/agstix_typ_1p20V_25C.lib)")
     command.add_argument("--out", type=Path, default=BUILD, help="build folder; models go to its views/verilog (default: build)")
     command.set_defaults(run=_verilog)
+
+    command = commands.add_parser("datasheet", help="write a cell's data sheet and its plot from the views")
+    from . import datasheet
+    datasheet.add_arguments(command)
+    command.set_defaults(run=_datasheet)
 
     args = parser.parse_args(argv)
     try:
