@@ -21,7 +21,7 @@ PARTNERS := $(shell sed -n 's/^ *\(lower_\)\{0,1\}partner: *\(sg13g2_[a-z0-9_]*\
 
 export PDK_ROOT FLOW_HOME
 
-.PHONY: all setup setup-pex build rules cells extract char verilog views test check-stick check-pins check-edges unit signoff sweep budget parasitics review clock-row extraction clean
+.PHONY: all setup setup-pex build rules cells extract char verilog views test check-stick check-pins check-edges unit signoff sweep budget parasitics review clock-row extraction datasheets clean
 
 all: build sweep views
 
@@ -122,6 +122,10 @@ budget: setup
 parasitics: cells
 	names=$$(PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m agstix.parasitics --names) && signoff extract signoff/agstix.toml $$names
 	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m agstix.parasitics -o reports/parasitics.md
+
+# a data sheet of every cell from the committed views, in doc/datasheets (not in CI)
+datasheets: setup
+	for cell in $(CELLS); do $(AGSTIX) datasheet $$cell; done
 
 clean:
 	rm -rf build

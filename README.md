@@ -30,7 +30,7 @@ make test    # builds from the committed tables, runs the stick, pin and edge ch
 |---|---|
 | `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality, and the logic, Liberty and arcs checks of the models |
 | KLayout, Magic, Netgen, ngspice, OpenSTA, Yosys | called by `signoff`; ngspice also runs the characteriser and the netlist tests, and OpenSTA the fanout tests |
-| Python 3.11 with hdl21 7.0, ihp-hdl21 7.0, klayout, gdstk, numpy, PyYAML, liberty-parser 0.0.29, pytest | every agstix command, in `.venv` |
+| Python 3.11 with hdl21 7.0, ihp-hdl21 7.0, klayout, gdstk, numpy, PyYAML, liberty-parser 0.0.29, matplotlib 3.11, pytest | every agstix command, in `.venv` |
 | Python 3.12 with klayout-pex 0.6.12 | the second extraction, in `.venv-pex` |
 | Icarus Verilog (`iverilog`, `vvp`) | the tests of the Verilog models, which compile and simulate them with specify delays |
 | the flow's ihp-sg13g2 platform folder (`$FLOW_HOME/platforms/ihp-sg13g2`) | `agstix rules`, which reads the router's track file `make_tracks.tcl` from it, and `make check-pins`, which reads that file and the tech LEF `lef/sg13g2_tech.lef` |
@@ -52,7 +52,7 @@ Mp_first inner A VDD VDD sg13_lv_pmos m=1 w=1.68u l=130.00n ng=2
 
 Each device is an M line named after its instance in the module, with its total width in micrometres and its fingers as `ng`. Widths keep every digit of the 5 nm grid, such as `0.555u`, and a width that is off the grid is refused. The reader takes this form and the X lines of Hdl21's export alike. The kit's ngspice models define the devices as subcircuits, so a deck that simulates the CDL view calls each M line as an X line, as `make clock-row CLOCK_ROW_VIEW=schematic` does.
 
-matplotlib is not installed yet, because nothing plots before the datasheets.
+matplotlib draws the plots of the data sheets, with its Agg backend.
 
 Liberty is written and read with liberty-parser, a maintained Liberty parser on PyPI. The characteriser builds each library from its group and attribute objects, and `agstix/liberty.py` reads the built files back for the Verilog models, the hand checks and the tests. The characteriser itself is our own. We read the documentation of CharLib, an open characteriser on PyPI, but did not install it, because it runs ngspice through a modified PySpice that is installed from a Git repository and not from a package registry. Ours runs ngspice as a program with one deck per table row, so that the rows spread over the cores, and signoff's arcs check simulates its tables again. klayout-pex needs Python 3.12, which Debian does not have, so `make setup-pex` installs it from `requirements-pex.txt` into a venv of its own, `.venv-pex`, made with pyenv's build at `/root/.pyenv/versions/3.12.1/bin/python3.12`. Another interpreter is given with `PYTHON312=...`. Neither `make setup` nor `make test` needs it.
 
@@ -80,6 +80,7 @@ Every step writes under `build/`. `make build` runs the steps below for every ce
 | Clock row | `make clock-row` | rise and fall delays and slews of the extracted agstix_clkbuf_8 at typ and slow, printed (not in CI) |
 | Hand check | `python -m agstix.handcheck --cell inv_1 --corner typ --capacitance RISE FALL --energy RISE FALL --load CL`, and `make check-edges` | The first prints a `## Hand checks` section that sets hand figures for input capacitance and switching energy beside characterised numbers given in Liberty units, and exits non-zero where one fails (not in CI). `make check-edges` sets every cell's `rise_power` less its `fall_power` at the reference point in `build/lib` beside its hand figure at typ and slow, prints each ratio and fails with a line for each cell outside the band (in CI, as part of `make test`) |
 | Budget | `make budget` | times every CI step on all cores and on two, and writes `reports/budget.md` (not in CI) |
+| Data sheet | `agstix datasheet inv_1`, and `make datasheets` for every cell | `doc/datasheets/CELL.md` and its plot `doc/datasheets/CELL.svg`, from the committed views (not in CI) |
 
 `agstix rules` takes the platform folder from `--platform`, or from `$FLOW_HOME` when that is set. `agstix build` and `agstix netlist` take `--out` for another build folder. Every name on a command line is checked before any cell is built, and a cell's GDS, CDL and LEF are written together, so a failure leaves none of them half-written.
 
@@ -187,6 +188,28 @@ The reference point is the second entry of each index, an input slew of 96.6 ps 
 
 The functions may use the Liberty operators `!`, `'`, `*`, `&`, `+`, `|`, `^` and parentheses, which is what the inverters, buffers, NAND, NOR and AOI gates need. A missing or unparsable Liberty is refused, and so is a cell without an output pin or a timing arc, a delay table that is not 7 x 7, a table without the reference entries, a function that cannot be turned into gates, and an arc that is not combinational. Each message names the file and the cell, and because the models are written together, a refused cell leaves none of them written. The Liberty is read through liberty-parser in `agstix/liberty.py`, which gives a cell's pins, functions, arcs and table values to any step that needs them.
 
+## Data sheets
+
+`agstix datasheet CELL` writes a data sheet of one cell of the table to `doc/datasheets/CELL.md`, with a plot of delay and energy against load in `doc/datasheets/CELL.svg`. `make datasheets` writes one for every cell. The page follows the layout of the data sheets in Section IV.B of the C-MOS Bulk Metal Design Handbook, NASA TM-78126 ("C-MOS Standard Cell Data Sheets and Pictorial Representations"), and adds the stage sizes, the output slew and the energy per output transition.
+
+| Part of the page | Taken from |
+|---|---|
+| logic equation and truth table | the output's `function` in the Liberty, which both corners must give alike |
+| cell width and height | the LEF's `SIZE` |
+| devices and fingers | the CDL, one row per device with its total width and `ng` |
+| P/N ratio of each stage, and a two-stage cell's taper (output stage over first stage in total width) | `cells/library.yaml`, whose widths the CDL must hold, and its `sizing` field for whether they are starting sizes or the sizing study's |
+| pin capacitance at typ and slow | each input's `rise_capacitance`, `fall_capacitance` and `capacitance` |
+| delay, output slew and energy per output transition at typ and slow | the Liberty's tables at the reference slew of 96.6 ps and every load of the index, as a table per corner and the plot |
+| header line and sources | the command, the `agstix char` command in each Liberty's header, and the commit of the files read |
+
+By default the command reads the committed views, `lib/`, `views/lef` and `views/cdl`, and `--lib-dir`, `--views` and `--out` name other folders, such as `build/lib` and `build/views`. The tables are read through `agstix/liberty.py` at the index points only, so nothing is interpolated. The energy per output transition is half the energy of one output cycle, which is the Liberty's `rise_power` plus `fall_power` at that load, plus C_load V^2, plus C_in V^2 with C_in the input's `rise_capacitance`, exactly as `transition_energy` in `agstix/compare.py` computes it. Each table and the plot name the Liberty they came from and the command in its header, with the commit of the checkout (`git rev-parse --short=12 HEAD`, and "with uncommitted changes" where tracked files differ from it). The page's last table gives each file read and whether it is the committed one.
+
+The plot is drawn from the same arrays as the tables, with matplotlib's Agg backend, and written as SVG with a fixed `svg.hashsalt` and no date, so two runs give the same bytes. `tests/test_datasheet.py` reads the plotted lines back from the figure and compares them with the tables. A cell outside the table, a missing or unparsable Liberty, LEF or CDL, a Liberty without the cell, one of its tables, the reference slew or the header, and a CDL whose widths or pins differ from the table or the Liberty each stop the command with one line on stderr. The page and the plot are written together, so a refused run leaves neither.
+
+signoff does not re-simulate the energy per transition in this form, so a test sets it beside a second simulation. For agstix_inv_1 at typ and 23.4 fF, the built Liberty gives 20.7789 fJ and `compare.measure` on `build/extracted/agstix_inv_1.spice` gives 20.7787 fJ, and the test requires them within 5 % (at commit c3a5a20f6044). The band leaves out a factor of 2 and either edge taken alone for the half cycle. A swap of `rise_power` and `fall_power` leaves the energy as it is, which is why `make check-edges` checks their difference.
+
+Data sheets of the current cells are not committed, because their sizes are still to change.
+
 ## Second extraction
 
 signoff extracts each cell with Magic, and that netlist is the one we characterise. `make extraction` extracts every built cell a second time with klayout-pex, using its 2.5D engine in CC mode and the IHP SG13G2 support that klayout-pex ships, and `python -m agstix.extraction` compares the two. klayout-pex's own LVS must match each cell to its CDL, given with one M line per finger, and its cross-reference names the buffers' inner net. The klayout-pex netlist is rewritten with the schematic's ports and names into `build/pex/CELL/CELL.spice`, and the characteriser measures it and Magic's netlist at the reference point, at typ and slow. `reports/extraction.md` gives the wiring capacitance of A, the output and the inner net, and of the whole cell, from each extraction, the rise and fall delays and output slews of each netlist, the hand checks of agstix_inv_1 at typ against the built typical Liberty, and the edge difference of every cell at typ and slow.
@@ -216,12 +239,12 @@ signoff runs only lvs on the finger-width fault's copy, so `doc/design_review.rs
 
 | Folder | Holds |
 |---|---|
-| `agstix/` | the package: command line, rule table, template, netlist, stick, compactor, drawing, LEF, Via1 access check, `synth`, characteriser, Liberty reader, Verilog writer, second extraction, hand checks, and the sweep, parasitics and budget reports |
+| `agstix/` | the package: command line, rule table, template, netlist, stick, compactor, drawing, LEF, Via1 access check, `synth`, characteriser, Liberty reader, Verilog writer, data sheets, second extraction, hand checks, and the sweep, parasitics and budget reports |
 | `cells/` | `library.yaml`, the cell table, and the Hdl21 generators |
 | `rules/` | `sg13g2.yaml`, generated by `agstix rules` |
 | `views/` | committed copies of the CDL, LEF and Verilog views |
 | `lib/` | committed copies of the Liberty files |
 | `signoff/` | `agstix.toml`, `sweep.toml`, `resistance.toml`, the locked `agstix.limits.toml`, and `pending` |
 | `reports/` | `budget.md`, `sweep.md`, `parasitics.md`, `extraction.md` |
-| `doc/` | `design_review.rst` |
+| `doc/` | `design_review.rst`, and `datasheets/`, which `make datasheets` writes |
 | `tests/` | unit tests, `cases/` (our own inputs), `fixtures/`, `faults/` |
