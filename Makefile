@@ -21,7 +21,7 @@ PARTNERS := $(shell sed -n 's/^ *\(lower_\)\{0,1\}partner: *\(sg13g2_[a-z0-9_]*\
 
 export PDK_ROOT FLOW_HOME
 
-.PHONY: all setup setup-pex build rules cells extract char verilog views test check-stick check-pins check-edges unit signoff sweep study budget parasitics review clock-row extraction compare clean
+.PHONY: all setup setup-pex build rules cells extract char verilog views test check-stick check-pins check-edges unit signoff sweep study budget parasitics review clock-row extraction compare datasheets clean
 
 all: build sweep views
 
@@ -134,6 +134,10 @@ parasitics: cells
 # every cell of the table beside its kit partners at the reference point, at typ and slow (not in CI)
 compare: extract
 	$(PYTHON) -m agstix.compare -o reports/compare.md
+
+# a data sheet of every cell from the committed views, in doc/datasheets (not in CI)
+datasheets: setup
+	for cell in $(CELLS); do $(AGSTIX) datasheet $$cell; done
 
 clean:
 	rm -rf build

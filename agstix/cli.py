@@ -60,6 +60,11 @@ def _verilog(args):
     verilog.write(args.lib, args.out)
 
 
+def _datasheet(args):
+    from . import datasheet
+    datasheet.run(args)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="agstix", description="Standard cells for IHP SG13G2 from Hdl21 netlists.")
     parser.add_argument("--library", type=Path, default=DEFAULT_LIBRARY, help="cell table (default: cells/library.yaml)")
@@ -104,6 +109,11 @@ def main(argv=None):
     from . import compare
     compare.add_arguments(command)
     command.set_defaults(run=_compare)
+
+    command = commands.add_parser("datasheet", help="write a cell's data sheet and its plot from the views")
+    from . import datasheet
+    datasheet.add_arguments(command)
+    command.set_defaults(run=_datasheet)
 
     args = parser.parse_args(argv)
     try:
