@@ -305,7 +305,9 @@ def starting_point(target: Target, starting: tuple) -> Point:
 # the table
 
 def _micrometres(nm: int) -> str:
-    return f"{nm / 1000:.3f}".rstrip("0").rstrip(".")
+    """Two decimals, or three where the 5 nm grid needs them, as the kit writes widths."""
+    text = f"{nm / 1000:.3f}"
+    return text[:-1] if text.endswith("0") else text
 
 
 def table_text(text: str, name: str, stages: tuple) -> str:
@@ -399,8 +401,9 @@ def render(study: Study, run: dict, plot: str) -> str:
             f"into `cells/library.yaml`. On signoff's extraction at typ, {target.name} takes {_fF(typ.energy)} fJ "
             f"per output transition at {load * 1e3:.1f} fF, and {verdict} energy per unit of drive than "
             f"{target.partner} at {partner_load * 1e3:.1f} fF. "
-            f"The estimate chose the point and the extracted cell needed {steps} step{'s' if steps != 1 else ''} "
-            f"of {STEP_UP} nm of NMOS per unit of drive to meet its rows.", ""]
+            + ("The extracted cell met its rows at the point that the estimate chose." if not steps else
+               f"The extracted cell needed {steps} step{'s' if steps != 1 else ''} of {STEP_UP} nm of NMOS per unit "
+               "of drive above the point that the estimate chose to meet its rows."), ""]
     out += ["| Row | Netlist | Wp/Wn | Taper | Stages Wp/Wn (um) | Delay typ rise / fall (ps) | Delay slow (ps) | "
             "Slew typ (ps) | C_in typ (fF) | Energy typ (fJ) | Energy per drive saved |",
             "|---|---|---|---|---|---|---|---|---|---|---|",
@@ -459,6 +462,7 @@ def plot(study: Study, path: Path):
     import matplotlib
     matplotlib.use("Agg")
     matplotlib.rcParams["svg.hashsalt"] = "agstix"
+    matplotlib.rcParams["svg.fonttype"] = "none"
     from matplotlib import pyplot
 
     target = study.target

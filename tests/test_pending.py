@@ -38,6 +38,18 @@ def built_items(root):
         items.add("view:verilog")
     if (root / "reports" / "extraction.md").is_file():
         items.add("figure:extraction")
+    cells = list(netlist.load_library(root / "cells" / "library.yaml"))
+    if all((root / "reports" / "sizing" / f"{name}.md").is_file() for name in cells):
+        items.add("figure:sizing_study")
+    if (root / "reports" / "compare.md").is_file():
+        items |= {"figure:compare", "figure:per_drive"}
+    rows = {spec.get("name", "") for spec in configuration.get("spec", [])}
+    if any(row.endswith("_capacitance") for row in rows):
+        items.add("figure:input_capacitance")
+    if any(row.endswith("_slew") for row in rows):
+        items.add("figure:output_slew")
+    if all((root / "doc" / "datasheets" / f"{name}.md").is_file() for name in cells):
+        items.add("view:datasheets")
     if (root / "block").is_dir():
         items.add("block:clock_fanout")
     return items
@@ -65,6 +77,11 @@ def test_no_brief_row_names_what_is_built():
 def test_a_brief_row_for_a_built_cell_is_caught():
     rows = [("brief:cell:agstix_inv_6", "not drawn yet, says a stale row"), ("brief:cell:agstix_buf_12", "not drawn yet")]
     assert stale_brief_rows(rows, built_items(ROOT)) == ["brief:cell:agstix_inv_6"]
+
+
+def test_a_brief_row_for_a_built_figure_is_caught():
+    rows = [("brief:figure:compare", "not built, says a stale row"), ("brief:figure:nokit_rows", "not built")]
+    assert stale_brief_rows(rows, built_items(ROOT)) == ["brief:figure:compare"]
 
 
 def test_a_garbled_row_is_refused(tmp_path):

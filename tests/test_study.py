@@ -202,7 +202,7 @@ cells:
 
 def test_table_takes_the_chosen_stages():
     text = study.table_text(TABLE, "agstix_buf_6", ({"wp": 2800, "wn": 1400}, {"wp": 8405, "wn": 4200}))
-    assert "      - {wp: 2.8, wn: 1.4}\n      - {wp: 8.405, wn: 4.2}\n    sizing: studied\n" in text
+    assert "      - {wp: 2.80, wn: 1.40}\n      - {wp: 8.405, wn: 4.20}\n    sizing: studied\n" in text
     assert text.startswith(TABLE[:TABLE.index("  agstix_buf_6")])
 
 
