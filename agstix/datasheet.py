@@ -39,7 +39,7 @@ UNIT_LOAD = char.UNIT_LOADS[char.REFERENCE[1] - 1]
 # plot
 COLOURS = {"typ": "tab:blue", "slow": "tab:red"}
 STYLES = {"rise": "-", "fall": "--"}
-SVG_SETTINGS = {"svg.hashsalt": "agstix datasheet", "svg.fonttype": "path"}
+SVG_SETTINGS = {"svg.hashsalt": "agstix datasheet", "svg.fonttype": "none"}
 
 
 class DatasheetError(AgstixError):
