@@ -13,26 +13,28 @@ MACRO agstix_buf_6
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 2.1204 LAYER Metal1 ;
+    ANTENNADIFFAREA 2.2173 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.81 0.55 1.97 0.94 ;
-        RECT 2.83 0.55 2.99 0.94 ;
-        RECT 3.85 0.55 4.01 1.15 ;
-        RECT 1.78 0.94 1.94 2.27 ;
-        RECT 1.94 0.94 3.85 1.15 ;
-        RECT 1.78 2.27 1.97 2.29 ;
-        RECT 2.83 2.27 2.99 2.29 ;
-        RECT 3.85 2.27 4.01 3.21 ;
+        RECT 1.81 0.555 1.97 0.94 ;
+        RECT 2.83 0.555 2.99 0.94 ;
+        RECT 3.85 0.555 4.01 1.155 ;
+        RECT 1.78 0.94 3.85 1.15 ;
+        RECT 1.78 1.15 1.97 1.155 ;
+        RECT 2.83 1.15 2.99 1.155 ;
+        RECT 1.78 1.155 1.94 2.26 ;
+        RECT 1.78 2.26 1.97 2.29 ;
+        RECT 2.83 2.26 2.99 2.29 ;
+        RECT 3.85 2.26 4.01 3.2 ;
         RECT 1.78 2.29 3.85 2.5 ;
-        RECT 1.81 2.5 1.97 3.21 ;
-        RECT 2.83 2.5 2.99 3.21 ;
+        RECT 1.81 2.5 1.97 3.2 ;
+        RECT 2.83 2.5 2.99 3.2 ;
     END
   END X
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.3627 LAYER Metal1 ;
+    ANTENNAGATEAREA 0.5057 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.19 1.575 0.9 1.785 ;
@@ -68,11 +70,13 @@ MACRO agstix_buf_6
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.79 0.625 0.95 1.15 ;
+      RECT 0.79 0.555 0.95 1.15 ;
       RECT 0.95 0.94 1.6 1.15 ;
+      RECT 0.79 1.15 0.95 1.155 ;
       RECT 1.44 1.15 1.6 2.5 ;
+      RECT 0.79 2.26 0.95 2.29 ;
       RECT 0.79 2.29 1.44 2.5 ;
-      RECT 0.79 2.5 0.95 3.18 ;
+      RECT 0.79 2.5 0.95 3.2 ;
   END
 END agstix_buf_6
 

@@ -13,10 +13,10 @@ MACRO agstix_inv_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.6324 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.6052 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.705 0.55 0.865 0.94 ;
+        RECT 0.705 0.51 0.865 0.94 ;
         RECT 0.625 0.94 1.335 1.15 ;
         RECT 1.175 1.15 1.335 2.29 ;
         RECT 0.705 2.27 0.865 2.29 ;
@@ -27,7 +27,7 @@ MACRO agstix_inv_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
+    ANTENNAGATEAREA 0.2314 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.105 1.575 0.815 1.785 ;

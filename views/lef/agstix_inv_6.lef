@@ -13,12 +13,12 @@ MACRO agstix_inv_6
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 2.1204 LAYER Metal1 ;
+    ANTENNADIFFAREA 2.0292 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.82 0.55 0.98 0.94 ;
-        RECT 1.84 0.55 2 0.94 ;
-        RECT 2.86 0.55 3.02 1.15 ;
+        RECT 0.82 0.51 0.98 0.94 ;
+        RECT 1.84 0.51 2 0.94 ;
+        RECT 2.86 0.51 3.02 1.15 ;
         RECT 0.82 0.94 2.86 1.15 ;
         RECT 1.29 1.15 1.45 2.29 ;
         RECT 0.82 2.27 0.98 2.29 ;
@@ -32,7 +32,7 @@ MACRO agstix_inv_6
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 1.4508 LAYER Metal1 ;
+    ANTENNAGATEAREA 1.3884 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.22 1.575 0.93 1.785 ;

@@ -10,7 +10,7 @@ module agstix_clkbuf_8 (X, A);
 
     // cell_rise and cell_fall at 96.6 ps and 8 x 23.4 fF
     specify
-        (A => X) = (0.161, 0.162);
+        (A => X) = (0.149, 0.147);
     endspecify
 endmodule
 `endcelldefine

@@ -10,7 +10,7 @@ module agstix_inv_1 (Y, A);
 
     // cell_rise and cell_fall at 96.6 ps and 1 x 23.4 fF
     specify
-        (A => Y) = (0.115, 0.103);
+        (A => Y) = (0.115, 0.110);
     endspecify
 endmodule
 `endcelldefine
