@@ -105,14 +105,14 @@ Minor findings
      - dont_touch is to be set before the floorplan's repair steps.
      - The block (``brief:block:clock_fanout``).
    * - A study point on the boundary can miss after extraction.
-     - The chosen point is to be stepped up until it meets its rows when extracted.
-     - The spec rows, with the study.
+     - The chosen point is stepped up until it meets its rows when extracted.
+     - ``make study`` at f1344f869807 drew, extracted and simulated each chosen point, and none needed a step. The spec rows hold the committed sizes on every run.
    * - Characterisation decks take 2.2 s (tt) and 3.5 s (ss).
      - The budget is to be revised with measured times.
      - ``reports/budget.md``, once characterisation exists.
    * - Even finger counts widen some cells.
      - None. Width is a reported figure.
-     - ``reports/budget.md`` gives each cell's width beside its partners'. At starting sizes agstix_clkbuf_8 takes 12 sites against sg13g2_buf_8's 13, so the review's estimate of about 19 sites did not come true.
+     - ``reports/budget.md`` gives each cell's width beside its partners'. At starting sizes agstix_clkbuf_8 took 12 sites against sg13g2_buf_8's 13, so the review's estimate of about 19 sites did not come true. At the studied sizes its first stage has four fingers and it takes 14 sites.
 
 Cases of the second review
 --------------------------
@@ -136,13 +136,13 @@ These cases were found by reading the plan. Each held for the plan as written.
    * - S2
      - The drive row measures delay from an ideal ramp into a fixed load, so a cell with a larger input and a weaker output can pass and still slow a tree of its own kind (5.35 against 5.67 units of effort at a fixed load, 6 % slower at a fan-out of eight).
      - serious
-     - Not built yet. Rule for the study and the spec rows: at typ and slow, a cell's input capacitance and its output transition at the reference load and slew are at most its partner's, scaled by drive where the drives differ, and the study applies the same rows when it chooses a point.
-     - Open as ``brief:figure:input_capacitance`` and ``brief:figure:output_slew``. Nothing was simulated for this case.
+     - Fixed. At typ and slow, a cell's input capacitance per unit of drive and its slower output slew at the reference load and slew are at most its partner's, and the study applies the same rows when it chooses a point.
+     - The spec rows ``CELL_capacitance`` and ``CELL_slew`` through the bench ``compare_CELL``, and ``tests/test_compare.py``. At the studied sizes the ratios are 0.905 to 0.943 for capacitance and 0.941 to 0.997 for slew (``make compare`` at 130d135d3077). The tree-of-its-own-kind case itself was not simulated.
    * - S3
      - A true drive 6 is slower than sg13g2_inv_8 at 6 x C1, so the drive row would push inv_6 up to an inv_8 with another ratio.
      - serious
-     - Not built yet. Rule for the comparison: for a drive between the kit's, the partner is simulated at its own reference load, delay is compared directly, and energy and input capacitance per unit of drive.
-     - ``make review`` runs ``tests/cases/review/drive_row.sp`` on the extracted cells at tt, 1.2 V, 25 C with a 96.6 ps ramp. It gave agstix_inv_6 (starting sizes) 101.9 ps falling and 114.0 ps rising at 140.4 fF, against sg13g2_inv_8's 89.3 and 98.2 ps at the same load and 102.2 and 114.4 ps at its own 187.2 fF. The case holds, and inv_6 matches inv_8 when each drives its own reference load. Open as ``brief:figure:per_drive``.
+     - Fixed. For a drive between the kit's, the partner is simulated at its own reference load, delay is compared directly, and energy and input capacitance per unit of drive.
+     - ``make review`` runs ``tests/cases/review/drive_row.sp`` on the extracted cells at tt, 1.2 V, 25 C with a 96.6 ps ramp. It gave agstix_inv_6 (starting sizes) 101.9 ps falling and 114.0 ps rising at 140.4 fF, against sg13g2_inv_8's 89.3 and 98.2 ps at the same load and 102.2 and 114.4 ps at its own 187.2 fF. The case holds, and inv_6 matches inv_8 when each drives its own reference load. ``agstix compare`` and its spec rows now compare so, and ``reports/compare.md`` adds the partner at the cell's own load beside it.
    * - S4
      - The gap check's least number of breaks came from each row's odd-degree nets alone. An AOI222 needs one break once its two rows share gate columns, so the check would refuse a correct AOI222.
      - serious

@@ -2,16 +2,16 @@
 
 agstix turns a transistor netlist, written as an Hdl21 module on ihp-hdl21's `sg13_lv_nmos` and `sg13_lv_pmos`, into a standard cell for IHP SG13G2 in the kit's 3.78 um rows. Each cell is folded into a stick diagram of two device rows, compacted from rule values read out of the kit, drawn with KLayout's Python module, and written as GDS, CDL and LEF. The cells abut the kit's own sg13g2_stdcell cells, tie their own wells as the kit's cells do, and are judged by `signoff` in the kit's DRC and LVS.
 
-The library starts with inverters, buffers and clock buffers that are to be sized for least switching energy at 1.2 V, followed by NAND, NOR and AOI gates. Today it holds four drawn cells at starting sizes, the first release's inverters, buffer and clock buffer. Each is characterised on its extracted netlist at typ and slow, and ships with a Liberty file for each corner and a Verilog model. `signoff/pending` lists everything that is still open.
+The library starts with inverters, buffers and clock buffers that are to be sized for least switching energy at 1.2 V, followed by NAND, NOR and AOI gates. Today it holds four drawn cells, the first release's inverters, buffer and clock buffer, at the sizes that the sizing study chose. Each is characterised on its extracted netlist at typ and slow, and ships with a Liberty file for each corner and a Verilog model. `signoff/pending` lists everything that is still open.
 
 | Cell | Function | Drive | Width | Wp / Wn (um) | Kit partner |
 |---|---|---:|---:|---|---|
-| agstix_inv_1 | Y = !A | 1 | 1.44 um (3 sites) | 1.12 / 0.74, one finger | sg13g2_inv_1 |
-| agstix_inv_6 | Y = !A | 6 | 3.84 um (8 sites) | 6.72 / 4.44, six fingers | sg13g2_inv_8 (sg13g2_inv_4 below) |
-| agstix_buf_6 | X = A | 6 | 4.80 um (10 sites) | 1.68 / 1.11 in two fingers, then 6.72 / 4.44 in six | sg13g2_buf_8 (sg13g2_buf_4 below) |
-| agstix_clkbuf_8 | X = A | 8 | 5.76 um (12 sites) | 2.24 / 1.48 in two fingers, then 8.96 / 5.92 in eight | sg13g2_buf_8 |
+| agstix_inv_1 | Y = !A | 1 | 1.44 um (3 sites) | 1.12 / 0.66, one finger | sg13g2_inv_1 |
+| agstix_inv_6 | Y = !A | 6 | 3.84 um (8 sites) | 6.72 / 3.96, six fingers | sg13g2_inv_8 (sg13g2_inv_4 below) |
+| agstix_buf_6 | X = A | 6 | 4.80 um (10 sites) | 2.27 / 1.62 in two fingers, then 6.81 / 4.86 in six | sg13g2_buf_8 (sg13g2_buf_4 below) |
+| agstix_clkbuf_8 | X = A | 8 | 6.72 um (14 sites) | 3.20 / 2.00 in four fingers, then 9.60 / 6.00 in eight | sg13g2_buf_8 |
 
-The sizes are the kit's own ratio times the drive, and a buffer's first stage is a quarter of its output stage. They are starting sizes, kept until the sizing study replaces them. The clock buffer must also keep its rising and falling delays within 5 % of each other, and at these sizes the extracted agstix_clkbuf_8 differs by 0.69 % at typ and 1.63 % at slow at 8 x 23.4 fF and a 96.6 ps input slew (`make clock-row` at commit 59679d9). `reports/budget.md` gives each width beside the kit partners' widths. Any other drive of a function can be drawn as well (see "Adding a cell" below), and `reports/sweep.md` shows the inverter and the buffer at every drive from 1 to 16 in the drawn checks. The buffer at drive 1 is refused, because a sixth of agstix_buf_6's first stage gives a 0.28 um P finger, too narrow to hold a contact.
+The sizing study chose a Wp/Wn of 1.7 for both inverters, which keeps the kit's 1.12 um of PMOS per unit of drive and narrows the NMOS. The buffers have Wp/Wn of 1.4 (agstix_buf_6) and 1.6 (agstix_clkbuf_8) in both stages, and their output stages are three times their first stages. Each cell uses less energy per output transition and unit of drive than its partner at no higher delay, at typ, and `reports/compare.md` gives the figures. The clock buffer also keeps its rising and falling delays within 5 % of each other, and the extracted agstix_clkbuf_8 differs by 1.36 % at typ and 0.49 % at slow at 8 x 23.4 fF and a 96.6 ps input slew (`make compare` at commit 130d135d3077). Its larger first stage makes it 6.72 um wide, against 6.24 um for sg13g2_buf_8. `reports/budget.md` gives each width beside the kit partners' widths. Any other drive of a function can be drawn as well (see "Adding a cell" below), and `reports/sweep.md` shows the inverter and the buffer at every drive from 1 to 16 in the drawn checks. The buffer at drive 1 is refused, because a sixth of agstix_buf_6's first stage gives a 0.27 um N finger, too narrow to hold a contact.
 
 ## Getting started
 
@@ -35,7 +35,7 @@ make test    # builds from the committed tables, runs the stick, pin and edge ch
 | Icarus Verilog (`iverilog`, `vvp`) | the tests of the Verilog models, which compile and simulate them with specify delays |
 | the flow's ihp-sg13g2 platform folder (`$FLOW_HOME/platforms/ihp-sg13g2`) | `agstix rules`, which reads the router's track file `make_tracks.tcl` from it, and `make check-pins`, which reads that file and the tech LEF `lef/sg13g2_tech.lef` |
 
-Only a run of `signoff run signoff/agstix.toml` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything failing is on the pending list. Today the run ends in `SIGNOFF FAIL`, because the drive and slew rows of agstix_buf_6 and agstix_clkbuf_8 fail at the starting sizes and are not on the list (see "Comparison with the kit"). agstix has no check command of its own. The check that a user would run on a freshly built library is
+Only a run of `signoff run signoff/agstix.toml` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything failing is on the pending list. That is where the library stands today, because the clock fan-out block that the routed check needs is not built yet. agstix has no check command of its own. The check that a user would run on a freshly built library is
 
 ```
 signoff run signoff/agstix.toml --only drc,abutment,lvs,lef,original,pex
@@ -80,6 +80,7 @@ Every step writes under `build/`. `make build` runs the steps below for every ce
 | Second extraction | `make extraction` | klayout-pex's extraction of every cell in `build/pex/CELL/`, compared with Magic's in wiring capacitance and delay, and Magic's extraction with wire resistance of the cells and their partners in `build/resistance/`, all in `reports/extraction.md` (not in CI) |
 | Clock row | `make clock-row` | rise and fall delays and slews of the extracted agstix_clkbuf_8 at typ and slow, printed (not in CI) |
 | Hand check | `python -m agstix.handcheck --cell inv_1 --corner typ --capacitance RISE FALL --energy RISE FALL --load CL`, and `make check-edges` | The first prints a `## Hand checks` section that sets hand figures for input capacitance and switching energy beside characterised numbers given in Liberty units, and exits non-zero where one fails (not in CI). `make check-edges` sets every cell's `rise_power` less its `fall_power` at the reference point in `build/lib` beside its hand figure at typ and slow, prints each ratio and fails with a line for each cell outside the band (in CI, as part of `make test`) |
+| Study | `make study` | the sizing study of every cell, which rewrites the stages in `cells/library.yaml` and writes `reports/sizing/CELL.md` and its plot (see "Sizing study"; not in CI) |
 | Budget | `make budget` | times every CI step on all cores and on two, and writes `reports/budget.md` (not in CI) |
 | Data sheet | `agstix datasheet inv_1`, and `make datasheets` for every cell | `doc/datasheets/CELL.md` and its plot `doc/datasheets/CELL.svg`, from the committed views (not in CI) |
 
@@ -207,15 +208,39 @@ By default the command reads the committed views, `lib/`, `views/lef` and `views
 
 The plot is drawn from the same arrays as the tables, with matplotlib's Agg backend, and written as SVG with a fixed `svg.hashsalt` and no date, so two runs give the same bytes. `tests/test_datasheet.py` reads the plotted lines back from the figure and compares them with the tables. A cell outside the table, a missing or unparsable Liberty, LEF or CDL, a Liberty without the cell, one of its tables, the reference slew or the header, and a CDL whose widths or pins differ from the table or the Liberty each stop the command with one line on stderr. The page and the plot are written together, so a refused run leaves neither.
 
-signoff does not re-simulate the energy per transition in this form, so a test sets it beside a second simulation. For agstix_inv_1 at typ and 23.4 fF, the built Liberty gives 20.7789 fJ and `compare.measure` on `build/extracted/agstix_inv_1.spice` gives 20.7787 fJ, and the test requires them within 5 % (at commit c3a5a20f6044). The band leaves out a factor of 2 and either edge taken alone for the half cycle. A swap of `rise_power` and `fall_power` leaves the energy as it is, which is why `make check-edges` checks their difference.
+signoff does not re-simulate the energy per transition in this form, so a test sets it beside a second simulation. For agstix_inv_1 at typ and 23.4 fF, the built Liberty gives 20.6303 fJ and `compare.measure` on `build/extracted/agstix_inv_1.spice` gives 20.6300 fJ, and the test requires them within 5 % (`pytest tests/test_datasheet.py -s` at commit a4b13c2). The band leaves out a factor of 2 and either edge taken alone for the half cycle. A swap of `rise_power` and `fall_power` leaves the energy as it is, which is why `make check-edges` checks their difference.
 
-Data sheets of the current cells are not committed, because their sizes are still to change.
+The data sheets of the four cells are committed in `doc/datasheets/`, and `make datasheets` writes them again after the views change.
 
 ## Second extraction
 
 signoff extracts each cell with Magic, and that netlist is the one we characterise. `make extraction` extracts every built cell a second time with klayout-pex, using its 2.5D engine in CC mode and the IHP SG13G2 support that klayout-pex ships, and `python -m agstix.extraction` compares the two. klayout-pex's own LVS must match each cell to its CDL, given with one M line per finger, and its cross-reference names the buffers' inner net. The klayout-pex netlist is rewritten with the schematic's ports and names into `build/pex/CELL/CELL.spice`, and the characteriser measures it and Magic's netlist at the reference point, at typ and slow. `reports/extraction.md` gives the wiring capacitance of A, the output and the inner net, and of the whole cell, from each extraction, the rise and fall delays and output slews of each netlist, the hand checks of agstix_inv_1 at typ against the built typical Liberty, and the edge difference of every cell at typ and slow.
 
 The same target extracts every cell and its kit partners once more with Magic, through `signoff/resistance.toml`, which sets `parasitics = "rc"`. `signoff extract signoff/resistance.toml --to build/resistance` writes these netlists apart from signoff's own, because the characteriser and the sign-off checks use the netlists without resistance. Its part of the report, written by `agstix/resistance.py`, sets each cell's rise and fall delay at its reference point, with and without resistance, beside its partners' at the same load.
+
+## Sizing study
+
+`make study` chooses the sizes in `cells/library.yaml`. For each cell it looks for the least energy per output transition that still meets the cell's rows against its kit partner (see "Comparison with the kit"), and it writes `reports/sizing/CELL.md` with a plot of energy against delay in `reports/sizing/CELL.svg`. It is not part of CI and takes about 25 minutes on four cores. It rewrites the `stages` and `sizing` of each cell in the table, after which the cells are built again. signoff extracts against the committed CDL, so the new CDL is copied into `views/cdl/` after `make cells`, and `make build`, `make sweep` and `make views` follow.
+
+| Axis | Values |
+|---|---|
+| P/N ratio Wp/Wn of an inverter | 1.0 to 3.0 in steps of 0.1 |
+| P/N ratio of a buffer, the same in both stages | 1.2 to 2.6 in steps of 0.2 |
+| Taper of a buffer, output stage over first stage in total width | 2, 2.5, 3, 3.5, 4, 5 and 6 |
+| Output NMOS width per unit of drive | from 500 nm up in steps of 40 nm, then two halvings, on a 10 nm grid |
+
+For each ratio, and for a buffer each taper, the sweep finds the least output NMOS width that meets the drive and slew rows at typ and slow. Among these points it keeps the one of least energy at typ whose capacitance row, and for the clock buffer the clock row, also holds. A size that the stick step cannot fold, such as an N finger under the 0.30 um that holds a contact, is passed over as too small. The chosen point is then drawn, extracted through `signoff/study.toml` into `build/study/`, simulated again, and grown by 10 nm of NMOS per unit of drive until every row but energy holds on the extracted netlist. The partners are simulated on signoff's extraction in `build/extracted/` with the same deck.
+
+The sweep simulates a netlist of its own, which `agstix/estimate.py` writes in the form of signoff's extraction. Each drawn finger is a device of its own with `ng=1` and `pre_layout=0`, because the kit's models divide the fringe capacitance by `ng` and would otherwise understate the input capacitance. Each finger's drain and source take the diffusion that the compactor places, and a region between two fingers is split between them as Magic splits it. Wiring between each pair of nets is a constant plus a term per gate column of each stage. The terms are fitted by least squares to signoff's extraction of the inverters at drives 1 to 16 and the buffers at drives 2 to 16, drawn at the kit's ratio with a taper of 4, which `make study` draws and extracts first. At the chosen points the estimate and the extraction agree within 0.3 % in delay, 0.2 % in energy and 2.1 % in input capacitance.
+
+| Cell | Wp/Wn | Taper | Stages Wp/Wn (um) | Energy per unit of drive against the partner | Slower delay against the partner, typ and slow | Baseline Wp/Wn = 2 against the partner |
+|---|---|---|---|---|---|---|
+| agstix_inv_1 | 1.70 | | 1.12 / 0.66 | 1.0 % less | 0.996 and 0.996 | 2.9 % more |
+| agstix_inv_6 | 1.70 | | 6.72 / 3.96 | 1.5 % less | 0.993 and 0.992 | 2.2 % more |
+| agstix_buf_6 | 1.40 | 3 | 2.27 / 1.62, then 6.81 / 4.86 | 0.5 % less | 0.993 and 0.991 | 0.9 % more |
+| agstix_clkbuf_8 | 1.60 | 3 | 3.20 / 2.00, then 9.60 / 6.00 | 0.6 % less | 0.997 and 0.998 | 0.8 % more |
+
+The sizes are those of the study's run at commit f1344f869807, each on signoff's extraction of the chosen cell, and none needed a step up. The baseline is the Virginia Tech guideline's Wp/Wn = 2 for primitive gates (Developing Standard Cells for TSMC 0.25 um Technology with MOSIS DEEP Rules, Section II) at the kit's 0.74 um of NMOS per unit of drive, with a buffer's starting taper of 4. It is faster than the partner in the inverters, but it uses more energy than the partner in every cell, mostly through its larger input capacitance. An inverter's energy is nine tenths in its load, so its saving comes from a narrower NMOS and less input capacitance, which the study can afford because the partner's falling delay is well below its rising delay. The buffers were 8 % slower than sg13g2_buf_8 at the starting taper of 4, and a taper of 3 makes them as fast at less energy. The margins are small, 0.5 % in the buffers' energy and under 1 % in every delay, so a layout change that adds capacitance can undo a win, and the spec rows catch that on every run.
 
 ## Comparison with the kit
 
@@ -233,7 +258,7 @@ A cell wins where, at typ, its energy per unit of drive is strictly below its pa
 
 signoff judges the same rows through one `[[bench]]` per cell in `signoff/agstix.toml`, named `compare_inv_6` and so on, and the `[[spec]]` rows `inv_6_drive`, `inv_6_slew`, `inv_6_capacitance`, `inv_6_energy` and `clkbuf_8_clock`. The bench's command is `agstix compare agstix_inv_6 --bench`, which signoff runs once per corner. It simulates the cell on the netlist in `$SIGNOFF_NETLIST` and the partner on `build/extracted/PARTNER.spice`, both under `$SIGNOFF_HEADER` in place of the decks' own model library and temperature, and runs in `$SIGNOFF_DIR`. It prints `delay_ratio`, `slew_ratio`, `capacitance_ratio`, `energy_ratio`, `energy_lower` (1 where the energy is strictly lower), `spread_pct` for a clock cell, and the raw figures of both cells in ps, fF, fJ and pW as `name = number` lines. A missing `SIGNOFF_` variable, a missing partner netlist or a failed simulation makes it exit non-zero. `signoff sim signoff/agstix.toml compare_inv_6` runs one bench by hand. The energy row is stated at typ alone, where the cells are sized for least energy at 1.2 V.
 
-`make compare` writes `reports/compare.md`, the proof table. It gives each cell against its partner, its lower partner and the partner at the cell's own load, with the win, the rows at both corners and the raw figures, and names the commit that it ran at. At the starting sizes agstix_inv_1 and agstix_inv_6 meet every row and win. agstix_buf_6 and agstix_clkbuf_8 use 2.6 % and 2.9 % less energy per unit of drive than sg13g2_buf_8, but they are 8.8 % and 8.2 % slower at typ and 10.1 % and 9.5 % at slow, and their output slews are up to 1.7 % slower. Their drive and slew rows are the 4 of 17 spec rows that fail (`signoff run signoff/agstix.toml --only spec` at commit 0405a13), until the sizing study replaces the sizes.
+`make compare` writes `reports/compare.md`, the proof table. It gives each cell against its partner, its lower partner and the partner at the cell's own load, with the win, the rows at both corners and the raw figures, and names the commit that it ran at. At the studied sizes all four cells meet every row and win at typ (`make compare` at commit 130d135d3077). Against its lower partner sg13g2_buf_4, agstix_buf_6 is 10 % faster but uses 0.3 % more energy per unit of drive, which the second column shows and no row judges.
 
 ## Planted faults
 
