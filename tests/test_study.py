@@ -220,3 +220,77 @@ def test_table_without_the_cell_fails():
 def test_table_with_other_stage_count_fails():
     with pytest.raises(AgstixError, match="lists 2 stages"):
         study.table_text(TABLE, "agstix_buf_6", ({"wp": 1120, "wn": 660},))
+
+
+# the search along one line and the step up, on made-up figures
+
+CORNERS = {"typ": None, "slow": None}
+
+
+def fake_evaluate(fastest_unit, capacitance=0.003, undrawable_below=0):
+    """Delay meets the partner's 0.1 ns from fastest_unit up; sizes under undrawable_below cannot be folded."""
+    calls = []
+
+    def evaluate(target_, point, corners, wiring, folder, cache):
+        calls.append(point.unit)
+        if point.unit < undrawable_below:
+            raise study.Undrawable(f"{point.label}: too narrow")
+        delay = 0.1 * fastest_unit / point.unit
+        found = {corner: figures(corner=corner, delay=(delay, delay), energy=0.019 * point.unit / 700,
+                                 capacitance=capacitance) for corner in ("typ", "slow")}
+        return study.Result(point, ({"wp": 1120, "wn": point.unit},), found)
+    return evaluate, calls
+
+
+@pytest.mark.parametrize("fastest", [733, 901])
+def test_line_finds_the_least_fast_enough_size(monkeypatch, tmp_path, fastest):
+    evaluate, _ = fake_evaluate(fastest)
+    monkeypatch.setattr(study, "evaluate", evaluate)
+    line = study.sweep_line(target(), 1.7, None, CORNERS, None, tmp_path)
+    assert line.reason == ""
+    assert line.chosen.point.unit >= fastest
+    assert line.chosen.point.unit - fastest < 40 / 2 ** study.BISECTIONS + study.GRID
+
+
+def test_line_too_slow_everywhere_says_so(monkeypatch, tmp_path):
+    evaluate, _ = fake_evaluate(study.UNITS[-1] + 1)
+    monkeypatch.setattr(study, "evaluate", evaluate)
+    line = study.sweep_line(target(), 1.7, None, CORNERS, None, tmp_path)
+    assert line.chosen is None and "too slow" in line.reason
+
+
+def test_line_with_too_much_input_capacitance_is_not_chosen(monkeypatch, tmp_path):
+    evaluate, _ = fake_evaluate(733, capacitance=0.0031)
+    monkeypatch.setattr(study, "evaluate", evaluate)
+    line = study.sweep_line(target(), 1.7, None, CORNERS, None, tmp_path)
+    assert line.reason.startswith("capacitance unmet")
+
+
+def test_line_passes_over_sizes_that_cannot_be_drawn(monkeypatch, tmp_path):
+    evaluate, _ = fake_evaluate(540, undrawable_below=620)
+    monkeypatch.setattr(study, "evaluate", evaluate)
+    line = study.sweep_line(target(), 1.7, None, CORNERS, None, tmp_path)
+    assert line.chosen.point.unit >= 620
+    assert all(result.point.unit >= 620 for result in line.curve)
+
+
+def fake_extracted(fast_from_step):
+    def measure(target_, point, stages, corners, folder):
+        step = int(folder.name.removeprefix("step_"))
+        delay = 0.1 if step >= fast_from_step else 0.1001
+        found = {corner: figures(corner=corner, delay=(delay, delay), energy=0.019) for corner in ("typ", "slow")}
+        return study.Result(point, stages, found)
+    return measure
+
+
+def test_step_up_grows_until_the_rows_hold(monkeypatch, tmp_path):
+    monkeypatch.setattr(study, "measure_extracted", fake_extracted(2))
+    result, attempts = study.step_up(target(), study.Point(1.7, None, 700), CORNERS, tmp_path)
+    assert len(attempts) == 3
+    assert result.point.unit == 700 + 2 * study.STEP_UP
+
+
+def test_step_up_stops_at_its_limit(monkeypatch, tmp_path):
+    monkeypatch.setattr(study, "measure_extracted", fake_extracted(study.STEP_LIMIT + 1))
+    with pytest.raises(AgstixError, match="still leave a row unmet"):
+        study.step_up(target(), study.Point(1.7, None, 700), CORNERS, tmp_path)

@@ -220,7 +220,7 @@ The same target extracts every cell and its kit partners once more with Magic, t
 
 ## Sizing study
 
-`make study` chooses the sizes in `cells/library.yaml`. For each cell it looks for the least energy per output transition that still meets the cell's rows against its kit partner (see "Comparison with the kit"), and it writes `reports/sizing/CELL.md` with a plot of energy against delay in `reports/sizing/CELL.svg`. It is not part of CI and takes about 25 minutes on four cores. It rewrites the `stages` and `sizing` of each cell in the table, after which the cells are built again. signoff extracts against the committed CDL, so the new CDL is copied into `views/cdl/` after `make cells`, and `make build`, `make sweep` and `make views` follow.
+`make study` chooses the sizes in `cells/library.yaml`. For each cell it looks for the least energy per output transition that still meets the cell's rows against its kit partner (see "Comparison with the kit"), and it writes `reports/sizing/CELL.md` with a plot of energy against delay in `reports/sizing/CELL.svg`. It is not part of CI and took 19 minutes on four cores. It rewrites the `stages` and `sizing` of each cell in the table, after which the cells are built again. signoff extracts against the committed CDL, so the new CDL is copied into `views/cdl/` after `make cells`, and `make build`, `make sweep` and `make views` follow.
 
 | Axis | Values |
 |---|---|
@@ -231,7 +231,7 @@ The same target extracts every cell and its kit partners once more with Magic, t
 
 For each ratio, and for a buffer each taper, the sweep finds the least output NMOS width that meets the drive and slew rows at typ and slow. Among these points it keeps the one of least energy at typ whose capacitance row, and for the clock buffer the clock row, also holds. A size that the stick step cannot fold, such as an N finger under the 0.30 um that holds a contact, is passed over as too small. The chosen point is then drawn, extracted through `signoff/study.toml` into `build/study/`, simulated again, and grown by 10 nm of NMOS per unit of drive until every row but energy holds on the extracted netlist. The partners are simulated on signoff's extraction in `build/extracted/` with the same deck.
 
-The sweep simulates a netlist of its own, which `agstix/estimate.py` writes in the form of signoff's extraction. Each drawn finger is a device of its own with `ng=1` and `pre_layout=0`, because the kit's models divide the fringe capacitance by `ng` and would otherwise understate the input capacitance. Each finger's drain and source take the diffusion that the compactor places, and a region between two fingers is split between them as Magic splits it. Wiring between each pair of nets is a constant plus a term per gate column of each stage. The terms are fitted by least squares to signoff's extraction of the inverters at drives 1 to 16 and the buffers at drives 2 to 16, drawn at the kit's ratio with a taper of 4, which `make study` draws and extracts first. At the chosen points the estimate and the extraction agree within 0.3 % in delay, 0.2 % in energy and 2.1 % in input capacitance.
+The sweep simulates a netlist of its own, which `agstix/estimate.py` writes in the form of signoff's extraction. Each drawn finger is a device of its own with `ng=1` and `pre_layout=0`, because the kit's models divide the fringe capacitance by `ng` and would otherwise understate the input capacitance. Each finger's drain and source take the diffusion that the compactor places, and a region between two fingers is split between them as Magic splits it. Wiring between each pair of nets is a constant plus a term per gate column of each stage. The terms are fitted by least squares to signoff's extraction of the inverters at drives 1 to 16 and the buffers at drives 2 to 16, drawn at the kit's ratio with a taper of 4, which `make study` draws and extracts first. At the chosen points the estimate and the extraction agree within 0.4 % in delay and energy and within 2.1 % in input capacitance.
 
 | Cell | Wp/Wn | Taper | Stages Wp/Wn (um) | Energy per unit of drive against the partner | Slower delay against the partner, typ and slow | Baseline Wp/Wn = 2 against the partner |
 |---|---|---|---|---|---|---|
