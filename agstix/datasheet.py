@@ -451,7 +451,8 @@ def markdown(sheet: Sheet, plot: str) -> str:
         lines.append("These are starting sizes at the kit's own P/N ratio, kept until the sizing study "
                      "replaces them.")
     else:
-        lines.append("These are the sizes that the sizing study chose.")
+        lines.append(f"These are the sizes that the sizing study chose, and `reports/sizing/{sheet.cell}.md` gives "
+                     "its sweep, its baseline and the run that chose them.")
 
     # pin capacitance
     lines += ["", "## Pin capacitance", "",

@@ -19,11 +19,10 @@ from . import build, netlist
 from .errors import AgstixError
 from .spice import read_netlist
 
-SUPPLIES = ("VDD", "VSS")
-
 # cells that the wiring fit is drawn from: every drive that the sweep draws, at the kit's ratio
 CALIBRATION_DRIVES = {"inv": range(1, 17), "buf": range(2, 17)}
 STARTING_UNIT = {"wp": 1120, "wn": 740}
+STARTING_LENGTH = 130
 STARTING_TAPER = 4
 
 
@@ -65,7 +64,7 @@ def starting_spec(function: str, drive: int) -> netlist.Spec:
     else:
         stages = ({key: value // STARTING_TAPER for key, value in output.items()}, output)
     name = f"{netlist.PREFIX}{function}_{drive}"
-    return netlist.Spec(name, function, drive, 130, stages, Fraction(1), "starting sizes of the wiring fit", name)
+    return netlist.Spec(name, function, drive, STARTING_LENGTH, stages, Fraction(1), "starting sizes of the wiring fit", name)
 
 
 def calibration_specs() -> list:

@@ -85,13 +85,14 @@ class Target:
     name: str
     function: str
     drive: int
+    length: int
     partner: str
     clock: bool
     partner_figures: dict
 
 
 def spec(target: Target, stages: tuple, source: str = "the sizing study") -> netlist.Spec:
-    return netlist.Spec(target.name, target.function, target.drive, 130, tuple(stages), Fraction(1), source, target.name)
+    return netlist.Spec(target.name, target.function, target.drive, target.length, tuple(stages), Fraction(1), source, target.name)
 
 
 def info(target: Target, cell, path: Path) -> char.CellInfo:
@@ -230,7 +231,7 @@ def target(name: str, library: dict, corners: dict, folder: Path, extracted: Pat
     kit = resistance.kit_info(partner, entry["function"], extracted / f"{partner}.spice")
     figures = {corner.name: compare.measure(kit, corner, folder / "partner" / partner / corner.name)
                for corner in corners.values()}
-    return Target(name, entry["function"], entry["drive"], partner, entry["function"] == "clkbuf", figures)
+    return Target(name, entry["function"], entry["drive"], entry["l"], partner, compare.is_clock(entry["function"]), figures)
 
 
 def lines_for(function: str) -> list:

@@ -82,7 +82,7 @@ def test_a_data_sheet_from_the_case_files(tmp_path, capsys):
     assert "| 2 | inner | 2.24 | 1.48 | 1.51 |" in lines
     assert "The output stage is 2.95 times the first stage in total width" in text
     assert "| Sizes | chosen by the sizing study |" in lines
-    assert "These are the sizes that the sizing study chose." in lines
+    assert any(line.startswith("These are the sizes that the sizing study chose") for line in lines)
 
     # pin capacitance at both corners
     assert "| A | typ | 2.000 | 2.200 | 2.100 |" in lines

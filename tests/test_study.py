@@ -18,7 +18,7 @@ def figures(name="agstix_case_1", corner="typ", delay=(0.1, 0.1), slew=(0.08, 0.
 
 def target(clock=False, partner_energy=0.02):
     partner = {corner: figures("sg13g2_case_1", corner, energy=partner_energy) for corner in ("typ", "slow")}
-    return study.Target("agstix_case_1", "inv", 1, "sg13g2_case_1", clock, partner)
+    return study.Target("agstix_case_1", "inv", 1, 130, "sg13g2_case_1", clock, partner)
 
 
 def result(energy, delay=(0.1, 0.1), unit=700, capacitance=0.003):
