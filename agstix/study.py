@@ -416,8 +416,9 @@ def render(study: Study, run: dict, plot: str) -> str:
             _result_row("Chosen", "extracted", study.extracted, target), ""]
     out += ["Delays are the slower of rise and fall where one figure is given. Energy per drive saved compares "
             f"energy per unit of drive with {target.partner} at typ, each cell at its own reference load. "
-            "The baseline is the Virginia Tech guideline's Wp/Wn = 2 for primitive gates (Developing Standard Cells "
-            "for TSMC 0.25 um Technology with MOSIS DEEP Rules, Section II) at the kit's 0.74 um of NMOS per unit of "
+            "The baseline is the Wp/Wn = 2 for primitive gates of the Virginia Tech VLSI for Telecommunication "
+            "Laboratory's standard cell guideline (Section II, Recommended Settings and Sizes for Standard Cell "
+            "Layouts) at the kit's 0.74 um of NMOS per unit of "
             "drive, where a buffer keeps its starting taper.", ""]
     out += ["## Rows of the chosen point", "", "| Corner | Row | Value | Limit | Met |", "|---|---|---|---|---|"]
     for corner, rows in chosen.rows(target).items():
@@ -508,10 +509,11 @@ def study_cell(name: str, library: dict, corners: dict, wiring, workers: int, fo
     both = [corners["typ"], corners["slow"]]
     chosen_estimate = evaluate(found, line.chosen.point, both, wiring, cell_folder / "chosen", cache)
     extracted, attempts = step_up(found, line.chosen.point, corners, cell_folder / "drawn")
-    base = baseline(found, library[name]["stages"])
+    # the starting sizes are rebuilt rather than read from the table, which holds the study's own choice once it has run
+    starting = estimate.starting_spec(found.function, found.drive).stages
+    base = baseline(found, starting)
     base_estimate = evaluate(found, base, both, wiring, cell_folder / "baseline", cache)
     base_extracted = measure_extracted(found, base, base.stages(found.drive), corners, cell_folder / "baseline_drawn")
-    starting = library[name]["stages"]
     start = measure_extracted(found, starting_point(found, starting), tuple(starting), corners,
                               cell_folder / "starting_drawn")
     return Study(found, lines, line, chosen_estimate, extracted, attempts, base_estimate, base_extracted, start,

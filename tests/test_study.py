@@ -294,3 +294,9 @@ def test_step_up_stops_at_its_limit(monkeypatch, tmp_path):
     monkeypatch.setattr(study, "measure_extracted", fake_extracted(study.STEP_LIMIT + 1))
     with pytest.raises(AgstixError, match="still leave a row unmet"):
         study.step_up(target(), study.Point(1.7, None, 700), CORNERS, tmp_path)
+
+
+def test_starting_sizes_are_the_kit_ratio_with_a_taper_of_four():
+    assert estimate.starting_spec("clkbuf", 8).stages == ({"wp": 2240, "wn": 1480}, {"wp": 8960, "wn": 5920})
+    assert estimate.starting_spec("inv", 6).stages == ({"wp": 6720, "wn": 4440},)
+    assert study.baseline(target(), estimate.starting_spec("buf", 6).stages) == study.Point(2.0, 4.0, 740)

@@ -240,7 +240,7 @@ The sweep simulates a netlist of its own, which `agstix/estimate.py` writes in t
 | agstix_buf_6 | 1.40 | 3 | 2.27 / 1.62, then 6.81 / 4.86 | 0.5 % less | 0.993 and 0.991 | 0.9 % more |
 | agstix_clkbuf_8 | 1.60 | 3 | 3.20 / 2.00, then 9.60 / 6.00 | 0.6 % less | 0.997 and 0.998 | 0.8 % more |
 
-The sizes are those of the study's run at commit f1344f869807, each on signoff's extraction of the chosen cell, and none needed a step up. The baseline is the Virginia Tech guideline's Wp/Wn = 2 for primitive gates (Developing Standard Cells for TSMC 0.25 um Technology with MOSIS DEEP Rules, Section II) at the kit's 0.74 um of NMOS per unit of drive, with a buffer's starting taper of 4. It is faster than the partner in the inverters, but it uses more energy than the partner in every cell, mostly through its larger input capacitance. An inverter's energy is nine tenths in its load, so its saving comes from a narrower NMOS and less input capacitance, which the study can afford because the partner's falling delay is well below its rising delay. The buffers were 8 % slower than sg13g2_buf_8 at the starting taper of 4, and a taper of 3 makes them as fast at less energy. The margins are small, 0.5 % in the buffers' energy and under 1 % in every delay, so a layout change that adds capacitance can undo a win, and the spec rows catch that on every run.
+The sizes are those of the study's run at commit f1344f869807, each on signoff's extraction of the chosen cell, and none needed a step up. The baseline is the Wp/Wn = 2 for primitive gates of the Virginia Tech VLSI for Telecommunication Laboratory's standard cell guideline (Section II, "Recommended Settings and Sizes for Standard Cell Layouts") at the kit's 0.74 um of NMOS per unit of drive, with a buffer's starting taper of 4. It is faster than the partner in the inverters, but it uses more energy than the partner in every cell, mostly through its larger input capacitance. An inverter's energy is nine tenths in its load, so its saving comes from a narrower NMOS and less input capacitance, which the study can afford because the partner's falling delay is well below its rising delay. The buffers were 8 % slower than sg13g2_buf_8 at the starting taper of 4, and a taper of 3 makes them as fast at less energy. The margins are small, 0.5 % in the buffers' energy and under 1 % in every delay, so a layout change that adds capacitance can undo a win, and the spec rows catch that on every run.
 
 ## Comparison with the kit
 
