@@ -73,8 +73,8 @@ def test_stick_shows_a_drive_the_table_does_not_list(capsys):
     assert run("stick", "inv", "--drive", "5", "--show") == 0
     out = capsys.readouterr().out
     assert out.startswith("agstix_inv_5: 6 columns, 0 diffusion breaks")
-    # 5.60 um and 3.70 um in six fingers
-    assert out.count("[0.935]") == 6 and out.count("[0.615]") == 6
+    # 5.60 um and 3.30 um in six fingers
+    assert out.count("[0.935]") == 6 and out.count("[0.550]") == 6
 
 
 def test_stick_refuses_a_drive_below_one(capsys):

@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 TABLE = rules.load(ROOT / "rules" / "sg13g2.yaml")
 TEMPLATE = Template(TABLE)
 LIBRARY = ROOT / "cells" / "library.yaml"
+STARTING = ROOT / "tests" / "cases" / "library" / "starting.yaml"
 
 
 def inverter(fingers, wp=1120, wn=740, name="probe_inv"):
@@ -245,7 +246,7 @@ def test_a_gate_net_that_is_no_port_cannot_start_the_chain():
 
 @pytest.fixture(scope="module")
 def buffer_cell():
-    return make(netlist.resolve("buf_6", LIBRARY))
+    return make(netlist.resolve("buf_6", STARTING))
 
 
 def _activ(drawing):
@@ -342,8 +343,8 @@ def test_lef_lists_pins_in_port_order_and_covers_all_metal(tmp_path):
     assert order == ["Y", "A", "VDD", "VSS"]
     assert f"SIZE {built.width / 1000:g} BY 3.78 ;" in text
     assert "OBS" not in text
-    # (6.72 + 4.44) um x 0.13 um, as the kit's LEF counts sg13g2_inv_4's 0.9672
-    assert "ANTENNAGATEAREA 1.4508 LAYER Metal1" in text
+    # (6.72 + 3.96) um x 0.13 um, as the kit's LEF counts sg13g2_inv_4's 0.9672
+    assert "ANTENNAGATEAREA 1.3884 LAYER Metal1" in text
 
 
 def _relabel(source, target, cell_name, change):

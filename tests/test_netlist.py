@@ -17,6 +17,7 @@ from agstix.template import Template
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases" / "netlist"
 LIBRARY = ROOT / "cells" / "library.yaml"
+STARTING = Path(__file__).resolve().parent / "cases" / "library" / "starting.yaml"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 KIT_CDL = KIT / "libs.ref" / "sg13g2_stdcell" / "cdl" / "sg13g2_stdcell.cdl"
 
@@ -49,15 +50,15 @@ OUTPUT = {"inv": "Y", "buf": "X", "clkbuf": "X"}
 
 def test_library_lists_the_first_release(library):
     assert sorted(library) == ["agstix_buf_6", "agstix_clkbuf_8", "agstix_inv_1", "agstix_inv_6"]
-    assert library["agstix_inv_1"]["stages"] == [{"wp": 1120, "wn": 740}]
-    assert library["agstix_inv_6"]["stages"] == [{"wp": 6720, "wn": 4440}]
-    assert library["agstix_buf_6"]["stages"] == [{"wp": 1680, "wn": 1110}, {"wp": 6720, "wn": 4440}]
-    assert library["agstix_clkbuf_8"]["stages"] == [{"wp": 2240, "wn": 1480}, {"wp": 8960, "wn": 5920}]
+    assert library["agstix_inv_1"]["stages"] == [{"wp": 1120, "wn": 660}]
+    assert library["agstix_inv_6"]["stages"] == [{"wp": 6720, "wn": 3960}]
+    assert library["agstix_buf_6"]["stages"] == [{"wp": 2270, "wn": 1620}, {"wp": 6810, "wn": 4860}]
+    assert library["agstix_clkbuf_8"]["stages"] == [{"wp": 3200, "wn": 2000}, {"wp": 9600, "wn": 6000}]
     assert all(entry["l"] == 130 for entry in library.values())
 
 
-def test_starting_sizes_are_drive_units_of_the_kit_ratio_with_a_quarter_first_stage(library):
-    for entry in library.values():
+def test_starting_sizes_are_drive_units_of_the_kit_ratio_with_a_quarter_first_stage():
+    for entry in netlist.load_library(STARTING).values():
         assert entry["sizing"] == "starting"
         output = entry["stages"][-1]
         assert (output["wp"], output["wn"]) == (entry["drive"] * 1120, entry["drive"] * 740)
@@ -185,7 +186,7 @@ def test_cdl_is_written_in_the_kit_form(written):
         ".SUBCKT agstix_inv_6 Y A VDD VSS",
         "*.PININFO A:I Y:O VDD:B VSS:B",
         "Mp Y A VDD VDD sg13_lv_pmos m=1 w=6.72u l=130.00n ng=6",
-        "Mn Y A VSS VSS sg13_lv_nmos m=1 w=4.44u l=130.00n ng=6",
+        "Mn Y A VSS VSS sg13_lv_nmos m=1 w=3.96u l=130.00n ng=6",
         ".ENDS",
     ]
 
@@ -229,7 +230,7 @@ def test_device_lines_have_the_form_of_the_kit_buffer(written):
 
 
 def test_a_drive_off_the_table_keeps_every_digit_of_the_grid():
-    text = build.make(netlist.resolve("buf_3", LIBRARY)).cdl()
+    text = build.make(netlist.resolve("buf_3", STARTING)).cdl()
     assert "Mn_first inner A VSS VSS sg13_lv_nmos m=1 w=0.555u l=130.00n ng=1" in text.splitlines()
 
 

@@ -625,7 +625,7 @@ def test_command_builds_through_the_netlist(capsys):
     assert main(["stick", "inv", "--drive", "6", "--show"]) == 0
     text = capsys.readouterr().out
     assert text.startswith("agstix_inv_6: 6 columns, 0 diffusion breaks")
-    assert text.count("[1.120]") == 6 and text.count("[0.740]") == 6
+    assert text.count("[1.120]") == 6 and text.count("[0.660]") == 6
 
 
 def test_command_refuses_a_function_without_a_generator(capsys):

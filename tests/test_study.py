@@ -300,3 +300,18 @@ def test_starting_sizes_are_the_kit_ratio_with_a_taper_of_four():
     assert estimate.starting_spec("clkbuf", 8).stages == ({"wp": 2240, "wn": 1480}, {"wp": 8960, "wn": 5920})
     assert estimate.starting_spec("inv", 6).stages == ({"wp": 6720, "wn": 4440},)
     assert study.baseline(target(), estimate.starting_spec("buf", 6).stages) == study.Point(2.0, 4.0, 740)
+
+
+def test_the_table_holds_what_the_sizing_reports_chose():
+    from pathlib import Path
+
+    from agstix import netlist
+    root = Path(__file__).resolve().parent.parent
+    for name, entry in netlist.load_library(root / "cells" / "library.yaml").items():
+        assert entry["sizing"] == "studied", name
+        report = (root / "reports" / "sizing" / f"{name}.md").read_text()
+        chosen = [line for line in report.splitlines() if line.startswith("| Chosen | extracted |")]
+        assert len(chosen) == 1, name
+        stages = chosen[0].split("|")[5].strip()
+        expected = ", then ".join(f"{stage['wp'] / 1000:.2f}/{stage['wn'] / 1000:.2f}" for stage in entry["stages"])
+        assert stages == expected, name
