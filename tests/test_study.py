@@ -313,5 +313,5 @@ def test_the_table_holds_what_the_sizing_reports_chose():
         chosen = [line for line in report.splitlines() if line.startswith("| Chosen | extracted |")]
         assert len(chosen) == 1, name
         stages = chosen[0].split("|")[5].strip()
-        expected = ", then ".join(f"{stage['wp'] / 1000:.2f}/{stage['wn'] / 1000:.2f}" for stage in entry["stages"])
+        expected = ", then ".join(f"{study._micrometres(stage['wp'])}/{study._micrometres(stage['wn'])}" for stage in entry["stages"])
         assert stages == expected, name
