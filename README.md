@@ -262,7 +262,7 @@ signoff judges the same rows through one `[[bench]]` per cell in `signoff/agstix
 
 ## Planted faults
 
-Eight planted faults show that the checks catch what they must. Each is a patch under `tests/faults/` with a `[[fault]]` entry in `signoff/agstix.toml`, and signoff's faults check applies it to a copy of the project, never to the project itself.
+Ten planted faults show that the checks catch what they must. Each is a patch under `tests/faults/` with a `[[fault]]` entry in `signoff/agstix.toml`, and signoff's faults check applies it to a copy of the project, never to the project itself.
 
 | Fault | What the patch does | Caught by |
 |---|---|---|
@@ -272,12 +272,14 @@ Eight planted faults show that the checks catch what they must. Each is a patch 
 | `finger_width` | narrows one inner finger of agstix_buf_6's output PMOS by 70 nm after the stick step's check | lvs of agstix_buf_6 |
 | `stick_gap` | stops the ordering from turning the follower row's fingers | the stick step's own gap check, through `make check-stick` |
 | `via_enclosure` | lowers V1.c by 5 nm in the committed rule table, which makes every signal bar 0.20 um tall | `make check-pins`, on every signal pin |
-| `via_endcap` | lowers V1.c1 by 5 nm, which makes the pin bars 0.70 um long | `make check-pins`, on the input bars of agstix_inv_6 and agstix_clkbuf_8 |
+| `via_endcap` | lowers V1.c1 by 5 nm, which makes the pin bars 0.70 um long | `make check-pins`, on the input bar of agstix_inv_6 |
 | `via_width` | lowers V1.a by 10 nm, which makes every signal bar 0.20 um tall and the pin bars 0.70 um long | `make check-pins`, on every signal pin |
+| `buf_taper` | gives agstix_buf_6 back its starting first stage, a quarter of the output stage, in the cell table and the committed CDL alike | the spec row `buf_6_drive`, 1.10 at slow |
+| `inv_ratio` | sizes agstix_inv_6 at Wp/Wn = 2 with the kit's NMOS width, in the cell table and the committed CDL alike | the spec row `inv_6_energy` |
 
-The cells hold no Via1, so none of the drawn checks can see the three Via1 faults. A bar 0.70 um long has room for a pad centred anywhere along the Metal2 pitch except in a 10 nm window, so it fails only where one of the seven offsets puts a track in that window. `via_endcap` is caught because the input bars of agstix_inv_6 and agstix_clkbuf_8 lie that way, and a change that moves those bars in x can leave it uncaught, which the faults check then reports.
+The cells hold no Via1, so none of the drawn checks can see the three Via1 faults. A bar 0.70 um long has room for a pad centred anywhere along the Metal2 pitch except in a 10 nm window, so it fails only where one of the seven offsets puts a track in that window. `via_endcap` is caught because the input bar of agstix_inv_6 lies that way at two offsets, and a change that moves that bar in x can leave it uncaught, which the faults check then reports. At the starting sizes the input bar of agstix_clkbuf_8 caught it too, and its wider first stage at the studied sizes moved that bar out of the window.
 
-signoff runs only lvs on the finger-width fault's copy, so `doc/design_review.rst` records a run of drc on such a copy as well, where the narrowed finger stays clean. `reports/budget.md` gives the time that the faults add to `signoff run`.
+signoff runs only lvs on the finger-width fault's copy, so `doc/design_review.rst` records a run of drc on such a copy as well, where the narrowed finger stays clean. The two sizing faults change the table and the CDL together, so that LVS and extraction pass and only the spec rows can see the slower or costlier cell. `reports/budget.md` gives the time that the faults add to `signoff run`.
 
 ## Repository
 
