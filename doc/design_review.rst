@@ -285,7 +285,7 @@ These came from probes of the four first cells in OpenROAD blocks, beside the ki
    * - E5
      - Signal bars shorter or thinner than the platform's Via1 pad, 0.21 um by 0.29 um, passed every cell check, because the cells hold no Via1. In a draw of rule values (seed 20261221), V1.c lowered by 5 nm left every bar 0.20 um tall, and V1.a lowered by 10 nm also passed every drawn check. A via on such a bar would sit 175 nm from the supply straps, under M1.b.
      - ``make check-pins`` (``agstix/access.py``), part of ``make test``, reads the Via1 pads and the Metal1 spacing from the platform's technology LEF, the Metal2 tracks from its ``make_tracks.tcl`` and the site from the kit's cell LEF, never from our rule table. For every signal pin of every built LEF, at each of the seven offsets of the 0.42 um track grid against the 0.48 um sites, and mirrored, a whole pad must lie inside the pin on a track and keep the Metal1 spacing from all other metal.
-     - ``tests/test_access.py``: an exact fit passes, a bar 5 nm short fails at its worst offset and its mirror, a pad within the spacing of a supply strap fails, distances are measured on the diagonal at corners, there are seven offsets, and a missing or garbled LEF, track or site file fails. Each of the three patches changes Metal1 in all four cells, compared layer by layer with KLayout's XOR against an unpatched build at 549b08be5baa. The faults ``via_enclosure`` (V1.c), ``via_endcap`` (V1.c1) and ``via_width`` (V1.a) are caught by ``make check-pins`` in signoff's faults check. ``via_endcap`` is caught only at one offset of agstix_inv_6's and agstix_clkbuf_8's input bars, because a bar 10 nm short misses a track at one offset in seven only where it starts at 0.04 um modulo 0.06 um. A change that moves those bars in x can lose the catch, and the faults check would then fail.
+     - ``tests/test_access.py``: an exact fit passes, a bar 5 nm short fails at its worst offset and its mirror, a pad within the spacing of a supply strap fails, distances are measured on the diagonal at corners, there are seven offsets, and a missing or garbled LEF, track or site file fails. Each of the three patches changes Metal1 in all four cells, compared layer by layer with KLayout's XOR against an unpatched build at 549b08be5baa. The faults ``via_enclosure`` (V1.c), ``via_endcap`` (V1.c1) and ``via_width`` (V1.a) are caught by ``make check-pins`` in signoff's faults check. ``via_endcap`` is caught only at one offset of agstix_inv_6's and agstix_clkbuf_8's input bars, because a bar 10 nm short misses a track at one offset in seven only where it starts at 0.04 um modulo 0.06 um. A change that moves those bars in x can lose the catch, and the faults check would then fail. At the studied sizes (faults check at 58eea4f) it is caught at two offsets of agstix_inv_6's input bar only, because agstix_clkbuf_8's wider first stage moved its bar.
 
 The finger-width fault in drc
 -----------------------------
