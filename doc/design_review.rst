@@ -106,7 +106,7 @@ Minor findings
      - The block (``brief:block:clock_fanout``).
    * - A study point on the boundary can miss after extraction.
      - The chosen point is stepped up until it meets its rows when extracted.
-     - ``make study`` at f1344f869807 drew, extracted and simulated each chosen point, and none needed a step. The spec rows hold the committed sizes on every run.
+     - ``make study`` at f1344f869807 and again at eb3fb94c3ee8 drew, extracted and simulated each chosen point, and none needed a step. The spec rows hold the committed sizes on every run.
    * - Characterisation decks take 2.2 s (tt) and 3.5 s (ss).
      - The budget is to be revised with measured times.
      - ``reports/budget.md``, once characterisation exists.

@@ -220,7 +220,7 @@ The same target extracts every cell and its kit partners once more with Magic, t
 
 ## Sizing study
 
-`make study` chooses the sizes in `cells/library.yaml`. For each cell it looks for the least energy per output transition that still meets the cell's rows against its kit partner (see "Comparison with the kit"), and it writes `reports/sizing/CELL.md` with a plot of energy against delay in `reports/sizing/CELL.svg`. It is not part of CI and took 19 minutes on four cores. It rewrites the `stages` and `sizing` of each cell in the table, after which the cells are built again. signoff extracts against the committed CDL, so the new CDL is copied into `views/cdl/` after `make cells`, and `make build`, `make sweep` and `make views` follow.
+`make study` chooses the sizes in `cells/library.yaml`. For each cell it looks for the least energy per output transition that still meets the cell's rows against its kit partner (see "Comparison with the kit"), and it writes `reports/sizing/CELL.md` with a plot of energy against delay in `reports/sizing/CELL.svg`. It is not part of CI, and its last run took 17 minutes with six ngspice jobs at a time (`STUDY_JOBS=6`). It rewrites the `stages` and `sizing` of each cell in the table, after which the cells are built again. signoff extracts against the committed CDL, so the new CDL is copied into `views/cdl/` after `make cells`, and `make build`, `make sweep` and `make views` follow.
 
 | Axis | Values |
 |---|---|
@@ -240,7 +240,7 @@ The sweep simulates a netlist of its own, which `agstix/estimate.py` writes in t
 | agstix_buf_6 | 1.40 | 3 | 2.27 / 1.62, then 6.81 / 4.86 | 0.5 % less | 0.993 and 0.991 | 0.9 % more |
 | agstix_clkbuf_8 | 1.60 | 3 | 3.20 / 2.00, then 9.60 / 6.00 | 0.6 % less | 0.997 and 0.998 | 0.8 % more |
 
-The sizes are those of the study's run at commit f1344f869807, each on signoff's extraction of the chosen cell, and none needed a step up. The baseline is the Wp/Wn = 2 for primitive gates of the Virginia Tech VLSI for Telecommunication Laboratory's standard cell guideline (Section II, "Recommended Settings and Sizes for Standard Cell Layouts") at the kit's 0.74 um of NMOS per unit of drive, with a buffer's starting taper of 4. It is faster than the partner in the inverters, but it uses more energy than the partner in every cell, mostly through its larger input capacitance. An inverter's energy is nine tenths in its load, so its saving comes from a narrower NMOS and less input capacitance, which the study can afford because the partner's falling delay is well below its rising delay. The buffers were 8 % slower than sg13g2_buf_8 at the starting taper of 4, and a taper of 3 makes them as fast at less energy. The margins are small, 0.5 % in the buffers' energy and under 1 % in every delay, so a layout change that adds capacitance can undo a win, and the spec rows catch that on every run.
+The sizes are those of the study's run at commit eb3fb94c3ee8, each on signoff's extraction of the chosen cell, and none needed a step up. The baseline is the Wp/Wn = 2 for primitive gates of the Virginia Tech VLSI for Telecommunication Laboratory's standard cell guideline (Section II, "Recommended Settings and Sizes for Standard Cell Layouts") at the kit's 0.74 um of NMOS per unit of drive, with a buffer's starting taper of 4. It is faster than the partner in the inverters, but it uses more energy than the partner in every cell, mostly through its larger input capacitance. An inverter's energy is nine tenths in its load, so its saving comes from a narrower NMOS and less input capacitance, which the study can afford because the partner's falling delay is well below its rising delay. The buffers were 8 % slower than sg13g2_buf_8 at the starting taper of 4, and a taper of 3 makes them as fast at less energy. The margins are small, 0.5 % in the buffers' energy and under 1 % in every delay, so a layout change that adds capacitance can undo a win, and the spec rows catch that on every run.
 
 ## Comparison with the kit
 

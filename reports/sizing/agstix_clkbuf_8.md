@@ -1,6 +1,6 @@
 # Sizing of agstix_clkbuf_8
 
-Written by `python -m agstix.study --jobs 4` at commit f1344f869807 on 2026-12-20 23:12 UTC. It is the run that every figure here comes from.
+Written by `python -m agstix.study --jobs 6` at commit eb3fb94c3ee8 on 2026-12-20 23:43 UTC. It is the run that every figure here comes from.
 
 ## Result
 
@@ -15,7 +15,7 @@ The study chose a P/N ratio of 1.60 and a taper of 3, which gives stages of 3.20
 | Chosen | estimate | 1.60 | 3 | 3.20/2.00, then 9.60/6.00 | 149.4 / 147.4 | 214.9 | 96.7 | 8.68 | 174.85 | +0.55% |
 | Chosen | extracted | 1.60 | 3 | 3.20/2.00, then 9.60/6.00 | 149.4 / 147.4 | 214.9 | 96.7 | 8.59 | 174.77 | +0.59% |
 
-Delays are the slower of rise and fall where one figure is given. Energy per drive saved compares energy per unit of drive with sg13g2_buf_8 at typ, each cell at its own reference load. The baseline is the Virginia Tech guideline's Wp/Wn = 2 for primitive gates (Developing Standard Cells for TSMC 0.25 um Technology with MOSIS DEEP Rules, Section II) at the kit's 0.74 um of NMOS per unit of drive, where a buffer keeps its starting taper.
+Delays are the slower of rise and fall where one figure is given. Energy per drive saved compares energy per unit of drive with sg13g2_buf_8 at typ, each cell at its own reference load. The baseline is the Wp/Wn = 2 for primitive gates of the Virginia Tech VLSI for Telecommunication Laboratory's standard cell guideline (Section II, Recommended Settings and Sizes for Standard Cell Layouts) at the kit's 0.74 um of NMOS per unit of drive, where a buffer keeps its starting taper.
 
 ## Rows of the chosen point
 
@@ -100,7 +100,7 @@ Each line of the sweep holds one ratio (and taper), and its point is the least o
 
 ## Estimate and extraction
 
-The sweep's netlist holds each drawn finger as an `ng=1` device with `pre_layout=0`, its drain and source diffusion as the compactor places it, and wiring capacitance fitted per stage column to signoff's extraction of the inverters and buffers at starting sizes (31 cells drawn and extracted by `make study` at commit f1344f869807). At the chosen point before any step up, estimate and extraction compare as follows at typ.
+The sweep's netlist holds each drawn finger as an `ng=1` device with `pre_layout=0`, its drain and source diffusion as the compactor places it, and wiring capacitance fitted per stage column to signoff's extraction of the inverters and buffers at starting sizes (31 cells drawn and extracted by `make study` at commit eb3fb94c3ee8). At the chosen point before any step up, estimate and extraction compare as follows at typ.
 
 | Figure | Estimate | Extracted |
 |---|---|---|
