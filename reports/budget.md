@@ -4,24 +4,24 @@
 
 Each column is one run of every step, once and in order, on the cores that the run was given (the narrower run under `taskset`). The apt packages that `.ci/run` installs are not timed here.
 
-- 8 cores: 2026-12-20, commit 248b1e0071e5, signoff verdict OPEN
-- 2 cores: 2026-12-20, commit 248b1e0071e5, signoff verdict OPEN
+- 8 cores: 2026-12-21, commit f5a368d779b3, signoff verdict OPEN
+- 2 cores: 2026-12-21, commit f5a368d779b3, signoff verdict OPEN
 
 | Step | Command | 8 cores (s) | 2 cores (s) |
 |---|---|---:|---:|
-| setup (.venv from the pinned requirements, no cache) | `make setup` | 53.2 | 48.2 |
-| rule table from the kit | `agstix rules` | 1.8 | 1.4 |
-| netlist, stick, compaction, drawing and LEF of 4 cells | `agstix build` | 3.8 | 2.9 |
-| extraction of 4 cells | `signoff extract` | 2.2 | 2.3 |
-| characterisation of 4 cells at typ and slow | `agstix char` | 42.4 | 127.5 |
-| Verilog models from the typical Liberty | `agstix verilog` | 1.2 | 1.3 |
-| stick step and its gap check on every cell | `make check-stick` | 10.7 | 11.7 |
-| Via1 room on every signal pin | `make check-pins` | 0.6 | 0.6 |
-| edge difference of every cell at typ and slow | `make check-edges` | 1.9 | 1.5 |
-| unit tests | `pytest` | 65.0 | 63.3 |
-| sign-off | `signoff run` | 76.8 | 126.1 |
-| inverter and buffer sweep, drives 1 to 16, drawn checks | `make sweep` | 59.4 | 74.1 |
-| total | | 319.0 | 460.9 |
+| setup (.venv from the pinned requirements, no cache) | `make setup` | 66.4 | 50.8 |
+| rule table from the kit | `agstix rules` | 2.0 | 1.9 |
+| netlist, stick, compaction, drawing and LEF of 4 cells | `agstix build` | 3.2 | 3.2 |
+| extraction of 4 cells | `signoff extract` | 1.7 | 2.5 |
+| characterisation of 4 cells at typ and slow | `agstix char` | 43.9 | 157.1 |
+| Verilog models from the typical Liberty | `agstix verilog` | 1.4 | 1.8 |
+| stick step and its gap check on every cell | `make check-stick` | 11.8 | 13.7 |
+| Via1 room on every signal pin | `make check-pins` | 0.9 | 0.9 |
+| edge difference of every cell at typ and slow | `make check-edges` | 2.0 | 2.3 |
+| unit tests | `pytest` | 93.5 | 88.3 |
+| sign-off | `signoff run` | 198.3 | 230.4 |
+| inverter and buffer sweep, drives 1 to 16, drawn checks | `make sweep` | 69.0 | 88.4 |
+| total | | 494.1 | 641.3 |
 
 ## signoff run and its faults
 
@@ -29,9 +29,9 @@ Each fault plants a bug in a copy of the project and runs a check there. The run
 
 | signoff run | 8 cores (s) | 2 cores (s) |
 |---|---:|---:|
-| with the faults | 76.8 | 126.1 |
-| without them | 18.4 | 48.6 |
-| added by the 8 faults | 58.4 | 77.5 |
+| with the faults | 198.3 | 230.4 |
+| without them | 21.8 | 53.2 |
+| added by the 10 faults | 176.5 | 177.2 |
 
 ## signoff run by check
 
@@ -39,20 +39,20 @@ Times are signoff's own, from its report.json. signoff runs its checks side by s
 
 | Check | Status | 8 cores (s) | 2 cores (s) |
 |---|---|---:|---:|
-| faults | pass | 60.4 | 91.2 |
-| abutment | pass | 15.2 | 30.2 |
-| drc | pass | 12.0 | 23.9 |
-| arcs | pass | 8.0 | 33.5 |
-| logic | pass | 5.6 | 30.0 |
-| lvs | pass | 1.2 | 3.4 |
-| pex | pass | 1.2 | 3.4 |
+| faults | pass | 175.1 | 169.3 |
+| abutment | pass | 21.6 | 44.7 |
+| spec | pass | 18.9 | 55.8 |
+| arcs | pass | 15.7 | 59.3 |
+| drc | pass | 14.2 | 34.0 |
+| logic | pass | 12.7 | 41.8 |
+| lvs | pass | 1.2 | 3.6 |
+| pex | pass | 1.2 | 3.6 |
 | liberty | pass | 0.7 | 1.2 |
-| lef | pass | 0.2 | 0.4 |
-| original | pass | 0.2 | 0.4 |
-| rebuilt | pass | 0.1 | 0.2 |
+| lef | pass | 0.3 | 0.3 |
+| original | pass | 0.3 | 0.4 |
+| rebuilt | pass | 0.3 | 0.2 |
 | lock | pass | 0.0 | 0.0 |
 | routed | open | 0.0 | 0.0 |
-| spec | n/a | 0.0 | 0.0 |
 | goals | n/a | 0.0 | 0.0 |
 
 ## Characterisation by cell and corner
@@ -61,14 +61,14 @@ Each figure is the ngspice time of one cell at one corner, summed over its decks
 
 | Cell | Corner | 8 cores (s) | 2 cores (s) |
 |---|---|---:|---:|
-| agstix_buf_6 | typ | 43.2 | 39.0 |
-| agstix_clkbuf_8 | typ | 50.9 | 42.6 |
-| agstix_inv_1 | typ | 9.8 | 7.6 |
-| agstix_inv_6 | typ | 34.8 | 30.9 |
-| agstix_buf_6 | slow | 41.1 | 37.0 |
-| agstix_clkbuf_8 | slow | 50.1 | 43.3 |
-| agstix_inv_1 | slow | 8.6 | 8.5 |
-| agstix_inv_6 | slow | 31.0 | 31.7 |
+| agstix_buf_6 | typ | 43.7 | 41.5 |
+| agstix_clkbuf_8 | typ | 59.3 | 54.0 |
+| agstix_inv_1 | typ | 9.5 | 8.3 |
+| agstix_inv_6 | typ | 32.8 | 32.4 |
+| agstix_buf_6 | slow | 42.9 | 48.1 |
+| agstix_clkbuf_8 | slow | 62.8 | 72.1 |
+| agstix_inv_1 | slow | 9.1 | 8.8 |
+| agstix_inv_6 | slow | 31.4 | 34.0 |
 
 ## Cell widths
 
@@ -81,4 +81,4 @@ Widths are read from the built LEF and from the kit's sg13g2_stdcell.lef.
 |  | | | sg13g2_inv_4 | 2.88 |
 | agstix_buf_6 | 4.80 | 10 | sg13g2_buf_8 | 6.24 |
 |  | | | sg13g2_buf_4 | 3.84 |
-| agstix_clkbuf_8 | 5.76 | 12 | sg13g2_buf_8 | 6.24 |
+| agstix_clkbuf_8 | 6.72 | 14 | sg13g2_buf_8 | 6.24 |
