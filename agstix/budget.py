@@ -44,11 +44,11 @@ def lef_width(path: Path) -> float:
     return lef_size(path)[0]
 
 
-def commit() -> str:
-    head = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+def commit(folder: Path = ROOT) -> str:
+    head = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=folder, capture_output=True, text=True)
     if head.returncode:
-        raise AgstixError("the budget needs a git checkout to name its commit")
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+        raise AgstixError(f"{folder} is not in a git checkout, so no commit can be named")
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=folder, capture_output=True, text=True).stdout.strip()
     return head.stdout.strip() + (" with uncommitted changes" if dirty else "")
 
 

@@ -13,7 +13,7 @@ from dataclasses import dataclass
 from itertools import product
 from pathlib import Path
 
-from . import char, compare, liberty, netlist, rules
+from . import budget, char, compare, liberty, netlist, rules
 from .errors import AgstixError
 from .files import write_together
 from .template import Template
@@ -135,12 +135,11 @@ def _git(folder: Path, *arguments) -> subprocess.CompletedProcess:
 
 
 def commit(folder: Path) -> str:
-    """The checkout's HEAD and whether its tracked files differ from it, as agstix/budget.py names a run."""
-    head = _git(folder, "rev-parse", "--short=12", "HEAD")
-    if head.returncode:
+    """The checkout's HEAD and whether its tracked files differ from it, as a run is named elsewhere."""
+    try:
+        return f"at commit {budget.commit(folder)}"
+    except AgstixError:
         return OUTSIDE
-    dirty = _git(folder, "status", "--porcelain", "--untracked-files=no").stdout.strip()
-    return f"at commit {head.stdout.strip()}" + (" with uncommitted changes" if dirty else "")
 
 
 def state(path: Path) -> str:

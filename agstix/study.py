@@ -95,13 +95,6 @@ def spec(target: Target, stages: tuple, source: str = "the sizing study") -> net
     return netlist.Spec(target.name, target.function, target.drive, target.length, tuple(stages), Fraction(1), source, target.name)
 
 
-def info(target: Target, cell, path: Path) -> char.CellInfo:
-    logic, sense, footprint = char.LOGIC[target.function]
-    output = cell.circuit.ports[0]
-    return char.CellInfo(target.name, target.drive, target.function, sense, footprint, output, "A",
-                         tuple(cell.circuit.ports), 0.0, path)
-
-
 def drawn_stages(cell) -> tuple:
     """Total widths per stage as drawn, first stage first, which is what the cell table must hold."""
     found = []
@@ -109,7 +102,7 @@ def drawn_stages(cell) -> tuple:
         widths = {}
         for device in cell.circuit.devices:
             if device.gate == stage.input:
-                widths["wp" if device.model.endswith("pmos") else "wn"] = device.w
+                widths["w" + device.row] = device.w
         found.append(widths)
     return tuple(found)
 
@@ -153,7 +146,8 @@ def evaluate(target: Target, point: Point, corners: list, wiring, folder: Path, 
     cell, path = found["cell"], found["path"]
     for corner in corners:
         if corner.name not in found["figures"]:
-            point_figures = char.measure_point(info(target, cell, path), corner, compare.reference_load(target.drive),
+            point_figures = char.measure_point(compare.netlist_info(target.name, path), corner,
+                                               compare.reference_load(target.drive),
                                                folder / key / corner.name)
             found["figures"][corner.name] = compare.Figures(
                 target.name, target.drive, corner.name, corner.vdd, point_figures.load, dict(point_figures.delay),
@@ -271,7 +265,7 @@ def extract(target: Target, stages: tuple, folder: Path) -> tuple:
 
 def measure_extracted(target: Target, point: Point, stages: tuple, corners: dict, folder: Path) -> Result:
     cell, path = extract(target, stages, folder)
-    figures = {corner.name: compare.measure(info(target, cell, path), corner, folder / "runs" / corner.name)
+    figures = {corner.name: compare.measure(compare.netlist_info(target.name, path), corner, folder / "runs" / corner.name)
                for corner in corners.values()}
     return Result(point, drawn_stages(cell), figures)
 
