@@ -23,7 +23,7 @@ export PDK_ROOT FLOW_HOME
 
 .PHONY: all setup setup-pex build rules cells extract char verilog views test check-stick check-pins check-edges unit signoff sweep study budget parasitics review clock-row extraction compare datasheets clean
 
-all: build sweep views
+all: build sweep
 
 # environments
 setup: $(VENV)/.installed
@@ -55,9 +55,11 @@ rules: setup
 cells: setup
 	$(AGSTIX) build $(CELLS)
 
-# the kit partners too, which agstix compare and the spec rows' benches simulate beside the cells
+# each cell with the digest of the GDS it came from, which char compares; then the kit partners, which
+# agstix compare and the spec rows' benches simulate beside the cells
 extract: cells
-	signoff extract signoff/agstix.toml $(CELLS) $(PARTNERS)
+	$(AGSTIX) extract $(CELLS)
+	signoff extract signoff/agstix.toml $(PARTNERS)
 
 # Liberty at typ and slow from the extracted netlists, on every core that make may use
 char: extract
@@ -67,18 +69,23 @@ char: extract
 verilog: char
 	$(AGSTIX) verilog --lib $(TYPICAL_LIB) --out build
 
-# committed copies of the built views and reports; run by hand before a commit, never by build or test
+# Committed copies of the built views and of the reports in build/reports, which every report target
+# writes; run by hand before a commit, never by all, build or test.
 views:
-	@test -n "$$(ls build/views/cdl/*.cdl 2>/dev/null)" || { echo "views: nothing built; run make build first" >&2; exit 1; }
+	@for cell in $(CELLS); do for file in build/views/cdl/$$cell.cdl build/views/lef/$$cell.lef build/views/verilog/$$cell.v; do \
+	  test -f $$file || { echo "views: $$file is missing; run make build first" >&2; exit 1; }; done; done
 	@test -f build/reports/sweep.md || { echo "views: no sweep report; run make sweep first" >&2; exit 1; }
 	@test -n "$$(ls build/lib/*.lib 2>/dev/null)" || { echo "views: no Liberty in build/lib; run make char first" >&2; exit 1; }
-	@test -n "$$(ls build/views/verilog/*.v 2>/dev/null)" || { echo "views: no Verilog models; run make verilog first" >&2; exit 1; }
+	@for lib in build/lib/*.lib; do \
+	  held=$$(sed -n 's/^  cell (\(.*\)) {$$/\1/p' $$lib | paste -sd ' '); \
+	  test "$$held" = "$(CELLS)" || { echo "views: $$lib holds $$held, not the table's $(CELLS); run make char" >&2; exit 1; }; \
+	done
 	mkdir -p views/cdl views/lef views/verilog lib
-	cp build/views/cdl/*.cdl views/cdl/
-	cp build/views/lef/*.lef views/lef/
-	cp build/views/verilog/*.v views/verilog/
+	cp $(CELLS:%=build/views/cdl/%.cdl) views/cdl/
+	cp $(CELLS:%=build/views/lef/%.lef) views/lef/
+	cp $(CELLS:%=build/views/verilog/%.v) views/verilog/
 	cp build/lib/*.lib lib/
-	cp build/reports/sweep.md reports/
+	cp build/reports/*.md reports/
 
 # tests and sign-off
 test: build check-stick check-pins check-edges unit signoff sweep
@@ -124,16 +131,16 @@ study: extract
 budget: setup
 	$(PYTHON) -m agstix.budget measure --cells "$(CELLS)" -o build/budget/all_cores.json
 	PYTHONPATH=$(CURDIR) taskset -c 0,1 $(VENV)/bin/python -m agstix.budget measure --cells "$(CELLS)" -o build/budget/two_cores.json
-	$(PYTHON) -m agstix.budget report build/budget/all_cores.json build/budget/two_cores.json --cells "$(CELLS)" -o reports/budget.md
+	$(PYTHON) -m agstix.budget report build/budget/all_cores.json build/budget/two_cores.json --cells "$(CELLS)" -o build/reports/budget.md
 
 # A to Y coupling, Y wiring and input capacitance beside the kit partners (not in CI)
 parasitics: cells
 	names=$$(PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m agstix.parasitics --names) && signoff extract signoff/agstix.toml $$names
-	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m agstix.parasitics -o reports/parasitics.md
+	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m agstix.parasitics -o build/reports/parasitics.md
 
 # every cell of the table beside its kit partners at the reference point, at typ and slow (not in CI)
 compare: extract
-	$(PYTHON) -m agstix.compare -o reports/compare.md
+	$(PYTHON) -m agstix.compare -o build/reports/compare.md
 
 # a data sheet of every cell from the committed views, in doc/datasheets (not in CI)
 datasheets: setup
@@ -143,10 +150,10 @@ clean:
 	rm -rf build
 
 # klayout-pex's extraction beside signoff's Magic extraction, and Magic's with wire resistance of the cells and
-# their partners, written to reports/extraction.md (not in CI)
+# their partners, written to build/reports/extraction.md (not in CI)
 extraction: char setup-pex
 	signoff extract signoff/resistance.toml --to build/resistance $(CELLS) $(PARTNERS)
-	$(PYTHON) -m agstix.extraction --kpex $(VENV_PEX)/bin/kpex --resistance build/resistance -o reports/extraction.md
+	$(PYTHON) -m agstix.extraction --kpex $(VENV_PEX)/bin/kpex --resistance build/resistance -o build/reports/extraction.md
 
 # drive-row probe of the design review: agstix_inv_6 against sg13g2_inv_8 and sg13g2_inv_4, extracted (not in CI)
 review: build

@@ -1,4 +1,4 @@
-"""Time each CI step on this machine at a given core count, and write reports/budget.md from such runs."""
+"""Time each CI step on this machine at a given core count, and write the budget report from such runs."""
 
 import argparse
 import datetime
@@ -72,7 +72,7 @@ def measure(cells: list) -> dict:
     steps.append(("setup (.venv from the pinned requirements, no cache)", "make setup", seconds))
     steps.append(("rule table from the kit", "agstix rules", timed([*agstix, "rules", "--kit", kit, "--platform", platform, "-o", "build/rules/sg13g2.yaml"])))
     steps.append((f"netlist, stick, compaction, drawing and LEF of {len(cells)} cells", "agstix build", timed([*agstix, "build", *cells])))
-    steps.append((f"extraction of {len(cells)} cells", "signoff extract", timed(["signoff", "extract", "signoff/agstix.toml", *cells])))
+    steps.append((f"extraction of {len(cells)} cells", "agstix extract", timed([*agstix, "extract", *cells])))
     steps.append((f"characterisation of {len(cells)} cells at typ and slow", "agstix char",
                   timed([*agstix, "char", "--corners", "typ,slow", *cells])))
     char = read_char(ROOT / "build" / "char" / "timing.json")

@@ -18,7 +18,7 @@ from pathlib import Path
 
 from liberty.types import Attribute, EscapedString, Group
 
-from . import liberty, netlist
+from . import extract, liberty, netlist
 from .errors import AgstixError
 from .files import write_together
 from .spice import KIT, MODELS, NUMBER, read_extracted, run_ngspice, tail
@@ -637,6 +637,8 @@ def library_text(corner: Corner, cells: list, command: str, defaults: dict) -> s
 def characterise(names: list, corners: list, build: Path, workers: int, command: str,
                  ngspice: str = "ngspice", report=print, library=netlist.DEFAULT_LIBRARY) -> dict:
     """Liberty text per corner, and the seconds of ngspice per corner and cell; nothing is written here."""
+    for name in names:
+        extract.require_current(netlist.resolve(name, library).name, build)
     cells = [cell_info(name, build, library) for name in names]
     defaults = {corner: kit_defaults(corner) for corner in corners}
     jobs = jobs_for(cells, corners, build / "char")

@@ -45,6 +45,15 @@ def _build(args):
         build.write(build.make(spec, args.rules), args.out, args.writer)
 
 
+def _extract(args):
+    from . import extract
+    extract.run(args)
+
+
+def _check(args):
+    raise AgstixError("agstix has no check command; checking is `signoff run signoff/agstix.toml`, from the project's root")
+
+
 def _char(args):
     from . import char
     char.run(args)
@@ -93,6 +102,15 @@ def main(argv=None):
     command.add_argument("--out", type=Path, default=BUILD, help="build folder (default: build)")
     command.add_argument("--writer", choices=("klayout", "gdstk"), default="klayout")
     command.set_defaults(run=_build)
+
+    command = commands.add_parser("extract", help="extract drawn cells with signoff and record the GDS they came from")
+    from . import extract
+    extract.add_arguments(command)
+    command.set_defaults(run=_extract)
+
+    command = commands.add_parser("check", help="where the checks are: signoff run signoff/agstix.toml")
+    command.add_argument("rest", nargs=argparse.REMAINDER, help=argparse.SUPPRESS)
+    command.set_defaults(run=_check)
 
     command = commands.add_parser("char", help="characterise the extracted cells into Liberty at each corner")
     from . import char

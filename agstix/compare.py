@@ -16,7 +16,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import char, netlist, resistance
+from . import char, extract, netlist, resistance
 from .budget import commit
 from .errors import AgstixError
 from .files import write_text
@@ -315,6 +315,8 @@ def subjects(name: str, build: Path, kit: str | None = None, library=netlist.DEF
              cell_netlist: Path | None = None, lower: bool = True) -> Subjects:
     """Our cell, and its partner and lower partner from the cell table, or the kit cell given instead."""
     spec = netlist.resolve(name, library)
+    if cell_netlist is None:
+        extract.require_current(spec.name, build)
     cell = netlist_info(spec.name, cell_netlist or Path(build) / "extracted" / f"{spec.name}.spice", library)
     if kit is not None:
         return Subjects(cell, kit_cell(kit, spec.function, build), None, is_clock(spec.function))
@@ -526,7 +528,7 @@ def main_command(args):
     print(output, end="")
 
 
-# the proof table, reports/compare.md
+# the proof table
 
 def collect(library, build: Path, corners: list, workers: int, report=print) -> list:
     """Every cell of the table beside its partners, as a comparison by corner name for each cell."""

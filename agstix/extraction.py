@@ -3,7 +3,7 @@
 klayout-pex runs its 2.5D engine in CC mode on the built GDS with the IHP SG13G2 support that it ships.
 Its LVS matches the layout to the cell's CDL, and its cross-reference names the nets that carry no label,
 such as a buffer's inner node. The characteriser measures both netlists at the reference point, and
-`make extraction` runs it all and writes reports/extraction.md.
+`make extraction` runs it all and writes build/reports/extraction.md, which `make views` copies.
 """
 
 import argparse
@@ -411,37 +411,24 @@ def hand_checks(build: Path, run: dict, cells: list, corners: list, cell: str = 
     """The hand-check section: one cell's pin capacitance and energies from the built Liberty, then the edge
     difference of every cell at every corner."""
     corner = char.load_corners()[corner_name]
-    library = liberty.load(build / "lib" / f"{corner.library}.lib")
-    found = library.cell(cell)
+    path = build / "lib" / f"{corner.library}.lib"
+    library = liberty.load(path)
     info = char.cell_info(cell, build)
-    capacitance = found.pin(info.input).capacitance
-    missing = [key for key in ("rise_capacitance", "fall_capacitance") if key not in capacitance]
-    if missing:
-        raise ExtractionError(f"{found.where}: pin {info.input} has no {', '.join(missing)}")
-    power = found.power(info.output, info.input)
-    entry = {"input_transition_time": char.SLEWS[char.REFERENCE[0]], "total_output_net_capacitance": max(info.loads)}
-    rise_power = power.table("rise_power").value(**entry)
-    fall_power = power.table("fall_power").value(**entry)
+    figures = handcheck.characterised(path, cell, info.input, info.output)
     reference_rise, reference_fall, reference_load = edges.reference_energies(library, cell, info.output, info.input)
 
     cdl = build / "views" / "cdl" / f"{cell}.cdl"
     model = handcheck.load_model(cell, cdl, info.netlist, handcheck.KIT, handcheck.CORNERS[corner_name])
-    load = max(info.loads) * 1e-12
-    checks = [handcheck.capacitance_check(model, capacitance["rise_capacitance"] * 1e-12, capacitance["fall_capacitance"] * 1e-12),
-              handcheck.cycle_check(model, rise_power * 1e-12, fall_power * 1e-12, load),
-              handcheck.edge_check(model, rise_power * 1e-12, fall_power * 1e-12, load),
-              handcheck.difference_check(model, reference_rise, reference_fall)]
+    checks = handcheck.checks_against(model, figures) + [handcheck.difference_check(model, reference_rise, reference_fall)]
     failed = [check.title for check in checks if not check.passed]
     if failed:
-        raise ExtractionError(f"{cell} at {corner_name}: the hand check of {', '.join(failed).lower()} fails against {found.where}")
+        raise ExtractionError(f"{cell} at {corner_name}: the hand check of {', '.join(failed).lower()} fails against {path}")
 
     # Every cell's difference is listed with its verdict rather than stopping the report, because make
     # check-edges is what fails on it in CI.
     every = edges.report_check(edges.run(cells, corners, build, handcheck.KIT))
-    source = (f"the characterised figures of {build / 'lib' / (corner.library + '.lib')}, rise and fall capacitance of "
-              f"{info.input}, rise_power and fall_power at {entry['input_transition_time'] * 1e3:g} ps and "
-              f"{entry['total_output_net_capacitance'] * 1e3:g} fF, and their difference at the reference point, "
-              f"{entry['input_transition_time'] * 1e3:g} ps and {reference_load * 1e15:g} fF")
+    source = (f"{handcheck.against(figures, info.input)}, and their difference at the reference point, "
+              f"{figures.slew * 1e3:g} ps and {reference_load * 1e15:g} fF")
     return handcheck.report_section(model, checks + [every], dict(run, cdl=cdl, against=source))
 
 

@@ -2,8 +2,8 @@
 
 Gate capacitances come from the devices of the cell's CDL and the oxide, overlap and fringe terms of
 the kit's PSP 103 model cards at the corner. Junction areas and wiring capacitances come from Magic's
-extraction. The characterised numbers are passed in, so that a wrong edge, a lost C_load V^2 or a
-factor of 2 in the characteriser shows up as a failed check.
+extraction. The characterised numbers are read from a built Liberty, so that a wrong edge, a lost
+C_load V^2 or a factor of 2 in the characteriser shows up as a failed check.
 """
 
 import argparse
@@ -17,7 +17,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import char, netlist, rules
+from . import char, liberty, netlist, rules
 from .circuit import NMOS, PMOS
 from .errors import AgstixError
 from .files import write_text
@@ -785,6 +785,56 @@ def difference_check(model: HandModel, rise_power: float, fall_power: float) -> 
                  DIFFERENCE_NOTES)
 
 
+# the characterised figures
+
+LOAD_VARIABLE = "total_output_net_capacitance"
+SLEW_VARIABLE = "input_transition_time"
+
+
+@dataclass(frozen=True)
+class Characterised:
+    """A cell's figures in a Liberty, in farads and joules: the input's rise and fall capacitance, and
+    rise_power and fall_power at the reference slew and the largest load of the power tables."""
+    path: Path
+    rise_capacitance: float
+    fall_capacitance: float
+    rise_power: float
+    fall_power: float
+    load: float
+    slew: float
+
+
+def characterised(path, cell: str, input_pin: str, output_pin: str) -> Characterised:
+    library = liberty.load(path)
+    found = library.cell(cell)
+    capacitance = found.pin(input_pin).capacitance
+    missing = [key for key in ("rise_capacitance", "fall_capacitance") if key not in capacitance]
+    if missing:
+        raise HandcheckError(f"{found.where}: pin {input_pin} has no {', '.join(missing)}")
+    power = found.power(output_pin, input_pin)
+    tables = [power.table(name) for name in ("rise_power", "fall_power")]
+    loads = {table.indices[table.variables.index(LOAD_VARIABLE)] for table in tables if LOAD_VARIABLE in table.variables}
+    if len(loads) != 1:
+        raise HandcheckError(f"{found.where}: rise_power and fall_power of {output_pin} do not share one load index")
+    slew = char.SLEWS[char.REFERENCE[0]]
+    entry = {SLEW_VARIABLE: slew, LOAD_VARIABLE: max(loads.pop())}
+    unit = library.capacitance_unit
+    rise_power, fall_power = (table.value(**entry) * unit for table in tables)
+    return Characterised(Path(path), capacitance["rise_capacitance"] * unit, capacitance["fall_capacitance"] * unit,
+                         rise_power, fall_power, entry[LOAD_VARIABLE] * unit, slew)
+
+
+def against(figures: Characterised, input_pin: str) -> str:
+    return (f"the characterised figures of {_shown(figures.path)}, rise and fall capacitance of {input_pin}, and "
+            f"rise_power and fall_power at {figures.slew * 1e3:g} ps and {figures.load * 1e15:g} fF")
+
+
+def checks_against(model: HandModel, figures: Characterised) -> list:
+    return [capacitance_check(model, figures.rise_capacitance, figures.fall_capacitance),
+            cycle_check(model, figures.rise_power, figures.fall_power, figures.load),
+            edge_check(model, figures.rise_power, figures.fall_power, figures.load)]
+
+
 # report
 
 def _verdict(passed: bool) -> str:
@@ -834,14 +884,10 @@ def _commit() -> str:
 
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python -m agstix.handcheck",
-                                     description="Hand checks of input capacitance and switching energy, in Liberty units.")
+                                     description="Hand checks of input capacitance and switching energy against a built Liberty.")
     parser.add_argument("--cell", required=True, help="such as agstix_inv_1 or inv_1")
     parser.add_argument("--corner", required=True, choices=sorted(CORNERS))
-    parser.add_argument("--capacitance", nargs=2, type=float, required=True, metavar=("RISE", "FALL"),
-                        help="characterised rise_capacitance and fall_capacitance of the input, pF")
-    parser.add_argument("--energy", nargs=2, type=float, required=True, metavar=("RISE", "FALL"),
-                        help="characterised rise_power and fall_power at the largest load, pJ")
-    parser.add_argument("--load", type=float, required=True, help="the largest load of the power tables, pF")
+    parser.add_argument("--lib", type=Path, help="default build/lib/LIBRARY.lib of the corner")
     parser.add_argument("--cdl", type=Path, help="default views/cdl/CELL.cdl")
     parser.add_argument("--extracted", type=Path, help="default build/extracted/CELL.spice")
     parser.add_argument("--kit", type=Path, default=KIT)
@@ -852,16 +898,16 @@ def main(argv=None) -> int:
     cdl = args.cdl or ROOT / "views" / "cdl" / f"{name}.cdl"
     extracted = args.extracted or Path("build") / "extracted" / f"{name}.spice"
     try:
+        lib = args.lib or Path("build") / "lib" / f"{char.load_corners()[args.corner].library}.lib"
         model = load_model(name, cdl, extracted, args.kit, CORNERS[args.corner])
-        rise_power, fall_power, load = args.energy[0] * 1e-12, args.energy[1] * 1e-12, args.load * 1e-12
-        checks = [capacitance_check(model, args.capacitance[0] * 1e-12, args.capacitance[1] * 1e-12),
-                  cycle_check(model, rise_power, fall_power, load),
-                  edge_check(model, rise_power, fall_power, load)]
+        figures = characterised(lib, name, model.input, model.output)
+        checks = checks_against(model, figures)
         run = {
             "command": " ".join(["python -m agstix.handcheck", *(argv if argv is not None else sys.argv[1:])]),
             "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
             "commit": _commit(),
             "cdl": _shown(cdl),
+            "against": against(figures, model.input),
         }
         text = report_section(model, checks, run)
         if args.output:

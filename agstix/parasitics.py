@@ -2,7 +2,7 @@
 
 Couplings are the Cw capacitors of signoff's extraction in build/extracted/. The input capacitance is
 the charge that the source on A delivers over an input edge in ngspice, checked against an AC sweep
-of the same netlist. `make parasitics` extracts the cells first and writes reports/parasitics.md.
+of the same netlist. `make parasitics` extracts the cells first and writes build/reports/parasitics.md.
 """
 
 import argparse

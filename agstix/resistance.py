@@ -61,7 +61,8 @@ def kit_area(name: str, lef: Path = KIT_LEF) -> float:
 
 def read(path: Path, cell: str):
     """An extracted netlist of either kind: Magic's Cw capacitors, and Rw resistors where it has them."""
-    return read_netlist(path, cell, "Cw", resistor_prefix="Rw", ports=("A", "VDD", "VSS"), capacitors_needed=True)
+    return read_netlist(path, cell, "Cw", resistor_prefix="Rw", ports=("A", "VDD", "VSS"), capacitors_needed=True,
+                        hint=f"signoff extract {CONFIGURATION} --to {Path(path).parent} {cell}")
 
 
 def kit_info(name: str, function: str, netlist: Path, lef: Path = KIT_LEF) -> char.CellInfo:

@@ -98,10 +98,12 @@ class Extracted:
         return sum(capacitor.farads for capacitor in self.capacitors)
 
 
-def _statements(path: Path, cell: str) -> list:
+def _statements(path: Path, cell: str, hint: str | None = None) -> list:
     """(line number, words) of every statement, + continuations joined and comment lines dropped."""
     if not path.is_file():
-        raise SpiceError(f"extracted netlist {path} is missing; run `signoff extract signoff/agstix.toml {cell}`")
+        if hint is None:
+            hint = f"agstix extract {cell}" if cell.startswith("agstix_") else f"signoff extract signoff/agstix.toml {cell}"
+        raise SpiceError(f"extracted netlist {path} is missing; run `{hint}`")
     try:
         lines = path.read_text(encoding="utf-8").splitlines()
     except UnicodeDecodeError as error:
@@ -144,16 +146,18 @@ def _device(where: str, words: list, net) -> Device:
 
 
 def read_netlist(path, cell: str, capacitor_prefix: str = "C", scaled: bool = False, net=str,
-                 ports=(), capacitors_needed: bool = False, resistor_prefix: str | None = None) -> Extracted:
+                 ports=(), capacitors_needed: bool = False, resistor_prefix: str | None = None,
+                 hint: str | None = None) -> Extracted:
     """One flat subcircuit of the kit's MOS devices and two-terminal capacitors; anything else is refused.
 
     Magic's form, which signoff extract writes, has capacitances in farads without a scale letter;
     `scaled` accepts one, and `net` maps each net name as it is read. Resistors are read only where
-    `resistor_prefix` names them, as in an extraction with parasitics = "rc".
+    `resistor_prefix` names them, as in an extraction with parasitics = "rc". `hint` is the command that
+    writes a missing netlist.
     """
     path = Path(path)
     extracted, ended = None, False
-    for number, words in _statements(path, cell):
+    for number, words in _statements(path, cell, hint):
         where = f"{path} line {number}"
         keyword = words[0].lower()
         if ended:

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from agstix import char, liberty, netlist
+from agstix import char, extract, liberty, netlist
 from agstix.char import MEASURES, MISSING, SETTLED, CellInfo, CharError, Corner
 from agstix.errors import AgstixError
 
@@ -97,12 +97,17 @@ def test_the_load_index_scales_by_drive_after_the_first_point():
 
 
 def build_folder(tmp_path, netlist="agstix_inv_1.spice", lef="agstix_inv_1.lef"):
+    """A build folder as agstix build and agstix extract leave it, with a stand-in GDS and its digest."""
     (tmp_path / "extracted").mkdir()
     (tmp_path / "views" / "lef").mkdir(parents=True)
+    (tmp_path / "gds").mkdir()
     if netlist:
         shutil.copy(CASES / netlist, tmp_path / "extracted" / "agstix_inv_1.spice")
     if lef:
         shutil.copy(CASES / lef, tmp_path / "views" / "lef" / "agstix_inv_1.lef")
+    gds = tmp_path / "gds" / "agstix_inv_1.gds"
+    gds.write_bytes(b"stand-in layout")
+    extract.digest_path("agstix_inv_1", tmp_path).write_text(f"{extract.sha256(gds)}  {gds}\n")
     return tmp_path
 
 
@@ -115,7 +120,7 @@ def test_cell_info_reads_the_table_the_netlist_and_the_lef(tmp_path):
 
 
 def test_a_missing_extracted_netlist_stops_characterisation(tmp_path):
-    with pytest.raises(AgstixError, match="run `signoff extract signoff/agstix.toml agstix_inv_1`"):
+    with pytest.raises(AgstixError, match="run `agstix extract agstix_inv_1`"):
         char.cell_info("inv_1", build_folder(tmp_path, netlist=None))
 
 

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from agstix import char, compare, handcheck, spice
+from agstix import char, compare, extract, handcheck, spice
 from agstix.cli import main
 from agstix.compare import CompareError, Comparison, Figures
 from agstix.errors import AgstixError
@@ -122,6 +122,10 @@ def build_folder(tmp_path, cell="extracted/agstix_inv_1.spice", partner="extract
     for case, name in ((cell, "agstix_inv_1"), (partner, "sg13g2_inv_1")):
         if case:
             shutil.copy(CASES / case, folder / f"{name}.spice")
+    gds = tmp_path / "build" / "gds" / "agstix_inv_1.gds"
+    gds.parent.mkdir()
+    gds.write_bytes(b"stand-in layout")
+    extract.digest_path("agstix_inv_1", tmp_path / "build").write_text(f"{extract.sha256(gds)}  {gds}\n")
     return tmp_path / "build"
 
 
@@ -133,7 +137,7 @@ def one_error_line(capsys) -> str:
 
 def test_a_missing_netlist_stops_the_comparison(tmp_path, capsys):
     build = build_folder(tmp_path, cell=None)
-    with pytest.raises(spice.SpiceError, match="agstix_inv_1.spice is missing; run `signoff extract"):
+    with pytest.raises(AgstixError, match="agstix_inv_1.spice is missing; run `agstix extract agstix_inv_1 --out"):
         compare.subjects("inv_1", build)
     assert main(["compare", "inv_1", "--build", str(build)]) == 2
     assert "is missing" in one_error_line(capsys)

@@ -501,10 +501,36 @@ def test_extraction_with_other_ports(tmp_path):
 
 # report and command line
 
-def run_main(capsys, capacitance, energy):
-    code = handcheck.main(["--cell", "agstix_case_1", "--corner", "typ", "--kit", str(KIT),
-                           "--cdl", str(CASES / "agstix_case_1.cdl"), "--extracted", str(CASES / "agstix_case_1.spice"),
-                           "--capacitance", *map(str, capacitance), "--energy", *map(str, energy), "--load", "0.3"])
+def case_liberty(folder: Path, capacitance, energy, loads=(0.001, 0.3), rise_capacitance=True) -> Path:
+    """A typical Liberty of agstix_case_1 with the given pin capacitances and energies at 96.6 ps and the last load."""
+    def table(kind, value):
+        return (f'{kind} (energy_template_2x2) {{ index_1 ("0.0186, 0.0966"); index_2 ("{loads[0]:g}, {loads[1]:g}"); '
+                f'values ("9, 9", "9, {value:.9g}"); }}')
+
+    pin = f"rise_capacitance : {capacitance[0]:.9g}; " if rise_capacitance else ""
+    text = f"""library (agstix_typ_1p20V_25C) {{
+  time_unit : "1ns"; voltage_unit : "1V"; capacitive_load_unit (1, pf);
+  power_lut_template (energy_template_2x2) {{
+    variable_1 : input_transition_time; variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0966"); index_2 ("0.001, 0.3");
+  }}
+  cell (agstix_case_1) {{
+    pin (A) {{ direction : input; capacitance : 0.003; {pin}fall_capacitance : {capacitance[1]:.9g}; }}
+    pin (Y) {{ direction : output; function : "!A";
+      internal_power () {{ related_pin : "A"; {table("rise_power", energy[0])} {table("fall_power", energy[1])} }}
+    }}
+  }}
+}}
+"""
+    path = folder / "agstix_typ_1p20V_25C.lib"
+    path.write_text(text)
+    return path
+
+
+def run_main(capsys, tmp_path, capacitance, energy, **options):
+    lib = case_liberty(tmp_path, capacitance, energy, **options)
+    code = handcheck.main(["--cell", "agstix_case_1", "--corner", "typ", "--kit", str(KIT), "--lib", str(lib),
+                           "--cdl", str(CASES / "agstix_case_1.cdl"), "--extracted", str(CASES / "agstix_case_1.spice")])
     return code, capsys.readouterr()
 
 
@@ -515,9 +541,9 @@ def passing_numbers():
     return (hand, hand), ((energies.rise - energies.load_energy) * 1e12, energies.fall * 1e12)
 
 
-def test_command_passes_and_prints_the_section(capsys):
+def test_command_passes_and_prints_the_section(capsys, tmp_path):
     capacitance, energy = passing_numbers()
-    code, output = run_main(capsys, capacitance, energy)
+    code, output = run_main(capsys, tmp_path, capacitance, energy)
     assert code == 0
     assert output.out.startswith("## Hand checks\n")
     for title in ("### Input capacitance", "### Energy per output cycle", "### Energy per output edge"):
@@ -532,18 +558,53 @@ def test_command_passes_and_prints_the_section(capsys):
     assert len(junction) == 1 and float(junction[0].split("|")[4]) == -float(junction[0].split("|")[5]) < 0
 
 
-def test_command_fails_on_a_swapped_edge(capsys):
+def test_command_fails_on_a_swapped_edge(capsys, tmp_path):
     capacitance, (rise, fall) = passing_numbers()
     load_energy = LOAD * SUPPLY ** 2 * 1e12
-    code, output = run_main(capsys, capacitance, (fall - load_energy, rise + load_energy))
+    code, output = run_main(capsys, tmp_path, capacitance, (fall - load_energy, rise + load_energy))
     assert code == 1
     assert "Failed: energy per output edge." in output.out
 
 
 def test_command_stops_on_a_missing_file(capsys, tmp_path):
-    code = handcheck.main(["--cell", "agstix_case_1", "--corner", "typ", "--kit", str(tmp_path / "nokit"),
-                           "--cdl", str(CASES / "agstix_case_1.cdl"), "--extracted", str(CASES / "agstix_case_1.spice"),
-                           "--capacitance", "0.003", "0.003", "--energy", "0.004", "0", "--load", "0.3"])
+    lib = case_liberty(tmp_path, *passing_numbers())
+    code = handcheck.main(["--cell", "agstix_case_1", "--corner", "typ", "--kit", str(tmp_path / "nokit"), "--lib", str(lib),
+                           "--cdl", str(CASES / "agstix_case_1.cdl"), "--extracted", str(CASES / "agstix_case_1.spice")])
     assert code == 2
     assert "cornerMOSlv.lib is missing" in capsys.readouterr().err
 
+
+def test_command_reads_the_five_figures_from_the_liberty(capsys, tmp_path):
+    capacitance, energy = passing_numbers()
+    code, output = run_main(capsys, tmp_path, capacitance, energy)
+    figures = handcheck.characterised(tmp_path / "agstix_typ_1p20V_25C.lib", "agstix_case_1", "A", "Y")
+    assert (figures.rise_capacitance, figures.fall_capacitance) == pytest.approx(
+        tuple(value * 1e-12 for value in capacitance), rel=1e-8, abs=0)
+    assert (figures.rise_power, figures.fall_power) == pytest.approx(tuple(value * 1e-12 for value in energy), rel=1e-8, abs=0)
+    assert figures.load == pytest.approx(LOAD, rel=1e-12, abs=0) and figures.slew == 0.0966
+    assert "rise_power and fall_power at 96.6 ps and 300 fF" in output.out
+
+
+def test_the_largest_load_is_read_from_the_table(capsys, tmp_path):
+    capacitance, energy = passing_numbers()
+    code, output = run_main(capsys, tmp_path, capacitance, energy, loads=(0.001, 0.15))
+    assert "at 96.6 ps and 150 fF" in output.out
+    figures = handcheck.characterised(tmp_path / "agstix_typ_1p20V_25C.lib", "agstix_case_1", "A", "Y")
+    assert figures.load == pytest.approx(0.15e-12, rel=1e-12, abs=0)
+
+
+def test_a_liberty_without_a_figure_stops_the_command(capsys, tmp_path):
+    capacitance, energy = passing_numbers()
+    code, output = run_main(capsys, tmp_path, capacitance, energy, rise_capacitance=False)
+    assert code == 2 and "pin A has no rise_capacitance" in output.err and output.out == ""
+
+
+def test_a_missing_or_garbled_liberty_stops_the_command(capsys, tmp_path):
+    arguments = ["--cell", "agstix_case_1", "--corner", "typ", "--kit", str(KIT),
+                 "--cdl", str(CASES / "agstix_case_1.cdl"), "--extracted", str(CASES / "agstix_case_1.spice")]
+    assert handcheck.main([*arguments, "--lib", str(tmp_path / "none.lib")]) == 2
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text("library (agstix_typ_1p20V_25C) {\n  cell (agstix_case_1) {\n")
+    assert handcheck.main([*arguments, "--lib", str(garbled)]) == 2
+    errors = capsys.readouterr().err.splitlines()
+    assert len(errors) == 2 and all(line.startswith("handcheck: ") for line in errors), errors

@@ -57,7 +57,7 @@ def test_each_netlist_must_be_of_its_kind(tmp_path):
 
 
 def test_a_missing_netlist_names_the_extraction(tmp_path):
-    with pytest.raises(spice.SpiceError, match="is missing; run `signoff extract"):
+    with pytest.raises(spice.SpiceError, match=f"is missing; run `signoff extract signoff/resistance.toml --to {tmp_path} "):
         resistance.netlists(probe(CASES / f"{CELL}.spice"), tmp_path)
 
 

@@ -18,11 +18,27 @@ The sizing study chose a Wp/Wn of 1.7 for both inverters, which keeps the kit's 
 On a fresh machine of this kind (Debian with the kit under `$PDK_ROOT` and the EDA tools on `PATH`), two commands do all the set-up and the work:
 
 ```
-make all     # creates .venv, builds every cell, the sweep and the Verilog models, copies the views into views/ as make views does
+make all     # creates .venv, builds every cell, the sweep and the Verilog models under build/
 make test    # builds from the committed tables, runs the stick, pin and edge checks, the unit tests, signoff run and the sweep
 ```
 
 `make setup` alone creates `.venv` from `requirements.txt` with Debian's `/usr/bin/python3.11` (packages `python3.11` and `python3.11-venv`); every target that needs the environment depends on it. `.ci/run` is what CI calls: it installs those apt packages, runs `make test` and prints `signoff/pending`.
+
+Everything that `make all` and `make test` write stays under `build/`, so a fresh clone stays clean. Reports are written to `build/reports/` as well. `make views` copies the built views and reports into the committed `views/`, `lib/` and `reports/`, and is run by hand before a commit.
+
+### First steps
+
+The `agstix` command lives in the venv. Call it as `.venv/bin/agstix`, or run `source .venv/bin/activate` first, after which `agstix` alone works. Commands run from the project's root.
+
+```
+.venv/bin/agstix stick buf --drive 6 --show     # the stick diagram of agstix_buf_6
+.venv/bin/agstix build inv_5                    # any drive; writes build/gds, build/views/cdl and build/views/lef
+.venv/bin/agstix extract inv_5                  # signoff's extraction into build/extracted, with the GDS's digest
+.venv/bin/agstix char --corners typ inv_5       # merges agstix_inv_5 into build/lib/agstix_typ_1p20V_25C.lib
+signoff run signoff/agstix.toml                 # every check of the library
+```
+
+agstix has no check of its own, and `agstix check` only answers that checking is `signoff run signoff/agstix.toml`. `signoff extract` and `signoff run` take full cell names, such as `agstix_inv_6`, where agstix also takes `inv_6`. `agstix extract` runs `signoff extract` through `signoff/cell.toml`, which takes any cell that `agstix build` drew, so a drive outside the table can be extracted and characterised as well. The drawn checks of such a cell are `signoff run signoff/cell.toml -D cell=agstix_inv_5 --only drc,lvs,lef`.
 
 ## Tools the project needs
 
@@ -70,23 +86,23 @@ Every step writes under `build/`. `make build` runs the steps below for every ce
 | Stick check | `make check-stick` | runs the stick step and its gap check on every cell of the table |
 | Pin check | `make check-pins` | checks that every signal pin of the built LEFs holds a Via1 on a router Metal2 track (see "Layout"), and prints each pin and track offset where none fits |
 | Build | `agstix build inv_1 inv_6 buf_6 clkbuf_8` | `build/gds/CELL.gds`, `build/views/cdl/CELL.cdl`, `build/views/lef/CELL.lef` |
-| Extract | `signoff extract signoff/agstix.toml CELL` | `build/extracted/CELL.spice`, and through `make extract` also that of every kit partner of the table |
+| Extract | `agstix extract inv_6` | `build/extracted/CELL.spice` through `signoff extract`, and `build/extracted/CELL.gds.sha256`, the digest of the GDS it was made from; `make extract` also extracts every kit partner of the table |
 | Characterise | `agstix char --corners typ,slow` | `build/lib/agstix_typ_1p20V_25C.lib`, `build/lib/agstix_slow_1p08V_125C.lib`, `build/char/timing.json` |
 | Verilog | `make verilog` | `build/views/verilog/CELL.v` for every cell of `build/lib/agstix_typ_1p20V_25C.lib` |
-| Compare | `agstix compare inv_6 [--kit sg13g2_inv_4] [--corners typ,slow]` | prints the cell beside its kit partners at the reference point (see "Comparison with the kit"), and `make compare` writes `reports/compare.md` (not in CI) |
+| Compare | `agstix compare inv_6 [--kit sg13g2_inv_4] [--corners typ,slow]` | prints the cell beside its kit partners at the reference point (see "Comparison with the kit"), and `make compare` writes `build/reports/compare.md` (not in CI) |
 | Sweep | `make sweep` | inv and buf at drives 1 to 16 in `build/sweep/`, their drawn checks, `build/reports/sweep.md` |
-| Views | `make views` | copies the built CDL, LEF, Verilog, Liberty and sweep report into `views/`, `lib/` and `reports/` |
-| Parasitics | `make parasitics` | extracts the cells and their kit partners and writes `reports/parasitics.md` (not in CI) |
-| Second extraction | `make extraction` | klayout-pex's extraction of every cell in `build/pex/CELL/`, compared with Magic's in wiring capacitance and delay, and Magic's extraction with wire resistance of the cells and their partners in `build/resistance/`, all in `reports/extraction.md` (not in CI) |
+| Views | `make views` | copies the built CDL, LEF, Verilog, Liberty and every report of `build/reports/` into `views/`, `lib/` and `reports/` |
+| Parasitics | `make parasitics` | extracts the cells and their kit partners and writes `build/reports/parasitics.md` (not in CI) |
+| Second extraction | `make extraction` | klayout-pex's extraction of every cell in `build/pex/CELL/`, compared with Magic's in wiring capacitance and delay, and Magic's extraction with wire resistance of the cells and their partners in `build/resistance/`, all in `build/reports/extraction.md` (not in CI) |
 | Clock row | `make clock-row` | rise and fall delays and slews of the extracted agstix_clkbuf_8 at typ and slow, printed (not in CI) |
-| Hand check | `python -m agstix.handcheck --cell inv_1 --corner typ --capacitance RISE FALL --energy RISE FALL --load CL`, and `make check-edges` | The first prints a `## Hand checks` section that sets hand figures for input capacitance and switching energy beside characterised numbers given in Liberty units, and exits non-zero where one fails (not in CI). `make check-edges` sets every cell's `rise_power` less its `fall_power` at the reference point in `build/lib` beside its hand figure at typ and slow, prints each ratio and fails with a line for each cell outside the band (in CI, as part of `make test`) |
+| Hand check | `.venv/bin/python -m agstix.handcheck --cell inv_1 --corner typ`, and `make check-edges` | The first prints a `## Hand checks` section that sets hand figures for input capacitance and switching energy beside the cell's `rise_capacitance`, `fall_capacitance`, and `rise_power` and `fall_power` at 96.6 ps and the largest load, read from `build/lib` (or `--lib`), and exits non-zero where one fails (not in CI). `make check-edges` sets every cell's `rise_power` less its `fall_power` at the reference point in `build/lib` beside its hand figure at typ and slow, prints each ratio and fails with a line for each cell outside the band (in CI, as part of `make test`) |
 | Study | `make study` | the sizing study of every cell, which rewrites the stages in `cells/library.yaml` and writes `reports/sizing/CELL.md` and its plot (see "Sizing study"; not in CI) |
-| Budget | `make budget` | times every CI step on all cores and on two, and writes `reports/budget.md` (not in CI) |
+| Budget | `make budget` | times every CI step on all cores and on two, and writes `build/reports/budget.md` (not in CI) |
 | Data sheet | `agstix datasheet inv_1`, and `make datasheets` for every cell | `doc/datasheets/CELL.md` and its plot `doc/datasheets/CELL.svg`, from the committed views (not in CI) |
 
 `agstix rules` takes the platform folder from `--platform`, or from `$FLOW_HOME` when that is set. `agstix build` and `agstix netlist` take `--out` for another build folder. Every name on a command line is checked before any cell is built, and a cell's GDS, CDL and LEF are written together, so a failure leaves none of them half-written.
 
-The compactor reads only the committed rule table. `make views` is run by hand before a commit and never by `make build` or `make test`, so that signoff's rebuilt check compares the committed views with the ones CI has just built. A change to the cell table that is committed without its views fails that check.
+The compactor reads only the committed rule table. `make views` is run by hand before a commit and never by `make all`, `make build` or `make test`, so that signoff's rebuilt check compares the committed views with the ones CI has just built. A change to the cell table that is committed without its views fails that check.
 
 The stick diagram of a cell can be printed in the terminal:
 
@@ -185,6 +201,8 @@ signoff's logic, liberty and arcs checks judge the committed Liberty and Verilog
 | module and ports | the cell's name, then its output pins and its input pins in Liberty order, without VDD and VSS |
 | logic | each output's `function`, written as gate primitives (`not`, `nand`, `and`, `xor` and so on) |
 | `specify` paths | one per timing arc, with the arc's `cell_rise` and `cell_fall` at the reference point |
+
+To simulate a model with its delays, Icarus Verilog needs `-gspecify`, as in `iverilog -gspecify -o run views/verilog/agstix_inv_6.v bench.v`, because it leaves specify blocks out by default and the cells would then switch in zero time.
 
 The reference point is the second entry of each index, an input slew of 96.6 ps and a load of the drive times 23.4 fF, where the drive is the number at the end of the cell's name. The entries are looked up by value, so a table that lacks either one is refused rather than read at another entry. Delays are rounded to whole picoseconds, with an exact half rounded up, and written in nanoseconds under `` `timescale 1ns/1ps ``. An arc with a `when` becomes an `if` path, and an arc of the same pins without one then becomes `ifnone`, as in the kit's models.
 
@@ -290,7 +308,7 @@ signoff runs only lvs on the finger-width fault's copy, so `doc/design_review.rs
 | `rules/` | `sg13g2.yaml`, generated by `agstix rules` |
 | `views/` | committed copies of the CDL, LEF and Verilog views |
 | `lib/` | committed copies of the Liberty files |
-| `signoff/` | `agstix.toml`, `sweep.toml`, `resistance.toml`, `study.toml`, the locked `agstix.limits.toml`, and `pending` |
+| `signoff/` | `agstix.toml`, `cell.toml`, `sweep.toml`, `resistance.toml`, `study.toml`, the locked `agstix.limits.toml`, and `pending` |
 | `reports/` | `budget.md`, `sweep.md`, `parasitics.md`, `extraction.md`, `compare.md`, `sizing/` |
 | `doc/` | `design_review.rst`, and `datasheets/`, which `make datasheets` writes |
 | `tests/` | unit tests, `cases/` (our own inputs), `fixtures/`, `faults/` |
