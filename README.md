@@ -31,14 +31,14 @@ Everything that `make all` and `make test` write stays under `build/`, so a fres
 The `agstix` command lives in the venv. Call it as `.venv/bin/agstix`, or run `source .venv/bin/activate` first, after which `agstix` alone works. Commands run from the project's root.
 
 ```
-.venv/bin/agstix stick buf --drive 6 --show     # the stick diagram of agstix_buf_6
-.venv/bin/agstix build inv_5                    # any drive; writes build/gds, build/views/cdl and build/views/lef
-.venv/bin/agstix extract inv_5                  # signoff's extraction into build/extracted, with the GDS's digest
-.venv/bin/agstix char --corners typ inv_5       # merges agstix_inv_5 into build/lib/agstix_typ_1p20V_25C.lib
-signoff run signoff/agstix.toml                 # every check of the library
+.venv/bin/agstix stick buf --drive 6 --show                  # the stick diagram of agstix_buf_6
+.venv/bin/agstix build inv_5 --out build/drives              # any drive; GDS, CDL and LEF under build/drives
+.venv/bin/agstix extract inv_5 --out build/drives            # signoff's extraction, with the GDS's digest
+.venv/bin/agstix char --corners typ inv_5 --out build/drives  # its Liberty in build/drives/lib
+signoff run signoff/agstix.toml                              # every check of the library
 ```
 
-agstix has no check of its own, and `agstix check` only answers that checking is `signoff run signoff/agstix.toml`. `signoff extract` and `signoff run` take full cell names, such as `agstix_inv_6`, where agstix also takes `inv_6`. `agstix extract` runs `signoff extract` through `signoff/cell.toml`, which takes any cell that `agstix build` drew, so a drive outside the table can be extracted and characterised as well. The drawn checks of such a cell are `signoff run signoff/cell.toml -D cell=agstix_inv_5 --only drc,lvs,lef`.
+Drives that the table does not list belong in a build folder of their own, as above. signoff's rebuilt check compares everything in `build/views/` and `build/lib/` with the committed views, so a cell outside the table there fails it. agstix has no check of its own, and `agstix check` only answers that checking is `signoff run signoff/agstix.toml`. `signoff extract` and `signoff run` take full cell names, such as `agstix_inv_6`, where agstix also takes `inv_6`. `agstix extract` runs `signoff extract` through `signoff/cell.toml`, which takes any cell that `agstix build` drew, so a drive outside the table can be extracted and characterised as well. The drawn checks of such a cell are `signoff run signoff/cell.toml -D cell=agstix_inv_5 -D build=build/drives --only drc,lvs,lef`.
 
 ## Tools the project needs
 
