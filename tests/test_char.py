@@ -1,3 +1,5 @@
+import os
+import re
 import shutil
 from dataclasses import replace
 from functools import cache
@@ -6,7 +8,7 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from agstix import char, liberty, netlist
+from agstix import char, files, liberty, netlist
 from agstix.char import MEASURES, MISSING, SETTLED, CellInfo, CharError, Corner
 from agstix.errors import AgstixError
 
@@ -579,3 +581,96 @@ def test_a_missing_ngspice_stops_the_row(tmp_path):
     cell, folder = probe(tmp_path, "agstix_inv_1.spice")
     with pytest.raises(AgstixError, match="is not on PATH"):
         char.measure(cell, TYP, SLEW, (0.001,), folder, ngspice="ngspice-nokit")
+
+
+# writing the libraries whole
+
+def library_files(tmp_path):
+    folder = tmp_path / "lib"
+    folder.mkdir()
+    typical, slow = folder / "agstix_typ_1p20V_25C.lib", folder / "agstix_slow_1p08V_125C.lib"
+    typical.write_bytes(b"earlier typical\n")
+    return folder, typical, slow
+
+
+def new_text(text):
+    return lambda temporary: temporary.write_text(text)
+
+
+def listing(folder):
+    return sorted(path.name for path in folder.iterdir())
+
+
+@pytest.mark.parametrize("slow_first", [False, True], ids=["typical first", "slow first"])
+def test_a_folder_where_the_slow_library_goes_keeps_the_typical_one(tmp_path, slow_first):
+    folder, typical, slow = library_files(tmp_path)
+    slow.mkdir()
+    writers = {typical: new_text("new typical\n"), slow: new_text("new slow\n")}
+    if slow_first:
+        writers = dict(reversed(writers.items()))
+    with pytest.raises(AgstixError, match="a folder is in its place"):
+        files.write_together(writers)
+    assert typical.read_bytes() == b"earlier typical\n"
+    assert listing(folder) == [slow.name, typical.name] and listing(slow) == []
+
+
+@pytest.mark.parametrize("slow_first", [False, True], ids=["typical first", "slow first"])
+@pytest.mark.parametrize("earlier_slow", [False, True], ids=["no slow yet", "earlier slow"])
+def test_a_failed_move_puts_every_earlier_library_back(tmp_path, monkeypatch, slow_first, earlier_slow):
+    folder, typical, slow = library_files(tmp_path)
+    if earlier_slow:
+        slow.write_bytes(b"earlier slow\n")
+    before = {path.name: path.read_bytes() for path in folder.iterdir()}
+    replace = os.replace
+
+    def failing(source, target):
+        if Path(target) == slow and Path(source).name.endswith(".tmp"):
+            raise PermissionError(13, "Permission denied")
+        return replace(source, target)
+
+    monkeypatch.setattr(files.os, "replace", failing)
+    writers = {typical: new_text("new typical\n"), slow: new_text("new slow\n")}
+    if slow_first:
+        writers = dict(reversed(writers.items()))
+    with pytest.raises(AgstixError, match=f"cannot write {slow}: Permission denied"):
+        files.write_together(writers)
+    assert {path.name: path.read_bytes() for path in folder.iterdir()} == before
+
+
+def test_an_interrupted_move_puts_the_earlier_library_back(tmp_path, monkeypatch):
+    folder, typical, slow = library_files(tmp_path)
+    replace = os.replace
+
+    def interrupted(source, target):
+        if Path(target) == slow:
+            raise KeyboardInterrupt
+        return replace(source, target)
+
+    monkeypatch.setattr(files.os, "replace", interrupted)
+    with pytest.raises(KeyboardInterrupt):
+        files.write_together({typical: new_text("new typical\n"), slow: new_text("new slow\n")})
+    assert listing(folder) == [typical.name] and typical.read_bytes() == b"earlier typical\n"
+
+
+def test_a_library_that_cannot_be_put_back_is_named_with_its_copy(tmp_path, monkeypatch):
+    folder, typical, slow = library_files(tmp_path)
+    replace = os.replace
+
+    def failing(source, target):
+        if Path(target) == slow or Path(source).name.endswith(".old"):
+            raise PermissionError(13, "Permission denied")
+        return replace(source, target)
+
+    monkeypatch.setattr(files.os, "replace", failing)
+    with pytest.raises(AgstixError, match=f"cannot put back {typical} .*the earlier contents are in .*\\.old") as error:
+        files.write_together({typical: new_text("new typical\n"), slow: new_text("new slow\n")})
+    copy = Path(re.search(r"are in (\S+)", str(error.value)).group(1))
+    assert copy.parent == folder and copy.read_bytes() == b"earlier typical\n"
+
+
+def test_a_whole_write_replaces_every_library_and_leaves_no_copies(tmp_path):
+    folder, typical, slow = library_files(tmp_path)
+    files.write_together({typical: new_text("new typical\n"), slow: new_text("new slow\n")})
+    assert {path.name: path.read_text() for path in folder.iterdir()} == \
+        {typical.name: "new typical\n", slow.name: "new slow\n"}
+
