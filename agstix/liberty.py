@@ -312,8 +312,8 @@ def footprints(path) -> dict:
     return found
 
 
-def load(path) -> Library:
-    """Every cell of a Liberty file, with its pins, arcs and tables read and their shapes checked."""
+def read(path) -> tuple:
+    """The checked Library and liberty-parser's own library group, for a writer that keeps some of its groups."""
     path = Path(path)
     library = _parse(path)
     templates = _templates(library, path)
@@ -323,5 +323,11 @@ def load(path) -> Library:
         if cell.name in cells:
             raise LibertyError(f"{cell.where}: defined twice")
         cells[cell.name] = cell
-    return Library(path, _text(library.args[0]) if library.args else "", _time_unit(library, path),
-                   _capacitance_unit(library, path), cells)
+    checked = Library(path, _text(library.args[0]) if library.args else "", _time_unit(library, path),
+                      _capacitance_unit(library, path), cells)
+    return checked, library
+
+
+def load(path) -> Library:
+    """Every cell of a Liberty file, with its pins, arcs and tables read and their shapes checked."""
+    return read(path)[0]

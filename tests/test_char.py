@@ -10,9 +10,11 @@ from liberty.parser import parse_liberty
 
 from agstix import char, files, liberty, netlist
 from agstix.char import MEASURES, MISSING, SETTLED, CellInfo, CharError, Corner
+from agstix.cli import main
 from agstix.errors import AgstixError
 
 CASES = Path(__file__).parent / "cases" / "char"
+LIBRARY = Path(__file__).resolve().parent.parent / "cells" / "library.yaml"
 BUILT = Path(__file__).resolve().parent.parent / "build" / "lib"
 TYP = Corner("typ", "tt", 1.2, 25.0, "agstix_typ_1p20V_25C")
 SLOW = Corner("slow", "ss", 1.08, 125.0, "agstix_slow_1p08V_125C")
@@ -674,3 +676,156 @@ def test_a_whole_write_replaces_every_library_and_leaves_no_copies(tmp_path):
     assert {path.name: path.read_text() for path in folder.iterdir()} == \
         {typical.name: "new typical\n", slow.name: "new slow\n"}
 
+
+# merging a run on some cells into each corner's library
+
+TABLE = ["agstix_inv_1", "agstix_inv_6", "agstix_buf_6", "agstix_clkbuf_8"]
+EARLIER_COMMAND = "agstix char --corners typ,slow"
+COMMAND = "agstix char --corners typ inv_1"
+
+
+def group(name, leakage, corner=TYP):
+    """A cell group that its leakage tells apart from another of the same name."""
+    return char.cell_group(replace(INVERTER, name=name), fake_rows(INVERTER), {0: leakage, 1: leakage})
+
+
+def earlier_library(build, names, corner=TYP, defaults=DEFAULTS, command=EARLIER_COMMAND):
+    path = char.liberty_path(build, corner)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(char.library_text(corner, [group(name, 10.0) for name in names], command, defaults))
+    return path
+
+
+def cells_of(text):
+    return {group.args[0]: group for group in parse_liberty(text).get_groups("cell")}
+
+
+def test_a_run_on_one_cell_replaces_it_and_keeps_the_others(tmp_path):
+    path = earlier_library(tmp_path, TABLE)
+    earlier = char.read_earlier(path, TYP, DEFAULTS)
+    text, kept = char.assemble(TYP, {"agstix_inv_1": group("agstix_inv_1", 99.0)}, COMMAND, DEFAULTS, TABLE, earlier)
+    assert kept == TABLE[1:]
+    cells = cells_of(text)
+    assert list(cells) == TABLE
+    assert cells["agstix_inv_1"]["cell_leakage_power"] == pytest.approx(99.0)
+    before = cells_of(path.read_text())
+    assert all(str(cells[name]) == str(before[name]) for name in kept)
+    assert f"`{EARLIER_COMMAND}` wrote agstix_inv_6, agstix_buf_6 and agstix_clkbuf_8.\n" in text
+    assert f"`{COMMAND}` wrote agstix_inv_1. */\n" in text
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["in order", "reversed"])
+def test_merged_cells_go_in_table_order_then_by_name(tmp_path, reverse):
+    names = ["agstix_inv_5", "agstix_clkbuf_8", "agstix_inv_3"]
+    path = earlier_library(tmp_path, names[::-1] if reverse else names)
+    earlier = char.read_earlier(path, TYP, DEFAULTS)
+    groups = {name: group(name, 99.0) for name in (["agstix_buf_6", "agstix_inv_1"][::-1 if reverse else 1])}
+    text, kept = char.assemble(TYP, groups, COMMAND, DEFAULTS, TABLE, earlier)
+    assert list(cells_of(text)) == ["agstix_inv_1", "agstix_buf_6", "agstix_clkbuf_8", "agstix_inv_3", "agstix_inv_5"]
+    assert kept == ["agstix_clkbuf_8", "agstix_inv_3", "agstix_inv_5"]
+
+
+def test_a_merged_library_names_the_command_of_each_cell_when_merged_again(tmp_path):
+    path = earlier_library(tmp_path, TABLE)
+    text, _ = char.assemble(TYP, {"agstix_inv_1": group("agstix_inv_1", 99.0)}, COMMAND, DEFAULTS, TABLE,
+                            char.read_earlier(path, TYP, DEFAULTS))
+    path.write_text(text)
+    again, kept = char.assemble(TYP, {"agstix_inv_6": group("agstix_inv_6", 77.0)}, "agstix char --corners typ inv_6",
+                                DEFAULTS, TABLE, char.read_earlier(path, TYP, DEFAULTS))
+    assert kept == ["agstix_inv_1", "agstix_buf_6", "agstix_clkbuf_8"]
+    assert again.split(" */\n", 1)[0].splitlines()[3:] == [
+        f"   `{COMMAND}` wrote agstix_inv_1.",
+        f"   `{EARLIER_COMMAND}` wrote agstix_buf_6 and agstix_clkbuf_8.",
+        "   `agstix char --corners typ inv_6` wrote agstix_inv_6."]
+    assert "merged from runs" in again.splitlines()[1]
+
+
+def test_kept_cells_of_a_library_without_our_comment_are_put_to_an_earlier_run(tmp_path):
+    path = earlier_library(tmp_path, TABLE)
+    path.write_text(path.read_text().split(" */\n", 1)[1])
+    text, _ = char.assemble(TYP, {"agstix_inv_1": group("agstix_inv_1", 99.0)}, COMMAND, DEFAULTS, TABLE,
+                            char.read_earlier(path, TYP, DEFAULTS))
+    assert "   An earlier run wrote agstix_inv_6, agstix_buf_6 and agstix_clkbuf_8.\n" in text
+
+
+def test_a_run_without_an_earlier_library_writes_its_cells_alone(tmp_path):
+    earlier = char.read_earlier(char.liberty_path(tmp_path, TYP), TYP, DEFAULTS)
+    assert earlier is None
+    groups = {"agstix_inv_1": group("agstix_inv_1", 99.0)}
+    text, kept = char.assemble(TYP, groups, COMMAND, DEFAULTS, TABLE, earlier)
+    assert kept == [] and text == char.library_text(TYP, list(groups.values()), COMMAND, DEFAULTS)
+
+
+def slow_as_typical(build):
+    path = earlier_library(build, TABLE, corner=SLOW)
+    return path.rename(char.liberty_path(build, TYP))
+
+
+@pytest.mark.parametrize("earlier, message", [
+    (lambda build: earlier_library(build, TABLE).write_text("library (agstix_typ_1p20V_25C) {\n  cell (agstix_inv_1"),
+     "cannot be read \\(.*not parsable as Liberty"),
+    (lambda build: earlier_library(build, TABLE).write_bytes(b"\xff\xfe library"), "cannot be read"),
+    (lambda build: earlier_library(build, TABLE).write_text(earlier_library(build, TABLE).read_text().replace(
+        "cell_rise (delay_template_7x7)", "cell_rise (delay_template_5x5)", 1)),
+     "cannot be read \\(.*cell agstix_inv_1: arc A to Y: cell_rise: its template delay_template_5x5 is not defined"),
+    (slow_as_typical, "holds library agstix_slow_1p08V_125C, not agstix_typ_1p20V_25C of corner typ"),
+    (lambda build: earlier_library(build, TABLE, defaults={**DEFAULTS, "default_max_fanout": 12}),
+     "its default_max_fanout differs from this run's"),
+    (lambda build: earlier_library(build, TABLE).write_text(
+        earlier_library(build, TABLE).read_text().replace('"0.0186, 0.0966', '"0.02, 0.0966', 1)),
+     "its lu_table_template delay_template_7x7 differs from this run's"),
+])
+def test_an_earlier_library_that_cannot_be_merged_is_refused(tmp_path, earlier, message):
+    earlier(tmp_path)
+    with pytest.raises(CharError, match=message + ".*; run `agstix char` on every cell of the table, or delete it, "
+                                                  "to start afresh$"):
+        char.read_earlier(char.liberty_path(tmp_path, TYP), TYP, DEFAULTS)
+
+
+# merging through the command line, with ngspice replaced
+
+def char_command(build, *cells):
+    return main(["--library", str(LIBRARY), "char", "--corners", "typ", "--jobs", "1", "--out", str(build), *cells])
+
+
+def test_a_run_on_one_cell_prints_the_cells_that_it_keeps(tmp_path, monkeypatch, capsys):
+    build = build_folder(tmp_path)
+    path = earlier_library(build, TABLE)
+    monkeypatch.setattr(char, "run_ngspice", both_corners_ngspice)
+    monkeypatch.setattr(char, "kit_defaults", lambda corner: DEFAULTS)
+    assert char_command(build, "inv_1") == 0
+    out = capsys.readouterr().out
+    assert "char: agstix_typ_1p20V_25C.lib keeps agstix_inv_6, agstix_buf_6 and agstix_clkbuf_8 from its earlier run\n" in out
+    assert list(cells_of(path.read_text())) == TABLE
+    assert "`agstix char --corners typ inv_1` wrote agstix_inv_1. */" in path.read_text()
+
+
+@pytest.mark.parametrize("earlier", [
+    lambda build: earlier_library(build, TABLE).write_text("library (agstix_typ_1p20V_25C) {\n  cell (agstix_inv_1"),
+    slow_as_typical,
+], ids=["garbled", "slow corner"])
+def test_a_library_that_cannot_be_merged_stops_the_run_before_any_deck(tmp_path, monkeypatch, capsys, earlier):
+    build = build_folder(tmp_path)
+    earlier(build)
+    before = {path.name: path.read_bytes() for path in (build / "lib").iterdir()}
+    decks = []
+    monkeypatch.setattr(char, "run_ngspice", lambda deck, *rest: decks.append(deck))
+    monkeypatch.setattr(char, "kit_defaults", lambda corner: DEFAULTS)
+    assert char_command(build, "inv_1") == 2
+    error = capsys.readouterr().err
+    assert len(error.splitlines()) == 1 and error.startswith("agstix: error: ") and "start afresh" in error
+    assert decks == []
+    assert {path.name: path.read_bytes() for path in (build / "lib").iterdir()} == before
+    assert not (build / "char").exists()
+
+
+def test_a_run_on_every_table_cell_writes_the_library_afresh(tmp_path, monkeypatch):
+    build = build_folder(tmp_path)
+    earlier_library(build, TABLE + ["agstix_inv_5"]).write_text("garbled")
+    monkeypatch.setattr(char, "cell_info", lambda name, build, library: replace(INVERTER, name=name))
+    monkeypatch.setattr(char, "run_ngspice", both_corners_ngspice)
+    monkeypatch.setattr(char, "kit_defaults", lambda corner: DEFAULTS)
+    result = char.characterise(TABLE[::-1], [TYP], build, 2, "c", report=lambda text: None)
+    assert result["kept"] == {TYP: []}
+    text = result["liberty"][TYP]
+    assert list(cells_of(text)) == TABLE and "generated by `c` from" in text

@@ -171,6 +171,8 @@ One ngspice deck runs one row of a table, an input slew with every load and both
 
 The decks run in `build/char/CORNER/CELL/`, one ngspice on one thread each, as many at a time as the cores that the process may use (`--jobs` sets another count), and each finished deck is printed. Decks are written from fixed templates and the tables are put together in a fixed order, so a second run on the same machine gives the same Liberty. A missing extracted netlist or LEF, an ngspice run that fails, a measurement that did not trigger or cannot be read, and an output that has not settled each stop the run with a message, and no Liberty is written. `build/char/timing.json` records the ngspice time of each cell and corner, which `reports/budget.md` reports.
 
+A run on some cells of the table, such as `agstix char --corners typ inv_1`, merges them into the library of each corner that it runs, keeps that library's other cells, prints a line that names them, and names in the library's header comment the command that wrote each cell. A library that cannot be read, or that comes from another corner or has other library attributes, is refused before any deck runs, and a run on every cell of the table, or deleting the file, starts afresh.
+
 Each library also sets the defaults that flows read where a pin gives no limit of its own: `default_max_fanout`, `default_max_transition`, `default_max_capacitance` and `default_fanout_load`. `agstix char` reads them at run time from the kit's Liberty of the same process, voltage and temperature, `sg13g2_stdcell_typ_1p20V_25C.lib` for typ and `sg13g2_stdcell_slow_1p08V_125C.lib` for slow, and stops with a message where that file or any of the four is missing. The fanout limit matters beyond the fanout check, because OpenROAD's clock tree synthesis clusters no more sinks on a sink buffer than that buffer's fanout limit. Every cell also has a `cell_footprint`, and the library sets `in_place_swap_mode : match_footprint`. Inverters get the kit's `inv` and buffers the kit's `buf`, so that a resizer can swap our cells with the kit's of the same function. The clock buffer gets `clkbuf`, which no kit cell has, because a resizer that swaps by footprint must never put a data buffer in its place, and a data buffer does not hold its rising and falling delays together as the clock buffer must. `LOGIC` in `agstix/char.py` gives the footprint of each function.
 
 signoff's logic, liberty and arcs checks judge the committed Liberty and Verilog at both corners, and its rebuilt check holds them to the built ones. The arcs check compares the sum of the two edges' internal energy, which a swap of `rise_power` and `fall_power` leaves as it is, so `make check-edges` also checks their difference for every cell at typ and slow. The hand model of `agstix/handcheck.py` counts every capacitance of the cell at both of its terminals, each with the net at its far end, and gives each output edge the charge that VDD delivers into those terminals. A terminal on VDD gives charge back as its far net rises and draws as it falls, a terminal on a rising node takes its own rise less that of the far net, and a terminal on a falling node, on VSS or on the input takes nothing from VDD. A PMOS drain junction therefore draws on the falling edge of its drain, and a buffer's output PMOS gives its gate charge back to VDD as the inner node rises and draws it again as the inner node falls. Over a whole cycle the two edges add up to the sum of each node's own capacitance, which the cycle check uses. At the reference point the crowbar share of the two edges largely cancels, so the characterised difference is set beside the difference of the two hand figures. The check passes where the ratio of characterised over hand lies from 0.7 to 1.3, the band of the input capacitance, because here too the hand model counts gate charge at its full value and it leaves out the crowbar residue. The band spans less than a factor of 2, so a swap, which reverses the sign, and a factor of 2 on both energies fail. All four cells pass at both corners, with ratios from 0.77 to 0.88 (`make check-edges` at commit 5de564f8f59b). `reports/extraction.md` sets agstix_inv_1's input capacitance, energy per cycle and edge difference beside hand figures from the kit's model cards, and lists the edge difference of every cell.
