@@ -19,8 +19,8 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 from liberty.types import Attribute, EscapedString, Group
 
-from . import liberty, netlist
-from .errors import AgstixError
+from . import liberty, netlist, spice
+from .errors import AgstixError, Interrupted
 from .files import write_together
 from .spice import KIT, MODELS, NUMBER, read_extracted, run_ngspice, tail
 
@@ -497,9 +497,14 @@ def available_cores() -> int:
 
 
 def run_jobs(jobs: list, workers: int, ngspice: str = "ngspice", report=print) -> dict:
-    """Every job's result and seconds, keyed by job index; the first failure in job order is raised."""
+    """Every job's result and seconds, keyed by job index; the first failure in job order is raised.
+
+    An interrupt cancels the queued jobs, kills the running ngspice processes and waits for the
+    workers before it goes on up, so that no deck runs on or starts after it.
+    """
     results, failures = {}, {}
-    with ThreadPoolExecutor(max_workers=workers) as pool:
+    pool = ThreadPoolExecutor(max_workers=workers)
+    try:
         pending = {pool.submit(job.run, ngspice): index for index, job in enumerate(jobs)}
         while pending:
             done, _ = wait(pending, return_when=FIRST_COMPLETED)
@@ -516,6 +521,12 @@ def run_jobs(jobs: list, workers: int, ngspice: str = "ngspice", report=print) -
                     future.cancel()
                 wait(pending)
                 break
+    except BaseException:
+        spice.stop_runs()
+        pool.shutdown(wait=True, cancel_futures=True)
+        spice.allow_runs()
+        raise
+    pool.shutdown(wait=True)
     if failures:
         raise failures[min(failures)]
     return results
@@ -811,8 +822,13 @@ def run(args):
     if args.cells:
         command += " " + " ".join(args.cells)
     started = time.monotonic()
-    result = characterise(names, corners, args.out, workers, command, library=args.library)
-    for path in write(result, args.out, workers):
+    try:
+        result = characterise(names, corners, args.out, workers, command, library=args.library)
+        written = write(result, args.out, workers)
+    except KeyboardInterrupt as error:
+        stop = Interrupted.of(error)
+        raise Interrupted(f"{stop.message}; {args.out / 'lib'} is unchanged", stop.status) from None
+    for path in written:
         print(f"wrote {path}")
     for corner, kept in result["kept"].items():
         if kept:

@@ -1,9 +1,12 @@
 import argparse
 import os
+import signal
 import sys
+import threading
+from contextlib import contextmanager
 from pathlib import Path
 
-from .errors import AgstixError
+from .errors import AgstixError, Interrupted
 
 ROOT = Path(__file__).resolve().parent.parent
 DEFAULT_RULES = ROOT / "rules" / "sg13g2.yaml"
@@ -65,7 +68,24 @@ def _datasheet(args):
     datasheet.run(args)
 
 
-def main(argv=None):
+def _terminate(number, frame):
+    raise Interrupted("terminated", 128 + number)
+
+
+@contextmanager
+def _stopping_on_terminate():
+    """SIGTERM stops a command as Ctrl-C does, so that char kills its ngspice runs on either."""
+    if threading.current_thread() is not threading.main_thread() or signal.getsignal(signal.SIGTERM) != signal.SIG_DFL:
+        yield
+        return
+    previous = signal.signal(signal.SIGTERM, _terminate)
+    try:
+        yield
+    finally:
+        signal.signal(signal.SIGTERM, previous)
+
+
+def _parser():
     parser = argparse.ArgumentParser(prog="agstix", description="Standard cells for IHP SG13G2 from Hdl21 netlists.")
     parser.add_argument("--library", type=Path, default=DEFAULT_LIBRARY, help="cell table (default: cells/library.yaml)")
     parser.add_argument("--rules", type=Path, default=DEFAULT_RULES, help="rule table (default: rules/sg13g2.yaml)")
@@ -114,10 +134,18 @@ def main(argv=None):
     from . import datasheet
     datasheet.add_arguments(command)
     command.set_defaults(run=_datasheet)
+    return parser
 
-    args = parser.parse_args(argv)
+
+def main(argv=None):
     try:
-        args.run(args)
+        with _stopping_on_terminate():
+            args = _parser().parse_args(argv)
+            args.run(args)
+    except KeyboardInterrupt as error:
+        stop = Interrupted.of(error)
+        print(f"agstix: {stop.message}", file=sys.stderr)
+        return stop.status
     except AgstixError as error:
         print(f"agstix: error: {error}", file=sys.stderr)
         return 2

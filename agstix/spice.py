@@ -5,6 +5,7 @@ import os
 import re
 import shutil
 import subprocess
+import threading
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -204,12 +205,49 @@ def tail(text: str, lines: int = 15) -> str:
     return "\n".join(text.strip().splitlines()[-lines:])
 
 
+# Every ngspice process is kept in RUNNING while it runs, so that an interrupt can kill and reap them
+# all from the main thread. Once stop_runs() has been called, no further run starts until allow_runs().
+RUNNING = set()
+RUNNING_LOCK = threading.Lock()
+STOPPED = threading.Event()
+
+
+class Stopped(SpiceError):
+    pass
+
+
+def stop_runs():
+    """Start no more ngspice runs, and kill and reap the running ones."""
+    with RUNNING_LOCK:
+        STOPPED.set()
+        processes = list(RUNNING)
+    for process in processes:
+        process.kill()
+    for process in processes:
+        process.wait()
+
+
+def allow_runs():
+    STOPPED.clear()
+
+
+def _start(command: list, **options) -> subprocess.Popen:
+    with RUNNING_LOCK:
+        if STOPPED.is_set():
+            raise Stopped("ngspice runs were stopped")
+        process = subprocess.Popen(command, **options)
+        RUNNING.add(process)
+    return process
+
+
 def run_ngspice(deck: str, folder: Path, netlist_path: Path, ngspice: str = "ngspice") -> str:
     """One batch run in a fresh folder of its own, on one thread; the standard output.
 
     No time limit is set: every deck ends at a fixed simulated time, and a wall-clock limit would
     depend on how loaded the machine is.
     """
+    if STOPPED.is_set():
+        raise Stopped("ngspice runs were stopped")
     executable = shutil.which(ngspice)
     if executable is None:
         raise SpiceError(f"ngspice ({ngspice}) is not on PATH")
@@ -222,8 +260,21 @@ def run_ngspice(deck: str, folder: Path, netlist_path: Path, ngspice: str = "ngs
     shutil.copy(netlist_path, folder / netlist_path.name)
     (folder / "deck.sp").write_text(deck)
     environment = dict(os.environ, PDK_ROOT=str(KIT.parent), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    run = subprocess.run([executable, "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True, text=True)
-    (folder / "ngspice.out").write_text(run.stdout + run.stderr)
-    if run.returncode:
-        raise SpiceError(f"ngspice failed in {folder} (exit {run.returncode}):\n{tail(run.stdout + run.stderr)}")
-    return run.stdout
+    process = _start([executable, "-b", "deck.sp"], cwd=folder, env=environment,
+                     stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    try:
+        stdout, stderr = process.communicate()
+    except BaseException:
+        # an interrupt in the thread that waits, as where a report runs one deck from the main thread
+        process.kill()
+        process.wait()
+        raise
+    finally:
+        with RUNNING_LOCK:
+            RUNNING.discard(process)
+    if STOPPED.is_set():
+        raise Stopped(f"ngspice in {folder} was stopped")
+    (folder / "ngspice.out").write_text(stdout + stderr)
+    if process.returncode:
+        raise SpiceError(f"ngspice failed in {folder} (exit {process.returncode}):\n{tail(stdout + stderr)}")
+    return stdout
