@@ -79,6 +79,7 @@ views:
 	@for lib in build/lib/*.lib; do \
 	  held=$$(sed -n 's/^  cell (\(.*\)) {$$/\1/p' $$lib | paste -sd ' '); \
 	  test "$$held" = "$(CELLS)" || { echo "views: $$lib holds $$held, not the table's $(CELLS); run make char" >&2; exit 1; }; \
+	  ! grep -q '^   merged from runs' $$lib || { echo "views: $$lib was merged from runs on some cells; run make char" >&2; exit 1; }; \
 	done
 	mkdir -p views/cdl views/lef views/verilog lib
 	cp $(CELLS:%=build/views/cdl/%.cdl) views/cdl/
