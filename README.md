@@ -185,9 +185,9 @@ Every diffusion column holds as many contacts as Cnt.a, Cnt.b and the wiring all
 
 One ngspice deck runs one row of a table, an input slew with every load and both edges in a `.control` loop, and one more deck gives the leakage states, so a cell takes eight decks at each corner. Each edge has a window of the whole input ramp, 2 ns and 40 ns per pF of load per unit of drive. The output must be within 1 % of its rail when the window ends, because the energy past the end would be lost, and a run stops where it is not. The time step is a thousandth of the window. Note that an inverter's `fall_power` is slightly negative: the rising input pushes charge through the PMOS gate overlap back into VDD, and VDD delivers it again on the other edge.
 
-The decks run in `build/char/CORNER/CELL/`, one ngspice on one thread each, as many at a time as the cores that the process may use (`--jobs` sets another count), and each finished deck is printed. Decks are written from fixed templates and the tables are put together in a fixed order, so a second run on the same machine gives the same Liberty. A missing extracted netlist or LEF, an ngspice run that fails, a measurement that did not trigger or cannot be read, and an output that has not settled each stop the run with a message, and no Liberty is written. `build/char/timing.json` records the ngspice time of each cell and corner, which `reports/budget.md` reports.
+The decks run in `build/char/CORNER/CELL/`, one ngspice on one thread each, as many at a time as the cores that the process may use (`--jobs` sets another count), and each finished deck is printed. Decks are written from fixed templates and the tables are put together in a fixed order, so a second run on the same machine gives the same Liberty. Before any deck runs, `agstix char` compares the digest that `agstix extract` recorded beside each netlist with the cell's GDS as it is now, and a netlist of an older layout is refused with the command that extracts it again. A missing extracted netlist or LEF, an ngspice run that fails, a measurement that did not trigger or cannot be read, and an output that has not settled each stop the run with a message, and no Liberty is written. `build/char/timing.json` records the ngspice time of each cell and corner, which `reports/budget.md` reports.
 
-An interrupt (Ctrl-C, or SIGTERM) stops a run at once, kills the running ngspice processes and starts no further deck, and it leaves `build/lib` and `build/char/timing.json` as they were and exits with 130 (143 after SIGTERM). A run on some cells of the table, such as `agstix char --corners typ inv_1`, merges them into the library of each corner that it runs, keeps that library's other cells, prints a line that names them, and names in the library's header comment the command that wrote each cell. A library that cannot be read, or that comes from another corner or has other library attributes, is refused before any deck runs, and a run on every cell of the table, or deleting the file, starts afresh.
+An interrupt (Ctrl-C, or SIGTERM) stops a run at once, kills the running ngspice processes and starts no further deck, and it leaves `build/lib` and `build/char/timing.json` as they were and exits with 130 (143 after SIGTERM). A run on some cells of the table, such as `agstix char --corners typ inv_1`, merges them into the library of each corner that it runs, keeps that library's other cells, prints a line that names them, and names in the library's header comment the command that wrote each cell. A library that cannot be read, or that comes from another corner or has other library attributes, is refused before any deck runs, and a run on every cell of the table, or deleting the file, starts afresh. `make views` refuses a merged library, because CI writes each library whole from every cell of the table.
 
 Each library also sets the defaults that flows read where a pin gives no limit of its own: `default_max_fanout`, `default_max_transition`, `default_max_capacitance` and `default_fanout_load`. `agstix char` reads them at run time from the kit's Liberty of the same process, voltage and temperature, `sg13g2_stdcell_typ_1p20V_25C.lib` for typ and `sg13g2_stdcell_slow_1p08V_125C.lib` for slow, and stops with a message where that file or any of the four is missing. The fanout limit matters beyond the fanout check, because OpenROAD's clock tree synthesis clusters no more sinks on a sink buffer than that buffer's fanout limit. Every cell also has a `cell_footprint`, and the library sets `in_place_swap_mode : match_footprint`. Inverters get the kit's `inv` and buffers the kit's `buf`, so that a resizer can swap our cells with the kit's of the same function. The clock buffer gets `clkbuf`, which no kit cell has, because a resizer that swaps by footprint must never put a data buffer in its place, and a data buffer does not hold its rising and falling delays together as the clock buffer must. `LOGIC` in `agstix/char.py` gives the footprint of each function.
 
