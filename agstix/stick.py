@@ -251,18 +251,19 @@ def _trail_cover(fingers, start, reverse):
 
 
 def _follow(gates, fingers, supplies):
-    """The follower row's fingers under a fixed gate sequence, with fewest breaks and then supplies at the ends."""
+    """The follower row's fingers under a fixed gate sequence, with fewest breaks and then supplies at the ends.
+
+    The search runs on a stack of its own rather than by recursion, because a wide cell has more columns
+    than Python's recursion limit allows.
+    """
     kinds = list(dict.fromkeys(fingers))
     by_gate = defaultdict(list)
     for index, kind in enumerate(kinds):
         by_gate[kind.gate].append(index)
     counts = Counter(fingers)
 
-    @cache
-    def best(position, remaining, end):
-        if position == len(gates):
-            return (0, int(end not in supplies)), ()
-        options = []
+    def options(position, remaining, end):
+        """Each finger that may fill the column, turned either way, and the state it leaves."""
         for index in by_gate[gates[position]]:
             if not remaining[index]:
                 continue
@@ -271,14 +272,40 @@ def _follow(gates, fingers, supplies):
             turns = [(kind.left, kind.right)] + ([(kind.right, kind.left)] if kind.left != kind.right else [])
             for left, right in turns:
                 step = (0, int(left not in supplies)) if end is None else (int(left != end), 0)
-                cost, tail = best(position + 1, rest, right)
-                options.append(((step[0] + cost[0], step[1] + cost[1]), ((index, left, right),) + tail))
-        if not options:
-            raise StickError(f"no finger is left for gate {gates[position]} in column {position}")
-        return min(options)
+                yield step, (index, left, right), (position + 1, rest, right)
 
-    _, chosen = best(0, tuple(counts[kind] for kind in kinds), None)
-    best.cache_clear()
+    # best[state] is the least cost from that state on, the first step taken and the state after it
+    best = {}
+    start = (0, tuple(counts[kind] for kind in kinds), None)
+    stack = [start]
+    while stack:
+        state = stack[-1]
+        if state in best:
+            stack.pop()
+            continue
+        position, remaining, end = state
+        if position == len(gates):
+            best[state] = ((0, int(end not in supplies)), None, None)
+            stack.pop()
+            continue
+        choices = list(options(position, remaining, end))
+        if not choices:
+            raise StickError(f"no finger is left for gate {gates[position]} in column {position}")
+        waiting = [after for _, _, after in choices if after not in best]
+        if waiting:
+            stack.extend(waiting)
+            continue
+
+        # Steps of one state differ in finger or turn, so comparing the first step settles a tie in cost
+        # exactly as comparing the whole remaining order would.
+        best[state] = min(((step[0] + best[after][0][0], step[1] + best[after][0][1]), taken, after)
+                          for step, taken, after in choices)
+        stack.pop()
+
+    chosen, state = [], start
+    while best[state][1] is not None:
+        _, taken, state = best[state]
+        chosen.append(taken)
     return [replace(kinds[index], left=left, right=right) for index, left, right in chosen]
 
 
@@ -423,12 +450,43 @@ def least_breaks(circuit: Circuit, folding: dict) -> int:
                             yield cost, (taken(p_left, p_kind), taken(n_left, n_kind), p_out, n_out)
 
     def fits(state, budget):
-        key = (state, budget)
-        if key not in memo:
+        """Depth first on a stack of its own, since a wide cell has more columns than the recursion limit."""
+        root = (state, budget)
+        stack = []
+
+        def enter(key):
+            if key in memo:
+                return
             if len(memo) >= SEARCH_LIMIT:
                 raise StickError(f"{circuit.name}: the least-break search passed {SEARCH_LIMIT} states without an answer")
-            memo[key] = not any(state[0]) or any(cost <= budget and fits(after, budget - cost) for cost, after in moves(*state))
-        return memo[key]
+            if not any(key[0][0]):
+                memo[key] = True
+                return
+            left = key[1]
+            stack.append([key, ((after, left - cost) for cost, after in moves(*key[0]) if cost <= left), None])
+
+        # each frame is a state, its untried moves and the move it waits on
+        enter(root)
+        while stack:
+            frame = stack[-1]
+            key, children, waiting = frame
+            if waiting is not None and memo[waiting]:
+                memo[key] = True
+                stack.pop()
+                continue
+            for child in children:
+                enter(child)
+                if child not in memo:
+                    frame[2] = child
+                    break
+                if memo[child]:
+                    memo[key] = True
+                    stack.pop()
+                    break
+            else:
+                memo[key] = False
+                stack.pop()
+        return memo[root]
 
     # raise the budget one break at a time, so that most branches end at their first break
     start = (tuple(pools["p"][kind] for kind in kinds["p"]), tuple(pools["n"][kind] for kind in kinds["n"]), None, None)
