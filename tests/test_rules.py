@@ -121,6 +121,16 @@ def test_kit_values_match_the_kit():
     assert table.kit_values == expected
 
 
+def test_device_ranges_match_the_kit():
+    table = load(TABLE)
+    for model in ("sg13_lv_nmos", "sg13_lv_pmos"):
+        device = table.device(model)
+        assert (device.min_width, device.max_width, device.min_length, device.max_length, device.max_fingers) == (150, 10000, 130, 10000, 100)
+        assert device.max_total == 1_000_000
+    with pytest.raises(AgstixError, match="device sg13_hv_nmos is not in the table"):
+        table.device("sg13_hv_nmos")
+
+
 def test_cited_lines_output_their_rules():
     data = yaml.safe_load(TABLE.read_text(encoding="utf-8"))
     assert data["rules"]["Cnt.f"]["key"] == "Cnt_f"
@@ -224,6 +234,43 @@ def test_missing_rule_values(kit, tmp_path):
 def test_rule_values_not_json(kit, tmp_path):
     patch(kit, rules.RULE_VALUES, '"drc_rules": {', '"drc_rules": {,')
     fails(kit, tmp_path, "is not JSON")
+
+
+def test_missing_device_parameters(kit, tmp_path):
+    (kit / rules.DEVICE_PARAMETERS).unlink()
+    fails(kit, tmp_path, "PCell parameter file .*sg13g2_tech.json is missing")
+
+
+def test_device_parameters_not_json(kit, tmp_path):
+    patch(kit, rules.DEVICE_PARAMETERS, '"techParams": {', '"techParams": {,')
+    fails(kit, tmp_path, "PCell parameter file .* is not JSON")
+
+
+def test_missing_device_parameter(kit, tmp_path):
+    patch(kit, rules.DEVICE_PARAMETERS, '"pmos_maxNG": "100",', "")
+    fails(kit, tmp_path, "sg13g2_tech.json has no pmos_maxNG")
+
+
+@pytest.mark.parametrize("old, new, text", [
+    ('"nmos_maxW": "10u"', '"nmos_maxW": "10 um"', "nmos_maxW = '10 um' is not a number of micrometres or a count"),
+    ('"nmos_maxW": "10u"', '"nmos_maxW": 10', "nmos_maxW = 10 is not a number of micrometres or a count"),
+    ('"nmos_minL": "0.13u"', '"nmos_minL": "0.13"', "nmos_minL = '0.13' is not a length in micrometres"),
+    ('"nmos_maxNG": "100"', '"nmos_maxNG": "100u"', "nmos_maxNG = '100u' is not a whole count"),
+    ('"nmos_maxNG": "100"', '"nmos_maxNG": "100.5"', "nmos_maxNG = '100.5' is not a whole count"),
+])
+def test_garbled_device_parameter(kit, tmp_path, old, new, text):
+    patch(kit, rules.DEVICE_PARAMETERS, old, new)
+    fails(kit, tmp_path, re.escape(text))
+
+
+def test_device_parameters_reach_the_table(kit, tmp_path):
+    patch(kit, rules.DEVICE_PARAMETERS, '"pmos_maxNG": "100"', '"pmos_maxNG": "64"')
+    patch(kit, rules.DEVICE_PARAMETERS, '"nmos_minL": "0.13u"', '"nmos_minL": "0.15u"')
+    output = tmp_path / "sg13g2.yaml"
+    write_table(kit, output, PLATFORM)
+    table = load(output)
+    assert (table.device("sg13_lv_pmos").max_fingers, table.device("sg13_lv_nmos").max_fingers) == (64, 100)
+    assert (table.device("sg13_lv_nmos").min_length, table.device("sg13_lv_pmos").min_length) == (150, 130)
 
 
 @pytest.mark.parametrize("key, name, value", [("Cnt_a", "Cnt.a", "0.16"), ("Cnt_f", "Cnt.f", "0.11")])
@@ -429,6 +476,43 @@ def test_load_refuses_a_missing_grid(tmp_path):
     path = table_copy(tmp_path, lambda data: data["kit"].pop("grid"))
     with pytest.raises(AgstixError, match="kit value grid is missing"):
         load(path)
+
+
+def test_load_refuses_a_missing_device(tmp_path):
+    path = table_copy(tmp_path, lambda data: data["devices"].pop("sg13_lv_pmos"))
+    with pytest.raises(AgstixError, match="device sg13_lv_pmos is missing"):
+        load(path)
+    path = table_copy(tmp_path, lambda data: data["devices"]["sg13_lv_nmos"].pop("max_fingers"))
+    with pytest.raises(AgstixError, match="device sg13_lv_nmos max_fingers is missing"):
+        load(path)
+    path = table_copy(tmp_path, lambda data: data.pop("devices"))
+    with pytest.raises(AgstixError, match="lacks one of its sections: rules, layers, kit, devices"):
+        load(path)
+
+
+@pytest.mark.parametrize("field, value, text", [
+    ("max_fingers", 0, "value 0 is not a whole count of at least 1"),
+    ("max_fingers", 100.5, "value 100.5 is not a whole count of at least 1"),
+    ("max_fingers", "many", "value 'many' is not a number"),
+    ("min_width", 0.1525, "value 0.1525 um is not a whole multiple of the 0.005 um grid"),
+    ("min_width", 0.0, "value 0.0 um is not positive"),
+    ("max_length", -0.005, "value -0.005 um is negative"),
+])
+def test_load_refuses_a_garbled_device_range(tmp_path, field, value, text):
+    path = table_copy(tmp_path, lambda data: data["devices"]["sg13_lv_nmos"][field].update(value=value))
+    with pytest.raises(AgstixError, match=re.escape(f"{path}: device sg13_lv_nmos {field}: {text}")):
+        load(path)
+
+
+@pytest.mark.parametrize("low, high", [("min_width", "max_width"), ("min_length", "max_length")])
+def test_load_refuses_a_range_upside_down(tmp_path, low, high):
+    def edit(data):
+        data["devices"]["sg13_lv_pmos"][low]["value"] = 10.005
+    with pytest.raises(AgstixError, match=f"device sg13_lv_pmos: {low} 10.005 um is above {high} 10 um"):
+        load(table_copy(tmp_path, edit))
+    def equal(data):
+        data["devices"]["sg13_lv_pmos"][low]["value"] = 10.0
+    assert getattr(load(table_copy(tmp_path, equal)).device("sg13_lv_pmos"), low) == 10000
 
 
 # rules the layout reads
