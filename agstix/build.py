@@ -3,7 +3,8 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import draw, files, netlist, synthesis
+from . import draw, files, netlist, rules, stick, synthesis
+from .errors import AgstixError
 
 
 @dataclass
@@ -29,8 +30,25 @@ class Built:
 
 
 def make(spec: netlist.Spec, rule_table=netlist.DEFAULT_RULES) -> synthesis.Cell:
-    """The cell of a resolved name, through the one path from module to cell."""
-    return synthesis.synthesise(netlist.module(spec), spec.scale, spec.name, spec.counts, rule_table, spec.source)
+    """The cell of a resolved name, through the one path from module to cell.
+
+    A drive too large for the kit is refused with the largest drive of its function that the table can draw.
+    """
+    try:
+        return synthesis.synthesise(netlist.module(spec), spec.scale, spec.name, spec.counts, rule_table, spec.source)
+    except stick.TooLarge as error:
+        if spec.library is None:
+            raise
+        table = rules.load(rule_table)
+
+        def too_large_at(drive):
+            other = netlist.resolve(f"{spec.function}_{drive}", spec.library, rule_table)
+            return synthesis.too_large(netlist.module(other), other.scale, other.name, other.counts, table)
+
+        largest = synthesis.largest_drive(spec.drive, too_large_at)
+        if largest is None:
+            raise AgstixError(f"{error}; no drive of {spec.function} fits the kit") from None
+        raise AgstixError(f"{error}; the largest {spec.function} that can be drawn is {spec.function}_{largest}") from None
 
 
 def paths(name: str, out: Path) -> dict:

@@ -18,22 +18,22 @@ def _rules(args):
     rules.write_table(Path(args.kit), Path(args.output), platform)
 
 
-def _resolve_all(names, library):
+def _resolve_all(names, library, rule_table):
     """Every name is resolved before any work, so that a bad one stops the command with nothing written."""
     from . import netlist
-    return [netlist.resolve(name, library) for name in names]
+    return [netlist.resolve(name, library, rule_table) for name in names]
 
 
 def _netlist(args):
     from . import build, files
-    for spec in _resolve_all(args.cells, args.library):
+    for spec in _resolve_all(args.cells, args.library, args.rules):
         cell = build.make(spec, args.rules)
         files.write_text(build.paths(cell.name, args.out)["cdl"], cell.cdl())
 
 
 def _stick(args):
     from . import build
-    spec, = _resolve_all([f"{args.function}_{args.drive}"], args.library)
+    spec, = _resolve_all([f"{args.function}_{args.drive}"], args.library, args.rules)
     text = build.make(spec, args.rules).stick()
     if args.show:
         print(text, end="")
@@ -41,7 +41,7 @@ def _stick(args):
 
 def _build(args):
     from . import build
-    for spec in _resolve_all(args.cells, args.library):
+    for spec in _resolve_all(args.cells, args.library, args.rules):
         build.write(build.make(spec, args.rules), args.out, args.writer)
 
 

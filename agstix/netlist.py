@@ -15,6 +15,7 @@ from pathlib import Path
 
 import yaml
 
+from . import rules
 from .circuit import MODELS, NMOS, PMOS, Circuit, Device
 from .errors import AgstixError
 from .stick import check_finger
@@ -52,13 +53,24 @@ def _nanometres(where, value):
     return round(nm)
 
 
+def _micrometres(nanometres: int) -> str:
+    return f"{Decimal(nanometres) / 1000:f}"
+
+
+def _within_kit(where, key, value, nanometres, kit, smallest, largest):
+    """Refuse a table length or width outside the kit's range, naming the table's unit, since a slip of unit lands there."""
+    if not smallest <= nanometres <= largest:
+        raise AgstixError(f"{where}: {key} = {value} um is outside the kit's range for {kit.model}, "
+                          f"{_micrometres(smallest)} um to {_micrometres(largest)} um; the table gives micrometres")
+
+
 def _name(where, value):
     if not isinstance(value, str) or not value:
         raise AgstixError(f"{where} must be a name, not {value!r}")
     return value
 
 
-def _cell(path, name, entry):
+def _cell(path, name, entry, table):
     where = f"{path}: {name}"
     if not isinstance(entry, dict):
         raise AgstixError(f"{where} is not a table of fields")
@@ -91,10 +103,20 @@ def _cell(path, name, entry):
         if "fingers" in stage:
             sized[-1]["fingers"] = _whole(f"{at} fingers", stage["fingers"])
 
+    # the kit's range, a device's total width being up to its most fingers at the widest
+    length = _nanometres(f"{where} l", entry["l"])
+    for model in (NMOS, PMOS):
+        kit = table.device(model)
+        _within_kit(where, "l", entry["l"], length, kit, kit.min_length, kit.max_length)
+    for index, stage in enumerate(sized):
+        for key, model in (("wp", PMOS), ("wn", NMOS)):
+            kit = table.device(model)
+            _within_kit(f"{where} stage {index + 1}", key, stages[index][key], stage[key], kit, kit.min_width, kit.max_total)
+
     return {
         "function": function,
         "drive": _whole(f"{where} drive", entry["drive"]),
-        "l": _nanometres(f"{where} l", entry["l"]),
+        "l": length,
         "stages": sized,
         "sizing": sizing,
         "partner": _name(f"{where} partner", entry["partner"]),
@@ -102,8 +124,8 @@ def _cell(path, name, entry):
     }
 
 
-def load_library(path=DEFAULT_LIBRARY) -> dict:
-    """The cell table by full cell name, with lengths in nanometres."""
+def load_library(path=DEFAULT_LIBRARY, rule_table=DEFAULT_RULES) -> dict:
+    """The cell table by full cell name, with lengths in nanometres, each held to the kit's range in the rule table."""
     path = Path(path)
     if not path.is_file():
         raise AgstixError(f"cell table {path} does not exist")
@@ -114,11 +136,12 @@ def load_library(path=DEFAULT_LIBRARY) -> dict:
     if not isinstance(data, dict) or not isinstance(data.get("cells"), dict) or not data["cells"]:
         raise AgstixError(f"cell table {path} has no table of cells under 'cells'")
 
+    table = rules.load(rule_table)
     library = {}
     for name, entry in data["cells"].items():
         if not isinstance(name, str) or not name.startswith(PREFIX):
             raise AgstixError(f"{path}: cell name {name!r} does not begin with {PREFIX}")
-        library[name] = _cell(path, name, entry)
+        library[name] = _cell(path, name, entry, table)
     return library
 
 
@@ -134,6 +157,7 @@ class Spec:
     scale: Fraction
     source: str
     row: str
+    library: Path | None = None
 
     @property
     def counts(self) -> dict:
@@ -166,14 +190,15 @@ def nearest_drive(drive: int, listed) -> int:
     return min(sorted(listed), key=lambda other: abs(math.log(other / drive)))
 
 
-def resolve(name: str, library_path=DEFAULT_LIBRARY) -> Spec:
+def resolve(name: str, library_path=DEFAULT_LIBRARY, rule_table=DEFAULT_RULES) -> Spec:
     """The cell `agstix_inv_6` or `inv_6`: its table row, or for any other drive the nearest row scaled."""
-    library = load_library(library_path)
+    library = load_library(library_path, rule_table)
     full = name if name.startswith(PREFIX) else PREFIX + name
     source = _source(library_path)
     if full in library:
         entry = library[full]
-        return Spec(full, entry["function"], entry["drive"], entry["l"], tuple(entry["stages"]), Fraction(1), source, full)
+        return Spec(full, entry["function"], entry["drive"], entry["l"], tuple(entry["stages"]), Fraction(1), source, full,
+                    Path(library_path))
 
     split = _split(name)
     if split is None:
@@ -192,7 +217,7 @@ def resolve(name: str, library_path=DEFAULT_LIBRARY) -> Spec:
     row = listed[nearest_drive(drive, listed)]
     entry = library[row]
     return Spec(PREFIX + f"{function}_{drive}", function, drive, entry["l"], tuple(entry["stages"]),
-                Fraction(drive, entry["drive"]), f"{source}, {row} scaled to drive {drive}", row)
+                Fraction(drive, entry["drive"]), f"{source}, {row} scaled to drive {drive}", row, Path(library_path))
 
 
 def module(spec: Spec):

@@ -6,7 +6,6 @@ It shares no code with the ordering, so that one fault cannot pass a bad order.
 
 from collections import Counter, defaultdict
 from dataclasses import replace
-from functools import cache
 
 from .circuit import MODELS, Circuit, Finger, Stick
 from .errors import AgstixError
@@ -19,6 +18,10 @@ SEARCH_LIMIT = 500_000
 
 class StickError(AgstixError):
     pass
+
+
+class TooLarge(StickError):
+    """A device wider than the kit allows, which a lower drive may bring within range."""
 
 
 # folding
@@ -87,6 +90,7 @@ def fold(circuit: Circuit, template, counts: dict | None = None) -> Circuit:
             raise StickError(f"{circuit.name}: a finger count is given for {gate}, which is no gate net of the cell")
         if isinstance(count, bool) or not isinstance(count, int) or count < 1:
             raise StickError(f"{circuit.name}: the finger count {count!r} of gate net {gate} is not a whole number of at least 1")
+    given = set(counts)
     for device in circuit.devices:
         if device.fingers != 1:
             raise StickError(f"{device.name} is folded already ({device.fingers} fingers); give its total width as one device")
@@ -109,6 +113,17 @@ def fold(circuit: Circuit, template, counts: dict | None = None) -> Circuit:
         if width < contacted:
             raise StickError(f"{where}: a finger of {width} nm is narrower than the {contacted} nm that holds a contact "
                              "(Cnt.a and Cnt.c on both sides)")
+
+        # the kit's range for one finger and for the finger count
+        kit = rules.device(device.model)
+        if not kit.min_width <= width <= kit.max_width:
+            raise StickError(f"{where}: a finger of {width / 1000:g} um is outside the kit's range for {device.model}, "
+                             f"{kit.min_width / 1000:g} um to {kit.max_width / 1000:g} um")
+        if fingers > kit.max_fingers:
+            if gate in given:
+                raise StickError(f"{circuit.name}: the finger count {fingers} of gate net {gate} is more than the "
+                                 f"{kit.max_fingers} that the kit allows a {device.model}")
+            raise TooLarge(f"{where}: more than the {kit.max_fingers} fingers that the kit allows a {device.model}")
         folded.append(replace(device, w=width * fingers, fingers=fingers))
     return replace(circuit, devices=tuple(folded))
 

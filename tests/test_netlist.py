@@ -100,6 +100,18 @@ def test_bad_library_is_refused(case, message):
         netlist.load_library(CASES / case)
 
 
+@pytest.mark.parametrize("field, value, nm", [("l", 0.13, 130), ("l", 10, 10_000), ("wn", 0.15, 150), ("wp", 1000, 1_000_000)])
+def test_the_kit_range_takes_its_own_ends(tmp_path, field, value, nm):
+    text = (ROOT / "tests" / "cases" / "library" / "l_in_nanometres.yaml").read_text().replace("l: 130", "l: 0.13")
+    if field == "l":
+        text = text.replace("l: 0.13", f"l: {value}")
+    else:
+        text = text.replace(f"{field}: {'6.72' if field == 'wp' else '3.96'}", f"{field}: {value}")
+    (tmp_path / "library.yaml").write_text(text)
+    entry = netlist.load_library(tmp_path / "library.yaml")["agstix_inv_6"]
+    assert (entry["l"] if field == "l" else entry["stages"][0][field]) == nm
+
+
 def test_missing_library_is_refused(tmp_path):
     with pytest.raises(AgstixError, match="does not exist"):
         netlist.load_library(tmp_path / "library.yaml")
@@ -241,7 +253,7 @@ def test_widths_are_written_in_micrometres_and_read_back(nm, text):
 
 
 def folded(spec, template):
-    return stick.fold(synthesis.read_module(netlist.module(spec), spec.scale, spec.name), template, spec.counts)
+    return stick.fold(synthesis.read_module(netlist.module(spec), spec.scale, spec.name, template.rules), template, spec.counts)
 
 
 def test_every_table_cell_reads_back_to_its_folded_devices(library, template):
