@@ -299,6 +299,26 @@ def test_fold_refuses_a_finger_under_act_a_or_a_contact(template, wn, message):
             stick.fold(circuit, template)
 
 
+@pytest.mark.parametrize("wp, folded", [
+    # 100 fingers of 1.24 um, the widest P row, and 5 nm more
+    (124_000, 100),
+    (124_005, None),
+])
+def test_fold_keeps_the_kit_finger_count(template, wp, folded):
+    circuit = unfolded(wp, 30_000)
+    if folded is None:
+        with pytest.raises(stick.TooLarge, match="more than the 100 fingers that the kit allows a sg13_lv_pmos"):
+            stick.fold(circuit, template)
+    else:
+        assert stick.fold(circuit, template).device("xp").fingers == folded
+
+
+def test_fold_refuses_a_given_count_past_the_kit_as_given(template):
+    with pytest.raises(AgstixError, match="the finger count 102 of gate net A is more than the 100") as refused:
+        stick.fold(unfolded(34_000, 34_000), template, {"A": 102})
+    assert not isinstance(refused.value, stick.TooLarge)
+
+
 def test_fold_refuses_a_folded_device(template):
     with pytest.raises(AgstixError, match="folded already"):
         stick.fold(inverter(2), template)
@@ -322,6 +342,15 @@ def test_inverter_with_six_fingers_puts_the_output_inside(template):
     assert nets(diagram.n) == ["VSS", "Y"] * 3 + ["VSS"]
     assert [finger.w for finger in diagram.p] == [1120] * 6
     assert [finger.w for finger in diagram.n] == [740] * 6
+
+
+@pytest.mark.parametrize("circuit", [inverter(600), buffer(200, 400)], ids=["inverter", "buffer"])
+def test_a_cell_wider_than_the_recursion_limit_is_ordered_and_checked(template, circuit):
+    # the searches keep stacks of their own, so a row far past sys.getrecursionlimit() is no harder than a short one
+    diagram = stick.build_stick(circuit, template)
+    assert diagram.columns == sum(device.fingers for device in circuit.devices if device.model == PMOS)
+    assert diagram.columns > sys.getrecursionlimit() // 2
+    assert breaks(diagram) == 0
 
 
 def test_order_refuses_unequal_finger_counts_on_a_gate(template):
