@@ -15,6 +15,7 @@ from agstix.cli import main
 ROOT = Path(__file__).resolve().parent.parent
 LIBRARY = ROOT / "cells" / "library.yaml"
 RULES = ROOT / "rules" / "sg13g2.yaml"
+CASES = Path(__file__).resolve().parent / "cases" / "library"
 
 
 def written(folder: Path) -> list:
@@ -80,6 +81,69 @@ def test_stick_shows_a_drive_the_table_does_not_list(capsys):
 def test_stick_refuses_a_drive_below_one(capsys):
     assert run("stick", "inv", "--drive", "0", "--show") == 2
     assert "drive 0 is below 1" in capsys.readouterr().err
+
+
+# sizes the kit cannot draw
+
+def refused_alone(capsys, message):
+    """One agstix error line holding the message, and nothing else on stderr."""
+    error = capsys.readouterr().err
+    assert error.startswith("agstix: error: ") and error.count("\n") == 1 and "Traceback" not in error, error
+    assert message in error, error
+
+
+@pytest.mark.parametrize("case, cell, message", [
+    ("l_in_nanometres.yaml", "inv_6",
+     "agstix_inv_6: l = 130 um is outside the kit's range for sg13_lv_nmos, 0.13 um to 10 um; the table gives micrometres"),
+    ("wp_in_nanometres.yaml", "inv_6",
+     "agstix_inv_6 stage 1: wp = 6720 um is outside the kit's range for sg13_lv_pmos, 0.15 um to 1000 um; "
+     "the table gives micrometres"),
+    ("wn_under_the_kit.yaml", "inv_1", "agstix_inv_1 stage 1: wn = 0.145 um is outside the kit's range for sg13_lv_nmos, 0.15 um to 1000 um"),
+    ("wp_over_the_kit.yaml", "buf_6", "agstix_buf_6 stage 2: wp = 1000.005 um is outside the kit's range for sg13_lv_pmos, 0.15 um to 1000 um"),
+    ("l_under_the_kit.yaml", "buf_6", "agstix_buf_6: l = 0.125 um is outside the kit's range for sg13_lv_nmos, 0.13 um to 10 um"),
+    ("l_over_the_kit.yaml", "inv_1", "agstix_inv_1: l = 10.005 um is outside the kit's range for sg13_lv_nmos, 0.13 um to 10 um"),
+])
+def test_a_size_outside_the_kit_is_refused_with_its_unit(tmp_path, monkeypatch, capsys, case, cell, message):
+    monkeypatch.chdir(tmp_path)
+    assert main(["--library", str(CASES / case), "--rules", str(RULES), "build", cell]) == 2
+    refused_alone(capsys, message)
+    assert written(tmp_path) == []
+
+
+@pytest.mark.parametrize("function, largest", [("inv", 110), ("buf", 109), ("clkbuf", 103)])
+def test_the_largest_drive_builds_and_the_next_is_refused_naming_it(tmp_path, monkeypatch, capsys, function, largest):
+    # the output PMOS needs its 101st finger one drive past the largest
+    monkeypatch.chdir(tmp_path)
+    assert run("build", f"{function}_{largest}") == 0
+    cdl = (tmp_path / "build" / "views" / "cdl" / f"agstix_{function}_{largest}.cdl").read_text()
+    assert max(int(count) for count in re.findall(r"ng=(\d+)", cdl)) == 100
+    before = written(tmp_path)
+
+    assert run("build", f"{function}_{largest + 1}") == 2
+    refused_alone(capsys, f"more than the 100 fingers that the kit allows a sg13_lv_pmos; "
+                          f"the largest {function} that can be drawn is {function}_{largest}")
+    assert written(tmp_path) == before
+
+
+@pytest.mark.parametrize("name", ["inv_366", "buf_293"])
+def test_a_drive_far_past_the_largest_is_refused(tmp_path, monkeypatch, capsys, name):
+    monkeypatch.chdir(tmp_path)
+    assert run("build", name) == 2
+    refused_alone(capsys, "that can be drawn is " + {"inv_366": "inv_110", "buf_293": "buf_109"}[name])
+    assert written(tmp_path) == []
+
+
+def test_the_largest_drive_follows_the_kit_finger_count(tmp_path, monkeypatch, capsys):
+    table = yaml.safe_load(RULES.read_text())
+    table["devices"]["sg13_lv_pmos"]["max_fingers"]["value"] = 8
+    fewer = tmp_path / "fewer.yaml"
+    fewer.write_text(yaml.safe_dump(table))
+    monkeypatch.chdir(tmp_path)
+
+    # 8.96 um of PMOS fits eight fingers of 1.12 um, and 10.08 um takes ten
+    assert main(["--library", str(LIBRARY), "--rules", str(fewer), "stick", "inv", "--drive", "8"]) == 0
+    assert main(["--library", str(LIBRARY), "--rules", str(fewer), "stick", "inv", "--drive", "9"]) == 2
+    refused_alone(capsys, "more than the 8 fingers that the kit allows a sg13_lv_pmos; the largest inv that can be drawn is inv_8")
 
 
 # outputs that cannot be written
