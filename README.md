@@ -136,6 +136,8 @@ The new cell then goes into `[library] cells` and a `[[cell]]` entry of `signoff
 
 A drive that the table does not list can still be named, as in `agstix build inv_5` or `agstix stick inv --drive 5 --show`. Its sizes are those of the listed drive of the same function nearest on a log scale (the lower one on a tie), scaled by the ratio of the drives, so the row's P/N ratio and taper are kept. A finger count in that row is not carried over. A drive below 1 and a function without a generator are refused with the drives and functions that exist.
 
+Lengths and widths are held to the kit's range for `sg13_lv_nmos` and `sg13_lv_pmos`, which `agstix rules` copies into the rule table from the kit's PCell parameters. A gate is 0.13 um to 10 um long, a finger 0.15 um to 10 um wide, and a device has at most 100 fingers. A width in the table is a device's total, which may reach 100 fingers of 10 um. A table value outside the range is refused with its value in micrometres, so that a length or width written in nanometres, such as `l: 130`, is caught before anything is drawn. The 100 fingers bound the drive of each function, and a larger drive is refused with the largest that can be drawn, which is inv_110, buf_109 and clkbuf_103 from the table as it stands. A module given to `agstix.synth` must be static CMOS. Each NMOS sits between VSS and its stage output and each PMOS between VDD and its stage output, the pull-up and pull-down networks of a stage meet on its output alone, and every gate is on a cell input or a stage output. A module that is not is refused as miswired, with the device and nets at fault, before anything is folded.
+
 ## Looking at a cell
 
 The built GDS opens in KLayout with the kit's technology and layer colours:
