@@ -39,6 +39,8 @@ def make(spec: netlist.Spec, rule_table=netlist.DEFAULT_RULES) -> synthesis.Cell
     except stick.TooLarge as error:
         if spec.library is None:
             raise
+        if spec.scale == 1:
+            raise AgstixError(f"{error}; that is the table's own row {spec.row}, whose widths are in micrometres") from None
         table = rules.load(rule_table)
 
         def too_large_at(drive):

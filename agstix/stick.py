@@ -99,12 +99,29 @@ def fold(circuit: Circuit, template, counts: dict | None = None) -> Circuit:
     rules = template.rules
     contacted = rules.nm("Cnt.a") + 2 * rules.nm("Cnt.c")
 
+    # The kit's finger count is checked on every gate before any finger is cut, against the device
+    # that needs the most fingers first, so that the refusal names the device that set the count.
+    def need(device):
+        return -(-device.w // template.max_finger(device.row))
+
+    for gate in dict.fromkeys(device.gate for device in circuit.devices):
+        members = [device for device in circuit.devices if device.gate == gate]
+        if gate not in counts:
+            counts[gate] = preferred_fingers([(device.row, device.w) for device in members], template)
+        fingers = counts[gate]
+        for device in sorted(members, key=need, reverse=True):
+            kit = rules.device(device.model)
+            if fingers <= kit.max_fingers:
+                continue
+            if gate in given:
+                raise StickError(f"{circuit.name}: the finger count {fingers} of gate net {gate} is more than the "
+                                 f"{kit.max_fingers} that the kit allows a {device.model}")
+            raise TooLarge(f"{circuit.name}: {device.name} ({device.w} nm in {fingers} fingers): "
+                           f"more than the {kit.max_fingers} fingers that the kit allows a {device.model}")
+
     folded = []
     for device in circuit.devices:
-        gate = device.gate
-        if gate not in counts:
-            counts[gate] = preferred_fingers([(other.row, other.w) for other in circuit.devices if other.gate == gate], template)
-        fingers = counts[gate]
+        fingers = counts[device.gate]
         where = f"{circuit.name}: {device.name} ({device.w} nm in {fingers} fingers)"
         try:
             width = check_finger(finger_width(device.w, fingers, template.grid), device.row, template)
@@ -114,16 +131,11 @@ def fold(circuit: Circuit, template, counts: dict | None = None) -> Circuit:
             raise StickError(f"{where}: a finger of {width} nm is narrower than the {contacted} nm that holds a contact "
                              "(Cnt.a and Cnt.c on both sides)")
 
-        # the kit's range for one finger and for the finger count
+        # the kit's range for one finger
         kit = rules.device(device.model)
         if not kit.min_width <= width <= kit.max_width:
             raise StickError(f"{where}: a finger of {width / 1000:g} um is outside the kit's range for {device.model}, "
                              f"{kit.min_width / 1000:g} um to {kit.max_width / 1000:g} um")
-        if fingers > kit.max_fingers:
-            if gate in given:
-                raise StickError(f"{circuit.name}: the finger count {fingers} of gate net {gate} is more than the "
-                                 f"{kit.max_fingers} that the kit allows a {device.model}")
-            raise TooLarge(f"{where}: more than the {kit.max_fingers} fingers that the kit allows a {device.model}")
         folded.append(replace(device, w=width * fingers, fingers=fingers))
     return replace(circuit, devices=tuple(folded))
 

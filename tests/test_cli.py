@@ -110,6 +110,14 @@ def test_a_size_outside_the_kit_is_refused_with_its_unit(tmp_path, monkeypatch, 
     assert written(tmp_path) == []
 
 
+def test_a_small_width_in_nanometres_is_refused_at_its_own_row(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    assert main(["--library", str(CASES / "wn_small_in_nanometres.yaml"), "--rules", str(RULES), "build", "inv_1"]) == 2
+    refused_alone(capsys, "more than the 100 fingers that the kit allows a sg13_lv_nmos; "
+                          "that is the table's own row agstix_inv_1, whose widths are in micrometres")
+    assert written(tmp_path) == []
+
+
 @pytest.mark.parametrize("function, largest", [("inv", 110), ("buf", 109), ("clkbuf", 103)])
 def test_the_largest_drive_builds_and_the_next_is_refused_naming_it(tmp_path, monkeypatch, capsys, function, largest):
     # the output PMOS needs its 101st finger one drive past the largest

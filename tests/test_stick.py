@@ -1,4 +1,5 @@
 import itertools
+import re
 import sys
 import time
 from dataclasses import replace
@@ -311,6 +312,12 @@ def test_fold_keeps_the_kit_finger_count(template, wp, folded):
             stick.fold(circuit, template)
     else:
         assert stick.fold(circuit, template).device("xp").fingers == folded
+
+
+@pytest.mark.parametrize("wp, wn, named", [(1120, 200_000, "xn (200000 nm in 210 fingers)"), (200_000, 740, "xp (200000 nm in 162 fingers)")])
+def test_fold_names_the_device_that_needs_the_fingers(template, wp, wn, named):
+    with pytest.raises(stick.TooLarge, match=re.escape(named)):
+        stick.fold(unfolded(wp, wn), template)
 
 
 def test_fold_refuses_a_given_count_past_the_kit_as_given(template):

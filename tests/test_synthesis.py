@@ -225,7 +225,8 @@ def test_a_module_wider_than_the_kit_at_drive_one_fits_no_drive():
 
 
 def test_a_finger_count_past_the_kit_is_refused_as_given():
-    with pytest.raises(AgstixError, match="the finger count 101 of gate net A is more than the 100 that the kit allows a sg13_lv_pmos"):
+    # the N row is the narrower, so the NMOS needs the more fingers and is named
+    with pytest.raises(AgstixError, match="the finger count 101 of gate net A is more than the 100 that the kit allows a sg13_lv_nmos"):
         agstix.synth(unit_inverter(wn=1.12), drive=30, fingers={"A": 101})
 
 
