@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table follows every finding of the plan's design review (R1 to R8 and the minor findings) and every case of the second review that held for the plan (S1 to S4). Each row gives the failing case, how serious it is, what agstix does about it, and the test or run that covers it. Where the cover belongs to a part of the library that is not built yet, the row names that part, and ``signoff/pending`` lists the open item. A few findings came up while the first cells were built, and they close the table.
+This table follows every finding of the plan's design review (R1 to R8 and the minor findings) and every case of the second review that held for the plan (S1 to S4), and the cases of a new-user trial (N1 to N7). Each row gives the failing case, how serious it is, what agstix does about it, and the test or run that covers it. Where the cover belongs to a part of the library that is not built yet, the row names that part, and ``signoff/pending`` lists the open item. A few findings came up while the first cells were built, and they close the table.
 
 "CI" below means ``.ci/run`` on a clean clone with an empty HOME, which runs ``make test``: ``make build``, the unit tests and ``signoff run signoff/agstix.toml``.
 
@@ -286,6 +286,48 @@ These came from probes of the four first cells in OpenROAD blocks, beside the ki
      - Signal bars shorter or thinner than the platform's Via1 pad, 0.21 um by 0.29 um, passed every cell check, because the cells hold no Via1. In a draw of rule values (seed 20261221), V1.c lowered by 5 nm left every bar 0.20 um tall, and V1.a lowered by 10 nm also passed every drawn check. A via on such a bar would sit 175 nm from the supply straps, under M1.b.
      - ``make check-pins`` (``agstix/access.py``), part of ``make test``, reads the Via1 pads and the Metal1 spacing from the platform's technology LEF, the Metal2 tracks from its ``make_tracks.tcl`` and the site from the kit's cell LEF, never from our rule table. For every signal pin of every built LEF, at each of the seven offsets of the 0.42 um track grid against the 0.48 um sites, and mirrored, a whole pad must lie inside the pin on a track and keep the Metal1 spacing from all other metal.
      - ``tests/test_access.py``: an exact fit passes, a bar 5 nm short fails at its worst offset and its mirror, a pad within the spacing of a supply strap fails, distances are measured on the diagonal at corners, there are seven offsets, and a missing or garbled LEF, track or site file fails. Each of the three patches changes Metal1 in all four cells, compared layer by layer with KLayout's XOR against an unpatched build at 549b08be5baa. The faults ``via_enclosure`` (V1.c), ``via_endcap`` (V1.c1) and ``via_width`` (V1.a) are caught by ``make check-pins`` in signoff's faults check. ``via_endcap`` is caught only at one offset of agstix_inv_6's and agstix_clkbuf_8's input bars, because a bar 10 nm short misses a track at one offset in seven only where it starts at 0.04 um modulo 0.06 um. A change that moves those bars in x can lose the catch, and the faults check would then fail. At the studied sizes (faults check at 58eea4f) it is caught at two offsets of agstix_inv_6's input bar only, because agstix_clkbuf_8's wider first stage moved its bar.
+
+Findings of the new-user trial
+------------------------------
+
+A fresh clone with an empty HOME was tried as a new user would try it, and every plainly bad name, drive, kit, corner, folder and table row was refused with one line. The cases below were not. Each now ends with one line on stderr, a non-zero exit, no traceback and nothing half-written, and ``agstix`` prints its errors as ``agstix: error: ...``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 34 28
+
+   * - Finding
+     - Case
+     - Fix
+     - Covered by
+   * - N1
+     - One SIGINT three seconds into ``agstix char`` let all 64 decks run on for 178 s, and the run then ended with a KeyboardInterrupt traceback. ``ngspice -b`` ignores SIGINT and finishes its deck, and the pool's ``with`` block waited for every queued deck.
+     - ``spice.run_ngspice`` registers each ngspice it starts and starts none once stopping has begun. On an interrupt, ``char.run_jobs`` kills and reaps the running ngspice processes, cancels the queued decks and waits for the workers. Every command catches the interrupt and prints one line with exit 130, or 143 after SIGTERM, and ``agstix char`` adds that ``build/lib`` is unchanged, because the libraries are written only after the last deck.
+     - ``tests/test_interrupt.py`` runs ``agstix char --jobs 2`` on 16 decks with a stand-in ngspice that ignores SIGINT and sleeps, and signals it once two decks have started: SIGINT to the process group, SIGINT to agstix alone, and SIGTERM. Each exits within 10 s with one line, no deck starts after the signal, no stand-in is left alive, and the libraries and ``timing.json`` keep their bytes. A real run on 64 decks at ``--jobs 2``, interrupted after 10 s, exited 130 in 0.30 s with both ngspice processes gone and both libraries unchanged.
+   * - N2
+     - ``agstix.synth`` accepted an inverter whose NMOS source was on VDD, and ``write_gds`` drew a layout with A shorted to VDD. Only ``lef()`` noticed. Swapping the two devices shorted A, VDD and VSS the same way.
+     - ``synthesis.check_static_cmos`` runs in ``read_module`` before anything is folded. It groups the devices into stages through their non-supply source and drain nets, and refuses as miswired an NMOS terminal on VDD, a PMOS terminal on VSS, a device with source and drain on one net, a cell input on a source or drain, a stage without PMOS to VDD or NMOS to VSS, pull-up and pull-down networks that meet on more than one net, a gate on a net that no stage drives, an output that no stage drives and an input that drives no gate. Each message names the device and its nets.
+     - ``tests/test_synthesis.py``: the NMOS source on VDD, the swapped devices both ways round, networks that meet on two nets, an undriven gate and six more miswirings are refused, and the four table cells, a NAND2 and an AOI21 module pass. The four table cells build the same CDL and LEF as the committed views, and the sweep's 31 cells the same GDS content.
+   * - N3
+     - With ``l: 130`` in the table, ``agstix build inv_6`` wrote a cell 782.88 um wide with 130 um gates and exited 0. ``wp: 6720``, inverter drives from 366 and buffer drives from 293 ended in a RecursionError from the stick step's two recursive searches.
+     - ``agstix rules`` copies the kit's range for ``sg13_lv_nmos`` and ``sg13_lv_pmos`` from the PCells' technology parameters (``sg13g2_tech.json``) into a ``devices`` section of the rule table: fingers of 0.15 um to 10 um, lengths of 0.13 um to 10 um and at most 100 fingers. The kit's PCells hold each finger, not the whole device, to the width range, and its own sg13g2_inv_16 has 17.92 um of PMOS in 16 fingers. Table sizes outside the range are refused with a message that names micrometres, and module sizes after scaling by the drive and each folded finger are held to it as well. The stick step's searches use stacks of their own. A drive that needs more than 100 fingers is refused with the largest drive of its function that can be drawn, found by bisection, which is inv_110, buf_109 and clkbuf_103 from the current table.
+     - ``tests/test_cli.py`` with seven case tables in ``tests/cases/library/``: ``l: 130``, ``wp: 6720``, a width 5 nm past each end of the range, a length 5 nm past each end and a small width in nanometres, and inv_110 against inv_111, buf_109 against buf_110, clkbuf_103 against clkbuf_104, inv_366 and buf_293. Each refusal exits 2 with one line and writes nothing. ``tests/test_stick.py`` folds a 600-column inverter and buffer, which failed with RecursionError before. ``tests/test_rules.py`` reads the ranges and refuses a missing or garbled one. inv_110, buf_109 and clkbuf_103 were drawn but not run through DRC or LVS.
+   * - N4
+     - After a width change in the table and ``agstix build inv_6``, ``agstix char inv_6`` characterised the extracted netlist of the older layout and exited 0, because nothing tied ``build/extracted/agstix_inv_6.spice`` to the GDS it came from.
+     - ``agstix extract`` (``agstix/extract.py``) runs ``signoff extract`` through ``signoff/cell.toml`` on the GDS and CDL that ``agstix build`` wrote, and records the SHA-256 of that GDS in ``build/extracted/CELL.gds.sha256``. It drops the old record before it starts, so a failed extraction leaves none, and it refuses a GDS that changed while it ran. ``agstix char`` and ``agstix compare`` compare the record with the GDS as it is now before any deck runs, and refuse a missing, garbled or different one with the command that refreshes it, such as ``agstix extract agstix_inv_6``. Widths are not compared, because a folded device is one CDL line and several extracted fingers, and that is LVS's to judge. ``make extract`` now calls ``agstix extract``.
+     - ``tests/test_extract.py``: a GDS changed by one byte is refused with ``agstix extract agstix_inv_1 --out FOLDER``, and ``characterise`` runs no deck; a record that is missing, empty, two lines long, not a digest or not text, a missing netlist and a missing GDS are each refused; a failed ``signoff extract`` (a stand-in that exits 3) leaves no record; a missing ``signoff`` and an unbuilt cell are refused. The four cells' netlists through ``signoff/cell.toml`` are byte for byte those of ``signoff/agstix.toml``.
+   * - N5
+     - A failed write of the slow Liberty deleted the good typical one, because ``files.write_together`` removed the files that it had already moved, which by then had replaced the earlier ones. ``agstix char --corners typ inv_1`` replaced the typical library with one that held agstix_inv_1 alone, and said nothing.
+     - ``write_together`` keeps a hard link to every earlier file until all files are moved, and puts the earlier files back when a move fails or is interrupted. A run on some cells merges them into the library of each corner it runs. The new cell groups replace their old ones, the other cells are kept and named in one printed line, and the header comment names the command that wrote each cell. A library that cannot be read, comes from another corner or has other library attributes is refused before any deck runs. A run on every cell of the table writes each library afresh, and ``make views`` refuses a merged library, because CI writes each library whole.
+     - ``tests/test_char.py``: a folder where the slow library goes and a move that fails, in both orders of the two libraries and with and without an earlier slow library, an interrupted move and a file that cannot be put back each keep the earlier bytes and leave no temporary file. Merging keeps and replaces cells, keeps the table's order whichever order the cells are named in, and refuses a garbled library, one that is not UTF-8, one at the other corner and ones with other defaults or templates, before any deck runs and with nothing written.
+   * - N6
+     - ``agstix char inv_5`` told the user to run ``signoff extract signoff/agstix.toml agstix_inv_5``, which fails with "inv_5 is not in library.cells and has no [[cell]] entry", because that configuration lists only the table's cells.
+     - ``signoff/cell.toml`` names one cell through ``-D cell=NAME`` and takes its GDS and CDL from the build folder, so ``agstix extract`` serves any drive that ``agstix build`` drew. The message now names ``agstix extract agstix_inv_5``, with ``--out`` where the build folder is another. Netlists that other configurations write keep hints of their own, such as ``signoff/resistance.toml`` for ``make extraction``.
+     - ``tests/test_extract.py`` builds agstix_inv_5, runs ``agstix char`` on it, takes the command from the end of its one error line, runs it, and reads the netlist that it wrote.
+   * - N7
+     - A new user could not tell how to call ``agstix`` (it lives in ``.venv/bin``), that Icarus Verilog needs ``-gspecify`` for the models' delays, or that ``signoff extract`` takes full cell names. ``agstix check`` printed argparse's list of commands. ``make all`` ran ``make views``, which rewrote the tracked ``reports/sweep.md`` with the clone's commit, so a fresh clone was dirty at once. The hand check took five numbers that had to be copied out of the Liberty by hand.
+     - The README has a "First steps" part with the venv, a short path from the stick diagram to ``signoff run``, full names for signoff, and ``-gspecify`` in the Verilog section. ``agstix check`` stops with one line saying that checking is ``signoff run signoff/agstix.toml``; it runs nothing. ``make all`` is ``build`` and ``sweep`` only, every report target writes to ``build/reports/``, and ``make views`` copies those reports and the table's own views, after checking that each built Liberty holds exactly the table's cells. ``python -m agstix.handcheck --cell inv_1 --corner typ`` reads the input's rise and fall capacitance and ``rise_power`` and ``fall_power`` at 96.6 ps and the largest load of the power tables from ``build/lib`` (or ``--lib``), as ``make extraction`` already did.
+     - ``tests/test_extract.py``: ``agstix check`` with and without arguments exits 2 with one line. ``tests/test_handcheck.py``: the five figures are read from a case Liberty in farads and joules, the largest load is taken from the table's index, and a Liberty without ``rise_capacitance``, a missing one and a garbled one stop the command with one line. FRESHCLONE
 
 The finger-width fault in drc
 -----------------------------
