@@ -252,6 +252,8 @@ def _write_klayout(drawing, path, layers):
     options = db.SaveLayoutOptions()
     options.format = "GDS2"
     options.write_context_info = False
+    # no dates in the header, so that a cell drawn again gives the same bytes and the same digest
+    options.gds2_write_timestamps = False
     layout.write(path, options)
 
 

@@ -136,3 +136,15 @@ def test_check_points_to_signoff_in_one_line(capsys):
     error = capsys.readouterr().err.splitlines()
     assert error == ["agstix: error: agstix has no check command; checking is `signoff run signoff/agstix.toml`, "
                      "from the project's root"] * 2
+
+
+def test_a_cell_drawn_again_keeps_its_digest(tmp_path):
+    build = built_folder(tmp_path)
+    gds = build / "gds" / "agstix_inv_1.gds"
+    (build / "extracted").mkdir()
+    shutil.copy(CHAR_CASES / "agstix_inv_1.spice", build / "extracted")
+    extract.digest_path("agstix_inv_1", build).write_text(f"{extract.sha256(gds)}  {gds}\n")
+    first = gds.read_bytes()
+    assert main(["build", "inv_1", "--out", str(build)]) == 0
+    assert gds.read_bytes() == first
+    extract.require_current("agstix_inv_1", build)
