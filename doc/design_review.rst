@@ -200,7 +200,7 @@ These findings came from trying the first two cells as a new user would, and fro
      - ``tests/test_stick.py`` (the fold tests), ``tests/test_synthesis.py`` (synth and each module it refuses) and ``tests/test_netlist.py`` (nearest row on a log scale, the lower on a tie). ``make sweep`` draws inv at drives 1 to 16 through ``agstix.synth``, and buf at the same drives from its scaled row, and runs ``signoff/sweep.toml`` in drc, lvs and abutment in CI, with each drive's result in ``reports/sweep.md``.
    * - C2
      - Bad input left tracebacks and half-built cells: an output folder that could not be written, ``agstix build inv_1 inv_7`` building inv_1 before refusing inv_7, a failure between a cell's GDS and its LEF, and LEF files written with mode 0600.
-     - Every name is resolved before any work. A cell's GDS, CDL and LEF are written to temporary files and moved into place together, with the mode that the umask gives. A file that cannot be written is an error with its path. Note that inv_7 is now a valid name, so the tests use inv_0, inv_-2, xor_2 and a name with no drive instead.
+     - Every name is resolved before any work. A cell's GDS, CDL and LEF are written to temporary files and moved into place together, with the mode that the umask gives. A file that cannot be written is an error with its path. Note that ``inv_7`` is now a valid name, so the tests use ``inv_0``, ``inv_-2``, ``xor_2`` and a name with no drive instead.
      - ``tests/test_cli.py``: an output under a file, a read-only build folder (mounted read-only where the tests run as root), a bad second name, a failure between GDS and LEF with and without earlier views, and the file modes.
    * - C3
      - The rule table loader took ``M1.b: -0.5``, which draws a shorted cell, and ``Act.a: 0.1503`` without a word.
@@ -327,7 +327,7 @@ A fresh clone with an empty HOME was tried as a new user would try it, and every
    * - N7
      - A new user could not tell how to call ``agstix`` (it lives in ``.venv/bin``), that Icarus Verilog needs ``-gspecify`` for the models' delays, or that ``signoff extract`` takes full cell names. ``agstix check`` printed argparse's list of commands. ``make all`` ran ``make views``, which rewrote the tracked ``reports/sweep.md`` with the clone's commit, so a fresh clone was dirty at once. The hand check took five numbers that had to be copied out of the Liberty by hand.
      - The README has a "First steps" part with the venv, a short path from the stick diagram to ``signoff run``, full names for signoff, and ``-gspecify`` in the Verilog section. ``agstix check`` stops with one line saying that checking is ``signoff run signoff/agstix.toml``; it runs nothing. ``make all`` is ``build`` and ``sweep`` only, every report target writes to ``build/reports/``, and ``make views`` copies those reports and the table's own views, after checking that each built Liberty holds exactly the table's cells. ``python -m agstix.handcheck --cell inv_1 --corner typ`` reads the input's rise and fall capacitance and ``rise_power`` and ``fall_power`` at 96.6 ps and the largest load of the power tables from ``build/lib`` (or ``--lib``), as ``make extraction`` already did.
-     - ``tests/test_extract.py``: ``agstix check`` with and without arguments exits 2 with one line. ``tests/test_handcheck.py``: the five figures are read from a case Liberty in farads and joules, the largest load is taken from the table's index, and a Liberty without ``rise_capacitance``, a missing one and a garbled one stop the command with one line. FRESHCLONE
+     - ``tests/test_extract.py``: ``agstix check`` with and without arguments exits 2 with one line. ``tests/test_handcheck.py``: the five figures are read from a case Liberty in farads and joules, the largest load is taken from the table's index, and a Liberty without ``rise_capacitance``, a missing one and a garbled one stop the command with one line. A fresh clone of c0ff18f36e3c stayed clean, with nothing in ``git status --short``, after ``.ci/run`` and a following ``make all``.
 
 The finger-width fault in drc
 -----------------------------
