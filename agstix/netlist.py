@@ -53,7 +53,7 @@ def _nanometres(where, value):
     return round(nm)
 
 
-def _micrometres(nanometres: int) -> str:
+def micrometres(nanometres: int) -> str:
     return f"{Decimal(nanometres) / 1000:f}"
 
 
@@ -61,7 +61,7 @@ def _within_kit(where, key, value, nanometres, kit, smallest, largest):
     """Refuse a table length or width outside the kit's range, naming the table's unit, since a slip of unit lands there."""
     if not smallest <= nanometres <= largest:
         raise AgstixError(f"{where}: {key} = {value} um is outside the kit's range for {kit.model}, "
-                          f"{_micrometres(smallest)} um to {_micrometres(largest)} um; the table gives micrometres")
+                          f"{micrometres(smallest)} um to {micrometres(largest)} um; the table gives micrometres")
 
 
 def _name(where, value):

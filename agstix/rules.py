@@ -419,16 +419,20 @@ def deck_outputs(kit) -> dict:
 
 # rule values
 
-def rule_values(kit) -> dict:
-    root = _kit_root(kit)
-    text = _read_text(root, RULE_VALUES, "rule-value file")
+def _json_table(kit, relative, what, key) -> dict:
+    """The table under one key of a kit JSON file."""
+    text = _read_text(_kit_root(kit), relative, what)
     try:
         data = json.loads(text)
     except json.JSONDecodeError as error:
-        raise AgstixError(f"rule-value file {RULE_VALUES} is not JSON: {error}") from None
-    if not isinstance(data, dict) or not isinstance(data.get("drc_rules"), dict):
-        raise AgstixError(f"rule-value file {RULE_VALUES} has no drc_rules table")
-    return data["drc_rules"]
+        raise AgstixError(f"{what} {relative} is not JSON: {error}") from None
+    if not isinstance(data, dict) or not isinstance(data.get(key), dict):
+        raise AgstixError(f"{what} {relative} has no {key} table")
+    return data[key]
+
+
+def rule_values(kit) -> dict:
+    return _json_table(kit, RULE_VALUES, "rule-value file", "drc_rules")
 
 
 def _json_value(values, key, name):
@@ -836,15 +840,7 @@ def _parameter(key, text):
 
 
 def extract_devices(kit) -> dict:
-    root = _kit_root(kit)
-    text = _read_text(root, DEVICE_PARAMETERS, "PCell parameter file")
-    try:
-        data = json.loads(text)
-    except json.JSONDecodeError as error:
-        raise AgstixError(f"PCell parameter file {DEVICE_PARAMETERS} is not JSON: {error}") from None
-    parameters = data.get("techParams") if isinstance(data, dict) else None
-    if not isinstance(parameters, dict):
-        raise AgstixError(f"PCell parameter file {DEVICE_PARAMETERS} has no techParams table")
+    parameters = _json_table(kit, DEVICE_PARAMETERS, "PCell parameter file", "techParams")
 
     devices = {}
     for model, prefix in DEVICE_PREFIXES.items():

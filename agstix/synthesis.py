@@ -8,7 +8,6 @@ only on request.
 
 import tempfile
 from dataclasses import dataclass
-from decimal import Decimal
 from fractions import Fraction
 from pathlib import Path
 
@@ -96,22 +95,18 @@ def _whole_nanometres(length: Fraction) -> int:
     return int(length * 2 + 1) // 2
 
 
-def _micrometres(nanometres: int) -> str:
-    return f"{Decimal(nanometres) / 1000:f}"
-
-
 def _within_kit(where: str, device: Device, table: rules.RuleTable):
     """Refuse a length or a scaled total width outside the kit's range for the device's model."""
     kit = table.device(device.model)
     if not kit.min_length <= device.l <= kit.max_length:
-        raise AgstixError(f"{where}: l = {_micrometres(device.l)} um is outside the kit's range for {device.model}, "
-                          f"{_micrometres(kit.min_length)} um to {_micrometres(kit.max_length)} um")
-    span = (f"the kit's range for {device.model}, {_micrometres(kit.min_width)} um to {_micrometres(kit.max_total)} um "
-            f"in up to {kit.max_fingers} fingers of at most {_micrometres(kit.max_width)} um")
+        raise AgstixError(f"{where}: l = {netlist.micrometres(device.l)} um is outside the kit's range for {device.model}, "
+                          f"{netlist.micrometres(kit.min_length)} um to {netlist.micrometres(kit.max_length)} um")
+    span = (f"the kit's range for {device.model}, {netlist.micrometres(kit.min_width)} um to {netlist.micrometres(kit.max_total)} um "
+            f"in up to {kit.max_fingers} fingers of at most {netlist.micrometres(kit.max_width)} um")
     if device.w < kit.min_width:
-        raise AgstixError(f"{where}: w = {_micrometres(device.w)} um after scaling is outside {span}")
+        raise AgstixError(f"{where}: w = {netlist.micrometres(device.w)} um after scaling is outside {span}")
     if device.w > kit.max_total:
-        raise stick.TooLarge(f"{where}: w = {_micrometres(device.w)} um after scaling is outside {span}")
+        raise stick.TooLarge(f"{where}: w = {netlist.micrometres(device.w)} um after scaling is outside {span}")
 
 
 def check_static_cmos(circuit: Circuit, labels: dict | None = None) -> dict:
