@@ -14,6 +14,7 @@ import re
 import sys
 import time
 from dataclasses import dataclass
+from fractions import Fraction
 from pathlib import Path
 
 from . import char, extract, netlist, resistance
@@ -28,8 +29,9 @@ REFERENCE_SLEW = char.SLEWS[char.REFERENCE[0]]
 # rising and falling delay of a clock cell, as a share of the faster one
 CLOCK_SPREAD = 0.05
 
-# the corner at which a win is stated
+# the corner at which a win is stated, and the share of the cells that must win there
 WIN_CORNER = "typ"
+WIN_SHARE = Fraction(2, 3)
 
 
 class CompareError(AgstixError):
@@ -242,9 +244,18 @@ class Comparison:
     def lower_rows(self) -> list:
         return rows(self.cell, self.lower, self.clock) if self.lower else []
 
+    def same_load_rows(self) -> list:
+        """The rows with the kit cell on the cell's own reference load, which is where a win is judged."""
+        if self.equal is None and self.kit.load != self.cell.load:
+            raise CompareError(f"{self.kit.name} was not simulated at {self.cell.name}'s load of "
+                               f"{self.cell.load * 1e3:.1f} fF")
+        return self.equal_rows() if self.equal else self.rows()
+
     @property
     def win(self) -> bool:
-        return wins(self.cell, self.kit)
+        """Energy strictly lower and delay no higher than the kit cell's on the same load."""
+        found = {row.name: row for row in self.same_load_rows()}
+        return found["energy"].met and found["delay"].met
 
 
 @dataclass(frozen=True)
@@ -401,11 +412,12 @@ def text(comparison: Comparison, kit_label: str) -> str:
                      "as they are, not per drive.")
 
     if cell.corner == WIN_CORNER:
-        found = {row.name: row for row in comparison.rows()}
+        found = {row.name: row for row in comparison.same_load_rows()}
         energy, delay = found["energy"], found["delay"]
         verdict = "wins over" if comparison.win else "does not win over"
-        lines += ["", f"{cell.name} {verdict} {kit.name} at {cell.corner}: energy per drive {energy.value:.3f} "
-                      f"of the kit cell's (must be below 1) and delay {delay.value:.3f} (at most 1)."]
+        lines += ["", f"{cell.name} {verdict} {kit.name} at {cell.corner} on the same load of {cell.load * 1e3:.1f} fF: "
+                      f"energy {energy.value:.3f} of the kit cell's (must be below 1) and delay {delay.value:.3f} "
+                      "(at most 1)."]
     return "\n".join(lines) + "\n"
 
 
@@ -460,7 +472,11 @@ def bench_figures(comparison: Comparison) -> list:
     pairs.append(("energy_lower", 1 if found["energy"].met else 0))
     if comparison.clock:
         pairs.append(("spread_pct", comparison.cell.spread * 100))
-    for prefix, figures in (("cell", comparison.cell), ("partner", comparison.kit)):
+    same = {row.name: row for row in comparison.same_load_rows()}
+    pairs += [("same_load_delay_ratio", same["delay"].value), ("same_load_energy_ratio", same["energy"].value),
+              ("win", 1 if comparison.win else 0)]
+    kits = (("partner", comparison.kit),) + ((("partner_same_load", comparison.equal),) if comparison.equal else ())
+    for prefix, figures in (("cell", comparison.cell),) + kits:
         pairs += [
             (f"{prefix}_load_fF", figures.load * 1e3),
             (f"{prefix}_delay_rise_ps", figures.delay["rise"] * 1e3),
@@ -480,6 +496,9 @@ def bench(name: str, build: Path, environment, library=netlist.DEFAULT_LIBRARY, 
     found = subjects(name, build, library=library, cell_netlist=setting.netlist, lower=False)
     jobs = {role: Job(info, setting.corner, reference_load(info.drive), setting.folder / info.name, setting.header)
             for role, info in (("cell", found.cell), ("kit", found.kit))}
+    own = reference_load(found.cell.drive)
+    if jobs["kit"].load != own:
+        jobs["equal"] = Job(found.kit, setting.corner, own, setting.folder / f"{found.kit.name}_same_load", setting.header)
     measured = run([jobs], 1, ngspice)[0]
     pairs = bench_figures(comparison(measured, found.clock))
     return "".join(f"{figure} = {_number(value)}\n" for figure, value in pairs)
@@ -539,6 +558,11 @@ def collect(library, build: Path, corners: list, workers: int, report=print) -> 
     return [{corner.name: comparison(next(measured), one.clock) for corner in corners} for one in found]
 
 
+def _share_words(share: Fraction) -> str:
+    words = {Fraction(2, 3): "two thirds"}
+    return words.get(share, f"{float(share):.2f}")
+
+
 def _ratio(found: list, name: str) -> str:
     return next(f"{row.value:.3f}" for row in found if row.name == name)
 
@@ -566,34 +590,44 @@ def render(results: list, run_record: dict) -> str:
         "The energy per output transition is half of one output cycle, which is the energy drawn from VDD less leakage "
         "plus C_in V^2 for the driver of the input pin.",
         "",
-        f"A cell wins where, at {WIN_CORNER}, its energy per transition per unit of drive is strictly below its "
-        "partner's and its slower delay is no higher, each cell at its own reference load. A cell of a drive between "
-        "the kit's also has the next lower kit drive as a second column, and the partner at the cell's own load, "
-        "where capacitance and energy are compared as they are, is given beside it.",
+        f"A cell wins where, at {WIN_CORNER}, its energy per output transition is strictly below its partner's and its "
+        "slower delay is no higher, with both cells driving the same load, the cell's own reference load. At least "
+        f"{_share_words(WIN_SHARE)} of the cells must win. The per-drive columns hold a cell of a drive between the "
+        "kit's to its partner on the partner's own reference load, as the rows below do, with the next lower kit "
+        "drive as a second column.",
         "",
         f"## Proof table at {WIN_CORNER}",
         "",
         "The entries are ratios of the cell's figure over the kit cell's.",
         "",
-        "| Cell | Partner | Energy per drive | Delay | Lower partner | Energy per drive against it | Delay against it | "
-        "Load of the equal-load comparison (fF) | Energy at equal load | Delay at equal load | Win |",
-        "|---|---|---:|---:|---|---:|---:|---:|---:|---:|---|",
+        "| Cell | Partner | Load (fF) | Energy on the same load | Delay on the same load | Win | Energy per drive, "
+        "partner on its own load | Delay, partner on its own load | Lower partner | Energy per drive against it | "
+        "Delay against it |",
+        "|---|---|---:|---:|---:|---|---:|---:|---|---:|---:|",
     ]
-    winners = 0
+    misses = []
     for result in results:
         found = result.get(WIN_CORNER)
         if found is None:
             raise CompareError(f"the proof table needs the {WIN_CORNER} corner")
-        winners += found.win
         partner = found.rows()
         lower = found.lower_rows()
-        equal = found.equal_rows() or partner
+        same = found.same_load_rows()
+        if not found.win:
+            misses.append(f"- {found.cell.name} does not win over {found.kit.name} on {found.cell.load * 1e3:.1f} fF: "
+                          f"energy {_ratio(same, 'energy')} and delay {_ratio(same, 'delay')} of the kit cell's.")
         lines.append(
-            f"| {found.cell.name} | {found.kit.name} | {_ratio(partner, 'energy')} | {_ratio(partner, 'delay')} | "
-            + (f"{found.lower.name} | {_ratio(lower, 'energy')} | {_ratio(lower, 'delay')} | " if lower else "none | | | ")
-            + f"{found.cell.load * 1e3:.1f} | {_ratio(equal, 'energy')} | {_ratio(equal, 'delay')} | "
-            + f"{'yes' if found.win else 'no'} |")
-    lines += ["", f"{winners} of the {len(results)} cells win at {WIN_CORNER}."]
+            f"| {found.cell.name} | {found.kit.name} | {found.cell.load * 1e3:.1f} | {_ratio(same, 'energy')} | "
+            f"{_ratio(same, 'delay')} | {'yes' if found.win else 'no'} | {_ratio(partner, 'energy')} | "
+            f"{_ratio(partner, 'delay')} | "
+            + (f"{found.lower.name} | {_ratio(lower, 'energy')} | {_ratio(lower, 'delay')} |" if lower else "none | | |"))
+    winners = len(results) - len(misses)
+    share = Fraction(winners, len(results))
+    verdict = "meets" if share >= WIN_SHARE else "falls short of"
+    lines += ["", f"{winners} of the {len(results)} cells win at {WIN_CORNER}, a share of {float(share):.2f}, which "
+                  f"{verdict} the {_share_words(WIN_SHARE)} that the comparison asks for."]
+    if misses:
+        lines += ["", "Cells that do not win:", "", *misses]
 
     lines += [
         "",

@@ -91,6 +91,37 @@ def test_the_equal_load_rows_compare_energy_as_it_is():
     assert found(comparison.equal_rows(), "energy").value == pytest.approx(0.12 / 0.125)
 
 
+def test_the_win_is_judged_with_the_partner_on_the_cells_own_load():
+    """A drive-6 cell that beats sg13g2_inv_8 per unit of drive on 187.2 fF can still lose on its own 140.4 fF."""
+    cell = sample(drive=6, energy=0.1210, rise=0.1136, fall=0.1090)
+    own = dataclasses.replace(sample(name="sg13g2_inv_8", drive=8, energy=0.1638, rise=0.1144, fall=0.1022), load=0.1872)
+    same = sample(name="sg13g2_inv_8", drive=8, energy=0.1298, rise=0.0982, fall=0.0893)
+    losing = Comparison(cell, own, same, None, clock=False)
+    assert compare.wins(cell, own) and not losing.win
+    assert found(losing.same_load_rows(), "delay").value == pytest.approx(0.1136 / 0.0982)
+    assert found(losing.same_load_rows(), "energy").value == pytest.approx(0.1210 / 0.1298)
+    faster = dataclasses.replace(cell, delay={"rise": 0.0981, "fall": 0.0950})
+    assert Comparison(faster, own, same, None, clock=False).win
+
+
+def test_the_same_load_win_needs_both_figures_in_either_order():
+    partner = sample(name="sg13g2_inv_6", energy=0.12, rise=0.11)
+    cheaper_slower = sample(energy=0.119, rise=0.111)
+    dearer_faster = sample(energy=0.121, rise=0.109)
+    for cell in (cheaper_slower, dearer_faster):
+        assert not Comparison(cell, partner, None, None, clock=False).win
+        assert not Comparison(partner, cell, None, None, clock=False).win
+    assert Comparison(sample(energy=0.119, rise=0.109), partner, None, None, clock=False).win
+    assert not Comparison(partner, sample(energy=0.119, rise=0.109), None, None, clock=False).win
+
+
+def test_a_partner_only_on_its_own_load_cannot_decide_a_win():
+    cell = sample(drive=6)
+    own = dataclasses.replace(sample(name="sg13g2_inv_8", drive=8), load=0.1872)
+    with pytest.raises(CompareError, match="not simulated at agstix_inv_6's load of 140.4 fF"):
+        Comparison(cell, own, None, None, clock=False).win
+
+
 # energy per transition against the hand model
 
 def test_energy_per_transition_at_the_largest_load_is_near_the_hand_figure(tmp_path):
@@ -230,8 +261,10 @@ def test_the_bench_prints_the_figures_of_the_spec_rows(tmp_path, monkeypatch, ca
     lines = capsys.readouterr().out.splitlines()
     assert all(FIGURE_LINE.fullmatch(line) for line in lines), lines
     figures = dict(line.split(" = ") for line in lines)
-    assert {"delay_ratio", "slew_ratio", "capacitance_ratio", "energy_ratio", "energy_lower"} <= set(figures)
-    assert figures["energy_lower"] == "0" and "spread_pct" not in figures
+    assert {"delay_ratio", "slew_ratio", "capacitance_ratio", "energy_ratio", "energy_lower", "win",
+            "same_load_delay_ratio", "same_load_energy_ratio"} <= set(figures)
+    assert figures["energy_lower"] == "0" and figures["win"] == "0" and "spread_pct" not in figures
+    assert not any(name.startswith("partner_same_load") for name in figures)
     assert len(decks) == 4 and all(f".include {header}" in deck for deck in decks)
 
 
@@ -257,9 +290,29 @@ def test_the_proof_table_counts_the_winners():
     loser = Comparison(sample(energy=0.125), partner, None, None, clock=False)
     results = [{"typ": winner}, {"typ": loser}]
     text = compare.render(results, {"make": "make compare", "date": "d", "commit": "c", "command": "python -m agstix.compare"})
-    assert "1 of the 2 cells win at typ." in text
-    verdicts = [line.rsplit("|", 2)[1].strip() for line in text.splitlines() if line.endswith(("| yes |", "| no |"))]
+    assert "1 of the 2 cells win at typ, a share of 0.50" in text
+    header = next(line for line in text.splitlines() if line.startswith("| Cell | Partner | Load"))
+    column = [cell.strip() for cell in header.split("|")].index("Win")
+    verdicts = [line.split("|")[column].strip() for line in text.splitlines() if line.startswith("| agstix_inv_6 | sg13g2_inv_8 | 140.4 |")]
     assert verdicts == ["yes", "no"]
+
+
+def render_share(wins: int, cells: int) -> str:
+    partner = sample(name="sg13g2_inv_6", energy=0.12)
+    results = [{"typ": Comparison(sample(name=f"agstix_inv_{index}", energy=0.119 if index < wins else 0.121),
+                                  partner, None, None, clock=False)} for index in range(cells)]
+    return compare.render(results, {"make": "make compare", "date": "d", "commit": "c", "command": "python -m agstix.compare"})
+
+
+def test_the_proof_table_holds_the_share_to_two_thirds():
+    assert "2 of the 3 cells win at typ, a share of 0.67, which meets the two thirds" in render_share(2, 3)
+    short = render_share(5, 8)
+    assert "5 of the 8 cells win at typ, a share of 0.62, which falls short of the two thirds" in short
+    assert "Cells that do not win:" in short
+    misses = [line for line in short.splitlines() if line.startswith("- ")]
+    assert [line.split()[1] for line in misses] == ["agstix_inv_5", "agstix_inv_6", "agstix_inv_7"]
+    assert "energy 1.008 and delay 1.000 of the kit cell's" in misses[0]
+    assert "Cells that do not win" not in render_share(3, 3)
 
 
 def test_the_run_says_whether_the_tree_was_clean():
