@@ -1,12 +1,11 @@
 """A cell beside its kit partner at the reference point: delay, output slew, input capacitance and energy.
 
-Both are simulated with the characteriser's deck, each at its own reference load N x C1 and the
-reference slew, on the netlists that `signoff extract` writes. The rows that decide a win are the
-same for the sizing study, the spec rows and the proof table.
+Both are simulated with the characteriser's deck on the same load, the cell's reference load N x C1,
+at the reference slew, on the netlists that `signoff extract` writes. The rows that decide a win are
+the same for the sizing study, the spec rows and the proof table.
 """
 
 import argparse
-import dataclasses
 import datetime
 import math
 import os
@@ -65,14 +64,6 @@ class Figures:
     @property
     def worst_slew(self) -> float:
         return max(self.slew.values())
-
-    @property
-    def energy_per_drive(self) -> float:
-        return self.energy / self.drive
-
-    @property
-    def capacitance_per_drive(self) -> float:
-        return self.capacitance / self.drive
 
     @property
     def spread(self) -> float:
@@ -136,17 +127,19 @@ class Row:
 def rows(cell: Figures, partner: Figures, clock: bool) -> list:
     """The drive, slew, capacitance and energy rows against the partner, and the clock row for a clock cell.
 
-    Delay and slew are compared as they are, each cell at its own reference load; input capacitance
-    and energy per unit of drive, so that a drive between the kit's is held to the partner's sizing.
-    Energy must be strictly lower, so a cell equal to its partner does not win.
+    Both cells drive the same load, so every figure is compared as it is. Energy must be strictly
+    lower, so a cell equal to its partner does not win.
     """
     if cell.corner != partner.corner:
         raise CompareError(f"{cell.name} at {cell.corner} cannot be compared with {partner.name} at {partner.corner}")
+    if not math.isclose(cell.load, partner.load, rel_tol=1e-9):
+        raise CompareError(f"{cell.name} on {cell.load * 1e3:.1f} fF cannot be compared with {partner.name} on "
+                           f"{partner.load * 1e3:.1f} fF; both must drive the same load")
     found = [
         Row("delay", cell.worst_delay / partner.worst_delay, 1.0),
         Row("slew", cell.worst_slew / partner.worst_slew, 1.0),
-        Row("capacitance", cell.capacitance_per_drive / partner.capacitance_per_drive, 1.0),
-        Row("energy", cell.energy_per_drive / partner.energy_per_drive, 1.0, strict=True),
+        Row("capacitance", cell.capacitance / partner.capacitance, 1.0),
+        Row("energy", cell.energy / partner.energy, 1.0, strict=True),
     ]
     if clock:
         found.append(Row("clock", cell.spread, CLOCK_SPREAD))
@@ -154,7 +147,7 @@ def rows(cell: Figures, partner: Figures, clock: bool) -> list:
 
 
 def wins(cell: Figures, partner: Figures) -> bool:
-    """Energy per unit of drive strictly lower and delay no higher."""
+    """Energy strictly lower and delay no higher on the same load."""
     found = {row.name: row for row in rows(cell, partner, clock=False)}
     return found["energy"].met and found["delay"].met
 
@@ -225,37 +218,23 @@ def point(info: char.CellInfo, corner: char.Corner, load: float, folder: Path, n
 
 @dataclass(frozen=True)
 class Comparison:
-    """One cell at one corner beside a kit cell at its own reference load, the same kit cell at the cell's
-    load where the two loads differ, and for a drive between the kit's the lower partner."""
+    """One cell at one corner beside its partner, and for a drive between the kit's the lower partner, each
+    kit cell driving the cell's own reference load."""
 
     cell: Figures
     kit: Figures
-    equal: Figures | None
     lower: Figures | None
     clock: bool
 
     def rows(self) -> list:
         return rows(self.cell, self.kit, self.clock)
 
-    def equal_rows(self) -> list:
-        """At equal load the kit cell is held to our drive, so that capacitance and energy compare as they are."""
-        return rows(self.cell, dataclasses.replace(self.equal, drive=self.cell.drive), self.clock) if self.equal else []
-
     def lower_rows(self) -> list:
         return rows(self.cell, self.lower, self.clock) if self.lower else []
 
-    def same_load_rows(self) -> list:
-        """The rows with the kit cell on the cell's own reference load, which is where a win is judged."""
-        if self.equal is None and self.kit.load != self.cell.load:
-            raise CompareError(f"{self.kit.name} was not simulated at {self.cell.name}'s load of "
-                               f"{self.cell.load * 1e3:.1f} fF")
-        return self.equal_rows() if self.equal else self.rows()
-
     @property
     def win(self) -> bool:
-        """Energy strictly lower and delay no higher than the kit cell's on the same load."""
-        found = {row.name: row for row in self.same_load_rows()}
-        return found["energy"].met and found["delay"].met
+        return wins(self.cell, self.kit)
 
 
 @dataclass(frozen=True)
@@ -282,11 +261,9 @@ def plan(cell: char.CellInfo, kit: char.CellInfo, lower: char.CellInfo | None, c
         return Job(info, corner, load, Path(runs) / corner.name / cell.name / f"{info.name}_{load * 1e3:.1f}fF")
 
     own = reference_load(cell.drive)
-    found = {"cell": job(cell, own), "kit": job(kit, reference_load(kit.drive))}
-    if reference_load(kit.drive) != own:
-        found["equal"] = job(kit, own)
+    found = {"cell": job(cell, own), "kit": job(kit, own)}
     if lower is not None:
-        found["lower"] = job(lower, reference_load(lower.drive))
+        found["lower"] = job(lower, own)
     return found
 
 
@@ -305,7 +282,7 @@ def run(plans: list, workers: int, ngspice: str = "ngspice", report=None) -> lis
 
 
 def comparison(found: dict, clock: bool) -> Comparison:
-    return Comparison(found["cell"], found["kit"], found.get("equal"), found.get("lower"), clock)
+    return Comparison(found["cell"], found["kit"], found.get("lower"), clock)
 
 
 # the cells of one comparison
@@ -345,8 +322,8 @@ def subjects(name: str, build: Path, kit: str | None = None, library=netlist.DEF
 ROW_NAMES = {
     "delay": "slower delay",
     "slew": "slower output slew",
-    "capacitance": "input capacitance per drive",
-    "energy": "energy per drive",
+    "capacitance": "input capacitance",
+    "energy": "energy per transition",
     "clock": "delay spread",
 }
 
@@ -369,14 +346,12 @@ def _figure_lines(columns: list) -> list:
     lines = [
         ("load (fF)", lambda found: f"{found.load * 1e3:.1f}"),
         ("energy per transition (fJ)", lambda found: f"{found.energy * 1e3:.2f}"),
-        ("energy per drive (fJ)", lambda found: f"{found.energy_per_drive * 1e3:.3f}"),
         ("leakage (pW)", lambda found: f"{found.leakage:.1f}"),
         ("rising delay (ps)", lambda found: f"{found.delay['rise'] * 1e3:.2f}"),
         ("falling delay (ps)", lambda found: f"{found.delay['fall'] * 1e3:.2f}"),
         ("slower delay (ps)", lambda found: f"{found.worst_delay * 1e3:.2f}"),
         ("slower output slew (ps)", lambda found: f"{found.worst_slew * 1e3:.2f}"),
         ("input capacitance (fF)", lambda found: f"{found.capacitance * 1e3:.3f}"),
-        ("input capacitance per drive (fF)", lambda found: f"{found.capacitance_per_drive * 1e3:.4f}"),
         ("delay spread (%)", lambda found: f"{found.spread * 100:.2f}"),
     ]
     table = [["", *(found.name for found in columns)]]
@@ -392,32 +367,25 @@ def _aligned(table: list) -> list:
 
 def text(comparison: Comparison, kit_label: str) -> str:
     cell, kit = comparison.cell, comparison.kit
-    columns = [cell, kit] + [found for found in (comparison.equal, comparison.lower) if found]
-    lines = [f"{cell.name} at {cell.corner} ({cell.vdd:g} V), input slew {REFERENCE_SLEW * 1e3:g} ps, "
-             f"each cell at its own reference load" + (f" and {kit.name} also at {cell.name}'s" if comparison.equal else ""),
-             ""]
+    columns = [cell, kit] + ([comparison.lower] if comparison.lower else [])
+    lines = [f"{cell.name} at {cell.corner} ({cell.vdd:g} V), input slew {REFERENCE_SLEW * 1e3:g} ps, every cell "
+             f"driving {cell.load * 1e3:.1f} fF, the reference load of {cell.name}", ""]
     lines += _figure_lines(columns)
 
     against = [(f"{kit_label} {kit.name}", comparison.rows())]
-    if comparison.equal:
-        against.append((f"{kit.name} at {comparison.equal.load * 1e3:.1f} fF", comparison.equal_rows()))
     if comparison.lower:
         against.append((f"lower partner {comparison.lower.name}", comparison.lower_rows()))
     table = [["row", "limit", *(label for label, _ in against)]]
     for index, row in enumerate(against[0][1]):
         table.append([ROW_NAMES[row.name], _limit(row), *(_verdict(found[index]) for _, found in against)])
     lines += ["", *_aligned(table)]
-    if comparison.equal:
-        lines.append(f"In the column at {comparison.equal.load * 1e3:.1f} fF, capacitance and energy are compared "
-                     "as they are, not per drive.")
 
     if cell.corner == WIN_CORNER:
-        found = {row.name: row for row in comparison.same_load_rows()}
+        found = {row.name: row for row in comparison.rows()}
         energy, delay = found["energy"], found["delay"]
         verdict = "wins over" if comparison.win else "does not win over"
-        lines += ["", f"{cell.name} {verdict} {kit.name} at {cell.corner} on the same load of {cell.load * 1e3:.1f} fF: "
-                      f"energy {energy.value:.3f} of the kit cell's (must be below 1) and delay {delay.value:.3f} "
-                      "(at most 1)."]
+        lines += ["", f"{cell.name} {verdict} {kit.name} at {cell.corner}: energy {energy.value:.3f} of the kit "
+                      f"cell's (must be below 1) and delay {delay.value:.3f} (at most 1)."]
     return "\n".join(lines) + "\n"
 
 
@@ -470,13 +438,10 @@ def bench_figures(comparison: Comparison) -> list:
     found = {row.name: row for row in comparison.rows()}
     pairs = [(f"{name}_ratio", found[name].value) for name in ("delay", "slew", "capacitance", "energy")]
     pairs.append(("energy_lower", 1 if found["energy"].met else 0))
+    pairs.append(("win", 1 if comparison.win else 0))
     if comparison.clock:
         pairs.append(("spread_pct", comparison.cell.spread * 100))
-    same = {row.name: row for row in comparison.same_load_rows()}
-    pairs += [("same_load_delay_ratio", same["delay"].value), ("same_load_energy_ratio", same["energy"].value),
-              ("win", 1 if comparison.win else 0)]
-    kits = (("partner", comparison.kit),) + ((("partner_same_load", comparison.equal),) if comparison.equal else ())
-    for prefix, figures in (("cell", comparison.cell),) + kits:
+    for prefix, figures in (("cell", comparison.cell), ("partner", comparison.kit)):
         pairs += [
             (f"{prefix}_load_fF", figures.load * 1e3),
             (f"{prefix}_delay_rise_ps", figures.delay["rise"] * 1e3),
@@ -491,14 +456,13 @@ def bench_figures(comparison: Comparison) -> list:
 
 
 def bench(name: str, build: Path, environment, library=netlist.DEFAULT_LIBRARY, ngspice: str = "ngspice") -> str:
-    """Our cell on signoff's netlist and its partner on build/extracted, both under signoff's header."""
+    """Our cell on signoff's netlist and its partner on build/extracted, both under signoff's header and both
+    driving the cell's reference load."""
     setting = bench_setting(environment)
     found = subjects(name, build, library=library, cell_netlist=setting.netlist, lower=False)
-    jobs = {role: Job(info, setting.corner, reference_load(info.drive), setting.folder / info.name, setting.header)
-            for role, info in (("cell", found.cell), ("kit", found.kit))}
     own = reference_load(found.cell.drive)
-    if jobs["kit"].load != own:
-        jobs["equal"] = Job(found.kit, setting.corner, own, setting.folder / f"{found.kit.name}_same_load", setting.header)
+    jobs = {role: Job(info, setting.corner, own, setting.folder / info.name, setting.header)
+            for role, info in (("cell", found.cell), ("kit", found.kit))}
     measured = run([jobs], 1, ngspice)[0]
     pairs = bench_figures(comparison(measured, found.clock))
     return "".join(f"{figure} = {_number(value)}\n" for figure, value in pairs)
@@ -569,9 +533,8 @@ def _ratio(found: list, name: str) -> str:
 
 def _figures_row(cell: str, figures: Figures) -> str:
     return (f"| {cell} | {figures.name} | {figures.corner} | {figures.load * 1e3:.1f} | {figures.energy * 1e3:.2f} | "
-            f"{figures.energy_per_drive * 1e3:.3f} | {figures.leakage:.1f} | {figures.delay['rise'] * 1e3:.2f} | "
-            f"{figures.delay['fall'] * 1e3:.2f} | {figures.worst_slew * 1e3:.2f} | {figures.capacitance * 1e3:.3f} | "
-            f"{figures.capacitance_per_drive * 1e3:.4f} | {figures.spread * 100:.2f} |")
+            f"{figures.leakage:.1f} | {figures.delay['rise'] * 1e3:.2f} | {figures.delay['fall'] * 1e3:.2f} | "
+            f"{figures.worst_slew * 1e3:.2f} | {figures.capacitance * 1e3:.3f} | {figures.spread * 100:.2f} |")
 
 
 def render(results: list, run_record: dict) -> str:
@@ -584,26 +547,22 @@ def render(results: list, run_record: dict) -> str:
         f"`{run_record['command']}`. Run it again rather than editing this file.",
         "",
         f"Each cell of the table is simulated beside its kit partner at the reference point, an input slew of {slew:g} ps "
-        f"(20 % to 80 %) and a load of N x {unit:g} fF for a cell of drive N. Every netlist is signoff's extraction in "
-        "`build/extracted/`, the kit cells' as well, and every cell runs in the characteriser's deck. Delays are taken "
-        "at 50 % of the supply and slews from 20 % to 80 %, and the slower of the rising and falling output is compared. "
-        "The energy per output transition is half of one output cycle, which is the energy drawn from VDD less leakage "
-        "plus C_in V^2 for the driver of the input pin.",
+        f"(20 % to 80 %) and a load of N x {unit:g} fF for a cell of drive N, which the kit cell drives as well. Every "
+        "netlist is signoff's extraction in `build/extracted/`, the kit cells' as well, and every cell runs in the "
+        "characteriser's deck. Delays are taken at 50 % of the supply and slews from 20 % to 80 %, and the slower of "
+        "the rising and falling output is compared. The energy per output transition is half of one output cycle, which "
+        "is the energy drawn from VDD less leakage plus C_in V^2 for the driver of the input pin.",
         "",
         f"A cell wins where, at {WIN_CORNER}, its energy per output transition is strictly below its partner's and its "
-        "slower delay is no higher, with both cells driving the same load, the cell's own reference load. At least "
-        f"{_share_words(WIN_SHARE)} of the cells must win. The per-drive columns hold a cell of a drive between the "
-        "kit's to its partner on the partner's own reference load, as the rows below do, with the next lower kit "
-        "drive as a second column.",
+        f"slower delay is no higher. At least {_share_words(WIN_SHARE)} of the cells must win. A cell of a drive "
+        "between the kit's also has the next lower kit drive, on the same load, as a second column.",
         "",
         f"## Proof table at {WIN_CORNER}",
         "",
         "The entries are ratios of the cell's figure over the kit cell's.",
         "",
-        "| Cell | Partner | Load (fF) | Energy on the same load | Delay on the same load | Win | Energy per drive, "
-        "partner on its own load | Delay, partner on its own load | Lower partner | Energy per drive against it | "
-        "Delay against it |",
-        "|---|---|---:|---:|---:|---|---:|---:|---|---:|---:|",
+        "| Cell | Partner | Load (fF) | Energy | Delay | Win | Lower partner | Energy against it | Delay against it |",
+        "|---|---|---:|---:|---:|---|---|---:|---:|",
     ]
     misses = []
     for result in results:
@@ -612,14 +571,12 @@ def render(results: list, run_record: dict) -> str:
             raise CompareError(f"the proof table needs the {WIN_CORNER} corner")
         partner = found.rows()
         lower = found.lower_rows()
-        same = found.same_load_rows()
         if not found.win:
             misses.append(f"- {found.cell.name} does not win over {found.kit.name} on {found.cell.load * 1e3:.1f} fF: "
-                          f"energy {_ratio(same, 'energy')} and delay {_ratio(same, 'delay')} of the kit cell's.")
+                          f"energy {_ratio(partner, 'energy')} and delay {_ratio(partner, 'delay')} of the kit cell's.")
         lines.append(
-            f"| {found.cell.name} | {found.kit.name} | {found.cell.load * 1e3:.1f} | {_ratio(same, 'energy')} | "
-            f"{_ratio(same, 'delay')} | {'yes' if found.win else 'no'} | {_ratio(partner, 'energy')} | "
-            f"{_ratio(partner, 'delay')} | "
+            f"| {found.cell.name} | {found.kit.name} | {found.cell.load * 1e3:.1f} | {_ratio(partner, 'energy')} | "
+            f"{_ratio(partner, 'delay')} | {'yes' if found.win else 'no'} | "
             + (f"{found.lower.name} | {_ratio(lower, 'energy')} | {_ratio(lower, 'delay')} |" if lower else "none | | |"))
     winners = len(results) - len(misses)
     share = Fraction(winners, len(results))
@@ -633,10 +590,10 @@ def render(results: list, run_record: dict) -> str:
         "",
         "## Rows against the partner",
         "",
-        "Each row gives the cell's figure over the partner's, each at its own reference load, with capacitance and "
-        "energy per unit of drive. Delay, slew and capacitance must be at most 1 at both corners, and energy below 1 "
-        f"at {WIN_CORNER}, where the comparison of energy is stated. A clock buffer also holds its rising and falling "
-        f"delays within {CLOCK_SPREAD * 100:g} % of the faster one. The same rows are signoff's spec rows.",
+        "Each row gives the cell's figure over the partner's on the same load. Delay, slew and input capacitance must "
+        f"be at most 1 at both corners, and energy below 1 at {WIN_CORNER}, where the comparison of energy is stated. "
+        f"A clock buffer also holds its rising and falling delays within {CLOCK_SPREAD * 100:g} % of the faster one. "
+        "The same rows are signoff's spec rows.",
         "",
         "| Cell | Partner | Corner | Delay | Slew | Input capacitance | Energy | Delay spread |",
         "|---|---|---|---|---|---|---|---|",
@@ -653,14 +610,13 @@ def render(results: list, run_record: dict) -> str:
         "",
         "## Figures",
         "",
-        "| Cell | Netlist | Corner | Load (fF) | Energy per transition (fJ) | Energy per drive (fJ) | Leakage (pW) | "
-        "Rising delay (ps) | Falling delay (ps) | Slower slew (ps) | Input capacitance (fF) | "
-        "Capacitance per drive (fF) | Delay spread (%) |",
-        "|---|---|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|",
+        "| Cell | Netlist | Corner | Load (fF) | Energy per transition (fJ) | Leakage (pW) | Rising delay (ps) | "
+        "Falling delay (ps) | Slower slew (ps) | Input capacitance (fF) | Delay spread (%) |",
+        "|---|---|---|---:|---:|---:|---:|---:|---:|---:|---:|",
     ]
     for result in results:
         for found in result.values():
-            for figures in (found.cell, found.kit, found.equal, found.lower):
+            for figures in (found.cell, found.kit, found.lower):
                 if figures is not None:
                     lines.append(_figures_row(found.cell.name, figures))
     return "\n".join(lines) + "\n"

@@ -1,9 +1,10 @@
 """The sizing study: the P/N ratio and, for buffers, the taper that give the least energy per transition.
 
 For every ratio (and taper) the sweep finds the smallest size that meets the drive and slew rows at
-typ and slow on the study's estimated netlist, then keeps the point of least energy at typ that also
-meets the capacitance and clock rows. The chosen point is drawn, extracted by signoff and simulated
-again, and its size is stepped up until its rows hold on the extracted netlist.
+typ and slow on the study's estimated netlist, with the partner driving the cell's own reference load,
+then keeps the point of least energy at typ that also meets the capacitance and clock rows. The chosen
+point is drawn, extracted by signoff and simulated again, and its size is stepped up until its rows
+hold on the extracted netlist.
 """
 
 import argparse
@@ -223,7 +224,8 @@ def target(name: str, library: dict, corners: dict, folder: Path, extracted: Pat
     entry = library[name]
     partner = entry["partner"]
     kit = resistance.kit_info(partner, entry["function"], extracted / f"{partner}.spice")
-    figures = {corner.name: compare.measure(kit, corner, folder / "partner" / partner / corner.name)
+    load = compare.reference_load(entry["drive"])
+    figures = {corner.name: compare.measure(kit, corner, folder / "partner" / partner / corner.name, load)
                for corner in corners.values()}
     return Target(name, entry["function"], entry["drive"], entry["l"], partner, compare.is_clock(entry["function"]), figures)
 
@@ -363,7 +365,7 @@ def _ratio_text(point: Point) -> tuple:
 def _result_row(label: str, netlist_kind: str, result: Result, target: Target) -> str:
     typ, slow = result.figures["typ"], result.figures["slow"]
     partner = target.partner_figures["typ"]
-    saved = 1 - typ.energy_per_drive / partner.energy_per_drive
+    saved = 1 - typ.energy / partner.energy
     ratio, taper = _ratio_text(result.point)
     return (f"| {label} | {netlist_kind} | {ratio} | {taper} | {_stages_text(result.stages)} | "
             f"{_ps(typ.delay['rise'])} / {_ps(typ.delay['fall'])} | {_ps(slow.worst_delay)} | {_ps(typ.worst_slew)} | "
@@ -381,10 +383,9 @@ def render(study: Study, run: dict, plot: str) -> str:
     chosen = study.extracted
     typ = chosen.figures["typ"]
     partner = target.partner_figures["typ"]
-    saved = 1 - typ.energy_per_drive / partner.energy_per_drive
+    saved = 1 - typ.energy / partner.energy
     ratio, taper = _ratio_text(chosen.point)
     load = compare.reference_load(target.drive)
-    partner_load = compare.reference_load(resistance.kit_drive(target.partner))
     steps = len(study.attempts) - 1
     out = [f"# Sizing of {target.name}", "",
            f"Written by `{run['command']}` at commit {run['commit']} on {run['date']}. "
@@ -394,13 +395,13 @@ def render(study: Study, run: dict, plot: str) -> str:
     out += ["## Result", "",
             f"The study chose {choice}, which gives stages of {_stages_text(chosen.stages)} um (Wp/Wn) and goes "
             f"into `cells/library.yaml`. On signoff's extraction at typ, {target.name} takes {_fF(typ.energy)} fJ "
-            f"per output transition at {load * 1e3:.1f} fF, and {verdict} energy per unit of drive than "
-            f"{target.partner} at {partner_load * 1e3:.1f} fF. "
+            f"per output transition at {load * 1e3:.1f} fF, and {verdict} energy than {target.partner} on the same "
+            "load. "
             + ("The extracted cell met its rows at the point that the estimate chose." if not steps else
                f"The extracted cell needed {steps} step{'s' if steps != 1 else ''} of {STEP_UP} nm of NMOS per unit "
                "of drive above the point that the estimate chose to meet its rows."), ""]
     out += ["| Row | Netlist | Wp/Wn | Taper | Stages Wp/Wn (um) | Delay typ rise / fall (ps) | Delay slow (ps) | "
-            "Slew typ (ps) | C_in typ (fF) | Energy typ (fJ) | Energy per drive saved |",
+            "Slew typ (ps) | C_in typ (fF) | Energy typ (fJ) | Energy saved |",
             "|---|---|---|---|---|---|---|---|---|---|---|",
             _partner_row(target),
             _result_row("Baseline, Wp/Wn = 2", "estimate", study.baseline, target),
@@ -408,8 +409,9 @@ def render(study: Study, run: dict, plot: str) -> str:
             _result_row("Starting sizes", "extracted", study.starting, target),
             _result_row("Chosen", "estimate", study.estimate, target),
             _result_row("Chosen", "extracted", study.extracted, target), ""]
-    out += ["Delays are the slower of rise and fall where one figure is given. Energy per drive saved compares "
-            f"energy per unit of drive with {target.partner} at typ, each cell at its own reference load. "
+    out += ["Delays are the slower of rise and fall where one figure is given. Every row drives "
+            f"{load * 1e3:.1f} fF, {target.partner} as well, and energy saved compares the energy per output "
+            f"transition with {target.partner}'s at typ. "
             "The baseline is the Wp/Wn = 2 for primitive gates of the Virginia Tech VLSI for Telecommunication "
             "Laboratory's standard cell guideline (Section II, Recommended Settings and Sizes for Standard Cell "
             "Layouts) at the kit's 0.74 um of NMOS per unit of "
@@ -419,12 +421,12 @@ def render(study: Study, run: dict, plot: str) -> str:
         for row in rows:
             limit = f"below {row.limit:g}" if row.strict else f"at most {row.limit:g}"
             out.append(f"| {corner} | {row.name} | {row.value:.4f} | {limit} | {'yes' if row.met else 'no'} |")
-    out += ["", "Delay, slew and the clock spread are compared as they are, input capacitance and energy per unit of "
-            "drive. The energy row is stated at typ only.", ""]
-    out += ["## Sweep", "", f"![Energy per unit of drive against delay at typ]({plot})", "",
+    out += ["", f"Both cells drive {load * 1e3:.1f} fF, and every figure is compared as it is. The energy row is "
+            "stated at typ only.", ""]
+    out += ["## Sweep", "", f"![Energy per transition against delay at typ]({plot})", "",
             "Each line of the sweep holds one ratio (and taper), and its point is the least output NMOS width per "
             "unit of drive that meets the drive and slew rows at typ and slow, on the estimated netlist.", "",
-            "| Wp/Wn | Taper | NMOS per drive (nm) | Delay typ (ps) | Energy typ (fJ) | Energy per drive saved | Note |",
+            "| Wp/Wn | Taper | NMOS per drive (nm) | Delay typ (ps) | Energy typ (fJ) | Energy saved | Note |",
             "|---|---|---|---|---|---|---|"]
     for line in sorted(study.lines, key=lambda line: (line.ratio, line.taper or 0)):
         taper = "" if line.taper is None else f"{line.taper:g}"
@@ -432,7 +434,7 @@ def render(study: Study, run: dict, plot: str) -> str:
             out.append(f"| {line.ratio:.2f} | {taper} | | | | | {line.reason} |")
             continue
         figures = line.chosen.figures["typ"]
-        line_saved = 1 - figures.energy_per_drive / partner.energy_per_drive
+        line_saved = 1 - figures.energy / partner.energy
         note = line.reason or ("chosen" if line is study.line else "")
         out.append(f"| {line.ratio:.2f} | {taper} | {line.chosen.point.unit} | {_ps(figures.worst_delay)} | "
                    f"{_fF(figures.energy)} | {line_saved:+.2%} | {note} |")
@@ -454,7 +456,7 @@ def render(study: Study, run: dict, plot: str) -> str:
 # plot
 
 def plot(study: Study, path: Path):
-    """Energy per unit of drive against the slower delay at typ, one curve for each line of the sweep."""
+    """Energy per transition against the slower delay at typ, one curve for each line of the sweep."""
     import matplotlib
     matplotlib.use("Agg")
     matplotlib.rcParams["svg.hashsalt"] = "agstix"
@@ -471,19 +473,19 @@ def plot(study: Study, path: Path):
     for axis, (title, lines) in zip(axes[0], panels):
         for line in lines:
             delays = [result.figures["typ"].worst_delay * 1e3 for result in line.curve]
-            energies = [result.figures["typ"].energy_per_drive * 1e3 for result in line.curve]
+            energies = [result.figures["typ"].energy * 1e3 for result in line.curve]
             label = f"Wp/Wn {line.ratio:.2f}" if title.startswith("Each P/N") else f"taper {line.taper:g}"
             axis.plot(delays, energies, linewidth=0.8, marker=".", markersize=3, label=label)
-        axis.plot([partner.worst_delay * 1e3], [partner.energy_per_drive * 1e3], "k*", markersize=11,
+        axis.plot([partner.worst_delay * 1e3], [partner.energy * 1e3], "k*", markersize=11,
                   label=f"{target.partner}")
         for result, style, label in ((study.estimate, "rs", "chosen, estimate"), (study.extracted, "rD", "chosen, extracted"),
                                      (study.baseline, "b^", "baseline, estimate")):
             figures = result.figures["typ"]
-            axis.plot([figures.worst_delay * 1e3], [figures.energy_per_drive * 1e3], style, markersize=7,
+            axis.plot([figures.worst_delay * 1e3], [figures.energy * 1e3], style, markersize=7,
                       fillstyle="none", label=label)
         axis.axvline(partner.worst_delay * 1e3, color="grey", linewidth=0.6, linestyle="--")
         axis.set_xlabel("Slower delay at typ (ps)")
-        axis.set_ylabel("Energy per transition per unit of drive (fJ)")
+        axis.set_ylabel("Energy per transition (fJ)")
         axis.set_title(f"{target.name}: {title}", fontsize=10)
         axis.grid(True, linewidth=0.3)
         axis.legend(fontsize=6, ncol=2)

@@ -54,11 +54,22 @@ def test_lower_energy_wins_in_either_order():
     assert not compare.wins(higher, lower)
 
 
-def test_energy_is_compared_per_unit_of_drive():
-    cell, partner = sample(drive=6, energy=0.12), sample(name="sg13g2_inv_8", drive=8, energy=0.159)
-    assert found(compare.rows(cell, partner, clock=False), "energy").value == pytest.approx(0.12 / 6 / (0.159 / 8))
-    assert not compare.wins(cell, partner)
-    assert compare.wins(cell, dataclasses.replace(partner, energy=0.161))
+def test_a_drive_between_the_kits_is_compared_as_it_is_on_the_same_load():
+    cell = sample(drive=6, energy=0.12, capacitance=0.0170)
+    partner = sample(name="sg13g2_inv_8", drive=8, energy=0.125, capacitance=0.0238)
+    rows = compare.rows(cell, partner, clock=False)
+    assert found(rows, "energy").value == pytest.approx(0.12 / 0.125)
+    assert found(rows, "capacitance").value == pytest.approx(0.0170 / 0.0238)
+    assert compare.wins(cell, partner)
+    assert not compare.wins(cell, dataclasses.replace(partner, energy=0.12))
+
+
+def test_cells_on_different_loads_are_refused_in_either_order():
+    cell = sample(drive=6)
+    own = dataclasses.replace(sample(name="sg13g2_inv_8", drive=8), load=0.1872)
+    for first, second in ((cell, own), (own, cell)):
+        with pytest.raises(CompareError, match="both must drive the same load"):
+            compare.rows(first, second, clock=False)
 
 
 @pytest.mark.parametrize("figure", ["delay", "slew"])
@@ -85,41 +96,37 @@ def test_the_clock_row_holds_the_spread_to_five_percent():
     assert not found(compare.rows(sample(rise=0.1, fall=0.10501), partner, clock=True), "clock").met
 
 
-def test_the_equal_load_rows_compare_energy_as_it_is():
-    cell, partner = sample(drive=6, energy=0.12), sample(name="sg13g2_inv_8", drive=8, energy=0.125)
-    comparison = Comparison(cell, partner, partner, None, clock=False)
-    assert found(comparison.equal_rows(), "energy").value == pytest.approx(0.12 / 0.125)
-
-
-def test_the_win_is_judged_with_the_partner_on_the_cells_own_load():
-    """A drive-6 cell that beats sg13g2_inv_8 per unit of drive on 187.2 fF can still lose on its own 140.4 fF."""
+def test_a_drive_6_cell_that_is_slower_on_its_own_load_does_not_win():
+    """agstix_inv_6 at its first sizes beside sg13g2_inv_8 on 140.4 fF at typ: less energy, more delay."""
     cell = sample(drive=6, energy=0.1210, rise=0.1136, fall=0.1090)
-    own = dataclasses.replace(sample(name="sg13g2_inv_8", drive=8, energy=0.1638, rise=0.1144, fall=0.1022), load=0.1872)
-    same = sample(name="sg13g2_inv_8", drive=8, energy=0.1298, rise=0.0982, fall=0.0893)
-    losing = Comparison(cell, own, same, None, clock=False)
-    assert compare.wins(cell, own) and not losing.win
-    assert found(losing.same_load_rows(), "delay").value == pytest.approx(0.1136 / 0.0982)
-    assert found(losing.same_load_rows(), "energy").value == pytest.approx(0.1210 / 0.1298)
+    partner = sample(name="sg13g2_inv_8", drive=8, energy=0.1298, rise=0.0982, fall=0.0893)
+    losing = Comparison(cell, partner, None, clock=False)
+    assert not losing.win
+    assert found(losing.rows(), "delay").value == pytest.approx(0.1136 / 0.0982)
+    assert found(losing.rows(), "energy").value == pytest.approx(0.1210 / 0.1298)
     faster = dataclasses.replace(cell, delay={"rise": 0.0981, "fall": 0.0950})
-    assert Comparison(faster, own, same, None, clock=False).win
+    assert Comparison(faster, partner, None, clock=False).win
 
 
-def test_the_same_load_win_needs_both_figures_in_either_order():
+def test_the_win_needs_both_figures_in_either_order():
     partner = sample(name="sg13g2_inv_6", energy=0.12, rise=0.11)
     cheaper_slower = sample(energy=0.119, rise=0.111)
     dearer_faster = sample(energy=0.121, rise=0.109)
     for cell in (cheaper_slower, dearer_faster):
-        assert not Comparison(cell, partner, None, None, clock=False).win
-        assert not Comparison(partner, cell, None, None, clock=False).win
-    assert Comparison(sample(energy=0.119, rise=0.109), partner, None, None, clock=False).win
-    assert not Comparison(partner, sample(energy=0.119, rise=0.109), None, None, clock=False).win
+        assert not Comparison(cell, partner, None, clock=False).win
+        assert not Comparison(partner, cell, None, clock=False).win
+    assert Comparison(sample(energy=0.119, rise=0.109), partner, None, clock=False).win
+    assert not Comparison(partner, sample(energy=0.119, rise=0.109), None, clock=False).win
 
 
-def test_a_partner_only_on_its_own_load_cannot_decide_a_win():
-    cell = sample(drive=6)
-    own = dataclasses.replace(sample(name="sg13g2_inv_8", drive=8), load=0.1872)
-    with pytest.raises(CompareError, match="not simulated at agstix_inv_6's load of 140.4 fF"):
-        Comparison(cell, own, None, None, clock=False).win
+def test_every_kit_cell_of_a_comparison_drives_the_cells_own_load(tmp_path):
+    cell = dataclasses.replace(compare.netlist_info("agstix_inv_1", CASES / "extracted" / "agstix_inv_1.spice"),
+                               name="agstix_inv_6", drive=6)
+    kits = [dataclasses.replace(cell, name=f"sg13g2_inv_{drive}", drive=drive) for drive in (8, 4)]
+    jobs = compare.plan(cell, kits[0], kits[1], TYP, tmp_path)
+    assert sorted(jobs) == ["cell", "kit", "lower"]
+    assert {job.load for job in jobs.values()} == {compare.reference_load(6)}
+    assert compare.reference_load(6) == pytest.approx(0.1404)
 
 
 # energy per transition against the hand model
@@ -227,7 +234,7 @@ def test_the_command_prints_the_rows_and_the_win(tmp_path, monkeypatch, capsys):
     fake_ngspice(monkeypatch, good_output)
     assert main(["compare", "inv_1", "--build", str(build_folder(tmp_path)), "--corners", "typ", "--jobs", "1"]) == 0
     printed = capsys.readouterr().out
-    assert re.search(r"energy per drive +< 1 +1\.000 unmet", printed), printed
+    assert re.search(r"energy per transition +< 1 +1\.000 unmet", printed), printed
     assert "agstix_inv_1 does not win over sg13g2_inv_1 at typ" in printed
 
 
@@ -261,10 +268,9 @@ def test_the_bench_prints_the_figures_of_the_spec_rows(tmp_path, monkeypatch, ca
     lines = capsys.readouterr().out.splitlines()
     assert all(FIGURE_LINE.fullmatch(line) for line in lines), lines
     figures = dict(line.split(" = ") for line in lines)
-    assert {"delay_ratio", "slew_ratio", "capacitance_ratio", "energy_ratio", "energy_lower", "win",
-            "same_load_delay_ratio", "same_load_energy_ratio"} <= set(figures)
+    assert {"delay_ratio", "slew_ratio", "capacitance_ratio", "energy_ratio", "energy_lower", "win"} <= set(figures)
     assert figures["energy_lower"] == "0" and figures["win"] == "0" and "spread_pct" not in figures
-    assert not any(name.startswith("partner_same_load") for name in figures)
+    assert figures["cell_load_fF"] == figures["partner_load_fF"] == "23.4"
     assert len(decks) == 4 and all(f".include {header}" in deck for deck in decks)
 
 
@@ -285,9 +291,9 @@ def test_a_bench_without_the_partners_netlist_fails(tmp_path, monkeypatch, capsy
 # the proof table
 
 def test_the_proof_table_counts_the_winners():
-    partner = sample(name="sg13g2_inv_8", drive=8, energy=0.164)
-    winner = Comparison(sample(energy=0.12), partner, None, None, clock=False)
-    loser = Comparison(sample(energy=0.125), partner, None, None, clock=False)
+    partner = sample(name="sg13g2_inv_8", drive=8, energy=0.122)
+    winner = Comparison(sample(energy=0.12), partner, None, clock=False)
+    loser = Comparison(sample(energy=0.125), partner, None, clock=False)
     results = [{"typ": winner}, {"typ": loser}]
     text = compare.render(results, {"make": "make compare", "date": "d", "commit": "c", "command": "python -m agstix.compare"})
     assert "1 of the 2 cells win at typ, a share of 0.50" in text
@@ -300,7 +306,7 @@ def test_the_proof_table_counts_the_winners():
 def render_share(wins: int, cells: int) -> str:
     partner = sample(name="sg13g2_inv_6", energy=0.12)
     results = [{"typ": Comparison(sample(name=f"agstix_inv_{index}", energy=0.119 if index < wins else 0.121),
-                                  partner, None, None, clock=False)} for index in range(cells)]
+                                  partner, None, clock=False)} for index in range(cells)]
     return compare.render(results, {"make": "make compare", "date": "d", "commit": "c", "command": "python -m agstix.compare"})
 
 
