@@ -592,8 +592,9 @@ def render(results: list, run_record: dict) -> str:
         "",
         "Each row gives the cell's figure over the partner's on the same load. Delay, slew and input capacitance must "
         f"be at most 1 at both corners, and energy below 1 at {WIN_CORNER}, where the comparison of energy is stated. "
-        f"A clock buffer also holds its rising and falling delays within {CLOCK_SPREAD * 100:g} % of the faster one. "
-        "The same rows are signoff's spec rows.",
+        f"A clock buffer also holds its rising and falling delays within {CLOCK_SPREAD * 100:g} % of the faster one, "
+        f"from the same straight {REFERENCE_SLEW * 1e3:g} ps input ramp on both edges. The same rows are signoff's "
+        "spec rows.",
         "",
         "| Cell | Partner | Corner | Delay | Slew | Input capacitance | Energy | Delay spread |",
         "|---|---|---|---|---|---|---|---|",

@@ -56,7 +56,7 @@ Serious findings
      - buf_6's 5.625 um in six fingers is off the 5 nm grid, and a planted 60 nm shrink stayed inside LVS's 1 % tolerance.
      - serious
      - Fingers are whole 5 nm steps before the CDL is written, and the netlist's w is the finger count times that width, so the drawn total equals the schematic.
-     - ``tests/test_netlist.py`` (``test_finger_widths_sum_to_the_netlist_w`` for every cell in the table, the buffers included; 5.625 um in six fingers gives 0.94 um fingers and 5.64 um; an off-grid finger is refused) and ``tests/test_stick.py`` (fold refuses a total that does not split into 5 nm fingers). The planted fault ``finger_width`` narrows one inner finger of agstix_buf_6's output PMOS by 70 nm, the smallest 5 nm step over 1 % of its 6.72 um, after the stick step's check. signoff's faults check finds it caught by lvs of agstix_buf_6, with W = 6.72 um in the schematic and 6.65 um in the layout.
+     - ``tests/test_netlist.py`` (``test_finger_widths_sum_to_the_netlist_w`` for every cell in the table, the buffers included; 5.625 um in six fingers gives 0.94 um fingers and 5.64 um; an off-grid finger is refused) and ``tests/test_stick.py`` (fold refuses a total that does not split into 5 nm fingers). The planted fault ``finger_width`` narrows one inner finger of agstix_buf_6's output PMOS by 100 nm, the smallest 5 nm step over 1 % of its 9.72 um, after the stick step's check. signoff's faults check finds it caught by lvs of agstix_buf_6, with W = 9.72 um in the schematic and 9.62 um in the layout.
 
 Minor findings
 --------------
@@ -106,7 +106,7 @@ Minor findings
      - The block (``brief:block:clock_fanout``).
    * - A study point on the boundary can miss after extraction.
      - The chosen point is stepped up until it meets its rows when extracted.
-     - ``make study`` at f1344f869807 and again at eb3fb94c3ee8 drew, extracted and simulated each chosen point, and none needed a step. The spec rows hold the committed sizes on every run.
+     - ``make study`` at f1344f869807, at eb3fb94c3ee8 and at 827016fcd9ba drew, extracted and simulated each chosen point, and none needed a step. The spec rows hold the committed sizes on every run.
    * - Characterisation decks take 2.2 s (tt) and 3.5 s (ss).
      - The budget is to be revised with measured times.
      - ``reports/budget.md``, once characterisation exists.
@@ -141,8 +141,8 @@ These cases were found by reading the plan. Each held for the plan as written.
    * - S3
      - A true drive 6 is slower than sg13g2_inv_8 at 6 x C1, so the drive row would push inv_6 up to an inv_8 with another ratio.
      - serious
-     - Fixed. For a drive between the kit's, the partner is simulated at its own reference load, delay is compared directly, and energy and input capacitance per unit of drive.
-     - ``make review`` runs ``tests/cases/review/drive_row.sp`` on the extracted cells at tt, 1.2 V, 25 C with a 96.6 ps ramp. It gave agstix_inv_6 (starting sizes) 101.9 ps falling and 114.0 ps rising at 140.4 fF, against sg13g2_inv_8's 89.3 and 98.2 ps at the same load and 102.2 and 114.4 ps at its own 187.2 fF. The case holds, and inv_6 matches inv_8 when each drives its own reference load. ``agstix compare`` and its spec rows now compare so, and ``reports/compare.md`` adds the partner at the cell's own load beside it.
+     - The case holds, and the win is judged with both cells on the cell's own load. agstix_inv_6 and agstix_buf_6 are sized near the kit's drive 8, and rows per unit of drive are not kept.
+     - ``make review`` gave agstix_inv_6 at starting sizes 114.0 ps rising on 140.4 fF against sg13g2_inv_8's 98.2 ps. The spec rows ``inv_6_win`` and ``buf_6_win`` and the goal ``win_share`` judge it on every run.
    * - S4
      - The gap check's least number of breaks came from each row's odd-degree nets alone. An AOI222 needs one break once its two rows share gate columns, so the check would refuse a correct AOI222.
      - serious
@@ -212,7 +212,7 @@ These findings came from trying the first two cells as a new user would, and fro
      - ``reports/parasitics.md`` from ``make parasitics``, which holds the inverters only: 0.061 fF for agstix_inv_1 against 0.072 fF, and 0.042 fF per unit of drive for agstix_inv_6 against 0.084 fF for sg13g2_inv_8. ``tests/test_layout.py`` holds the double space in single stages and in two-stage chains. ``tests/test_parasitics.py`` covers the report's parser and measurement.
    * - C5
      - A draw of ten rule values lowered by 5 nm (seed 20261220) had six caught and four without effect on the layout. A sweep of all fifteen rules that move the layout left three uncaught. V1.c and V1.c1 shorten or thin the signal bars, whose Via1 enclosure only a routed block can show, because the cells hold no Via1. pSD.c has slack where it is used, so the layout stays correct.
-     - None for pSD.c. V1.c and V1.c1 are caught by the pin check of E5.
+     - None for pSD.c. V1.c is caught by the pin check of E5, and V1.c1 only where a bar lies in its 10 nm window (E5).
      - The planted faults ``via_enclosure`` and ``via_endcap`` (E5).
    * - C6
      - A schematic with one ``ng=6`` device and ``pre_layout=0`` gave inv_6 12.1 fF of input capacitance against 17.65 fF extracted, because extraction writes one ``ng=1`` device per finger and the kit's fringe term is divided by ``ng``.
@@ -285,7 +285,7 @@ These came from probes of the four first cells in OpenROAD blocks, beside the ki
    * - E5
      - Signal bars shorter or thinner than the platform's Via1 pad, 0.21 um by 0.29 um, passed every cell check, because the cells hold no Via1. In a draw of rule values (seed 20261221), V1.c lowered by 5 nm left every bar 0.20 um tall, and V1.a lowered by 10 nm also passed every drawn check. A via on such a bar would sit 175 nm from the supply straps, under M1.b.
      - ``make check-pins`` (``agstix/access.py``), part of ``make test``, reads the Via1 pads and the Metal1 spacing from the platform's technology LEF, the Metal2 tracks from its ``make_tracks.tcl`` and the site from the kit's cell LEF, never from our rule table. For every signal pin of every built LEF, at each of the seven offsets of the 0.42 um track grid against the 0.48 um sites, and mirrored, a whole pad must lie inside the pin on a track and keep the Metal1 spacing from all other metal.
-     - ``tests/test_access.py``: an exact fit passes, a bar 5 nm short fails at its worst offset and its mirror, a pad within the spacing of a supply strap fails, distances are measured on the diagonal at corners, there are seven offsets, and a missing or garbled LEF, track or site file fails. Each of the three patches changes Metal1 in all four cells, compared layer by layer with KLayout's XOR against an unpatched build at 549b08be5baa. The faults ``via_enclosure`` (V1.c), ``via_endcap`` (V1.c1) and ``via_width`` (V1.a) are caught by ``make check-pins`` in signoff's faults check. ``via_endcap`` is caught only at one offset of agstix_inv_6's and agstix_clkbuf_8's input bars, because a bar 10 nm short misses a track at one offset in seven only where it starts at 0.04 um modulo 0.06 um. A change that moves those bars in x can lose the catch, and the faults check would then fail. At the studied sizes (faults check at 58eea4f) it is caught at two offsets of agstix_inv_6's input bar only, because agstix_clkbuf_8's wider first stage moved its bar.
+     - ``tests/test_access.py``: an exact fit passes, a bar 5 nm short fails at its worst offset and its mirror, a pad within the spacing of a supply strap fails, distances are measured on the diagonal at corners, there are seven offsets, and a missing or garbled LEF, track or site file fails. Each of the three patches changes Metal1 in all four cells, compared layer by layer with KLayout's XOR against an unpatched build at 549b08be5baa. The faults ``via_enclosure`` (V1.c) and ``via_width`` (V1.a) are caught by ``make check-pins`` in signoff's faults check. A bar 10 nm short misses a track at one offset in seven only where it starts at 0.04 um modulo 0.06 um, and at the present sizes no bar of the four cells does, so ``via_endcap`` (V1.c1) plants no defect and stands in ``signoff/pending`` as a miss.
 
 Findings of the new-user trial
 ------------------------------

@@ -66,16 +66,16 @@ def test_any_drive_of_a_function_can_be_built(tmp_path, monkeypatch):
     assert run("build", "inv_7") == 0
     cdl = (tmp_path / "build" / "views" / "cdl" / "agstix_inv_7.cdl").read_text()
     assert "agstix_inv_6 scaled to drive 7" in cdl
-    # 6.72 um times 7/6 in eight fingers of 0.98 um
-    assert "Mp Y A VDD VDD sg13_lv_pmos m=1 w=7.84u l=130.00n ng=8" in cdl
+    # 8.88 um times 7/6 in ten fingers of 1.035 um
+    assert "Mp Y A VDD VDD sg13_lv_pmos m=1 w=10.35u l=130.00n ng=10" in cdl
 
 
 def test_stick_shows_a_drive_the_table_does_not_list(capsys):
     assert run("stick", "inv", "--drive", "5", "--show") == 0
     out = capsys.readouterr().out
     assert out.startswith("agstix_inv_5: 6 columns, 0 diffusion breaks")
-    # 5.60 um and 3.30 um in six fingers
-    assert out.count("[0.935]") == 6 and out.count("[0.550]") == 6
+    # 8.88 um and 5.24 um times 5/6, each in six fingers on the 5 nm grid
+    assert out.count("[1.235]") == 6 and out.count("[0.730]") == 6
 
 
 def test_stick_refuses_a_drive_below_one(capsys):
@@ -118,7 +118,7 @@ def test_a_small_width_in_nanometres_is_refused_at_its_own_row(tmp_path, monkeyp
     assert written(tmp_path) == []
 
 
-@pytest.mark.parametrize("function, largest", [("inv", 110), ("buf", 109), ("clkbuf", 103)])
+@pytest.mark.parametrize("function, largest", [("inv", 83), ("buf", 76), ("clkbuf", 103)])
 def test_the_largest_drive_builds_and_the_next_is_refused_naming_it(tmp_path, monkeypatch, capsys, function, largest):
     # the output PMOS needs its 101st finger one drive past the largest
     monkeypatch.chdir(tmp_path)
@@ -137,7 +137,7 @@ def test_the_largest_drive_builds_and_the_next_is_refused_naming_it(tmp_path, mo
 def test_a_drive_far_past_the_largest_is_refused(tmp_path, monkeypatch, capsys, name):
     monkeypatch.chdir(tmp_path)
     assert run("build", name) == 2
-    refused_alone(capsys, "that can be drawn is " + {"inv_366": "inv_110", "buf_293": "buf_109"}[name])
+    refused_alone(capsys, "that can be drawn is " + {"inv_366": "inv_83", "buf_293": "buf_76"}[name])
     assert written(tmp_path) == []
 
 
@@ -148,10 +148,10 @@ def test_the_largest_drive_follows_the_kit_finger_count(tmp_path, monkeypatch, c
     fewer.write_text(yaml.safe_dump(table))
     monkeypatch.chdir(tmp_path)
 
-    # 8.96 um of PMOS fits eight fingers of 1.12 um, and 10.08 um takes ten
-    assert main(["--library", str(LIBRARY), "--rules", str(fewer), "stick", "inv", "--drive", "8"]) == 0
-    assert main(["--library", str(LIBRARY), "--rules", str(fewer), "stick", "inv", "--drive", "9"]) == 2
-    refused_alone(capsys, "more than the 8 fingers that the kit allows a sg13_lv_pmos; the largest inv that can be drawn is inv_8")
+    # 8.88 um of PMOS fits eight fingers of 1.11 um, and 10.36 um takes ten
+    assert main(["--library", str(LIBRARY), "--rules", str(fewer), "stick", "inv", "--drive", "6"]) == 0
+    assert main(["--library", str(LIBRARY), "--rules", str(fewer), "stick", "inv", "--drive", "7"]) == 2
+    refused_alone(capsys, "more than the 8 fingers that the kit allows a sg13_lv_pmos; the largest inv that can be drawn is inv_6")
 
 
 # outputs that cannot be written

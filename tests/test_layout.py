@@ -343,8 +343,8 @@ def test_lef_lists_pins_in_port_order_and_covers_all_metal(tmp_path):
     assert order == ["Y", "A", "VDD", "VSS"]
     assert f"SIZE {built.width / 1000:g} BY 3.78 ;" in text
     assert "OBS" not in text
-    # (6.72 + 3.96) um x 0.13 um, as the kit's LEF counts sg13g2_inv_4's 0.9672
-    assert "ANTENNAGATEAREA 1.3884 LAYER Metal1" in text
+    # (8.88 + 5.24) um x 0.13 um, as the kit's LEF counts sg13g2_inv_4's 0.9672
+    assert "ANTENNAGATEAREA 1.8356 LAYER Metal1" in text
 
 
 def _relabel(source, target, cell_name, change):

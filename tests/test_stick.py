@@ -660,8 +660,8 @@ def test_show_refuses_unequal_rows(template):
 def test_command_builds_through_the_netlist(capsys):
     assert main(["stick", "inv", "--drive", "6", "--show"]) == 0
     text = capsys.readouterr().out
-    assert text.startswith("agstix_inv_6: 6 columns, 0 diffusion breaks")
-    assert text.count("[1.120]") == 6 and text.count("[0.660]") == 6
+    assert text.startswith("agstix_inv_6: 8 columns, 0 diffusion breaks")
+    assert text.count("[1.110]") == 8 and text.count("[0.655]") == 8
 
 
 def test_command_refuses_a_function_without_a_generator(capsys):

@@ -1,11 +1,13 @@
 import copy
 import json
+from pathlib import Path
 
 import pytest
 
 from agstix import build, netlist, sweep
 from agstix.errors import AgstixError
 
+STARTING = Path(__file__).parent / "cases" / "library" / "starting.yaml"
 REFUSAL = "agstix_buf_1: Mp_first (280 nm in 1 fingers): a finger of 280 nm is narrower than the 300 nm that holds a contact"
 
 
@@ -185,7 +187,8 @@ def test_the_report_names_the_rows_it_scales_from():
 
 
 def test_a_refused_drive_does_not_stop_the_others(tmp_path):
-    record = sweep.draw_all(tmp_path, drives=(1, 2))
+    # the starting table's buf_6 folds to a P finger too narrow for a contact at drive 1
+    record = sweep.draw_all(tmp_path, STARTING, drives=(1, 2))
     assert [(entry.name, entry.drawn) for entry in record] == [
         ("agstix_inv_1", True), ("agstix_inv_2", True), ("agstix_buf_1", False), ("agstix_buf_2", True)]
     assert "narrower than the 300 nm that holds a contact" in record[2].refused
@@ -200,7 +203,7 @@ def test_a_refused_drive_keeps_no_views_from_an_earlier_run(tmp_path):
     for path in build.paths("agstix_buf_1", tmp_path).values():
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text("earlier")
-    sweep.draw_all(tmp_path, drives=(1,))
+    sweep.draw_all(tmp_path, STARTING, drives=(1,))
     assert not any(path.exists() for path in build.paths("agstix_buf_1", tmp_path).values())
 
 

@@ -56,8 +56,8 @@ def test_synth_scales_folds_and_draws(tmp_path):
 
 
 def test_synth_draws_what_the_table_builds():
-    from_module = agstix.synth(unit_inverter(wn=0.66), drive=6, name="agstix_inv_6")
-    from_table = build.make(netlist.resolve("inv_6", LIBRARY))
+    from_module = agstix.synth(unit_inverter(wn=0.66), drive=1, name="agstix_inv_1")
+    from_table = build.make(netlist.resolve("inv_1", LIBRARY))
     assert from_module.drawing.boxes == from_table.drawing.boxes
     assert from_module.lef() == from_table.lef()
 

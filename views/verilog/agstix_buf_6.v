@@ -10,7 +10,7 @@ module agstix_buf_6 (X, A);
 
     // cell_rise and cell_fall at 96.6 ps and 6 x 23.4 fF
     specify
-        (A => X) = (0.149, 0.146);
+        (A => X) = (0.134, 0.134);
     endspecify
 endmodule
 `endcelldefine

@@ -10,7 +10,7 @@ module agstix_inv_6 (Y, A);
 
     // cell_rise and cell_fall at 96.6 ps and 6 x 23.4 fF
     specify
-        (A => Y) = (0.114, 0.109);
+        (A => Y) = (0.098, 0.095);
     endspecify
 endmodule
 `endcelldefine

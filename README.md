@@ -7,11 +7,11 @@ The library starts with inverters, buffers and clock buffers that are to be size
 | Cell | Function | Drive | Width | Wp / Wn (um) | Kit partner |
 |---|---|---:|---:|---|---|
 | agstix_inv_1 | Y = !A | 1 | 1.44 um (3 sites) | 1.12 / 0.66, one finger | sg13g2_inv_1 |
-| agstix_inv_6 | Y = !A | 6 | 3.84 um (8 sites) | 6.72 / 3.96, six fingers | sg13g2_inv_8 (sg13g2_inv_4 below) |
-| agstix_buf_6 | X = A | 6 | 4.80 um (10 sites) | 2.27 / 1.62 in two fingers, then 6.81 / 4.86 in six | sg13g2_buf_8 (sg13g2_buf_4 below) |
+| agstix_inv_6 | Y = !A | 6 | 4.80 um (10 sites) | 8.88 / 5.24, eight fingers | sg13g2_inv_8 (sg13g2_inv_4 below) |
+| agstix_buf_6 | X = A | 6 | 6.72 um (14 sites) | 3.24 / 2.02 in four fingers, then 9.72 / 6.08 in eight | sg13g2_buf_8 (sg13g2_buf_4 below) |
 | agstix_clkbuf_8 | X = A | 8 | 6.72 um (14 sites) | 3.20 / 2.00 in four fingers, then 9.60 / 6.00 in eight | sg13g2_buf_8 |
 
-The sizing study chose a Wp/Wn of 1.7 for both inverters, which keeps the kit's 1.12 um of PMOS per unit of drive and narrows the NMOS. The buffers have Wp/Wn of 1.4 (agstix_buf_6) and 1.6 (agstix_clkbuf_8) in both stages, and their output stages are three times their first stages. Each cell uses less energy per output transition and unit of drive than its partner at no higher delay, at typ, and `reports/compare.md` gives the figures. The clock buffer also keeps its rising and falling delays within 5 % of each other, and the extracted agstix_clkbuf_8 differs by 1.36 % at typ and 0.49 % at slow at 8 x 23.4 fF and a 96.6 ps input slew (`make compare` at commit 130d135d3077). Its larger first stage makes it 6.72 um wide, against 6.24 um for sg13g2_buf_8. `reports/budget.md` gives each width beside the kit partners' widths. Any other drive of a function can be drawn as well (see "Adding a cell" below), and `reports/sweep.md` shows the inverter and the buffer at every drive from 1 to 16 in the drawn checks. The buffer at drive 1 is refused, because a sixth of agstix_buf_6's first stage gives a 0.27 um N finger, too narrow to hold a contact.
+The sizing study chose a Wp/Wn of 1.7 for both inverters and 1.6 for both buffers, in both stages of a buffer, whose output stage is three times its first stage. Each cell uses less energy per output transition than its kit partner at no higher delay, with both cells driving the cell's reference load at typ, and `reports/compare.md` gives the figures. A cell of drive 6 must therefore be as fast as the kit's drive 8 on 6 x 23.4 fF, so agstix_inv_6 and agstix_buf_6 are about as large as sg13g2_inv_8 and sg13g2_buf_8 (see "Comparison with the kit"). The clock buffer also keeps its rising and falling delays within 5 % of each other, and the extracted agstix_clkbuf_8 differs by 1.36 % at typ and 0.49 % at slow at 8 x 23.4 fF and a 96.6 ps input slew (`make compare` at commit 130d135d3077). Their larger first stages make agstix_buf_6 and agstix_clkbuf_8 6.72 um wide, against 6.24 um for sg13g2_buf_8. `reports/budget.md` gives each width beside the kit partners' widths. Any other drive of a function can be drawn as well (see "Adding a cell" below), and `reports/sweep.md` shows the inverter and the buffer at every drive from 1 to 16 in the drawn checks.
 
 ## Getting started
 
@@ -152,7 +152,7 @@ The new cell then goes into `[library] cells` and a `[[cell]]` entry of `signoff
 
 A drive that the table does not list can still be named, as in `agstix build inv_5` or `agstix stick inv --drive 5 --show`. Its sizes are those of the listed drive of the same function nearest on a log scale (the lower one on a tie), scaled by the ratio of the drives, so the row's P/N ratio and taper are kept. A finger count in that row is not carried over. A drive below 1 and a function without a generator are refused with the drives and functions that exist.
 
-Lengths and widths are held to the kit's range for `sg13_lv_nmos` and `sg13_lv_pmos`, which `agstix rules` copies into the rule table from the kit's PCell parameters. A gate is 0.13 um to 10 um long, a finger 0.15 um to 10 um wide, and a device has at most 100 fingers. A width in the table is a device's total, which may reach 100 fingers of 10 um. A table value outside the range is refused with its value in micrometres, so that a length or width written in nanometres, such as `l: 130`, is caught before anything is drawn. The 100 fingers bound the drive of each function, and a larger drive is refused with the largest that can be drawn, which is inv_110, buf_109 and clkbuf_103 from the table as it stands. A module given to `agstix.synth` must be static CMOS. Each NMOS sits between VSS and its stage output and each PMOS between VDD and its stage output, the pull-up and pull-down networks of a stage meet on its output alone, and every gate is on a cell input or a stage output. A module that is not is refused as miswired, with the device and nets at fault, before anything is folded.
+Lengths and widths are held to the kit's range for `sg13_lv_nmos` and `sg13_lv_pmos`, which `agstix rules` copies into the rule table from the kit's PCell parameters. A gate is 0.13 um to 10 um long, a finger 0.15 um to 10 um wide, and a device has at most 100 fingers. A width in the table is a device's total, which may reach 100 fingers of 10 um. A table value outside the range is refused with its value in micrometres, so that a length or width written in nanometres, such as `l: 130`, is caught before anything is drawn. The 100 fingers bound the drive of each function, and a larger drive is refused with the largest that can be drawn, which is inv_83, buf_76 and clkbuf_103 from the table as it stands. A module given to `agstix.synth` must be static CMOS. Each NMOS sits between VSS and its stage output and each PMOS between VDD and its stage output, the pull-up and pull-down networks of a stage meet on its output alone, and every gate is on a cell input or a stage output. A module that is not is refused as miswired, with the device and nets at fault, before anything is folded.
 
 ## Looking at a cell
 
@@ -242,7 +242,7 @@ The same target extracts every cell and its kit partners once more with Magic, t
 
 ## Sizing study
 
-`make study` chooses the sizes in `cells/library.yaml`. For each cell it looks for the least energy per output transition that still meets the cell's rows against its kit partner (see "Comparison with the kit"), and it writes `reports/sizing/CELL.md` with a plot of energy against delay in `reports/sizing/CELL.svg`. It is not part of CI, and its last run took 17 minutes with six ngspice jobs at a time (`STUDY_JOBS=6`). It rewrites the `stages` and `sizing` of each cell in the table, after which the cells are built again. signoff extracts against the committed CDL, so the new CDL is copied into `views/cdl/` after `make cells`, and `make build`, `make sweep` and `make views` follow.
+`make study` chooses the sizes in `cells/library.yaml`. For each cell it looks for the least energy per output transition that still meets the cell's rows against its kit partner (see "Comparison with the kit"), and it writes `reports/sizing/CELL.md` with a plot of energy against delay in `reports/sizing/CELL.svg`. It is not part of CI, and its last run took 19 minutes with seven ngspice jobs at a time (`STUDY_JOBS=7`). It rewrites the `stages` and `sizing` of each cell in the table, after which the cells are built again. signoff extracts against the committed CDL, so the new CDL is copied into `views/cdl/` after `make cells`, and `make build`, `make sweep` and `make views` follow.
 
 | Axis | Values |
 |---|---|
@@ -251,57 +251,57 @@ The same target extracts every cell and its kit partners once more with Magic, t
 | Taper of a buffer, output stage over first stage in total width | 2, 2.5, 3, 3.5, 4, 5 and 6 |
 | Output NMOS width per unit of drive | from 500 nm up in steps of 40 nm, then two halvings, on a 10 nm grid |
 
-For each ratio, and for a buffer each taper, the sweep finds the least output NMOS width that meets the drive and slew rows at typ and slow. Among these points it keeps the one of least energy at typ whose capacitance row, and for the clock buffer the clock row, also holds. A size that the stick step cannot fold, such as an N finger under the 0.30 um that holds a contact, is passed over as too small. The chosen point is then drawn, extracted through `signoff/study.toml` into `build/study/`, simulated again, and grown by 10 nm of NMOS per unit of drive until every row but energy holds on the extracted netlist. The partners are simulated on signoff's extraction in `build/extracted/` with the same deck.
+For each ratio, and for a buffer each taper, the sweep finds the least output NMOS width that meets the drive and slew rows at typ and slow, with the partner driving the cell's own reference load. Among these points it keeps the one of least energy at typ whose capacitance row, and for the clock buffer the clock row, also holds. A size that the stick step cannot fold, such as an N finger under the 0.30 um that holds a contact, is passed over as too small. The chosen point is then drawn, extracted through `signoff/study.toml` into `build/study/`, simulated again, and grown by 10 nm of NMOS per unit of drive until every row but energy holds on the extracted netlist. The partners are simulated on signoff's extraction in `build/extracted/` with the same deck.
 
 The sweep simulates a netlist of its own, which `agstix/estimate.py` writes in the form of signoff's extraction. Each drawn finger is a device of its own with `ng=1` and `pre_layout=0`, because the kit's models divide the fringe capacitance by `ng` and would otherwise understate the input capacitance. Each finger's drain and source take the diffusion that the compactor places, and a region between two fingers is split between them as Magic splits it. Wiring between each pair of nets is a constant plus a term per gate column of each stage. The terms are fitted by least squares to signoff's extraction of the inverters at drives 1 to 16 and the buffers at drives 2 to 16, drawn at the kit's ratio with a taper of 4, which `make study` draws and extracts first. At the chosen points the estimate and the extraction agree within 0.4 % in delay and energy and within 2.1 % in input capacitance.
 
-| Cell | Wp/Wn | Taper | Stages Wp/Wn (um) | Energy per unit of drive against the partner | Slower delay against the partner, typ and slow | Baseline Wp/Wn = 2 against the partner |
+| Cell | Wp/Wn | Taper | Stages Wp/Wn (um) | Energy against the partner | Slower delay against the partner, typ and slow | Baseline Wp/Wn = 2: energy and delay at typ against the partner |
 |---|---|---|---|---|---|---|
-| agstix_inv_1 | 1.70 | | 1.12 / 0.66 | 1.0 % less | 0.996 and 0.996 | 2.9 % more |
-| agstix_inv_6 | 1.70 | | 6.72 / 3.96 | 1.5 % less | 0.993 and 0.992 | 2.2 % more |
-| agstix_buf_6 | 1.40 | 3 | 2.27 / 1.62, then 6.81 / 4.86 | 0.5 % less | 0.993 and 0.991 | 0.9 % more |
-| agstix_clkbuf_8 | 1.60 | 3 | 3.20 / 2.00, then 9.60 / 6.00 | 0.6 % less | 0.997 and 0.998 | 0.8 % more |
+| agstix_inv_1 | 1.70 | | 1.12 / 0.66 | 1.0 % less | 0.996 and 0.996 | 2.9 % more, 0.914 |
+| agstix_inv_6 | 1.70 | | 8.88 / 5.24 | 2.0 % less | 0.997 and 0.996 | 3.2 % less, 1.060 |
+| agstix_buf_6 | 1.60 | 3 | 3.24 / 2.02, then 9.72 / 6.08 | 0.5 % less | 0.999 and 0.996 | 6.2 % less, 1.188 |
+| agstix_clkbuf_8 | 1.60 | 3 | 3.20 / 2.00, then 9.60 / 6.00 | 0.6 % less | 0.997 and 0.998 | 0.8 % more, 1.058 |
 
-The sizes are those of the study's run at commit eb3fb94c3ee8, each on signoff's extraction of the chosen cell, and none needed a step up. The baseline is the Wp/Wn = 2 for primitive gates of the Virginia Tech VLSI for Telecommunication Laboratory's standard cell guideline (Section II, "Recommended Settings and Sizes for Standard Cell Layouts") at the kit's 0.74 um of NMOS per unit of drive, with a buffer's starting taper of 4. It is faster than the partner in the inverters, but it uses more energy than the partner in every cell, mostly through its larger input capacitance. An inverter's energy is nine tenths in its load, so its saving comes from a narrower NMOS and less input capacitance, which the study can afford because the partner's falling delay is well below its rising delay. The buffers were 8 % slower than sg13g2_buf_8 at the starting taper of 4, and a taper of 3 makes them as fast at less energy. The margins are small, 0.5 % in the buffers' energy and under 1 % in every delay, so a layout change that adds capacitance can undo a win, and the spec rows catch that on every run.
+The sizes are those of the study's run at commit 827016fcd9ba, each on signoff's extraction of the chosen cell with the partner on the same load, and none needed a step up. The baseline is the Wp/Wn = 2 for primitive gates of the Virginia Tech VLSI for Telecommunication Laboratory's standard cell guideline (Section II, "Recommended Settings and Sizes for Standard Cell Layouts") at the kit's 0.74 um of NMOS per unit of drive, with a buffer's starting taper of 4. It uses more energy than the partner in agstix_inv_1 and agstix_clkbuf_8, mostly through its larger input capacitance, and less in the drive-6 cells only because it is 6 % and 19 % slower than the kit's drive 8. An inverter's energy is nine tenths in its load, so its saving comes from a narrower NMOS and less input capacitance, which the study can afford because the partner's falling delay is well below its rising delay. agstix_inv_6 therefore keeps nearly sg13g2_inv_8's 8.96 um of PMOS with 5.24 um of NMOS against 5.92 um. agstix_buf_6 has an output stage a little wider than sg13g2_buf_8's 8.96 / 5.92 um and a larger first stage, a taper of 3 against the kit's 2.67, which makes it as fast with less input capacitance. The margins are small, 0.5 % in the buffers' energy and under 0.1 % in agstix_buf_6's delay at typ, so a layout change that adds capacitance can undo a win, and the spec rows catch that on every run.
 
 ## Comparison with the kit
 
-Each cell must use less energy than the kit cell that it replaces, at no worse delay. `agstix compare CELL` simulates the cell and its kit partner in the characteriser's deck at the reference point, an input slew of 96.6 ps and each cell at its own reference load of N x 23.4 fF. Both run on signoff's extraction in `build/extracted/`, and `make extract` extracts the partners and lower partners of the table there as well. No kit figure is taken from the kit's Liberty. The energy per output transition is half of one output cycle, which is the energy drawn from VDD less leakage, plus C_in V^2 for the driver of the input pin. `agstix/compare.py` holds the figures, the rows and the win, and the command, the spec rows and `make compare` all use them.
+Each cell must use less energy than the kit cell that it replaces, at no worse delay. `agstix compare CELL` simulates the cell and its kit partner in the characteriser's deck at the reference point, an input slew of 96.6 ps and a load of N x 23.4 fF, the reference load of the cell, which the kit cell drives as well. Both run on signoff's extraction in `build/extracted/`, and `make extract` extracts the partners and lower partners of the table there as well. No kit figure is taken from the kit's Liberty. The energy per output transition is half of one output cycle, which is the energy drawn from VDD less leakage, plus C_in V^2 for the driver of the input pin. `agstix/compare.py` holds the figures, the rows and the win, and the command, the spec rows and `make compare` all use them.
 
 | Row | Figure, cell over partner | Limit | Corners |
 |---|---|---|---|
 | Drive | slower of the rising and falling delay | at most 1 | typ and slow |
 | Slew | slower output slew | at most 1 | typ and slow |
-| Capacitance | input capacitance per unit of drive | at most 1 | typ and slow |
-| Energy | energy per transition per unit of drive | below 1 | typ |
+| Capacitance | input capacitance | at most 1 | typ and slow |
+| Energy | energy per output transition | below 1 | typ |
 | Clock (agstix_clkbuf_8) | rising against falling delay of the cell itself, as a share of the faster | at most 5 % | typ and slow |
 
-A cell wins where, at typ, its energy per unit of drive is strictly below its partner's and its delay is no higher, so a cell equal to its partner does not win. A drive between the kit's, such as 6, is held to the partner at the partner's own load (sg13g2_inv_8 at 8 x 23.4 fF), because a cell of drive 6 cannot be as fast as one of drive 8 at the same load, while per unit of drive the two can be held to the same standard. The command therefore also prints the next lower kit drive as a second column, and the partner at the cell's own load, where capacitance and energy are compared as they are. `--kit` names any kit cell of the same function instead, and a clock buffer is compared with the kit's buffers. The kit cell is then printed at its own reference load and at the cell's. `--corners` takes the corners of `signoff/agstix.limits.toml` (typ and slow by default), and `--jobs` the number of ngspice runs at a time. A bad name, a missing or garbled netlist and a failed or unreadable simulation each stop the command with one line on stderr.
+A cell wins where, at typ, its energy is strictly below its partner's and its delay is no higher, so a cell equal to its partner does not win, and at least two thirds of the cells must win. A cell of a drive between the kit's, such as 6, is held to the larger partner on its own load, so agstix_inv_6 must be as fast as sg13g2_inv_8 on 140.4 fF and ends up nearly as large. Per unit of drive it is then larger than its partner, so rows of input capacitance and energy per unit of drive, with the partner on its own load, cannot hold beside a win on the same load, and the library has no such rows. agstix_inv_6 has 1.23 times the input capacitance of sg13g2_inv_8 per unit of drive and 1.04 times its energy, and agstix_buf_6 1.26 and 1.07 times those of sg13g2_buf_8 (the cells from `make study` at commit 827016fcd9ba, the partners on 8 x 23.4 fF from `make compare` at commit 130d135d3077). The command also prints the next lower kit drive on the same load as a second column. `--kit` names any kit cell of the same function instead, and a clock buffer is compared with the kit's buffers. The kit cell then drives the cell's load as well. `--corners` takes the corners of `signoff/agstix.limits.toml` (typ and slow by default), and `--jobs` the number of ngspice runs at a time. A bad name, a missing or garbled netlist and a failed or unreadable simulation each stop the command with one line on stderr.
 
-signoff judges the same rows through one `[[bench]]` per cell in `signoff/agstix.toml`, named `compare_inv_6` and so on, and the `[[spec]]` rows `inv_6_drive`, `inv_6_slew`, `inv_6_capacitance`, `inv_6_energy` and `clkbuf_8_clock`. The bench's command is `agstix compare agstix_inv_6 --bench`, which signoff runs once per corner. It simulates the cell on the netlist in `$SIGNOFF_NETLIST` and the partner on `build/extracted/PARTNER.spice`, both under `$SIGNOFF_HEADER` in place of the decks' own model library and temperature, and runs in `$SIGNOFF_DIR`. It prints `delay_ratio`, `slew_ratio`, `capacitance_ratio`, `energy_ratio`, `energy_lower` (1 where the energy is strictly lower), `spread_pct` for a clock cell, and the raw figures of both cells in ps, fF, fJ and pW as `name = number` lines. A missing `SIGNOFF_` variable, a missing partner netlist or a failed simulation makes it exit non-zero. `signoff sim signoff/agstix.toml compare_inv_6` runs one bench by hand. The energy row is stated at typ alone, where the cells are sized for least energy at 1.2 V.
+signoff judges the same rows through one `[[bench]]` per cell in `signoff/agstix.toml`, named `compare_inv_6` and so on, and the `[[spec]]` rows `inv_6_drive`, `inv_6_slew`, `inv_6_capacitance`, `inv_6_energy`, `inv_6_win` and `clkbuf_8_clock`. The goal `win_share` adds up the four win rows and holds the share of winning cells to two thirds. The bench's command is `agstix compare agstix_inv_6 --bench`, which signoff runs once per corner. It simulates the cell on the netlist in `$SIGNOFF_NETLIST` and the partner on `build/extracted/PARTNER.spice`, both under `$SIGNOFF_HEADER` in place of the decks' own model library and temperature, and runs in `$SIGNOFF_DIR`. It prints `delay_ratio`, `slew_ratio`, `capacitance_ratio`, `energy_ratio`, `energy_lower` (1 where the energy is strictly lower), `win` (1 where the energy is strictly lower and the delay no higher), `spread_pct` for a clock cell, and the raw figures of both cells in ps, fF, fJ and pW as `name = number` lines. A missing `SIGNOFF_` variable, a missing partner netlist or a failed simulation makes it exit non-zero. `signoff sim signoff/agstix.toml compare_inv_6` runs one bench by hand. The energy row is stated at typ alone, where the cells are sized for least energy at 1.2 V.
 
-`make compare` writes `reports/compare.md`, the proof table. It gives each cell against its partner, its lower partner and the partner at the cell's own load, with the win, the rows at both corners and the raw figures, and names the commit that it ran at. At the studied sizes all four cells meet every row and win at typ (`make compare` at commit 130d135d3077). Against its lower partner sg13g2_buf_4, agstix_buf_6 is 10 % faster but uses 0.3 % more energy per unit of drive, which the second column shows and no row judges.
+`make compare` writes `reports/compare.md`, the proof table. It gives each cell against its partner and its lower partner on the same load, with the win, the share of winning cells, every cell that does not win, the rows at both corners and the raw figures, and names the commit that it ran at. At the studied sizes all four cells meet every row and win at typ (`make compare` at commit 130d135d3077). Against its lower partner sg13g2_buf_4, agstix_buf_6 is 10 % faster but uses 0.3 % more energy per unit of drive, which the second column shows and no row judges.
 
 ## Planted faults
 
-Ten planted faults show that the checks catch what they must. Each is a patch under `tests/faults/` with a `[[fault]]` entry in `signoff/agstix.toml`, and signoff's faults check applies it to a copy of the project, never to the project itself.
+Ten planted faults show that the checks catch what they must, and nine of them are caught today. Each is a patch under `tests/faults/` with a `[[fault]]` entry in `signoff/agstix.toml`, and signoff's faults check applies it to a copy of the project, never to the project itself.
 
 | Fault | What the patch does | Caught by |
 |---|---|---|
 | `stale_views` | widens agstix_inv_6's NMOS in the cell table and leaves the committed views as they were | rebuilt |
 | `rule_spacing` | lowers Cnt.f by 5 nm in the committed rule table, which `make cells` reads as it stands | drc |
 | `buf_inner_cut` | stops agstix_buf_6's inner strap short of the P-row drains in the drawing step | lvs of agstix_buf_6 |
-| `finger_width` | narrows one inner finger of agstix_buf_6's output PMOS by 70 nm after the stick step's check | lvs of agstix_buf_6 |
+| `finger_width` | narrows one inner finger of agstix_buf_6's output PMOS by 100 nm after the stick step's check | lvs of agstix_buf_6 |
 | `stick_gap` | stops the ordering from turning the follower row's fingers | the stick step's own gap check, through `make check-stick` |
 | `via_enclosure` | lowers V1.c by 5 nm in the committed rule table, which makes every signal bar 0.20 um tall | `make check-pins`, on every signal pin |
-| `via_endcap` | lowers V1.c1 by 5 nm, which makes the pin bars 0.70 um long | `make check-pins`, on the input bar of agstix_inv_6 |
+| `via_endcap` | lowers V1.c1 by 5 nm, which makes the pin bars 0.70 um long | not caught at the present sizes, and listed in `signoff/pending` |
 | `via_width` | lowers V1.a by 10 nm, which makes every signal bar 0.20 um tall and the pin bars 0.70 um long | `make check-pins`, on every signal pin |
-| `buf_taper` | gives agstix_buf_6 back its starting first stage, a quarter of the output stage, in the cell table and the committed CDL alike | the spec row `buf_6_drive`, 1.10 at slow |
-| `inv_ratio` | sizes agstix_inv_6 at Wp/Wn = 2 with the kit's NMOS width, in the cell table and the committed CDL alike | the spec row `inv_6_energy` |
+| `buf_taper` | gives agstix_buf_6 back its starting first stage of 1.68 / 1.11 um, in the cell table and the committed CDL alike | the spec row `buf_6_drive` |
+| `inv_ratio` | sizes agstix_inv_6 at Wp/Wn = 2 with the kit's NMOS width, 8.88 / 4.44 um, in the cell table and the committed CDL alike | the spec row `inv_6_drive` |
 
-The cells hold no Via1, so none of the drawn checks can see the three Via1 faults. A bar 0.70 um long has room for a pad centred anywhere along the Metal2 pitch except in a 10 nm window, so it fails only where one of the seven offsets puts a track in that window. `via_endcap` is caught because the input bar of agstix_inv_6 lies that way at two offsets, and a change that moves that bar in x can leave it uncaught, which the faults check then reports. At the starting sizes the input bar of agstix_clkbuf_8 caught it too, and its wider first stage at the studied sizes moved that bar out of the window.
+The cells hold no Via1, so none of the drawn checks can see the three Via1 faults. A bar 0.70 um long has room for a pad centred anywhere along the Metal2 pitch except in a 10 nm window, so it fails only where one of the seven offsets puts a track in that window. At the present sizes no signal bar of the four cells lies that way, so the cells patched by `via_endcap` can still be reached at every offset, and `make check-pins` passes them, as it should. The fault stays in the list, and `signoff/pending` names it until a cell's bar lies in that window again.
 
-signoff runs only lvs on the finger-width fault's copy, so `doc/design_review.rst` records a run of drc on such a copy as well, where the narrowed finger stays clean. The two sizing faults change the table and the CDL together, so that LVS and extraction pass and only the spec rows can see the slower or costlier cell. `reports/budget.md` gives the time that the faults add to `signoff run`.
+signoff runs only lvs on the finger-width fault's copy, so `doc/design_review.rst` records a run of drc on such a copy as well, where the narrowed finger stays clean. The two sizing faults change the table and the CDL together, so that LVS and extraction pass and only the spec rows can see the slower cell. `reports/budget.md` gives the time that the faults add to `signoff run`.
 
 ## Repository
 

@@ -4,7 +4,7 @@
 
 `make sweep` draws the inverter and the buffer at every drive from 1 to 16 and runs `signoff run signoff/sweep.toml --only drc,lvs,abutment` on the cells it draws. CI runs it as part of `make test`. The inverter is drawn through `agstix.synth` from the module of agstix_inv_1 in `cells/library.yaml`, with every width scaled by the drive. The buffer at drive N is the cell that `agstix build buf_N` makes, on the same path from module to cell, from the module of agstix_buf_6 with every width scaled by N over that row's drive. The clock buffer shares the buffer's generator and is not swept apart from it.
 
-The figures below are from a run on 2026-12-20 at commit 19ba04cf752d with uncommitted changes. The verdict of the run was PARTIAL. Abutment is judged on one array of all the drawn cells, so it has one result for the whole sweep. A drive that agstix refuses on its way from module to drawing is not drawn or checked, and its row gives the refusal.
+The figures below are from a run on 2026-12-21 at commit 827016fcd9ba with uncommitted changes. The verdict of the run was PARTIAL. Abutment is judged on one array of all the drawn cells, so it has one result for the whole sweep. A drive that agstix refuses on its way from module to drawing is not drawn or checked, and its row gives the refusal.
 
 ## Inverter
 
@@ -35,23 +35,23 @@ Drives refused: none.
 
 | Drive | Width (um) | Sites | Kit drives beside it (um) | drc | lvs | abutment |
 |---:|---:|---:|---|---|---|---|
-| 1 | not drawn: agstix_buf_1: Mn_first (270 nm in 1 fingers): a finger of 270 nm is narrower than the 300 nm that holds a contact (Cnt.a and Cnt.c on both sides) | - | sg13g2_buf_1 1.92 | - | - | - |
-| 2 | 2.40 | 5 | sg13g2_buf_2 2.40 | pass | pass | pass |
+| 1 | 2.40 | 5 | sg13g2_buf_1 1.92 | pass | pass | pass |
+| 2 | 3.84 | 8 | sg13g2_buf_2 2.40 | pass | pass | pass |
 | 3 | 3.84 | 8 | sg13g2_buf_2 2.40, sg13g2_buf_4 3.84 | pass | pass | pass |
-| 4 | 3.84 | 8 | sg13g2_buf_4 3.84 | pass | pass | pass |
-| 5 | 4.80 | 10 | sg13g2_buf_4 3.84, sg13g2_buf_8 6.24 | pass | pass | pass |
-| 6 | 4.80 | 10 | sg13g2_buf_4 3.84, sg13g2_buf_8 6.24 | pass | pass | pass |
-| 7 | 6.72 | 14 | sg13g2_buf_4 3.84, sg13g2_buf_8 6.24 | pass | pass | pass |
-| 8 | 6.72 | 14 | sg13g2_buf_8 6.24 | pass | pass | pass |
-| 9 | 7.68 | 16 | sg13g2_buf_8 6.24, sg13g2_buf_16 12.00 | pass | pass | pass |
-| 10 | 7.68 | 16 | sg13g2_buf_8 6.24, sg13g2_buf_16 12.00 | pass | pass | pass |
-| 11 | 9.12 | 19 | sg13g2_buf_8 6.24, sg13g2_buf_16 12.00 | pass | pass | pass |
-| 12 | 9.12 | 19 | sg13g2_buf_8 6.24, sg13g2_buf_16 12.00 | pass | pass | pass |
-| 13 | 9.12 | 19 | sg13g2_buf_8 6.24, sg13g2_buf_16 12.00 | pass | pass | pass |
-| 14 | 11.04 | 23 | sg13g2_buf_8 6.24, sg13g2_buf_16 12.00 | pass | pass | pass |
-| 15 | 11.04 | 23 | sg13g2_buf_8 6.24, sg13g2_buf_16 12.00 | pass | pass | pass |
-| 16 | 12.00 | 25 | sg13g2_buf_16 12.00 | pass | pass | pass |
+| 4 | 4.80 | 10 | sg13g2_buf_4 3.84 | pass | pass | pass |
+| 5 | 6.72 | 14 | sg13g2_buf_4 3.84, sg13g2_buf_8 6.24 | pass | pass | pass |
+| 6 | 6.72 | 14 | sg13g2_buf_4 3.84, sg13g2_buf_8 6.24 | pass | pass | pass |
+| 7 | 7.68 | 16 | sg13g2_buf_4 3.84, sg13g2_buf_8 6.24 | pass | pass | pass |
+| 8 | 9.12 | 19 | sg13g2_buf_8 6.24 | pass | pass | pass |
+| 9 | 9.12 | 19 | sg13g2_buf_8 6.24, sg13g2_buf_16 12.00 | pass | pass | pass |
+| 10 | 11.04 | 23 | sg13g2_buf_8 6.24, sg13g2_buf_16 12.00 | pass | pass | pass |
+| 11 | 12.00 | 25 | sg13g2_buf_8 6.24, sg13g2_buf_16 12.00 | pass | pass | pass |
+| 12 | 12.00 | 25 | sg13g2_buf_8 6.24, sg13g2_buf_16 12.00 | pass | pass | pass |
+| 13 | 12.96 | 27 | sg13g2_buf_8 6.24, sg13g2_buf_16 12.00 | pass | pass | pass |
+| 14 | 14.88 | 31 | sg13g2_buf_8 6.24, sg13g2_buf_16 12.00 | pass | pass | pass |
+| 15 | 14.88 | 31 | sg13g2_buf_8 6.24, sg13g2_buf_16 12.00 | pass | pass | pass |
+| 16 | 15.84 | 33 | sg13g2_buf_16 12.00 | pass | pass | pass |
 
 Drives that fail a check: none.
 
-Drives refused: agstix_buf_1.
+Drives refused: none.

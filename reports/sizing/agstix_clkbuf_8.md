@@ -1,12 +1,12 @@
 # Sizing of agstix_clkbuf_8
 
-Written by `python -m agstix.study --jobs 6` at commit eb3fb94c3ee8 on 2026-12-20 23:43 UTC. It is the run that every figure here comes from.
+Written by `python -m agstix.study --jobs 7` at commit 827016fcd9ba on 2026-12-21 11:42 UTC. It is the run that every figure here comes from.
 
 ## Result
 
-The study chose a P/N ratio of 1.60 and a taper of 3, which gives stages of 3.20/2.00, then 9.60/6.00 um (Wp/Wn) and goes into `cells/library.yaml`. On signoff's extraction at typ, agstix_clkbuf_8 takes 174.77 fJ per output transition at 187.2 fF, and uses 0.59% less energy per unit of drive than sg13g2_buf_8 at 187.2 fF. The extracted cell met its rows at the point that the estimate chose.
+The study chose a P/N ratio of 1.60 and a taper of 3, which gives stages of 3.20/2.00, then 9.60/6.00 um (Wp/Wn) and goes into `cells/library.yaml`. On signoff's extraction at typ, agstix_clkbuf_8 takes 174.77 fJ per output transition at 187.2 fF, and uses 0.59% less energy than sg13g2_buf_8 on the same load. The extracted cell met its rows at the point that the estimate chose.
 
-| Row | Netlist | Wp/Wn | Taper | Stages Wp/Wn (um) | Delay typ rise / fall (ps) | Delay slow (ps) | Slew typ (ps) | C_in typ (fF) | Energy typ (fJ) | Energy per drive saved |
+| Row | Netlist | Wp/Wn | Taper | Stages Wp/Wn (um) | Delay typ rise / fall (ps) | Delay slow (ps) | Slew typ (ps) | C_in typ (fF) | Energy typ (fJ) | Energy saved |
 |---|---|---|---|---|---|---|---|---|---|---|
 | sg13g2_buf_8 | extracted | | | | 149.8 / 147.0 | 215.4 | 102.8 | 9.18 | 175.81 | |
 | Baseline, Wp/Wn = 2 | estimate | 2.00 | 4 | 2.96/1.48, then 11.85/5.90 | 154.3 / 158.2 | 231.0 | 85.3 | 7.43 | 177.20 | -0.79% |
@@ -15,7 +15,7 @@ The study chose a P/N ratio of 1.60 and a taper of 3, which gives stages of 3.20
 | Chosen | estimate | 1.60 | 3 | 3.20/2.00, then 9.60/6.00 | 149.4 / 147.4 | 214.9 | 96.7 | 8.68 | 174.85 | +0.55% |
 | Chosen | extracted | 1.60 | 3 | 3.20/2.00, then 9.60/6.00 | 149.4 / 147.4 | 214.9 | 96.7 | 8.59 | 174.77 | +0.59% |
 
-Delays are the slower of rise and fall where one figure is given. Energy per drive saved compares energy per unit of drive with sg13g2_buf_8 at typ, each cell at its own reference load. The baseline is the Wp/Wn = 2 for primitive gates of the Virginia Tech VLSI for Telecommunication Laboratory's standard cell guideline (Section II, Recommended Settings and Sizes for Standard Cell Layouts) at the kit's 0.74 um of NMOS per unit of drive, where a buffer keeps its starting taper.
+Delays are the slower of rise and fall where one figure is given. Every row drives 187.2 fF, sg13g2_buf_8 as well, and energy saved compares the energy per output transition with sg13g2_buf_8's at typ. The baseline is the Wp/Wn = 2 for primitive gates of the Virginia Tech VLSI for Telecommunication Laboratory's standard cell guideline (Section II, Recommended Settings and Sizes for Standard Cell Layouts) at the kit's 0.74 um of NMOS per unit of drive, where a buffer keeps its starting taper.
 
 ## Rows of the chosen point
 
@@ -31,15 +31,15 @@ Delays are the slower of rise and fall where one figure is given. Energy per dri
 | slow | capacitance | 0.9363 | at most 1 | yes |
 | slow | clock | 0.0049 | at most 0.05 | yes |
 
-Delay, slew and the clock spread are compared as they are, input capacitance and energy per unit of drive. The energy row is stated at typ only.
+Both cells drive 187.2 fF, and every figure is compared as it is. The energy row is stated at typ only.
 
 ## Sweep
 
-![Energy per unit of drive against delay at typ](agstix_clkbuf_8.svg)
+![Energy per transition against delay at typ](agstix_clkbuf_8.svg)
 
 Each line of the sweep holds one ratio (and taper), and its point is the least output NMOS width per unit of drive that meets the drive and slew rows at typ and slow, on the estimated netlist.
 
-| Wp/Wn | Taper | NMOS per drive (nm) | Delay typ (ps) | Energy typ (fJ) | Energy per drive saved | Note |
+| Wp/Wn | Taper | NMOS per drive (nm) | Delay typ (ps) | Energy typ (fJ) | Energy saved | Note |
 |---|---|---|---|---|---|---|
 | 1.20 | 2 | 930 | 136.5 | 181.82 | -3.42% | capacitance and clock unmet at the least size that is fast enough |
 | 1.20 | 2.5 | 930 | 142.8 | 179.10 | -1.87% | capacitance and clock unmet at the least size that is fast enough |
@@ -100,7 +100,7 @@ Each line of the sweep holds one ratio (and taper), and its point is the least o
 
 ## Estimate and extraction
 
-The sweep's netlist holds each drawn finger as an `ng=1` device with `pre_layout=0`, its drain and source diffusion as the compactor places it, and wiring capacitance fitted per stage column to signoff's extraction of the inverters and buffers at starting sizes (31 cells drawn and extracted by `make study` at commit eb3fb94c3ee8). At the chosen point before any step up, estimate and extraction compare as follows at typ.
+The sweep's netlist holds each drawn finger as an `ng=1` device with `pre_layout=0`, its drain and source diffusion as the compactor places it, and wiring capacitance fitted per stage column to signoff's extraction of the inverters and buffers at starting sizes (31 cells drawn and extracted by `make study` at commit 827016fcd9ba). At the chosen point before any step up, estimate and extraction compare as follows at typ.
 
 | Figure | Estimate | Extracted |
 |---|---|---|

@@ -1,12 +1,12 @@
 # Sizing of agstix_inv_1
 
-Written by `python -m agstix.study --jobs 6` at commit eb3fb94c3ee8 on 2026-12-20 23:43 UTC. It is the run that every figure here comes from.
+Written by `python -m agstix.study --jobs 7` at commit 827016fcd9ba on 2026-12-21 11:42 UTC. It is the run that every figure here comes from.
 
 ## Result
 
-The study chose a P/N ratio of 1.70, which gives stages of 1.12/0.66 um (Wp/Wn) and goes into `cells/library.yaml`. On signoff's extraction at typ, agstix_inv_1 takes 20.63 fJ per output transition at 23.4 fF, and uses 1.01% less energy per unit of drive than sg13g2_inv_1 at 23.4 fF. The extracted cell met its rows at the point that the estimate chose.
+The study chose a P/N ratio of 1.70, which gives stages of 1.12/0.66 um (Wp/Wn) and goes into `cells/library.yaml`. On signoff's extraction at typ, agstix_inv_1 takes 20.63 fJ per output transition at 23.4 fF, and uses 1.01% less energy than sg13g2_inv_1 on the same load. The extracted cell met its rows at the point that the estimate chose.
 
-| Row | Netlist | Wp/Wn | Taper | Stages Wp/Wn (um) | Delay typ rise / fall (ps) | Delay slow (ps) | Slew typ (ps) | C_in typ (fF) | Energy typ (fJ) | Energy per drive saved |
+| Row | Netlist | Wp/Wn | Taper | Stages Wp/Wn (um) | Delay typ rise / fall (ps) | Delay slow (ps) | Slew typ (ps) | C_in typ (fF) | Energy typ (fJ) | Energy saved |
 |---|---|---|---|---|---|---|---|---|---|---|
 | sg13g2_inv_1 | extracted | | | | 115.4 / 103.0 | 159.5 | 101.9 | 3.09 | 20.84 | |
 | Baseline, Wp/Wn = 2 | estimate | 2.00 |  | 1.48/0.74 | 98.2 / 105.3 | 149.7 | 79.6 | 3.75 | 21.34 | -2.40% |
@@ -15,7 +15,7 @@ The study chose a P/N ratio of 1.70, which gives stages of 1.12/0.66 um (Wp/Wn) 
 | Chosen | estimate | 1.70 |  | 1.12/0.66 | 114.6 / 109.9 | 158.1 | 101.1 | 2.95 | 20.55 | +1.41% |
 | Chosen | extracted | 1.70 |  | 1.12/0.66 | 115.0 / 110.3 | 158.8 | 101.6 | 2.92 | 20.63 | +1.01% |
 
-Delays are the slower of rise and fall where one figure is given. Energy per drive saved compares energy per unit of drive with sg13g2_inv_1 at typ, each cell at its own reference load. The baseline is the Wp/Wn = 2 for primitive gates of the Virginia Tech VLSI for Telecommunication Laboratory's standard cell guideline (Section II, Recommended Settings and Sizes for Standard Cell Layouts) at the kit's 0.74 um of NMOS per unit of drive, where a buffer keeps its starting taper.
+Delays are the slower of rise and fall where one figure is given. Every row drives 23.4 fF, sg13g2_inv_1 as well, and energy saved compares the energy per output transition with sg13g2_inv_1's at typ. The baseline is the Wp/Wn = 2 for primitive gates of the Virginia Tech VLSI for Telecommunication Laboratory's standard cell guideline (Section II, Recommended Settings and Sizes for Standard Cell Layouts) at the kit's 0.74 um of NMOS per unit of drive, where a buffer keeps its starting taper.
 
 ## Rows of the chosen point
 
@@ -29,15 +29,15 @@ Delays are the slower of rise and fall where one figure is given. Energy per dri
 | slow | slew | 0.9964 | at most 1 | yes |
 | slow | capacitance | 0.9428 | at most 1 | yes |
 
-Delay, slew and the clock spread are compared as they are, input capacitance and energy per unit of drive. The energy row is stated at typ only.
+Both cells drive 23.4 fF, and every figure is compared as it is. The energy row is stated at typ only.
 
 ## Sweep
 
-![Energy per unit of drive against delay at typ](agstix_inv_1.svg)
+![Energy per transition against delay at typ](agstix_inv_1.svg)
 
 Each line of the sweep holds one ratio (and taper), and its point is the least output NMOS width per unit of drive that meets the drive and slew rows at typ and slow, on the estimated netlist.
 
-| Wp/Wn | Taper | NMOS per drive (nm) | Delay typ (ps) | Energy typ (fJ) | Energy per drive saved | Note |
+| Wp/Wn | Taper | NMOS per drive (nm) | Delay typ (ps) | Energy typ (fJ) | Energy saved | Note |
 |---|---|---|---|---|---|---|
 | 1.00 |  | 1140 | 115.2 | 21.62 | -3.75% | capacitance unmet at the least size that is fast enough |
 | 1.10 |  | 1040 | 114.9 | 21.43 | -2.85% | capacitance unmet at the least size that is fast enough |
@@ -63,7 +63,7 @@ Each line of the sweep holds one ratio (and taper), and its point is the least o
 
 ## Estimate and extraction
 
-The sweep's netlist holds each drawn finger as an `ng=1` device with `pre_layout=0`, its drain and source diffusion as the compactor places it, and wiring capacitance fitted per stage column to signoff's extraction of the inverters and buffers at starting sizes (31 cells drawn and extracted by `make study` at commit eb3fb94c3ee8). At the chosen point before any step up, estimate and extraction compare as follows at typ.
+The sweep's netlist holds each drawn finger as an `ng=1` device with `pre_layout=0`, its drain and source diffusion as the compactor places it, and wiring capacitance fitted per stage column to signoff's extraction of the inverters and buffers at starting sizes (31 cells drawn and extracted by `make study` at commit 827016fcd9ba). At the chosen point before any step up, estimate and extraction compare as follows at typ.
 
 | Figure | Estimate | Extracted |
 |---|---|---|
