@@ -136,13 +136,13 @@ These cases were found by reading the plan. Each held for the plan as written.
    * - S2
      - The drive row measures delay from an ideal ramp into a fixed load, so a cell with a larger input and a weaker output can pass and still slow a tree of its own kind (5.35 against 5.67 units of effort at a fixed load, 6 % slower at a fan-out of eight).
      - serious
-     - Fixed. At typ and slow, a cell's input capacitance per unit of drive and its slower output slew at the reference load and slew are at most its partner's, and the study applies the same rows when it chooses a point.
-     - The spec rows ``CELL_capacitance`` and ``CELL_slew`` through the bench ``compare_CELL``, and ``tests/test_compare.py``. At the studied sizes the ratios are 0.905 to 0.943 for capacitance and 0.941 to 0.997 for slew (``make compare`` at 130d135d3077). The tree-of-its-own-kind case itself was not simulated.
+     - Fixed. At typ and slow, a cell's input capacitance and its slower output slew at the reference load and slew are at most its partner's on the same load, and the study applies the same rows when it chooses a point.
+     - The spec rows ``CELL_capacitance`` and ``CELL_slew`` through the bench ``compare_CELL``, and ``tests/test_compare.py``. At the studied sizes the ratios are 0.923 to 0.945 for capacitance and 0.934 to 1.000 for slew (``make compare`` at 0ada902f9031). The tree-of-its-own-kind case itself was not simulated.
    * - S3
      - A true drive 6 is slower than sg13g2_inv_8 at 6 x C1, so the drive row would push inv_6 up to an inv_8 with another ratio.
      - serious
-     - The case holds, and the win is judged with both cells on the cell's own load. agstix_inv_6 and agstix_buf_6 are sized near the kit's drive 8, and rows per unit of drive are not kept.
-     - ``make review`` gave agstix_inv_6 at starting sizes 114.0 ps rising on 140.4 fF against sg13g2_inv_8's 98.2 ps. The spec rows ``inv_6_win`` and ``buf_6_win`` and the goal ``win_share`` judge it on every run.
+     - The case holds. The win is judged on the cell's own load, so agstix_inv_6 and agstix_buf_6 are sized near the kit's drive 8, with no rows per unit of drive.
+     - Spec rows ``inv_6_win`` and ``buf_6_win``, goal ``win_share``.
    * - S4
      - The gap check's least number of breaks came from each row's odd-degree nets alone. An AOI222 needs one break once its two rows share gate columns, so the check would refuse a correct AOI222.
      - serious
@@ -209,7 +209,7 @@ These findings came from trying the first two cells as a new user would, and fro
    * - C4
      - On signoff's extraction at typ, agstix_inv_1 coupled A to Y with 0.213 fF against 0.072 fF in sg13g2_inv_1, because the Y bars ran on both sides of the A bar. The Miller effect doubled it, so the input capacitance was 3.34 fF against 3.10 fF at equal sizes.
      - The output has one bar in each device row and a strap right of the input bar, and all output metal keeps twice M1.b from the input bar. The P row's sources then carried one contact each, because the bar took the room of the second. E4 moved the bar and gave them two again.
-     - ``reports/parasitics.md`` from ``make parasitics``, which holds the inverters only: 0.061 fF for agstix_inv_1 against 0.072 fF, and 0.042 fF per unit of drive for agstix_inv_6 against 0.084 fF for sg13g2_inv_8. ``tests/test_layout.py`` holds the double space in single stages and in two-stage chains. ``tests/test_parasitics.py`` covers the report's parser and measurement.
+     - ``reports/parasitics.md`` from ``make parasitics``, which holds the inverters only: 0.063 fF for agstix_inv_1 against 0.072 fF, and 0.056 fF per unit of drive for agstix_inv_6 against 0.084 fF for sg13g2_inv_8 (``make parasitics`` at 0ada902f9031). ``tests/test_layout.py`` holds the double space in single stages and in two-stage chains. ``tests/test_parasitics.py`` covers the report's parser and measurement.
    * - C5
      - A draw of ten rule values lowered by 5 nm (seed 20261220) had six caught and four without effect on the layout. A sweep of all fifteen rules that move the layout left three uncaught. V1.c and V1.c1 shorten or thin the signal bars, whose Via1 enclosure only a routed block can show, because the cells hold no Via1. pSD.c has slack where it is used, so the layout stays correct.
      - None for pSD.c. V1.c is caught by the pin check of E5, and V1.c1 only where a bar lies in its 10 nm window (E5).
@@ -281,7 +281,7 @@ These came from probes of the four first cells in OpenROAD blocks, beside the ki
    * - E4
      - The kit's cells put two or three contacts in each source and drain column of a 1.12 um finger, and ours put one in each P-row source column, because the P output bar took the room of the second. signoff's extraction holds no resistance, so the cost showed in no Liberty.
      - Each output bar stands just past the last contact that its row's supply columns can hold while it keeps twice M1.b from the input bar (``Template.source_contacts`` and ``output_bar``). The P bar moved from 2.63 um to 2.29 um, and a 1.12 um P finger now has two contacts in its supply column and three in its drain, a 0.74 um N finger one and two, as in sg13g2_inv_1. The N bar had no room to move. A to Y coupling rose from 0.85 to 0.87 of sg13g2_inv_1's for agstix_inv_1 and stayed at 0.50 of sg13g2_inv_8's per unit of drive for agstix_inv_6 (``reports/parasitics.md``).
-     - ``tests/test_layout.py`` counts the contacts of every column in inv_1, inv_6 and a two-stage chain, and moves Cnt.a and Cnt.b to just inside and just past the limits of one and two supply contacts. The delays below are from Magic's extraction with ``parasitics = "rc"`` (``signoff/resistance.toml``) at the reference point, 96.6 ps and 140.4 fF, measured by ``agstix/resistance.py`` at 83b521e63764 on the layouts of 92ecc86df7af (before) and at 1897f1f3100d (after). At typ agstix_inv_6 went from 115.3 to 114.8 ps rising and stayed at 103.2 ps falling, and agstix_buf_6 from 165.3 to 164.7 ps rising and from 165.1 to 164.8 ps falling. At slow agstix_inv_6 went from 158.4 to 157.9 ps and 143.1 to 143.2 ps, and agstix_buf_6 from 238.3 to 237.6 ps and 239.4 to 239.0 ps. Resistance now adds 0.8 % and 1.4 % to agstix_inv_6 at typ, against 0.6 % and 0.9 % for sg13g2_inv_8 at the same load, and 1.0 % and 1.1 % to agstix_buf_6, against 1.1 % and 1.2 % for sg13g2_buf_8. What remains of agstix_inv_6's falling share was not traced. ``reports/extraction.md`` gives the figures of the current cells from ``make extraction``.
+     - ``tests/test_layout.py`` counts the contacts of every column in inv_1, inv_6 and a two-stage chain, and moves Cnt.a and Cnt.b to just inside and just past the limits of one and two supply contacts. The delays below are from Magic's extraction with ``parasitics = "rc"`` (``signoff/resistance.toml``) at the reference point, 96.6 ps and 140.4 fF, measured by ``agstix/resistance.py`` at 83b521e63764 on the layouts of 92ecc86df7af (before) and at 1897f1f3100d (after). At typ agstix_inv_6 went from 115.3 to 114.8 ps rising and stayed at 103.2 ps falling, and agstix_buf_6 from 165.3 to 164.7 ps rising and from 165.1 to 164.8 ps falling. At slow agstix_inv_6 went from 158.4 to 157.9 ps and 143.1 to 143.2 ps, and agstix_buf_6 from 238.3 to 237.6 ps and 239.4 to 239.0 ps. At 1897f1f3100d resistance added 0.8 % and 1.4 % to agstix_inv_6 at typ, against 0.6 % and 0.9 % for sg13g2_inv_8 at the same load, and 1.0 % and 1.1 % to agstix_buf_6, against 1.1 % and 1.2 % for sg13g2_buf_8. What remains of agstix_inv_6's falling share was not traced. ``reports/extraction.md`` gives the figures of the current cells from ``make extraction``.
    * - E5
      - Signal bars shorter or thinner than the platform's Via1 pad, 0.21 um by 0.29 um, passed every cell check, because the cells hold no Via1. In a draw of rule values (seed 20261221), V1.c lowered by 5 nm left every bar 0.20 um tall, and V1.a lowered by 10 nm also passed every drawn check. A via on such a bar would sit 175 nm from the supply straps, under M1.b.
      - ``make check-pins`` (``agstix/access.py``), part of ``make test``, reads the Via1 pads and the Metal1 spacing from the platform's technology LEF, the Metal2 tracks from its ``make_tracks.tcl`` and the site from the kit's cell LEF, never from our rule table. For every signal pin of every built LEF, at each of the seven offsets of the 0.42 um track grid against the 0.48 um sites, and mirrored, a whole pad must lie inside the pin on a track and keep the Metal1 spacing from all other metal.
@@ -332,7 +332,7 @@ A fresh clone with an empty HOME was tried as a new user would try it, and every
 The finger-width fault in drc
 -----------------------------
 
-signoff's faults check runs only lvs on the copy that holds the ``finger_width`` fault, so its report says nothing about drc. The drawn checks were therefore run on a patched copy of commit d0689ce5a4b1 on 2026-12-20:
+signoff's faults check runs only lvs on the copy that holds the ``finger_width`` fault, so its report says nothing about drc. The drawn checks were therefore run on a patched copy of commit 0ada902f9031 on 2026-12-21:
 
 .. code-block:: sh
 
@@ -343,14 +343,14 @@ signoff's faults check runs only lvs on the copy that holds the ``finger_width``
    agstix stick buf --drive 6 --show
    signoff run signoff/agstix.toml --only drc,lvs -v
 
-The stick diagram showed the fourth of the six output PMOS fingers at 1.050 um and the others at 1.120 um. signoff printed, among the lines of the other cells:
+The stick diagram showed the fifth of the eight output PMOS fingers at 1.115 um and the others at 1.215 um. signoff printed, among the lines of the other cells:
 
 .. code-block:: text
 
    FAIL  lvs          7 of 8 items passed, 1 s
-           fail agstix_buf_6: xp_output is sg13_lv_pmos W=6.72 L=0.13 in the schematic and W=6.65 L=0.13 in the layout
-   PASS  drc          4 of 4 items passed, 9 s
+           fail agstix_buf_6: Mp_output is sg13_lv_pmos W=9.72 L=0.13 in the schematic and W=9.62 L=0.13 in the layout
+   PASS  drc          4 of 4 items passed, 11 s
            pass agstix_buf_6: no violation
    SIGNOFF FAIL agstix (not signed off): 1 passed; failed: lvs; not run: lock, abutment, pex, lef, original, routed, logic, liberty, arcs, spec, rebuilt, goals, faults
 
-The narrowed finger is drawn with the Activ step of finding B4 on both its sides, and the kit's deck finds no violation in it. The shrink of 70 nm is 1.04 % of the schematic's 6.72 um. One 5 nm step less, 65 nm, is 0.97 %, which is under the 1 % that signoff's lvs allows by its help text. That smaller shrink was not run.
+The narrowed finger is drawn with the Activ step of finding B4 on both its sides, and the kit's deck finds no violation in it. The shrink of 100 nm is 1.03 % of the schematic's 9.72 um. One 5 nm step less, 95 nm, is 0.98 %, which is under the 1 % that signoff's lvs allows by its help text. That smaller shrink was not run.

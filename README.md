@@ -108,13 +108,13 @@ The stick diagram of a cell can be printed in the terminal:
 
 ```
 $ .venv/bin/agstix stick buf --drive 6 --show
-agstix_buf_6: 8 columns, 0 diffusion breaks, finger widths in um
-           A               A           inner       inner         inner       inner         inner       inner
-P  VDD  [0.840]  inner  [0.840]  VDD  [1.120]  X  [1.120]  VDD  [1.120]  X  [1.120]  VDD  [1.120]  X  [1.120]  VDD
-N  VSS  [0.555]  inner  [0.555]  VSS  [0.740]  X  [0.740]  VSS  [0.740]  X  [0.740]  VSS  [0.740]  X  [0.740]  VSS
+agstix_buf_6: 12 columns, 0 diffusion breaks, finger widths in um
+           A               A             A               A           inner       inner         inner       inner         inner       inner         inner       inner
+P  VDD  [0.810]  inner  [0.810]  VDD  [0.810]  inner  [0.810]  VDD  [1.215]  X  [1.215]  VDD  [1.215]  X  [1.215]  VDD  [1.215]  X  [1.215]  VDD  [1.215]  X  [1.215]  VDD
+N  VSS  [0.505]  inner  [0.505]  VSS  [0.505]  inner  [0.505]  VSS  [0.760]  X  [0.760]  VSS  [0.760]  X  [0.760]  VSS  [0.760]  X  [0.760]  VSS  [0.760]  X  [0.760]  VSS
 ```
 
-The first stage's two fingers drive the inner node between them, and the two stages share the supply diffusion where they meet, so neither row has a break.
+The first stage's four fingers drive the inner node between them in pairs, and the two stages share the supply diffusion where they meet, so neither row has a break.
 
 ## From Python
 
@@ -193,7 +193,7 @@ An interrupt (Ctrl-C, or SIGTERM) stops a run at once, kills the running ngspice
 
 Each library also sets the defaults that flows read where a pin gives no limit of its own: `default_max_fanout`, `default_max_transition`, `default_max_capacitance` and `default_fanout_load`. `agstix char` reads them at run time from the kit's Liberty of the same process, voltage and temperature, `sg13g2_stdcell_typ_1p20V_25C.lib` for typ and `sg13g2_stdcell_slow_1p08V_125C.lib` for slow, and stops with a message where that file or any of the four is missing. The fanout limit matters beyond the fanout check, because OpenROAD's clock tree synthesis clusters no more sinks on a sink buffer than that buffer's fanout limit. Every cell also has a `cell_footprint`, and the library sets `in_place_swap_mode : match_footprint`. Inverters get the kit's `inv` and buffers the kit's `buf`, so that a resizer can swap our cells with the kit's of the same function. The clock buffer gets `clkbuf`, which no kit cell has, because a resizer that swaps by footprint must never put a data buffer in its place, and a data buffer does not hold its rising and falling delays together as the clock buffer must. `LOGIC` in `agstix/char.py` gives the footprint of each function.
 
-signoff's logic, liberty and arcs checks judge the committed Liberty and Verilog at both corners, and its rebuilt check holds them to the built ones. The arcs check compares the sum of the two edges' internal energy, which a swap of `rise_power` and `fall_power` leaves as it is, so `make check-edges` also checks their difference for every cell at typ and slow. The hand model of `agstix/handcheck.py` counts every capacitance of the cell at both of its terminals, each with the net at its far end, and gives each output edge the charge that VDD delivers into those terminals. A terminal on VDD gives charge back as its far net rises and draws as it falls, a terminal on a rising node takes its own rise less that of the far net, and a terminal on a falling node, on VSS or on the input takes nothing from VDD. A PMOS drain junction therefore draws on the falling edge of its drain, and a buffer's output PMOS gives its gate charge back to VDD as the inner node rises and draws it again as the inner node falls. Over a whole cycle the two edges add up to the sum of each node's own capacitance, which the cycle check uses. At the reference point the crowbar share of the two edges largely cancels, so the characterised difference is set beside the difference of the two hand figures. The check passes where the ratio of characterised over hand lies from 0.7 to 1.3, the band of the input capacitance, because here too the hand model counts gate charge at its full value and it leaves out the crowbar residue. The band spans less than a factor of 2, so a swap, which reverses the sign, and a factor of 2 on both energies fail. All four cells pass at both corners, with ratios from 0.77 to 0.88 (`make check-edges` at commit 5de564f8f59b). `reports/extraction.md` sets agstix_inv_1's input capacitance, energy per cycle and edge difference beside hand figures from the kit's model cards, and lists the edge difference of every cell.
+signoff's logic, liberty and arcs checks judge the committed Liberty and Verilog at both corners, and its rebuilt check holds them to the built ones. The arcs check compares the sum of the two edges' internal energy, which a swap of `rise_power` and `fall_power` leaves as it is, so `make check-edges` also checks their difference for every cell at typ and slow. The hand model of `agstix/handcheck.py` counts every capacitance of the cell at both of its terminals, each with the net at its far end, and gives each output edge the charge that VDD delivers into those terminals. A terminal on VDD gives charge back as its far net rises and draws as it falls, a terminal on a rising node takes its own rise less that of the far net, and a terminal on a falling node, on VSS or on the input takes nothing from VDD. A PMOS drain junction therefore draws on the falling edge of its drain, and a buffer's output PMOS gives its gate charge back to VDD as the inner node rises and draws it again as the inner node falls. Over a whole cycle the two edges add up to the sum of each node's own capacitance, which the cycle check uses. At the reference point the crowbar share of the two edges largely cancels, so the characterised difference is set beside the difference of the two hand figures. The check passes where the ratio of characterised over hand lies from 0.7 to 1.3, the band of the input capacitance, because here too the hand model counts gate charge at its full value and it leaves out the crowbar residue. The band spans less than a factor of 2, so a swap, which reverses the sign, and a factor of 2 on both energies fail. All four cells pass at both corners, with ratios from 0.77 to 0.87 (`make check-edges` on the cells of commit 0ada902f9031). `reports/extraction.md` sets agstix_inv_1's input capacitance, energy per cycle and edge difference beside hand figures from the kit's model cards, and lists the edge difference of every cell.
 
 ## Verilog models
 
@@ -276,11 +276,11 @@ Each cell must use less energy than the kit cell that it replaces, at no worse d
 | Energy | energy per output transition | below 1 | typ |
 | Clock (agstix_clkbuf_8) | rising against falling delay of the cell itself, as a share of the faster | at most 5 % | typ and slow |
 
-A cell wins where, at typ, its energy is strictly below its partner's and its delay is no higher, so a cell equal to its partner does not win, and at least two thirds of the cells must win. A cell of a drive between the kit's, such as 6, is held to the larger partner on its own load, so agstix_inv_6 must be as fast as sg13g2_inv_8 on 140.4 fF and ends up nearly as large. Per unit of drive it is then larger than its partner, so rows of input capacitance and energy per unit of drive, with the partner on its own load, cannot hold beside a win on the same load, and the library has no such rows. agstix_inv_6 has 1.23 times the input capacitance of sg13g2_inv_8 per unit of drive and 1.04 times its energy, and agstix_buf_6 1.26 and 1.07 times those of sg13g2_buf_8 (the cells from `make study` at commit 827016fcd9ba, the partners on 8 x 23.4 fF from `make compare` at commit 130d135d3077). The command also prints the next lower kit drive on the same load as a second column. `--kit` names any kit cell of the same function instead, and a clock buffer is compared with the kit's buffers. The kit cell then drives the cell's load as well. `--corners` takes the corners of `signoff/agstix.limits.toml` (typ and slow by default), and `--jobs` the number of ngspice runs at a time. A bad name, a missing or garbled netlist and a failed or unreadable simulation each stop the command with one line on stderr.
+A cell wins where, at typ, its energy is strictly below its partner's and its delay is no higher, so a cell equal to its partner does not win, and at least two thirds of the cells must win. A cell of a drive between the kit's, such as 6, is held to the larger partner, which drives the cell's own load as well, so agstix_inv_6 must be as fast as sg13g2_inv_8 on 140.4 fF and ends up nearly as large. Per unit of drive it is then larger than its partner, so rows of input capacitance and energy per unit of drive, with the partner on its own load, cannot hold beside a win on the same load, and the library has no such rows. agstix_inv_6 has 1.23 times the input capacitance of sg13g2_inv_8 per unit of drive and 1.04 times its energy, and agstix_buf_6 1.26 and 1.07 times those of sg13g2_buf_8 (the cells from `make study` at commit 827016fcd9ba, the partners on 8 x 23.4 fF from `make compare` at commit 130d135d3077). The command also prints the next lower kit drive on the same load as a second column. `--kit` names any kit cell of the same function instead, and a clock buffer is compared with the kit's buffers. The kit cell then drives the cell's load as well. `--corners` takes the corners of `signoff/agstix.limits.toml` (typ and slow by default), and `--jobs` the number of ngspice runs at a time. A bad name, a missing or garbled netlist and a failed or unreadable simulation each stop the command with one line on stderr.
 
 signoff judges the same rows through one `[[bench]]` per cell in `signoff/agstix.toml`, named `compare_inv_6` and so on, and the `[[spec]]` rows `inv_6_drive`, `inv_6_slew`, `inv_6_capacitance`, `inv_6_energy`, `inv_6_win` and `clkbuf_8_clock`. The goal `win_share` adds up the four win rows and holds the share of winning cells to two thirds. The bench's command is `agstix compare agstix_inv_6 --bench`, which signoff runs once per corner. It simulates the cell on the netlist in `$SIGNOFF_NETLIST` and the partner on `build/extracted/PARTNER.spice`, both under `$SIGNOFF_HEADER` in place of the decks' own model library and temperature, and runs in `$SIGNOFF_DIR`. It prints `delay_ratio`, `slew_ratio`, `capacitance_ratio`, `energy_ratio`, `energy_lower` (1 where the energy is strictly lower), `win` (1 where the energy is strictly lower and the delay no higher), `spread_pct` for a clock cell, and the raw figures of both cells in ps, fF, fJ and pW as `name = number` lines. A missing `SIGNOFF_` variable, a missing partner netlist or a failed simulation makes it exit non-zero. `signoff sim signoff/agstix.toml compare_inv_6` runs one bench by hand. The energy row is stated at typ alone, where the cells are sized for least energy at 1.2 V.
 
-`make compare` writes `reports/compare.md`, the proof table. It gives each cell against its partner and its lower partner on the same load, with the win, the share of winning cells, every cell that does not win, the rows at both corners and the raw figures, and names the commit that it ran at. At the studied sizes all four cells meet every row and win at typ (`make compare` at commit 130d135d3077). Against its lower partner sg13g2_buf_4, agstix_buf_6 is 10 % faster but uses 0.3 % more energy per unit of drive, which the second column shows and no row judges.
+`make compare` writes `reports/compare.md`, the proof table. It gives each cell against its partner and its lower partner on the same load, with the win, the share of winning cells, every cell that does not win, the rows at both corners and the raw figures, and names the commit that it ran at. At the studied sizes all four cells meet every row and win at typ, a share of 1.00 (`make compare` at commit 0ada902f9031). On the same load the drive-6 cells are a third faster than their lower partners and use more energy, 1.094 times sg13g2_inv_4's for agstix_inv_6 and 1.166 times sg13g2_buf_4's for agstix_buf_6, which the second column shows and no row judges.
 
 ## Planted faults
 

@@ -4,7 +4,7 @@
 
 `make sweep` draws the inverter and the buffer at every drive from 1 to 16 and runs `signoff run signoff/sweep.toml --only drc,lvs,abutment` on the cells it draws. CI runs it as part of `make test`. The inverter is drawn through `agstix.synth` from the module of agstix_inv_1 in `cells/library.yaml`, with every width scaled by the drive. The buffer at drive N is the cell that `agstix build buf_N` makes, on the same path from module to cell, from the module of agstix_buf_6 with every width scaled by N over that row's drive. The clock buffer shares the buffer's generator and is not swept apart from it.
 
-The figures below are from a run on 2026-12-21 at commit 827016fcd9ba with uncommitted changes. The verdict of the run was PARTIAL. Abutment is judged on one array of all the drawn cells, so it has one result for the whole sweep. A drive that agstix refuses on its way from module to drawing is not drawn or checked, and its row gives the refusal.
+The figures below are from a run on 2026-12-21 at commit 0ada902f9031. The verdict of the run was PARTIAL. Abutment is judged on one array of all the drawn cells, so it has one result for the whole sweep. A drive that agstix refuses on its way from module to drawing is not drawn or checked, and its row gives the refusal.
 
 ## Inverter
 
