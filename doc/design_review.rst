@@ -287,6 +287,11 @@ These came from probes of the four first cells in OpenROAD blocks, beside the ki
      - ``make check-pins`` (``agstix/access.py``), part of ``make test``, reads the Via1 pads and the Metal1 spacing from the platform's technology LEF, the Metal2 tracks from its ``make_tracks.tcl`` and the site from the kit's cell LEF, never from our rule table. For every signal pin of every built LEF, at each of the seven offsets of the 0.42 um track grid against the 0.48 um sites, and mirrored, a whole pad must lie inside the pin on a track and keep the Metal1 spacing from all other metal.
      - ``tests/test_access.py``: an exact fit passes, a bar 5 nm short fails at its worst offset and its mirror, a pad within the spacing of a supply strap fails, distances are measured on the diagonal at corners, there are seven offsets, and a missing or garbled LEF, track or site file fails. Each of the three patches changes Metal1 in all four cells, compared layer by layer with KLayout's XOR against an unpatched build at 549b08be5baa. The faults ``via_enclosure`` (V1.c) and ``via_width`` (V1.a) are caught by ``make check-pins`` in signoff's faults check. A bar 10 nm short misses a track at one offset in seven only where it starts at 0.04 um modulo 0.06 um, and at the present sizes no bar of the four cells does, so ``via_endcap`` (V1.c1) plants no defect and stands in ``signoff/pending`` as a miss.
 
+   * - E6
+     - The 5 % clock spread was stated without its straight 96.6 ps input ramp, and in a chain of agstix_clkbuf_8 the two delays differ more.
+     - The README and the clock row name the ramp and the chain.
+     - A reading.
+
 Findings of the new-user trial
 ------------------------------
 

@@ -11,7 +11,7 @@ The library starts with inverters, buffers and clock buffers that are to be size
 | agstix_buf_6 | X = A | 6 | 6.72 um (14 sites) | 3.24 / 2.02 in four fingers, then 9.72 / 6.08 in eight | sg13g2_buf_8 (sg13g2_buf_4 below) |
 | agstix_clkbuf_8 | X = A | 8 | 6.72 um (14 sites) | 3.20 / 2.00 in four fingers, then 9.60 / 6.00 in eight | sg13g2_buf_8 |
 
-The sizing study chose a Wp/Wn of 1.7 for both inverters and 1.6 for both buffers, in both stages of a buffer, whose output stage is three times its first stage. Each cell uses less energy per output transition than its kit partner at no higher delay, with both cells driving the cell's reference load at typ, and `reports/compare.md` gives the figures. A cell of drive 6 must therefore be as fast as the kit's drive 8 on 6 x 23.4 fF, so agstix_inv_6 and agstix_buf_6 are about as large as sg13g2_inv_8 and sg13g2_buf_8 (see "Comparison with the kit"). The clock buffer also keeps its rising and falling delays within 5 % of each other, and the extracted agstix_clkbuf_8 differs by 1.36 % at typ and 0.49 % at slow at 8 x 23.4 fF and a 96.6 ps input slew (`make compare` at commit 130d135d3077). Their larger first stages make agstix_buf_6 and agstix_clkbuf_8 6.72 um wide, against 6.24 um for sg13g2_buf_8. `reports/budget.md` gives each width beside the kit partners' widths. Any other drive of a function can be drawn as well (see "Adding a cell" below), and `reports/sweep.md` shows the inverter and the buffer at every drive from 1 to 16 in the drawn checks.
+The sizing study chose a Wp/Wn of 1.7 for both inverters and 1.6 for both buffers, in both stages of a buffer, whose output stage is three times its first stage. Each cell uses less energy per output transition than its kit partner at no higher delay, with both cells driving the cell's reference load at typ, and `reports/compare.md` gives the figures. A cell of drive 6 must therefore be as fast as the kit's drive 8 on 6 x 23.4 fF, so agstix_inv_6 and agstix_buf_6 are about as large as sg13g2_inv_8 and sg13g2_buf_8 (see "Comparison with the kit"). At 8 x 23.4 fF, with a straight 96.6 ps input ramp on both edges, agstix_clkbuf_8 keeps its rising and falling delays within 5 % of each other (1.36 % at typ and 0.49 % at slow, `make compare` at commit 0ada902f9031). Its output rises more slowly than it falls, 96.7 ps against 80.2 ps at typ on its data sheet, so a stage driven by another agstix_clkbuf_8 has its rising and falling delays more than 5 % apart. Their larger first stages make agstix_buf_6 and agstix_clkbuf_8 6.72 um wide, against 6.24 um for sg13g2_buf_8. `reports/budget.md` gives each width beside the kit partners' widths. Any other drive of a function can be drawn as well (see "Adding a cell" below), and `reports/sweep.md` shows the inverter and the buffer at every drive from 1 to 16 in the drawn checks.
 
 ## Getting started
 
@@ -274,7 +274,7 @@ Each cell must use less energy than the kit cell that it replaces, at no worse d
 | Slew | slower output slew | at most 1 | typ and slow |
 | Capacitance | input capacitance | at most 1 | typ and slow |
 | Energy | energy per output transition | below 1 | typ |
-| Clock (agstix_clkbuf_8) | rising against falling delay of the cell itself, as a share of the faster | at most 5 % | typ and slow |
+| Clock (agstix_clkbuf_8) | rising against falling delay of the cell itself, as a share of the faster, with a straight 96.6 ps input ramp on both edges | at most 5 % | typ and slow |
 
 A cell wins where, at typ, its energy is strictly below its partner's and its delay is no higher, so a cell equal to its partner does not win, and at least two thirds of the cells must win. A cell of a drive between the kit's, such as 6, is held to the larger partner, which drives the cell's own load as well, so agstix_inv_6 must be as fast as sg13g2_inv_8 on 140.4 fF and ends up nearly as large. Per unit of drive it is then larger than its partner, so rows of input capacitance and energy per unit of drive, with the partner on its own load, cannot hold beside a win on the same load, and the library has no such rows. agstix_inv_6 has 1.23 times the input capacitance of sg13g2_inv_8 per unit of drive and 1.04 times its energy, and agstix_buf_6 1.26 and 1.07 times those of sg13g2_buf_8 (the cells from `make study` at commit 827016fcd9ba, the partners on 8 x 23.4 fF from `make compare` at commit 130d135d3077). The command also prints the next lower kit drive on the same load as a second column. `--kit` names any kit cell of the same function instead, and a clock buffer is compared with the kit's buffers. The kit cell then drives the cell's load as well. `--corners` takes the corners of `signoff/agstix.limits.toml` (typ and slow by default), and `--jobs` the number of ngspice runs at a time. A bad name, a missing or garbled netlist and a failed or unreadable simulation each stop the command with one line on stderr.
 
