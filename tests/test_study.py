@@ -315,3 +315,25 @@ def test_the_table_holds_what_the_sizing_reports_chose():
         stages = chosen[0].split("|")[5].strip()
         expected = ", then ".join(f"{study._micrometres(stage['wp'])}/{study._micrometres(stage['wn'])}" for stage in entry["stages"])
         assert stages == expected, name
+
+
+def test_the_partner_is_measured_on_the_cells_own_load(monkeypatch, tmp_path):
+    from pathlib import Path
+
+    from agstix import char, netlist
+    root = Path(__file__).resolve().parent.parent
+    if not (root / "build" / "extracted" / "sg13g2_inv_8.spice").is_file():
+        pytest.fail("build/extracted/sg13g2_inv_8.spice is not built; run make build first")
+    measured = []
+
+    def measure(info, corner, folder, load=None, *rest, **options):
+        measured.append((info.name, corner.name, load))
+        return figures(info.name, corner.name)
+
+    monkeypatch.setattr(compare, "measure", measure)
+    corners = {name: corner for name, corner in char.load_corners().items() if name in ("typ", "slow")}
+    found = study.target("agstix_inv_6", netlist.load_library(root / "cells" / "library.yaml"), corners, tmp_path,
+                         root / "build" / "extracted")
+    assert found.partner == "sg13g2_inv_8"
+    assert measured == [("sg13g2_inv_8", "typ", compare.reference_load(6)), ("sg13g2_inv_8", "slow", compare.reference_load(6))]
+    assert compare.reference_load(6) != compare.reference_load(8)
