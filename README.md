@@ -253,7 +253,7 @@ The same target extracts every cell and its kit partners once more with Magic, t
 
 For each ratio, and for a buffer each taper, the sweep finds the least output NMOS width that meets the drive and slew rows at typ and slow, with the partner driving the cell's own reference load. Among these points it keeps the one of least energy at typ whose capacitance row, and for the clock buffer the clock row, also holds. A size that the stick step cannot fold, such as an N finger under the 0.30 um that holds a contact, is passed over as too small. The chosen point is then drawn, extracted through `signoff/study.toml` into `build/study/`, simulated again, and grown by 10 nm of NMOS per unit of drive until every row but energy holds on the extracted netlist. The partners are simulated on signoff's extraction in `build/extracted/` with the same deck.
 
-The sweep simulates a netlist of its own, which `agstix/estimate.py` writes in the form of signoff's extraction. Each drawn finger is a device of its own with `ng=1` and `pre_layout=0`, because the kit's models divide the fringe capacitance by `ng` and would otherwise understate the input capacitance. Each finger's drain and source take the diffusion that the compactor places, and a region between two fingers is split between them as Magic splits it. Wiring between each pair of nets is a constant plus a term per gate column of each stage. The terms are fitted by least squares to signoff's extraction of the inverters at drives 1 to 16 and the buffers at drives 2 to 16, drawn at the kit's ratio with a taper of 4, which `make study` draws and extracts first. At the chosen points the estimate and the extraction agree within 0.4 % in delay and energy and within 2.1 % in input capacitance.
+The sweep simulates a netlist of its own, which `agstix/estimate.py` writes in the form of signoff's extraction. Each drawn finger is a device of its own with `ng=1` and `pre_layout=0`, because the kit's models divide the fringe capacitance by `ng` and would otherwise understate the input capacitance. Each finger's drain and source take the diffusion that the compactor places, and a region between two fingers is split between them as Magic splits it. Wiring between each pair of nets is a constant plus a term per gate column of each stage. The terms are fitted by least squares to signoff's extraction of the inverters at drives 1 to 16 and the buffers at drives 2 to 16, drawn at the kit's ratio with a taper of 4, which `make study` draws and extracts first. At the chosen points the estimate and the extraction agree within 0.4 % in delay and energy and within 1.1 % in input capacitance (`make study` at commit 827016fcd9ba).
 
 | Cell | Wp/Wn | Taper | Stages Wp/Wn (um) | Energy against the partner | Slower delay against the partner, typ and slow | Baseline Wp/Wn = 2: energy and delay at typ against the partner |
 |---|---|---|---|---|---|---|

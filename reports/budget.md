@@ -4,24 +4,24 @@
 
 Each column is one run of every step, once and in order, on the cores that the run was given (the narrower run under `taskset`). The apt packages that `.ci/run` installs are not timed here.
 
-- 8 cores: 2026-12-21, commit f5a368d779b3, signoff verdict OPEN
-- 2 cores: 2026-12-21, commit f5a368d779b3, signoff verdict OPEN
+- 8 cores: 2026-12-21, commit 0ada902f9031, signoff verdict OPEN
+- 2 cores: 2026-12-21, commit 0ada902f9031, signoff verdict OPEN
 
 | Step | Command | 8 cores (s) | 2 cores (s) |
 |---|---|---:|---:|
-| setup (.venv from the pinned requirements, no cache) | `make setup` | 66.4 | 50.8 |
-| rule table from the kit | `agstix rules` | 2.0 | 1.9 |
-| netlist, stick, compaction, drawing and LEF of 4 cells | `agstix build` | 3.2 | 3.2 |
-| extraction of 4 cells | `signoff extract` | 1.7 | 2.5 |
-| characterisation of 4 cells at typ and slow | `agstix char` | 43.9 | 157.1 |
-| Verilog models from the typical Liberty | `agstix verilog` | 1.4 | 1.8 |
-| stick step and its gap check on every cell | `make check-stick` | 11.8 | 13.7 |
-| Via1 room on every signal pin | `make check-pins` | 0.9 | 0.9 |
-| edge difference of every cell at typ and slow | `make check-edges` | 2.0 | 2.3 |
-| unit tests | `pytest` | 93.5 | 88.3 |
-| sign-off | `signoff run` | 198.3 | 230.4 |
-| inverter and buffer sweep, drives 1 to 16, drawn checks | `make sweep` | 69.0 | 88.4 |
-| total | | 494.1 | 641.3 |
+| setup (.venv from the pinned requirements, no cache) | `make setup` | 72.1 | 70.7 |
+| rule table from the kit | `agstix rules` | 2.8 | 2.5 |
+| netlist, stick, compaction, drawing and LEF of 4 cells | `agstix build` | 5.0 | 4.9 |
+| extraction of 4 cells | `agstix extract` | 5.2 | 6.4 |
+| characterisation of 4 cells at typ and slow | `agstix char` | 65.6 | 204.7 |
+| Verilog models from the typical Liberty | `agstix verilog` | 2.1 | 2.1 |
+| stick step and its gap check on every cell | `make check-stick` | 15.9 | 13.8 |
+| Via1 room on every signal pin | `make check-pins` | 0.9 | 0.8 |
+| edge difference of every cell at typ and slow | `make check-edges` | 2.6 | 1.6 |
+| unit tests | `pytest` | 158.3 | 150.7 |
+| sign-off | `signoff run` | 107.3 | 192.8 |
+| inverter and buffer sweep, drives 1 to 16, drawn checks | `make sweep` | 87.4 | 119.5 |
+| total | | 525.2 | 770.5 |
 
 ## signoff run and its faults
 
@@ -29,9 +29,9 @@ Each fault plants a bug in a copy of the project and runs a check there. The run
 
 | signoff run | 8 cores (s) | 2 cores (s) |
 |---|---:|---:|
-| with the faults | 198.3 | 230.4 |
-| without them | 21.8 | 53.2 |
-| added by the 10 faults | 176.5 | 177.2 |
+| with the faults | 107.3 | 192.8 |
+| without them | 23.5 | 68.6 |
+| added by the 10 faults | 83.8 | 124.2 |
 
 ## signoff run by check
 
@@ -39,21 +39,21 @@ Times are signoff's own, from its report.json. signoff runs its checks side by s
 
 | Check | Status | 8 cores (s) | 2 cores (s) |
 |---|---|---:|---:|
-| faults | pass | 175.1 | 169.3 |
-| abutment | pass | 21.6 | 44.7 |
-| spec | pass | 18.9 | 55.8 |
-| arcs | pass | 15.7 | 59.3 |
-| drc | pass | 14.2 | 34.0 |
-| logic | pass | 12.7 | 41.8 |
-| lvs | pass | 1.2 | 3.6 |
-| pex | pass | 1.2 | 3.6 |
-| liberty | pass | 0.7 | 1.2 |
+| faults | open | 81.9 | 129.0 |
+| abutment | pass | 24.0 | 31.8 |
+| spec | pass | 23.3 | 57.6 |
+| arcs | pass | 19.8 | 62.7 |
+| drc | pass | 16.0 | 42.5 |
+| logic | pass | 14.1 | 53.2 |
+| lvs | pass | 1.3 | 2.7 |
+| pex | pass | 1.3 | 2.7 |
+| liberty | pass | 0.9 | 0.8 |
+| original | pass | 0.4 | 0.1 |
 | lef | pass | 0.3 | 0.3 |
-| original | pass | 0.3 | 0.4 |
-| rebuilt | pass | 0.3 | 0.2 |
-| lock | pass | 0.0 | 0.0 |
+| rebuilt | pass | 0.2 | 0.3 |
+| lock | pass | 0.1 | 0.1 |
 | routed | open | 0.0 | 0.0 |
-| goals | n/a | 0.0 | 0.0 |
+| goals | pass | 0.0 | 0.0 |
 
 ## Characterisation by cell and corner
 
@@ -61,14 +61,14 @@ Each figure is the ngspice time of one cell at one corner, summed over its decks
 
 | Cell | Corner | 8 cores (s) | 2 cores (s) |
 |---|---|---:|---:|
-| agstix_buf_6 | typ | 43.7 | 41.5 |
-| agstix_clkbuf_8 | typ | 59.3 | 54.0 |
-| agstix_inv_1 | typ | 9.5 | 8.3 |
-| agstix_inv_6 | typ | 32.8 | 32.4 |
-| agstix_buf_6 | slow | 42.9 | 48.1 |
-| agstix_clkbuf_8 | slow | 62.8 | 72.1 |
-| agstix_inv_1 | slow | 9.1 | 8.8 |
-| agstix_inv_6 | slow | 31.4 | 34.0 |
+| agstix_buf_6 | typ | 67.9 | 64.7 |
+| agstix_clkbuf_8 | typ | 73.4 | 63.7 |
+| agstix_inv_1 | typ | 12.1 | 10.6 |
+| agstix_inv_6 | typ | 49.7 | 46.0 |
+| agstix_buf_6 | slow | 76.0 | 71.7 |
+| agstix_clkbuf_8 | slow | 73.9 | 74.2 |
+| agstix_inv_1 | slow | 10.6 | 10.0 |
+| agstix_inv_6 | slow | 51.3 | 50.2 |
 
 ## Cell widths
 
@@ -77,8 +77,8 @@ Widths are read from the built LEF and from the kit's sg13g2_stdcell.lef.
 | Cell | Width (um) | Sites | Kit cell | Kit width (um) |
 |---|---:|---:|---|---:|
 | agstix_inv_1 | 1.44 | 3 | sg13g2_inv_1 | 1.44 |
-| agstix_inv_6 | 3.84 | 8 | sg13g2_inv_8 | 4.80 |
+| agstix_inv_6 | 4.80 | 10 | sg13g2_inv_8 | 4.80 |
 |  | | | sg13g2_inv_4 | 2.88 |
-| agstix_buf_6 | 4.80 | 10 | sg13g2_buf_8 | 6.24 |
+| agstix_buf_6 | 6.72 | 14 | sg13g2_buf_8 | 6.24 |
 |  | | | sg13g2_buf_4 | 3.84 |
 | agstix_clkbuf_8 | 6.72 | 14 | sg13g2_buf_8 | 6.24 |
