@@ -523,8 +523,7 @@ def collect(library, build: Path, corners: list, workers: int, report=print) -> 
 
 
 def _share_words(share: Fraction) -> str:
-    words = {Fraction(2, 3): "two thirds"}
-    return words.get(share, f"{float(share):.2f}")
+    return "two thirds" if share == Fraction(2, 3) else f"{float(share):.2f}"
 
 
 def _ratio(found: list, name: str) -> str:

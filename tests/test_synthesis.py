@@ -10,6 +10,8 @@ from ihp_hdl21.primitives.primitives import HV_NMOS, LV_NMOS, LV_PMOS
 import agstix
 from agstix import build, netlist, rules, stick, synthesis
 from agstix.errors import AgstixError
+from cells.buffer import buffer
+from cells.inverter import Stage
 
 ROOT = Path(__file__).resolve().parent.parent
 LIBRARY = ROOT / "cells" / "library.yaml"
@@ -60,6 +62,12 @@ def test_synth_draws_what_the_table_builds():
     from_table = build.make(netlist.resolve("inv_1", LIBRARY))
     assert from_module.drawing.boxes == from_table.drawing.boxes
     assert from_module.lef() == from_table.lef()
+
+    # a drive-1 clock buffer scaled by 8 gives the table's 3.20/2.00 then 9.60/6.00 um
+    scaled = agstix.synth(buffer("agstix_clkbuf_8", Stage(wp=400, wn=250), Stage(wp=1200, wn=750)), drive=8)
+    table = build.make(netlist.resolve("clkbuf_8", LIBRARY))
+    assert scaled.drawing.boxes == table.drawing.boxes
+    assert scaled.lef() == table.lef()
 
 
 def test_synth_takes_a_finger_count():
